@@ -1,0 +1,71 @@
+# ------------------------------------------------------------------
+# Makefile: venv, layouts, netlists, tests and sign-off
+# ------------------------------------------------------------------
+
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+KITS    := sky130 sg13g2
+CONFIGS := $(foreach block,primitives idac comparator,$(foreach kit,$(KITS),signoff/$(block)_$(kit).toml))
+
+export OMP_NUM_THREADS := 1
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all venv layouts test pytest signoff budget clean
+
+all: layouts
+
+# ------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# ------------------------------------------------------------------
+# Layouts and netlists
+# ------------------------------------------------------------------
+
+layouts: venv
+	$(PY) -m risprim.build --out build
+
+# ------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------
+# Every configuration runs whole, and the target fails when any of
+# them ends in SIGNOFF FAIL or ERROR.
+
+test: layouts
+	@status=0; \
+	start=$$(date +%s); $(MAKE) --no-print-directory pytest || status=1; \
+	echo "time: pytest $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); $(MAKE) --no-print-directory signoff || status=1; \
+	echo "time: signoff $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+pytest: venv
+	$(PY) -m pytest -q
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+signoff-%:
+	signoff run signoff/$*.toml
+
+# ------------------------------------------------------------------
+# Studies
+# ------------------------------------------------------------------
+
+budget: venv
+	$(PY) benches/budget/budget.py build/budget
+
+clean:
+	rm -rf build spec

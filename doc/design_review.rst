@@ -1,0 +1,203 @@
+==================================
+Design review of the risprim plan
+==================================
+
+The architecture plan for the risprim primitives and the 8-bit IDAC was examined
+against the requirements by reviewers who had no part in writing it. Each took one
+class of failure through the whole design (normal operation, limits and mode changes,
+budgets) and worked concrete cases by hand calculation, using single-device ngspice
+runs where a number decided whether a fault was real. Nothing at block level was
+simulated, and the figures below are estimates that the test or run named beside
+them must confirm. The plan was corrected for each finding before design work
+started. Findings R11 to R13 were reported after the first corrections and were
+worked into the same plan.
+
+
+1 Findings
+==========
+
+At the time of writing only the foundation is being built (repository, kit modules,
+MOS unit, cascoded unit current source, sign-off configurations, device-match pytest
+and the ngspice budget measurement). A test or run that does not exist yet is marked
+not built yet, together with the key of the pending row that tracks it. The findings
+are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan, or reason for none
+     - test or run that covers it
+   * - R1
+     - On the step from code 0 to 255 at ss_hot_low, all 255 MS leave triode at once
+       and push about 0.6 pC of gate charge onto VBN (about 9 pF), lifting it by
+       40 to 120 mV. The 2 uA diode (gm of 14 to 19 uS) recovers with a 0.4 to 0.5 us
+       time constant, and IOUT needs 2.2 to 3.3 us to settle within 1 LSB against 2 us.
+     - high
+     - IREF is mirrored up by four to 8 uA into a reference of 16 unit sources
+       (1:16 per unit), which brings the time constant near 0.15 us. No capacitor is
+       placed on VBN because it slows the recovery as much as it lowers the jump.
+       The other bias lines shared by the array gates are treated the same way.
+     - Step bench from code 0 on the schematic array and bias at the three corners
+       before layout, not built yet (``risprim:block:bias``). Settling row on the
+       extracted IDAC, not built yet (``idac_sky130:*``, ``idac_sg13g2:*``).
+       Crossings run, not built yet (``risprim:study:crossings``).
+   * - R2
+     - With the amplifier output tied to a fixed bias at code 255 and 1.65 V, a
+       cascode in every unit still leaves Rout at 260 MOhm or more, which passes the
+       50 MOhm row and leaves the planted fault uncaught. Without the unit cascode
+       the tied Rout is 2 to 80 MOhm by hand, close to the limit.
+     - high
+     - No design change, because a design is not made weaker to catch a fault. The
+       rout fault entry stays and is listed as a miss with its figure if the tied Rout
+       measures above 50 MOhm. A second fault entry against the locked goal
+       loop.dc_gain_db (40 dB or more) catches the tie.
+     - Fault entries amp_output_tied (rout row) and amp_output_tied_loop (loop-gain
+       goal), with the hand figure of the tied Rout printed beside the simulated one,
+       not built yet (``risprim:fault:amp_output_tied``).
+   * - R3
+     - At ss_hot_low and code 255 with X = VREF = 0.40 V, a unit stack of MS, MK and
+       the switch needs 0.47 to 0.55 V (MS 0.25 to 0.40 V near its knee, MK 0.14 to
+       0.21 V). MK drops out of saturation and the array stops tracking its reference.
+     - medium
+     - The array unit is MS with its switches only, and MC is the single regulated
+       cascode. VREF is raised to 0.45 V. The reference branch uses the cascoded unit
+       current source in wide-swing form, which holds its MS drains at VREF so that
+       array and reference see the same VDS.
+     - Headroom table from gm/ID sweeps at ss and 125 C, not built yet
+       (``risprim:sizing:gmid``). Compliance and full_scale rows at all three corners,
+       not built yet (``idac_sky130:*``, ``idac_sg13g2:*``).
+   * - R4
+     - At code 0 with VG parked, X floats up and the amplifier saturates, sinking its
+       whole current against a park replica of equal strength. VG ends up to 1 V below
+       its final value and must slew for about 0.5 us after release.
+     - medium
+     - While the code is 0, the zero-code signal moves the amplifier's inverting input
+       from X to the source of a replica (a scaled MC over a scaled unit stack), so the
+       amplifier holds VG at its full-scale value. No replica current reaches IOUT.
+     - Step bench from code 0 at the three corners and in Monte Carlo, and the zero_code
+       row, not built yet (``risprim:block:decoder``, ``risprim:block:amplifier``,
+       ``idac_sky130:*``, ``idac_sg13g2:*``).
+   * - R5
+     - Under the stated gradient of 0.05 mV/um, the centre-out row and column order
+       gives 0.34 LSB at 30 deg, 0.48 LSB at 45 deg, 0.60 LSB at 60 deg and 0.71 LSB
+       at 90 deg, because it cancels a gradient along one axis only.
+     - medium
+     - The placer pairs consecutive units point-symmetrically about the array centre,
+       for example as half-rows at physical rows a and 15 - a with mirrored columns,
+       which gives 0.03 to 0.09 LSB at any angle in the same model. The check sweeps
+       the gradient from 0 to 165 deg in 15 deg steps.
+     - Gradient INL check at all angles, not built yet
+       (``risprim:check:gradient_inl``). Sequential-placement fault at 30 deg, not
+       built yet (``risprim:fault:sequential_placement``).
+   * - R6
+     - In DRC of the array on either kit, the guard ring outside the dummy edge is the
+       only p-tap, about 100 um from a centre unit. Magic's sky130 rules allow 15 um
+       (LU.2, and LU.3 for the decoder n-wells) and the SG13G2 deck 20 um (LU.b, LU.a).
+     - high
+     - Each unit cell carries a substrate tap, and each decoder n-well has a tap of
+       its own. The ring-closure check requires a closed ring outside the dummy edge
+       around the whole array, which the inner taps cannot replace.
+     - DRC of the array through signoff, not built yet
+       (``risprim:block:idac_layout``, ``idac_sky130:*``, ``idac_sg13g2:*``).
+       Guard-ring fault with the inner taps present, not built yet
+       (``risprim:fault:guard_ring_deleted``, ``risprim:check:ring_closure``).
+   * - R7
+     - A CI landing on 2 cores runs about 150 ngspice jobs per kit that each load the
+       models (6 to 10 s on sky130), a codes bench of 256 operating points on a
+       2,500-transistor RC netlist at 3 corners and 40 samples, and a re-extraction of
+       the IDAC for every planted fault. The estimate is 90 to 150 min against 60 min.
+     - high
+     - Model loading and a 256-point sweep of a stand-in netlist are measured on both
+       kits, with and without KLU, and the budget table of the architecture plan
+       (section 9) counts each run. The Monte Carlo row reads a units bench of one
+       operating point per sample, the comparator offset uses 20 samples and the
+       primitives have no Monte Carlo row. The kits run side by side, and a measured
+       shortfall is raised before design work goes on.
+     - Measured time table in the README (``benches/budget/``), being built in the
+       foundation issue. CI time on 2 cores with the IDAC benches in place, not built
+       yet (``idac_sky130:*``, ``idac_sg13g2:*``).
+   * - R8
+     - At a 12 um pitch with a ring of full dummy cells, the array is 18 x 18 cells and
+       with its guard ring covers about 48,000 um2 against the 40,000 um2 array_area
+       row.
+     - medium
+     - The dummy edge is a strip of dummy source gates about 4 um wide. The unit cell
+       is drawn first and the placer takes its pitch from it, with a target of 11.8 um
+       or less.
+     - array_area row, not built yet (``idac_sky130:*``, ``idac_sg13g2:*``). Area
+       figure of the unit cell, due with the cascoded unit current source that the
+       foundation issue is building (``risprim:primitive:unit_source``).
+   * - R9
+     - Unit matching sized at exactly 1.4 % passes a 40-sample statistic only by
+       chance, and the Pelgrom coefficients differ between the kits (about 8.2 mV um
+       on sky130 and 7 mV um on SG13G2).
+     - medium
+     - MS is sized from each kit's own coefficient for a unit mismatch of 1.5 % (one
+       sigma) or better, about 29 um2 of gate on sky130 and 17 um2 on SG13G2. The
+       inl_monte_carlo row then holds with high probability.
+     - inl_monte_carlo row, not built yet (``idac_sky130:*``, ``idac_sg13g2:*``).
+       ``make mc`` with more runs, not built yet
+       (``risprim:bench:monte_carlo_target``).
+   * - R10
+     - At code 0 and ss_hot_low on sky130, 255 off switches of 0.42 x 0.5 um leak
+       8.7 nA in total, and switches of 1 x 0.5 um leak 17 nA, against the 5 nA
+       zero_code row.
+     - medium
+     - The switches are drawn at 0.42 x 1 um (about 10 pA each, on-drop near 11 mV).
+       At the ff hot crossing, where leakage is about five times higher, a zero-code
+       miss is listed if it occurs.
+     - zero_code row, not built yet (``idac_sky130:*``, ``idac_sg13g2:*``).
+       Crossings run, not built yet (``risprim:study:crossings``).
+   * - R11
+     - The hand cross-check of the gradient INL check compared magnitudes with
+       N E / 4 and left E undefined, so a flipped sign of the threshold-to-current
+       conversion still passed (1.661 against 1.662 LSB) and a factor of 2.3 stayed
+       unexplained.
+     - medium
+     - The check is compared with a gradient along y alone, units in row-major order,
+       and the signed INL at code 128 against +N E / 4, where E is the signed relative
+       current error of the first row against the array mean (3.05 against 2.87 LSB in
+       the planning model). A flipped sign, a factor of 2 or swapped x and y then fail.
+     - The gradient check's own test, not built yet
+       (``risprim:check:gradient_inl``).
+   * - R12
+     - In Monte Carlo of a multiplied sky130 device, the instance parameter mult only
+       divides the threshold spread and does not multiply the device. A netlist with
+       mult alone simulates one tenth of a tenfold device, and one with m alone gets
+       the spread of a single device.
+     - medium
+     - A multiplied device carries m and mult with the same value, and the
+       device-match test holds W, L and multiplicity between netlist and layout.
+     - Unit-source netlist and the device-match pytest
+       (``tests/test_device_match.py``), being built in the foundation issue
+       (``risprim:primitive:unit_source``, ``risprim:test:device_match``).
+   * - R13
+     - The requirements ask for LVS on SG13G2 with the kit's KLayout deck, but the plan
+       ran it from a make target outside ``make test``, where CI would not reach it.
+     - medium
+     - The SG13G2 KLayout LVS deck, run on the IDAC and the comparator, is part of
+       ``make test``.
+     - LVS step of ``make test`` in CI, not built yet
+       (``risprim:lvs:sg13g2_klayout``).
+
+
+2 Notes
+=======
+
+The review also kept the notes below, which are not findings.
+
+- Two independent hand estimates put the phase margin at code 1 and ss_hot_low near
+  70 deg (CX of 0.55 to 0.8 pF, full source conductance of MC), but an input pair in
+  weak inversion at 1 uA (gm1 near 28 uS) would lower it to about 53 deg, so the pair
+  is kept near a gm/ID of 10 /V.
+- Overhead stays within its budget at all three corners, since each branch is a
+  mirror of IREF and the tail current comes back through the folding sinks.
+- The planted comparator pair fault has to alter the drawn W or L of one input device
+  by over 1 % in the layout code only, because both views come from one parameter
+  record and a pair that is merely moved shows no property difference in LVS.
+- Without IREF, or before it arrives, all unit sources are off and IOUT sinks no
+  current.

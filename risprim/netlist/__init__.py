@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------
+# __init__.py: Hdl21 netlists of the primitives
+# ------------------------------------------------------------------
+
+import io
+from decimal import Decimal
+
+import hdl21 as h
+from hdl21.prefix import µ
+
+# ------------------------------------------------------------------
+# Device lines per kit
+# ------------------------------------------------------------------
+# sky130's models read w and l as bare numbers in um, while the SG13G2
+# models read metres, so sg13g2 sizes carry the micro prefix.
+
+
+def _sky130_device(line):
+    import sky130_hdl21 as sky130
+
+    fingers = line.fingers
+    params = sky130.Sky130MosParams(
+        w=Decimal(f"{line.w:g}"), l=Decimal(f"{line.l:g}"), nf=fingers,
+        m=line.multiplier, mult=line.multiplier)
+    if line.kind == "nmos":
+        return sky130.primitives.NMOS_5p5V_D10_STD(params)
+    return sky130.primitives.PMOS_5p5V_D10_STD(params)
+
+
+def _sg13g2_device(line):
+    import ihp_hdl21 as ihp
+
+    params = ihp.IhpMosHvParams(
+        w=Decimal(f"{line.w:g}") * µ, l=Decimal(f"{line.l:g}") * µ,
+        ng=line.fingers, m=line.multiplier)
+    if line.kind == "nmos":
+        return ihp.primitives.HV_NMOS(params)
+    return ihp.primitives.HV_PMOS(params)
+
+
+DEVICE = {"sky130": _sky130_device, "sg13g2": _sg13g2_device}
+
+
+def module(primitive):
+    """Hdl21 module of a primitive: its ports and device lines."""
+    make = DEVICE[primitive.kit.name]
+    target = h.Module(name=primitive.name)
+    nets = {}
+    for port in primitive.ports:
+        nets[port] = target.add(h.Port(name=port))
+    for line in primitive.devices:
+        for net in line.nets:
+            if net not in nets:
+                nets[net] = target.add(h.Signal(name=net))
+        drain, gate, source, bulk = (nets[n] for n in line.nets)
+        instance = make(line)(d=drain, g=gate, s=source, b=bulk)
+        target.add(instance, name=line.name)
+    return target
+
+
+def spice(primitive):
+    """SPICE text of a primitive's subcircuit."""
+    buffer = io.StringIO()
+    h.netlist(module(primitive), buffer, fmt="spice")
+    return buffer.getvalue()

@@ -1,0 +1,30 @@
+# ------------------------------------------------------------------
+# __init__.py: layout primitives with their netlists
+# ------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class DeviceLine:
+    """One device as the netlist writes it."""
+    name: str
+    kind: str           # "nmos" or "pmos"
+    w: float            # total width, um
+    l: float
+    fingers: int
+    nets: tuple         # drain, gate, source, bulk
+    multiplier: int = 1
+
+
+@dataclass
+class Primitive:
+    name: str
+    kit: object
+    canvas: object
+    ports: tuple        # port order of the subcircuit
+    devices: list = field(default_factory=list)
+
+    @property
+    def cell(self):
+        return self.canvas.cell

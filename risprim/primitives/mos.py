@@ -1,0 +1,205 @@
+# ------------------------------------------------------------------
+# mos.py: 5 V MOS unit layout generator
+# ------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from risprim.draw import Box, Canvas
+from risprim.primitives import DeviceLine, Primitive
+
+
+@dataclass(frozen=True)
+class MosParams:
+    kind: str           # "nmos" or "pmos"
+    w: float            # total width, um
+    l: float
+    fingers: int = 1
+
+
+@dataclass
+class Strip:
+    """A diffusion crossed by gates, with a contact column on every region."""
+    diffusion: Box
+    gates: list         # poly boxes over the diffusion
+    columns: list       # m1 boxes, one per source or drain region
+
+
+# ------------------------------------------------------------------
+# Diffusion strip
+# ------------------------------------------------------------------
+
+def region_width(kit):
+    return kit.size("contact") + 2 * kit.size("contact_gate_space")
+
+
+def end_width(kit):
+    return max(kit.size("diff_contact_enclosure") + kit.size("contact")
+               + kit.size("contact_gate_space"), kit.size("diff_overhang"))
+
+
+def draw_strip(canvas, device, width, lengths, x0=0.0, y0=0.0):
+    """Diffusion of one finger width with gates of the given lengths, left to right."""
+    kit = canvas.kit
+    inner = region_width(kit)
+    outer = end_width(kit)
+    enclosure = kit.size("diff_contact_enclosure")
+    endcap = kit.size("poly_endcap")
+
+    total = 2 * outer + sum(lengths) + inner * (len(lengths) - 1)
+    diffusion = canvas.rect(device.diffusion, Box(x0, y0, x0 + total, y0 + width))
+
+    gates, centres = [], [x0 + outer - kit.size("contact_gate_space") - kit.size("contact") / 2]
+    x = x0 + outer
+    for index, length in enumerate(lengths):
+        gates.append(canvas.rect("poly", Box(x, y0 - endcap, x + length, y0 + width + endcap)))
+        x += length
+        if index < len(lengths) - 1:
+            centres.append(x + inner / 2)
+            x += inner
+    centres.append(x + kit.size("contact_gate_space") + kit.size("contact") / 2)
+
+    columns = []
+    for centre in centres:
+        area = Box(centre - kit.size("contact") / 2, y0 + enclosure,
+                   centre + kit.size("contact") / 2, y0 + width - enclosure)
+        columns.append(canvas.contacts(area, vertical=True))
+    return Strip(diffusion, gates, columns)
+
+
+def gate_bar(canvas, strip, gates=None, above=True, inset=0.0):
+    """Poly bar joining gates beyond one edge of the diffusion, contacted to m1.
+
+    inset keeps the contacts that far in from the bar's ends, to leave room
+    for a wire rising beside a single-gate pad.
+    """
+    kit = canvas.kit
+    gates = strip.gates if gates is None else gates
+    enclosure = kit.size("poly_contact_enclosure")
+    size = kit.size("contact")
+    offset = max(kit.size("poly_endcap"),
+                 kit.size("poly_contact_diff_space") - enclosure)
+    height = size + 2 * enclosure
+    left = gates[0].x0
+    right = max(gates[-1].x1, left + height)
+    if above:
+        bar = Box(left, strip.diffusion.y1 + offset, right, strip.diffusion.y1 + offset + height)
+    else:
+        bar = Box(left, strip.diffusion.y0 - offset - height, right, strip.diffusion.y0 - offset)
+    canvas.rect("poly", bar)
+    for gate in gates:
+        if above:
+            canvas.rect("poly", Box(gate.x0, gate.y1 - 0.01, gate.x1, bar.y0 + 0.01))
+        else:
+            canvas.rect("poly", Box(gate.x0, bar.y1 - 0.01, gate.x1, gate.y0 + 0.01))
+    area = bar.grown(-enclosure)
+    if inset > enclosure:
+        area = Box(bar.x0 + inset, area.y0, bar.x1 - inset, area.y1)
+    metal = canvas.contacts(area, vertical=False)
+    if kit.size("npc_enclosure") > 0:
+        canvas.rect("npc", canvas.last_cuts.grown(kit.size("npc_enclosure")))
+    return bar, metal
+
+
+def tap_row(canvas, device, x0, x1, y_centre):
+    """Body tap of the device's well, as a horizontal row contacted to m1."""
+    kit = canvas.kit
+    half = kit.size("tap_width") / 2
+    tap = canvas.rect(device.tap, Box(x0, y_centre - half, x1, y_centre + half))
+    enclosure = kit.size("tap_contact_enclosure")
+    metal = canvas.contacts(Box(x0 + enclosure, y_centre - kit.size("contact") / 2,
+                                x1 - enclosure, y_centre + kit.size("contact") / 2),
+                            vertical=False)
+    metal = canvas.rect("m1", Box(x0, metal.y0, x1, metal.y1))
+    for layer, dx, dy in device.tap_implants:
+        canvas.rect(layer, tap.grown(dx, dy))
+    return tap, metal
+
+
+def wells(canvas, device, diffusion_boxes, tap_boxes):
+    """Implants over the diffusion, the n-well where needed, and the thick-oxide marker.
+
+    Implants of one device type are drawn as one box over all of its
+    diffusions, so that strips closer than the implant spacing merge.
+    """
+    kit = canvas.kit
+    channel = diffusion_boxes[0]
+    for box in diffusion_boxes[1:]:
+        channel = channel.union(box)
+    for layer, dx, dy in device.implants:
+        canvas.rect(layer, channel.grown(dx, dy))
+    everything = channel
+    for box in tap_boxes:
+        everything = everything.union(box)
+    oxide = everything.grown(kit.size("oxide_enclosure"))
+    if device.well:
+        well = everything.grown(kit.size("well_enclosure"))
+        canvas.rect(device.well, well)
+        oxide = oxide.union(well)
+    canvas.rect(kit.thick_oxide, oxide)
+
+
+def metal_extent(kit, device, width, lengths):
+    """Lowest and highest metal edge of a strip's contact columns, relative to its diffusion."""
+    probe = Canvas(kit, "probe")
+    strip = draw_strip(probe, device, width, lengths)
+    metals = [level.metal for level in kit.stack]
+    box = probe.bbox(metals)
+    return box.y0 - strip.diffusion.y0, box.y1 - strip.diffusion.y1
+
+
+# ------------------------------------------------------------------
+# MOS unit
+# ------------------------------------------------------------------
+
+def mos(kit, params, name=None):
+    """One MOS device with its fingers, gate bar, source and drain straps and body tap."""
+    device = kit.devices[params.kind]
+    if params.l < device.min_l or params.w / params.fingers < device.min_w:
+        raise ValueError(f"{params} is below the {kit.name} minimum size")
+    name = name or cell_name(params)
+    canvas = Canvas(kit, name)
+    finger = params.w / params.fingers
+    strip = draw_strip(canvas, device, finger, [params.l] * params.fingers)
+
+    # gate
+    _, gate_metal = gate_bar(canvas, strip, above=True)
+
+    # sources on even regions, strapped below
+    sources = strip.columns[0::2]
+    drains = strip.columns[1::2]
+    m1_space = kit.size("m1_space")
+    strap_top = min(c.y0 for c in drains) - m1_space
+    strap = Box(sources[0].x0, strap_top - 0.3, sources[-1].x1, strap_top)
+    canvas.rect("m1", strap)
+    for column in sources:
+        canvas.rect("m1", Box(column.x0, strap.y0, column.x1, column.y1))
+
+    # drains strapped on m2 across the diffusion
+    pads = [canvas.via("m1", "m2", c.cx, strip.diffusion.cy) for c in drains]
+    drain_strap = pads[0]["m2"]
+    for pad in pads[1:]:
+        drain_strap = drain_strap.union(pad["m2"])
+    canvas.rect("m2", drain_strap)
+
+    # body tap below the source strap
+    stack_m1 = kit.stack[-1]
+    tap_half_metal = max(kit.size("contact") / 2 + stack_m1.side, stack_m1.width / 2)
+    y_tap = min(strap.y0 - m1_space - tap_half_metal,
+                strip.diffusion.y0 - kit.size("diff_tap_space") - kit.size("tap_width") / 2)
+    tap, tap_metal = tap_row(canvas, device, strip.diffusion.x0, strip.diffusion.x1, y_tap)
+    wells(canvas, device, [strip.diffusion], [tap])
+
+    # pins
+    canvas.pin("D", "m2", drain_strap)
+    canvas.pin("G", "m1", gate_metal)
+    canvas.pin("S", "m1", strap)
+    canvas.pin("B", "m1", tap_metal)
+
+    line = DeviceLine("M0", params.kind, params.w, params.l, params.fingers, ("D", "G", "S", "B"))
+    return Primitive(name, kit, canvas, ("D", "G", "S", "B"), [line])
+
+
+def cell_name(params):
+    def number(value):
+        return f"{value:g}".replace(".", "p")
+    return f"{params.kind}_w{number(params.w)}_l{number(params.l)}_f{params.fingers}"

@@ -1,0 +1,90 @@
+# ------------------------------------------------------------------
+# test_netlist.py: Hdl21 netlists and their device units
+# ------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+from conftest import pdk_root
+
+from risprim.kit import load
+from risprim.netlist import spice
+from risprim.primitives import DeviceLine, Primitive
+
+
+def one_device(kit_name, kind="nmos", w=2.0, l=0.5, fingers=1, multiplier=1):
+    kit = load(kit_name)
+    line = DeviceLine("M0", kind, w, l, fingers, ("D", "G", "S", "B"), multiplier)
+    return Primitive(f"{kind}_test", kit, None, ("D", "G", "S", "B"), [line])
+
+
+def parameters(text):
+    return dict(re.findall(r"(\w+)='([^']*)'", text))
+
+
+def test_sky130_sizes_are_bare_micrometres():
+    values = parameters(spice(one_device("sky130", w=4.0, l=7.25, fingers=2)))
+    assert values["w"] == "4" and values["l"] == "7.25" and values["nf"] == "2"
+
+
+def test_sky130_multiplier_sets_m_and_mult():
+    values = parameters(spice(one_device("sky130", multiplier=3)))
+    assert values["m"] == "3" and values["mult"] == "3"
+
+
+def test_sg13g2_sizes_carry_micro():
+    values = parameters(spice(one_device("sg13g2", w=3.0, l=5.7, fingers=2)))
+    assert values["w"] == "3u" and values["l"] == "5.7u" and values["ng"] == "2"
+
+
+def test_subcircuit_keeps_port_order():
+    text = spice(one_device("sg13g2"))
+    header = re.search(r"\.SUBCKT nmos_test\s*\n\+ ([^\n]*)", text)
+    assert header.group(1).split() == ["D", "G", "S", "B"]
+
+
+# ------------------------------------------------------------------
+# Units against the models
+# ------------------------------------------------------------------
+# A device of twice the width must carry twice the current at the
+# same bias. A wrong unit gives no model bin or a current far off.
+
+def drain_current(kit_name, width, folder):
+    primitive = one_device(kit_name, w=width, l=1.0)
+    root = pdk_root()
+    if kit_name == "sky130":
+        models = f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    else:
+        models = f".lib {root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt"
+        shutil.copy(root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    deck = f"""* drain current of one device
+{models}
+{spice(primitive)}
+xdut d g 0 0 nmos_test
+vd d 0 3.3
+vg g 0 1.5
+.control
+set num_threads=1
+op
+print -i(vd)
+.endc
+.end
+"""
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK_ROOT=str(root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                         text=True, timeout=300, env=environment)
+    found = re.search(r"-i\(vd\) = ([-+0-9.eE]+)", run.stdout)
+    assert run.returncode == 0 and found, run.stdout[-2000:] + run.stderr[-2000:]
+    return float(found.group(1))
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_current_scales_with_width(tmp_path, kit_name):
+    narrow = drain_current(kit_name, 2.0, tmp_path)
+    wide = drain_current(kit_name, 4.0, tmp_path)
+    assert 10e-6 < narrow < 2e-3
+    assert wide / narrow == pytest.approx(2.0, rel=0.05)
