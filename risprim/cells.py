@@ -8,13 +8,16 @@ from risprim.primitives.unit_source import array_unit, reference_unit, unit_sour
 # ------------------------------------------------------------------
 # MOS units
 # ------------------------------------------------------------------
-# One finger at the smallest 5 V length, and four fingers at 1 um.
+# One finger at the smallest 5 V length, four fingers at 1 um, and
+# edge dummies beside an odd and an even finger count.
 
 MOS_CELLS = (
     MosParams("nmos", 2.0, 0.5, 1),
     MosParams("nmos", 8.0, 1.0, 4),
     MosParams("pmos", 2.0, 0.5, 1),
     MosParams("pmos", 8.0, 1.0, 4),
+    MosParams("nmos", 6.0, 1.0, 3, dummies=True),
+    MosParams("pmos", 8.0, 1.0, 4, dummies=True),
 )
 
 

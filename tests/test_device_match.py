@@ -99,3 +99,11 @@ def test_layout_matches_netlist(build_root, kit_name, primitive):
     assert run.returncode == 0, run.stdout + run.stderr
     extracted = read_devices(build_root / "extracted" / f"{primitive.name}.spice", kit)
     assert compare(expected_devices(kit, primitive.devices), extracted) == []
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_configuration_lists_every_test_cell(kit_name):
+    import tomllib
+
+    config = tomllib.loads((ROOT / "signoff" / f"primitives_{kit_name}.toml").read_text())
+    assert config["library"]["cells"] == [p.name for p in primitive_cells(load(kit_name))]

@@ -14,6 +14,7 @@ class MosParams:
     w: float            # total width, um
     l: float
     fingers: int = 1
+    dummies: bool = False   # one shorted gate at each end of the diffusion
 
 
 @dataclass
@@ -152,24 +153,45 @@ def metal_extent(kit, device, width, lengths):
 # ------------------------------------------------------------------
 
 def mos(kit, params, name=None):
-    """One MOS device with its fingers, gate bar, source and drain straps and body tap."""
+    """One MOS device with its fingers, gate bar, source and drain straps and body tap.
+
+    With dummies, one more gate of the same length stands at each end of the
+    diffusion, tied to the source, and its outer region takes the net of the
+    region beside it, so that LVS sees a shorted device.
+    """
     device = kit.devices[params.kind]
     if params.l < device.min_l or params.w / params.fingers < device.min_w:
         raise ValueError(f"{params} is below the {kit.name} minimum size")
     name = name or cell_name(params)
     canvas = Canvas(kit, name)
     finger = params.w / params.fingers
-    strip = draw_strip(canvas, device, finger, [params.l] * params.fingers)
+    extra = 1 if params.dummies else 0
+    lengths = [params.l] * (params.fingers + 2 * extra)
+    strip = draw_strip(canvas, device, finger, lengths)
+    gates = strip.gates[extra:len(strip.gates) - extra]
+    regions = strip.columns[extra:len(strip.columns) - extra]
 
     # gate
-    _, gate_metal = gate_bar(canvas, strip, above=True)
+    _, gate_metal = gate_bar(canvas, strip, gates=gates, above=True)
 
-    # sources on even regions, strapped below
-    sources = strip.columns[0::2]
-    drains = strip.columns[1::2]
+    # sources on even regions, drains on odd ones
+    sources = regions[0::2]
+    drains = regions[1::2]
+    if params.dummies:
+        sources = [strip.columns[0]] + sources
+        (sources if len(regions) % 2 else drains).append(strip.columns[-1])
+
+    # source strap below, joined by the dummy gates
     m1_space = kit.size("m1_space")
     strap_top = min(c.y0 for c in drains) - m1_space
-    strap = Box(sources[0].x0, strap_top - 0.3, sources[-1].x1, strap_top)
+    strap = Box(sources[0].x0, strap_top - 0.3, max(c.x1 for c in sources), strap_top)
+    tap_limit = strip.gates[0].y0 - kit.size("poly_diff_space")
+    for dummy in (strip.gates[:extra] + strip.gates[len(strip.gates) - extra:]):
+        bar, pad = gate_bar(canvas, strip, gates=[dummy], above=False)
+        strap = strap.union(Box(pad.x0, min(strap.y0, pad.y0), pad.x1, strap.y1))
+        contact_bottom = bar.y0 + kit.size("poly_contact_enclosure")
+        tap_limit = min(tap_limit, bar.y0 - kit.size("poly_diff_space"),
+                        contact_bottom - kit.size("poly_contact_diff_space"))
     canvas.rect("m1", strap)
     for column in sources:
         canvas.rect("m1", Box(column.x0, strap.y0, column.x1, column.y1))
@@ -183,9 +205,11 @@ def mos(kit, params, name=None):
 
     # body tap below the source strap
     stack_m1 = kit.stack[-1]
+    tap_half = kit.size("tap_width") / 2
     tap_half_metal = max(kit.size("contact") / 2 + stack_m1.side, stack_m1.width / 2)
     y_tap = min(strap.y0 - m1_space - tap_half_metal,
-                strip.diffusion.y0 - kit.size("diff_tap_space") - kit.size("tap_width") / 2)
+                strip.diffusion.y0 - kit.size("diff_tap_space") - tap_half,
+                tap_limit - tap_half)
     tap, tap_metal = tap_row(canvas, device, strip.diffusion.x0, strip.diffusion.x1, y_tap)
     wells(canvas, device, [strip.diffusion], [tap])
 
@@ -195,11 +219,16 @@ def mos(kit, params, name=None):
     canvas.pin("S", "m1", strap)
     canvas.pin("B", "m1", tap_metal)
 
-    line = DeviceLine("M0", params.kind, params.w, params.l, params.fingers, ("D", "G", "S", "B"))
-    return Primitive(name, kit, canvas, ("D", "G", "S", "B"), [line])
+    lines = [DeviceLine("M0", params.kind, params.w, params.l, params.fingers, ("D", "G", "S", "B"))]
+    if params.dummies:
+        right = "D" if params.fingers % 2 else "S"
+        lines.append(DeviceLine("MDL", params.kind, finger, params.l, 1, ("S", "S", "S", "B")))
+        lines.append(DeviceLine("MDR", params.kind, finger, params.l, 1, (right, "S", right, "B")))
+    return Primitive(name, kit, canvas, ("D", "G", "S", "B"), lines)
 
 
 def cell_name(params):
     def number(value):
         return f"{value:g}".replace(".", "p")
-    return f"{params.kind}_w{number(params.w)}_l{number(params.l)}_f{params.fingers}"
+    suffix = "_d" if params.dummies else ""
+    return f"{params.kind}_w{number(params.w)}_l{number(params.l)}_f{params.fingers}{suffix}"
