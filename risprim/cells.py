@@ -2,6 +2,10 @@
 # cells.py: test cells that sign-off judges, per kit
 # ------------------------------------------------------------------
 
+from risprim.primitives.diff_pair import PairParams, diff_pair
+from risprim.primitives.dummy_edge import edged_cell
+from risprim.primitives.guard_ring import ringed_mos
+from risprim.primitives.mirror import MirrorParams, mirror
 from risprim.primitives.mos import MosParams, cell_name, mos
 from risprim.primitives.unit_source import array_unit, reference_unit, unit_source
 
@@ -21,13 +25,36 @@ MOS_CELLS = (
 )
 
 
+# ------------------------------------------------------------------
+# Pairs and mirrors
+# ------------------------------------------------------------------
+# The mirror is the 1:4 cell of the mirror_ratio row: units of two
+# fingers of 2/2 um, so 2 uA puts the reference near moderate inversion.
+
+PAIR_CELLS = {
+    "pair_abba_n":  PairParams("nmos", 4.0, 1.0, "abba"),
+    "pair_cross_p": PairParams("pmos", 4.0, 1.0, "cross"),
+}
+
+MIRROR_CELLS = {
+    "mirror_1to4": MirrorParams("nmos", 4.0, 2.0, reference=1, output=4),
+}
+
+
 def primitive_cells(kit):
     """Every primitive test cell of one kit, in sign-off order."""
     cells = [mos(kit, params) for params in MOS_CELLS]
     cells.append(unit_source(kit, array_unit(kit), "unit_array"))
     cells.append(unit_source(kit, reference_unit(kit), "unit_reference"))
+    cells.append(ringed_mos(kit, MosParams("nmos", 8.0, 1.0, 4), "p"))
+    cells.append(ringed_mos(kit, MosParams("pmos", 8.0, 1.0, 4), "n"))
+    cells.append(edged_cell(kit, unit_source(kit, array_unit(kit), "unit_core"), "unit_array_edge"))
+    cells += [diff_pair(kit, params, name) for name, params in PAIR_CELLS.items()]
+    cells += [mirror(kit, params, name) for name, params in MIRROR_CELLS.items()]
     return cells
 
 
 def primitive_names():
-    return [cell_name(params) for params in MOS_CELLS] + ["unit_array", "unit_reference"]
+    return ([cell_name(params) for params in MOS_CELLS] + ["unit_array", "unit_reference"]
+            + ["nmos_w8_l1_f4_ring", "pmos_w8_l1_f4_ring", "unit_array_edge"]
+            + list(PAIR_CELLS) + list(MIRROR_CELLS))

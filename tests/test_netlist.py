@@ -25,14 +25,15 @@ def parameters(text):
     return dict(re.findall(r"(\w+)='([^']*)'", text))
 
 
-def test_sky130_sizes_are_bare_micrometres():
+def test_sky130_sizes_are_bare_micrometres_per_finger():
     values = parameters(spice(one_device("sky130", w=4.0, l=7.25, fingers=2)))
-    assert values["w"] == "4" and values["l"] == "7.25" and values["nf"] == "2"
+    assert values["w"] == "2" and values["l"] == "7.25" and values["nf"] == "1"
+    assert values["m"] == "2" and values["mult"] == "2"
 
 
 def test_sky130_multiplier_sets_m_and_mult():
-    values = parameters(spice(one_device("sky130", multiplier=3)))
-    assert values["m"] == "3" and values["mult"] == "3"
+    values = parameters(spice(one_device("sky130", fingers=2, multiplier=3)))
+    assert values["m"] == "6" and values["mult"] == "6"
 
 
 def test_sg13g2_sizes_carry_micro():

@@ -156,8 +156,12 @@ class Canvas:
             metal = self.rect(level.metal, metal_box)
         return metal
 
-    def via(self, lower, upper, x, y, vertical=True):
-        """One via between two metals, centred on (x, y); returns the pad boxes by metal."""
+    def via(self, lower, upper, x, y, vertical=True, lengthen=True):
+        """One via between two metals, centred on (x, y); returns the pad boxes by metal.
+
+        Pads are stretched to the metals' minimum area unless lengthen is
+        False, for pads that the caller joins into longer wires.
+        """
         names = ["m1"] + [v.metal for v in self.kit.vias]
         first, last = names.index(lower), names.index(upper)
         pads = {}
@@ -170,9 +174,14 @@ class Canvas:
                 pad = cut.grown(side, end) if vertical else cut.grown(end, side)
                 pads[metal] = pads[metal].union(pad) if metal in pads else pad
         for metal, pad in pads.items():
-            level = self._level(metal)
-            pads[metal] = self.rect(metal, self._lengthen(pad, level.area, True))
+            if lengthen:
+                pad = self._lengthen(pad, self._level(metal).area, vertical)
+            pads[metal] = self.rect(metal, pad)
         return pads
+
+    def stretch(self, metal, box, vertical=False):
+        """Draw a wire stretched along its run to the metal's minimum area."""
+        return self.rect(metal, self._lengthen(box, self._level(metal).area, vertical))
 
     def _lengthen(self, box, area, vertical):
         """Stretch a metal along its run until it meets the minimum area."""
@@ -213,3 +222,22 @@ class Canvas:
 
     def write(self, path):
         self.layout.write(str(path))
+
+    # ------------------------------------------------------------------
+    # Turned instances
+    # ------------------------------------------------------------------
+
+    def place_turned(self, other, dx=0.0, dy=0.0, turns=0):
+        """Instance another canvas's cell turned by quarter turns anticlockwise, then moved (um)."""
+        trans = db.Trans(turns % 4, False, self.dbu(dx), self.dbu(dy))
+        self.cell.insert(db.CellInstArray(other.cell.cell_index(), trans))
+
+
+def turned(box, turns=0, dx=0.0, dy=0.0):
+    """A box as place_turned puts it: turned about the origin, then moved."""
+    corners = [(box.x0, box.y0), (box.x1, box.y1)]
+    for _ in range(turns % 4):
+        corners = [(-y, x) for x, y in corners]
+    xs = [x + dx for x, _ in corners]
+    ys = [y + dy for _, y in corners]
+    return Box(min(xs), min(ys), max(xs), max(ys))

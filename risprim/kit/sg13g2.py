@@ -67,6 +67,7 @@ RULES = {
     "Mn.c":   0.005,
     "Mn.c1":  0.05,
     "Mn.d":   0.144,
+    "pSD.b":  0.31,     # pSD spacing
     "pSD.c":  0.18,     # pSD enclosure of P+ Activ
     "pSD.d":  0.18,     # pSD to N+ Activ
     "pSD.i1": 0.40,     # pSD enclosure of a thick-oxide PMOS gate
@@ -81,6 +82,8 @@ RULES = {
 # ------------------------------------------------------------------
 # Drawing values
 # ------------------------------------------------------------------
+# ring_space keeps a tap ring, or a dummy edge, far enough from the
+# diffusion beside it that the implants over both keep their spacing.
 
 GEOMETRY = {
     "contact":                RULES["Cnt.a"],
@@ -105,6 +108,7 @@ GEOMETRY = {
     "tap_distance":           RULES["LU.a"],
     "m1_space":               RULES["M1.b"],
     "m2_space":               RULES["Mn.b"],
+    "ring_space":             2 * RULES["pSD.c"] + RULES["pSD.b"],
 }
 
 # ------------------------------------------------------------------

@@ -93,6 +93,7 @@ RULES = {
     "m2.6":        0.0676,
     "nsd.10b":     0.0701,  # tap area
     "nsdm.enc":    0.125,
+    "psdm.1":      0.38,    # psdm and nsdm spacing
     "hvi.1":       0.60,
     "hvi.enc":     0.185,   # hvi enclosure of MV diffusion and tap
     "hvntm.1":     0.70,
@@ -107,6 +108,8 @@ RULES = {
 # ------------------------------------------------------------------
 # Drawing values
 # ------------------------------------------------------------------
+# ring_space keeps a tap ring, or a dummy edge, far enough from the
+# diffusion beside it that the implants over both keep their spacing.
 
 GEOMETRY = {
     "contact":               RULES["licon.1"],
@@ -131,6 +134,7 @@ GEOMETRY = {
     "tap_distance":          RULES["LU.2"],
     "m1_space":              RULES["m1.2"],
     "m2_space":              RULES["m2.2"],
+    "ring_space":            2 * RULES["nsdm.enc"] + RULES["psdm.1"],
 }
 
 # ------------------------------------------------------------------

@@ -13,15 +13,22 @@ from hdl21.prefix import µ
 # ------------------------------------------------------------------
 # sky130's models read w and l as bare numbers in um, while the SG13G2
 # models read metres, so sg13g2 sizes carry the micro prefix.
+#
+# sky130 fingers are written as one finger's width with m and mult set
+# to the finger count. Written with nf, a wide device falls into another
+# model bin than its fingers do (w=16 nf=8 carried 7 % more current than
+# eight devices of w=2 at 0.9 V), while the extracted layout holds one
+# device per finger. mult equals m because the model's mult only scales
+# the mismatch.
 
 
 def _sky130_device(line):
     import sky130_hdl21 as sky130
 
-    fingers = line.fingers
+    count = line.fingers * line.multiplier
     params = sky130.Sky130MosParams(
-        w=Decimal(f"{line.w:g}"), l=Decimal(f"{line.l:g}"), nf=fingers,
-        m=line.multiplier, mult=line.multiplier)
+        w=Decimal(f"{line.w / line.fingers:g}"), l=Decimal(f"{line.l:g}"), nf=1,
+        m=count, mult=count)
     if line.kind == "nmos":
         return sky130.primitives.NMOS_5p5V_D10_STD(params)
     return sky130.primitives.PMOS_5p5V_D10_STD(params)

@@ -67,11 +67,13 @@ def draw_strip(canvas, device, width, lengths, x0=0.0, y0=0.0):
     return Strip(diffusion, gates, columns)
 
 
-def gate_bar(canvas, strip, gates=None, above=True, inset=0.0):
+def gate_bar(canvas, strip, gates=None, above=True, inset=0.0, clear=False, lower=0.0):
     """Poly bar joining gates beyond one edge of the diffusion, contacted to m1.
 
     inset keeps the contacts that far in from the bar's ends, to leave room
-    for a wire rising beside a single-gate pad.
+    for a wire rising beside a single-gate pad. clear moves the bar beyond
+    the endcaps of gates that it does not join, and lower moves it that
+    much further out.
     """
     kit = canvas.kit
     gates = strip.gates if gates is None else gates
@@ -79,6 +81,9 @@ def gate_bar(canvas, strip, gates=None, above=True, inset=0.0):
     size = kit.size("contact")
     offset = max(kit.size("poly_endcap"),
                  kit.size("poly_contact_diff_space") - enclosure)
+    if clear:
+        offset = max(offset, kit.size("poly_endcap") + kit.size("poly_space"))
+    offset += lower
     height = size + 2 * enclosure
     left = gates[0].x0
     right = max(gates[-1].x1, left + height)
@@ -116,20 +121,23 @@ def tap_row(canvas, device, x0, x1, y_centre):
     return tap, metal
 
 
-def wells(canvas, device, diffusion_boxes, tap_boxes):
-    """Implants over the diffusion, the n-well where needed, and the thick-oxide marker.
+def implants(canvas, device, diffusion_boxes):
+    """Implants of one device type as one box over all of the given diffusions.
 
-    Implants of one device type are drawn as one box over all of its
-    diffusions, so that strips closer than the implant spacing merge.
+    One box lets strips closer than the implant spacing merge.
     """
-    kit = canvas.kit
     channel = diffusion_boxes[0]
     for box in diffusion_boxes[1:]:
         channel = channel.union(box)
     for layer, dx, dy in device.implants:
         canvas.rect(layer, channel.grown(dx, dy))
-    everything = channel
-    for box in tap_boxes:
+
+
+def oxide_and_well(canvas, device, boxes):
+    """One n-well where the device needs it, and one thick-oxide box, over all boxes."""
+    kit = canvas.kit
+    everything = boxes[0]
+    for box in boxes[1:]:
         everything = everything.union(box)
     oxide = everything.grown(kit.size("oxide_enclosure"))
     if device.well:
@@ -137,6 +145,12 @@ def wells(canvas, device, diffusion_boxes, tap_boxes):
         canvas.rect(device.well, well)
         oxide = oxide.union(well)
     canvas.rect(kit.thick_oxide, oxide)
+
+
+def wells(canvas, device, diffusion_boxes, tap_boxes):
+    """Implants over the diffusion, the n-well where needed, and the thick-oxide marker."""
+    implants(canvas, device, diffusion_boxes)
+    oxide_and_well(canvas, device, diffusion_boxes + tap_boxes)
 
 
 def metal_extent(kit, device, width, lengths):
