@@ -7,7 +7,8 @@ from risprim.primitives.dummy_edge import edged_cell
 from risprim.primitives.guard_ring import ringed_mos
 from risprim.primitives.mirror import MirrorParams, mirror
 from risprim.primitives.mos import MosParams, cell_name, mos
-from risprim.primitives.unit_source import array_unit, reference_unit, unit_source
+from risprim.primitives.placer import unit_array
+from risprim.primitives.unit_source import array_tile, reference_unit, unit_source
 
 # ------------------------------------------------------------------
 # MOS units
@@ -44,17 +45,18 @@ MIRROR_CELLS = {
 def primitive_cells(kit):
     """Every primitive test cell of one kit, in sign-off order."""
     cells = [mos(kit, params) for params in MOS_CELLS]
-    cells.append(unit_source(kit, array_unit(kit), "unit_array"))
+    cells.append(array_tile(kit, "a", "unit_array").primitive)
     cells.append(unit_source(kit, reference_unit(kit), "unit_reference"))
     cells.append(ringed_mos(kit, MosParams("nmos", 8.0, 1.0, 4), "p"))
     cells.append(ringed_mos(kit, MosParams("pmos", 8.0, 1.0, 4), "n"))
-    cells.append(edged_cell(kit, unit_source(kit, array_unit(kit), "unit_core"), "unit_array_edge"))
+    cells.append(edged_cell(kit, array_tile(kit, "a", "unit_core").primitive, "unit_array_edge"))
     cells += [diff_pair(kit, params, name) for name, params in PAIR_CELLS.items()]
     cells += [mirror(kit, params, name) for name, params in MIRROR_CELLS.items()]
+    cells.append(unit_array(kit).primitive)
     return cells
 
 
 def primitive_names():
     return ([cell_name(params) for params in MOS_CELLS] + ["unit_array", "unit_reference"]
             + ["nmos_w8_l1_f4_ring", "pmos_w8_l1_f4_ring", "unit_array_edge"]
-            + list(PAIR_CELLS) + list(MIRROR_CELLS))
+            + list(PAIR_CELLS) + list(MIRROR_CELLS) + ["idac_array"])

@@ -98,7 +98,7 @@ def test_layout_matches_netlist(build_root, kit_name, primitive):
                          capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
     extracted = read_devices(build_root / "extracted" / f"{primitive.name}.spice", kit)
-    assert compare(expected_devices(kit, primitive.devices), extracted) == []
+    assert compare(expected_devices(kit, primitive.all_devices()), extracted) == []
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])

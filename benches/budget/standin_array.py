@@ -15,7 +15,7 @@ import klayout.db as db
 from risprim.draw import Canvas
 from risprim.kit import load
 from risprim.netlist import spice
-from risprim.primitives.unit_source import array_unit, unit_source
+from risprim.primitives.unit_source import array_tile
 
 SIDE = 16
 
@@ -27,7 +27,7 @@ def net(port, index):
 
 def build(kit_name, folder):
     kit = load(kit_name)
-    unit = unit_source(kit, array_unit(kit), "unit_array")
+    unit = array_tile(kit, "a", "unit_array").primitive
     box = unit.canvas.bbox()
     pitch_x = kit.snap(box.width + 1.0)
     pitch_y = kit.snap(box.height + 1.0)

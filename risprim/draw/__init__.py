@@ -164,6 +164,7 @@ class Canvas:
         """
         names = ["m1"] + [v.metal for v in self.kit.vias]
         first, last = names.index(lower), names.index(upper)
+        x, y = self.kit.snap(x), self.kit.snap(y)
         pads = {}
         for level in self.kit.vias[first:last]:
             cut = Box(x - level.size / 2, y - level.size / 2, x + level.size / 2, y + level.size / 2)

@@ -131,11 +131,13 @@ DEVICES = {
 # ------------------------------------------------------------------
 # Array unit
 # ------------------------------------------------------------------
+# gm_id is MS's gm/ID in 1/V at 0.5 uA and VDS = 0.4 V at tt, from a DC
+# sweep of the gate (tests/test_gradient_inl.py repeats it).
 # MS is sized for a unit mismatch near 1.5 % from the kit's Pelgrom
 # coefficient of about 7 mV um, which needs 17 um2 of gate.
 
 UNIT = {"source_w": 3.0, "source_l": 5.7, "cascode_l": 1.0,
-        "switch_w": 0.42, "switch_l": 1.0}
+        "switch_w": 0.42, "switch_l": 1.0, "gm_id": 10.8}
 
 KIT = Kit(
     name="sg13g2",
@@ -155,6 +157,10 @@ KIT = Kit(
             area=RULES["Mn.d"],
             below_side=RULES["V1.c"], below_end=RULES["V1.c1"]),
         Cut("via2", "m3", size=RULES["V1.a"], space=RULES["V1.b"],
+            side=RULES["Mn.c"], end=RULES["Mn.c1"], width=RULES["Mn.a"],
+            area=RULES["Mn.d"],
+            below_side=RULES["Mn.c"], below_end=RULES["Mn.c1"]),
+        Cut("via3", "m4", size=RULES["V1.a"], space=RULES["V1.b"],
             side=RULES["Mn.c"], end=RULES["Mn.c1"], width=RULES["Mn.a"],
             area=RULES["Mn.d"],
             below_side=RULES["Mn.c"], below_end=RULES["Mn.c1"]),

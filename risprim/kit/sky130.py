@@ -159,11 +159,13 @@ DEVICES = {
 # ------------------------------------------------------------------
 # Array unit
 # ------------------------------------------------------------------
+# gm_id is MS's gm/ID in 1/V at 0.5 uA and VDS = 0.4 V at tt, from a DC
+# sweep of the gate (tests/test_gradient_inl.py repeats it).
 # MS is sized for a unit mismatch near 1.5 % from the kit's Pelgrom
 # coefficient of about 8.2 mV um, which needs 29 um2 of gate.
 
 UNIT = {"source_w": 4.0, "source_l": 7.25, "cascode_l": 1.0,
-        "switch_w": 0.42, "switch_l": 1.0}
+        "switch_w": 0.42, "switch_l": 1.0, "gm_id": 12.1}
 
 KIT = Kit(
     name="sky130",
@@ -185,6 +187,9 @@ KIT = Kit(
         Cut("via2", "m3", size=0.20, space=0.20, side=0.065, end=0.065, width=0.30,
             area=0.24,
             below_side=0.04, below_end=0.085),
+        Cut("via3", "m4", size=0.20, space=0.20, side=0.065, end=0.065, width=0.30,
+            area=0.24,
+            below_side=0.06, below_end=0.09),
     ),
     rules=RULES,
     geometry=GEOMETRY,

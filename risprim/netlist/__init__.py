@@ -48,20 +48,30 @@ def _sg13g2_device(line):
 DEVICE = {"sky130": _sky130_device, "sg13g2": _sg13g2_device}
 
 
-def module(primitive):
-    """Hdl21 module of a primitive: its ports and device lines."""
+def module(primitive, done=None):
+    """Hdl21 module of a primitive: its ports, device lines and subcell instances."""
+    done = {} if done is None else done
+    if primitive.name in done:
+        return done[primitive.name]
     make = DEVICE[primitive.kit.name]
     target = h.Module(name=primitive.name)
     nets = {}
+
+    def net(name):
+        if name not in nets:
+            nets[name] = target.add(h.Signal(name=name))
+        return nets[name]
+
     for port in primitive.ports:
         nets[port] = target.add(h.Port(name=port))
     for line in primitive.devices:
-        for net in line.nets:
-            if net not in nets:
-                nets[net] = target.add(h.Signal(name=net))
-        drain, gate, source, bulk = (nets[n] for n in line.nets)
+        drain, gate, source, bulk = (net(n) for n in line.nets)
         instance = make(line)(d=drain, g=gate, s=source, b=bulk)
         target.add(instance, name=line.name)
+    for name, sub, connections in primitive.instances:
+        child = module(sub, done)
+        target.add(child(**{port: net(connections[port]) for port in sub.ports}), name=name)
+    done[primitive.name] = target
     return target
 
 

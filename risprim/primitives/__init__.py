@@ -24,7 +24,15 @@ class Primitive:
     canvas: object
     ports: tuple        # port order of the subcircuit
     devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)   # (name, Primitive, {port: net})
 
     @property
     def cell(self):
         return self.canvas.cell
+
+    def all_devices(self):
+        """Device lines of the primitive and of every subcell instance, flattened."""
+        lines = list(self.devices)
+        for _, sub, _ in self.instances:
+            lines += sub.all_devices()
+        return lines

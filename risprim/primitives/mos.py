@@ -115,7 +115,10 @@ def tap_row(canvas, device, x0, x1, y_centre):
     metal = canvas.contacts(Box(x0 + enclosure, y_centre - kit.size("contact") / 2,
                                 x1 - enclosure, y_centre + kit.size("contact") / 2),
                             vertical=False)
-    metal = canvas.rect("m1", Box(x0, metal.y0, x1, metal.y1))
+    # every metal of the stack runs the full length, so that rows abut
+    for level in kit.stack:
+        half_metal = max(level.size / 2 + level.side, level.width / 2)
+        metal = canvas.rect(level.metal, Box(x0, y_centre - half_metal, x1, y_centre + half_metal))
     for layer, dx, dy in device.tap_implants:
         canvas.rect(layer, tap.grown(dx, dy))
     return tap, metal

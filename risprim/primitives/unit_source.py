@@ -6,8 +6,12 @@ from dataclasses import dataclass
 
 from risprim.draw import Box, Canvas
 from risprim.primitives import DeviceLine, Primitive
-from risprim.primitives.mos import (draw_strip, gate_bar, metal_extent, region_width, tap_row,
-                                    wells)
+from risprim.primitives.mos import (draw_strip, gate_bar, implants, metal_extent, oxide_and_well,
+                                    region_width, tap_row, wells)
+
+# Space between the MS diffusions of neighbouring tiles: the n-tip
+# implant over each (0.185 um beyond it on sky130) must keep 0.7 um.
+ARRAY_SPACE = 1.1
 
 
 @dataclass(frozen=True)
@@ -32,7 +36,7 @@ def reference_unit(kit):
 
 
 def unit_source(kit, params, name):
-    """MS over a body tap, with MK in the same diffusion and the switch strip above."""
+    """MS over a body tap, with MK in the same diffusion when a cascode length is given."""
     device = kit.devices["nmos"]
     canvas = Canvas(kit, name)
     m1_space = kit.size("m1_space")
@@ -56,7 +60,7 @@ def unit_source(kit, params, name):
     diffusions = [strip.diffusion]
     ports = {"VBN": ("m1", pads[0][1])}
     devices = [DeviceLine("MS", "nmos", params.source_w, params.source_l, 1,
-                          ("N" if params.cascode_l or params.switches else "D", "VBN", "VSS", "VSS"))]
+                          ("N" if params.cascode_l else "D", "VBN", "VSS", "VSS"))]
     drain_column = strip.columns[1]
     if params.cascode_l:
         ports["VBC"] = ("m1", pads[1][1])
@@ -64,16 +68,7 @@ def unit_source(kit, params, name):
                                   ("D", "VBC", "N", "VSS")))
         drain_column = strip.columns[2]
 
-    if params.switches:
-        switch_pins, switch_box, switch_devices = _switch_strip(canvas, device, params, strip, top,
-                                                                drain_column)
-        ports.update(switch_pins)
-        diffusions.append(switch_box)
-        devices += switch_devices
-    elif params.cascode_l:
-        ports["D"] = ("m1", drain_column)
-    else:
-        ports["D"] = ("m1", drain_column)
+    ports["D"] = ("m1", drain_column)
 
     # source to the tap
     right = max(box.x1 for box in diffusions)
@@ -83,50 +78,160 @@ def unit_source(kit, params, name):
     ports["VSS"] = ("m1", tap_metal)
     wells(canvas, device, diffusions, [tap])
 
-    order = [p for p in ("X", "D", "F", "A", "C", "VBN", "VBC", "VSS") if p in ports]
+    order = [p for p in ("D", "VBN", "VBC", "VSS") if p in ports]
     for port in order:
         metal, box = ports[port]
         canvas.pin(port, metal, box)
     return Primitive(name, kit, canvas, tuple(order), devices)
 
 
-def _switch_strip(canvas, device, params, strip, top, drain_column):
-    """MWF beside the series pair MWA and MWC: regions N, X, M, N under gates F, A, C."""
-    kit = canvas.kit
+# ------------------------------------------------------------------
+# Array tile
+# ------------------------------------------------------------------
+# The array form of the unit, drawn as a tile that abuts on its pitch.
+# Bottom to top: the body tap (VSS), MS, the VBN strap, the N link,
+# the switch strip N0 C M A X F N1, the gate pads, the four m2 row
+# tracks (F and A of the left-half row, then of the right-half row),
+# and the via stacks of C and X to their m3 column tracks. MWC joins N0
+# and M, MWA M and X, MWF X and N1, so N1 sits straight above the MS
+# drain.
+
+TRACKS = ("F_a", "A_a", "F_b", "A_b")
+
+
+@dataclass
+class Tile:
+    primitive: Primitive
+    pitch: tuple            # (x, y), um
+    tracks: dict            # m2 row track name -> Box across the tile
+    columns: dict           # m3 column track name (X, C, VSS) -> Box along the tile
+
+
+def array_tile(kit, half="a", name=None, params=None, layout=None, pins=True):
+    """The array unit as a tile; its F and A pads rise to the tracks of its half row.
+
+    A tile placed in the array carries no pins, because the array's
+    flattened layout must hold no label but its own.
+    """
+    params = params or array_unit(kit)
+    device = kit.devices["nmos"]
+    name = name or f"unit_tile_{half}"
+    canvas = Canvas(kit, name, layout)
+    m1_space, m2_space = kit.size("m1_space"), kit.size("m2_space")
+    stack_m1 = kit.stack[-1]
+    via1 = kit.vias[0]
+
+    # MS over the tap row, with the tile's side margin
+    margin = kit.snap(kit.size("diff_space") / 2 + ARRAY_SPACE / 2)
+    tap_half = kit.size("tap_width") / 2
+    low, _ = metal_extent(kit, device, params.source_w, [params.source_l])
+    tap_metal_half = max(kit.size("contact") / 2 + stack_m1.side, stack_m1.width / 2)
+    y_strip = max(2 * tap_half + kit.size("diff_tap_space"),
+                  tap_half + tap_metal_half + m1_space - low)
+    strip = draw_strip(canvas, device, params.source_w, [params.source_l], margin, y_strip)
+    pitch_x = kit.snap(strip.diffusion.x1 + margin)
+    source, drain = strip.columns
+
+    # VBN strap, its contacts kept clear of the N drop at the drain
+    inset = kit.snap(m1_space + 2 * stack_m1.end + kit.size("contact"))
+    vbn_bar, vbn = gate_bar(canvas, strip, above=True, inset=inset)
+
+    # N link band and the switch strip above it
+    link_y0 = vbn.y1 + m1_space
+    link_y1 = link_y0 + stack_m1.width + 0.06
     lengths = [params.switch_l] * 3
-    low, _ = metal_extent(kit, device, params.switch_w, lengths)
-    clearance = max([kit.size("m1_space")] + [level.width for level in kit.stack])
-    y0 = max(top + kit.size("poly_space") + kit.size("poly_endcap"),
-             top + clearance - low + 0.1)
-
+    sw_low, _ = metal_extent(kit, device, params.switch_w, lengths)
+    y_switch = kit.snap(max(link_y1 + m1_space - sw_low,
+                            vbn_bar.y1 + kit.size("poly_space") + kit.size("poly_endcap")))
+    lengths = [params.switch_l] * 6
     probe = Canvas(kit, "probe")
-    length = draw_strip(probe, device, params.switch_w, lengths).diffusion.width
-    last_centre = probe.bbox(["m1"]).x1 - (kit.stack[-1].side + kit.size("contact") / 2)
-    x0 = kit.snap(drain_column.cx - last_centre)
-    switch = draw_strip(canvas, device, params.switch_w, lengths, x0, y0)
+    sample = draw_strip(probe, device, params.switch_w, lengths[:3])
+    last_offset = sample.columns[-1].cx - sample.diffusion.x0
+    x_switch = kit.snap(drain.cx - last_offset)
+    switch = draw_strip(canvas, device, params.switch_w, [params.switch_l] * 3, x_switch, y_switch)
+    n0, m_region, x_region, n1 = switch.columns
+    if x_switch < margin:
+        raise ValueError("the switch strip does not fit over MS")
 
-    column_half = (switch.columns[1].x1 - switch.columns[1].x0) / 2
-    inset = kit.size("m1_space") + column_half + kit.stack[-1].end - region_width(kit) / 2
-    pins = {}
-    for gate, port in zip(switch.gates, ("F", "A", "C")):
-        _, metal = gate_bar(canvas, switch, gates=[gate], above=True, inset=inset)
-        pins[port] = ("m1", metal)
+    # N: drop from N1 to the MS drain, link from N0 to N1
+    canvas.rect("m1", Box(drain.x0, drain.y1 - 0.01, drain.x1, n1.y0 + 0.01))
+    canvas.rect("m1", Box(n0.x0, link_y0, n1.x1, link_y1))
+    canvas.rect("m1", Box(n0.x0, link_y0, n0.x1, n0.y0 + 0.01))
 
-    # X rises between the F and A pads
-    x_column = switch.columns[1]
-    x_top = max(metal.y1 for _, metal in pins.values())
-    pins["X"] = ("m1", canvas.rect("m1", Box(x_column.x0, x_column.y0, x_column.x1, x_top)))
+    # gate pads, kept clear of the X riser between A and F
+    column_half = (x_region.x1 - x_region.x0) / 2
+    pad_inset = m1_space + column_half + stack_m1.end - region_width(kit) / 2
+    pads = {}
+    for gate, port in zip(switch.gates, ("C", "A", "F")):
+        _, pads[port] = gate_bar(canvas, switch, gates=[gate], above=True, inset=pad_inset)
+    pad_top = max(p.y1 for p in pads.values())
 
-    # N joins both outer regions and the MS drain on m2
-    ends = [switch.columns[0], switch.columns[3]]
-    vias = [canvas.via("m1", "m2", c.cx, c.cy) for c in ends]
-    below = canvas.via("m1", "m2", drain_column.cx, drain_column.cy)
-    canvas.rect("m2", vias[0]["m2"].union(vias[1]["m2"]))
-    canvas.rect("m2", Box(below["m2"].x0, below["m2"].y0, below["m2"].x1, vias[1]["m2"].y1))
+    # m2 row tracks
+    via_pad = via1.size + 2 * max(via1.side, via1.end)
+    track_pitch = kit.snap(via_pad + m2_space + 0.04)
+    tracks = {}
+    y = kit.snap(pad_top + m1_space + via_pad / 2)
+    for track in TRACKS:
+        tracks[track] = canvas.rect("m2", Box(0.0, y - via_pad / 2, pitch_x, y + via_pad / 2))
+        y += track_pitch
 
+    # F and A rise to their own half's tracks
+    for port in ("F", "A"):
+        target = tracks[f"{port}_{half}"]
+        pad = pads[port]
+        riser = canvas.rect("m1", Box(pad.cx - stack_m1.width, pad.y0, pad.cx + stack_m1.width,
+                                      target.cy))
+        canvas.via("m1", "m2", pad.cx, target.cy, vertical=False, lengthen=False)
+
+    # C and X rise above the tracks to their m3 stacks
+    stack_half = max(level.size / 2 + max(level.side, level.end, level.below_side, level.below_end)
+                     for level in kit.vias[:2])
+    stack_y = kit.snap(tracks[TRACKS[-1]].y1 + m2_space + stack_half)
+    tops = {}
+    for port, x in (("C", pads["C"].cx), ("X", x_region.cx)):
+        bottom = pads[port].y0 if port == "C" else x_region.y0
+        canvas.rect("m1", Box(x - stack_m1.width, bottom, x + stack_m1.width, stack_y))
+        tops[port] = canvas.via("m1", "m3", x, stack_y, vertical=False)
+
+    # VBN strap on m2 across the tile
+    vbn_track = canvas.via("m1", "m2", vbn.x0 + via_pad, vbn.cy, vertical=False, lengthen=False)
+    vbn_track = canvas.rect("m2", Box(0.0, vbn_track["m2"].y0, pitch_x, vbn_track["m2"].y1))
+
+    # body tap, source down to it, and its m3 stack
+    tap, tap_metal = tap_row(canvas, device, 0.0, pitch_x, tap_half)
+    canvas.rect("m1", Box(source.x0, tap_metal.y1 - 0.01, source.x1, source.y0 + 0.01))
+    vss_stack = canvas.via("m1", "m3", source.cx, tap_metal.cy, vertical=False)
+    implants(canvas, device, [strip.diffusion, switch.diffusion])
+    oxide_and_well(canvas, device, [strip.diffusion, switch.diffusion, tap])
+
+    # tile height: every metal clears the next tile's lowest shape of the same metal
+    pitch_y = 0.0
+    for level in list(kit.stack) + list(kit.vias[:2]):
+        box = canvas.bbox([level.metal])
+        space = kit.size("m1_space") if level.metal in ("li", "m1") else m2_space
+        pitch_y = max(pitch_y, box.y1 + space - box.y0)
+    pitch_y = kit.snap(pitch_y + 0.05)
+
+    # m3 column tracks along the tile
+    columns = {}
+    for port, x, pad in (("X", x_region.cx, tops["X"]["m3"]), ("C", pads["C"].cx, tops["C"]["m3"]),
+                         ("VSS", source.cx, vss_stack["m3"])):
+        half_width = (pad.x1 - pad.x0) / 2
+        columns[port] = canvas.rect("m3", Box(x - half_width, 0.0, x + half_width, pitch_y))
+
+    tracks["VBN"] = vbn_track
+    if pins:
+        canvas.pin("X", "m3", columns["X"])
+        canvas.pin("F", "m2", tracks[f"F_{half}"])
+        canvas.pin("A", "m2", tracks[f"A_{half}"])
+        canvas.pin("C", "m3", columns["C"])
+        canvas.pin("VBN", "m2", vbn_track)
+        canvas.pin("VSS", "m1", tap_metal)
     devices = [
-        DeviceLine("MWF", "nmos", params.switch_w, params.switch_l, 1, ("X", "F", "N", "VSS")),
-        DeviceLine("MWA", "nmos", params.switch_w, params.switch_l, 1, ("X", "A", "M", "VSS")),
+        DeviceLine("MS", "nmos", params.source_w, params.source_l, 1, ("N", "VBN", "VSS", "VSS")),
         DeviceLine("MWC", "nmos", params.switch_w, params.switch_l, 1, ("M", "C", "N", "VSS")),
+        DeviceLine("MWA", "nmos", params.switch_w, params.switch_l, 1, ("X", "A", "M", "VSS")),
+        DeviceLine("MWF", "nmos", params.switch_w, params.switch_l, 1, ("N", "F", "X", "VSS")),
     ]
-    return pins, switch.diffusion, devices
+    primitive = Primitive(name, kit, canvas, ("X", "F", "A", "C", "VBN", "VSS"), devices)
+    return Tile(primitive, (pitch_x, pitch_y), tracks, columns)

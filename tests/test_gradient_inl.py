@@ -1,0 +1,154 @@
+# ------------------------------------------------------------------
+# test_gradient_inl.py: gradient INL check and its hand calculation
+# ------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+from conftest import pdk_root
+
+from risprim.checks.gradient_inl import (ANGLES, GRADIENT, LIMIT, endpoint_inl, meets,
+                                         positions_of, unit_errors, worst_inl)
+from risprim.kit import load
+from risprim.primitives.placement import SIDE, Site, centre_out, check_permutation, placement
+
+PITCH = 12.0
+
+
+def row_major():
+    return [Site(k + 1, k // SIDE, k % SIDE, k // SIDE, k % SIDE, "a") for k in range(SIDE * SIDE)]
+
+
+# ------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------
+
+def test_common_centroid_meets_the_limit_at_every_angle():
+    for kit_name in ("sky130", "sg13g2"):
+        gm_id = load(kit_name).unit["gm_id"]
+        worst, _ = worst_inl(positions_of(placement(), PITCH, PITCH), gm_id)
+        assert worst < LIMIT
+
+
+def test_sequential_order_exceeds_the_limit_at_30_degrees():
+    worst, _ = worst_inl(positions_of(row_major(), PITCH, PITCH), 10.0, angles=[30])
+    assert worst > LIMIT
+
+
+def test_consecutive_units_pair_about_the_centre():
+    by_index = {s.index: s for s in placement()}
+    for first in range(1, 255, 2):
+        a, b = by_index[first], by_index[first + 1]
+        assert (a.row + b.row, a.column + b.column) == (SIDE - 1, SIDE - 1)
+
+
+def test_spare_site_is_the_last():
+    spare = [s for s in placement() if s.index == 256]
+    assert len(spare) == 1 and spare[0].decoded_column == 15
+
+
+def test_centre_out_rows():
+    assert centre_out()[:4] == [7, 8, 6, 9] and sorted(centre_out()) == list(range(SIDE))
+
+
+def test_overlapping_placement_is_refused():
+    sites = placement()
+    sites[0] = Site(1, sites[1].row, sites[1].column, 0, 0, "a")
+    with pytest.raises(ValueError):
+        check_permutation(sites)
+
+
+# ------------------------------------------------------------------
+# Hand calculation
+# ------------------------------------------------------------------
+# Gradient along y alone, units in row-major order. Row 0 lies 7.5
+# pitches below the centre, so its threshold is lower by
+# 0.05 mV/um * 7.5 * 12 um = 4.5 mV and its current higher by
+# E = gm/ID * 4.5 mV. Eight full rows at code 128 then give an INL
+# near +N E / 4 with N = 256. A flipped sign, a factor of 2 or an
+# exchange of x and y all fail the comparison.
+
+def test_signed_inl_at_code_128_against_hand_figure():
+    gm_id = 10.0
+    first_row = gm_id * GRADIENT * 7.5 * PITCH
+    inl = endpoint_inl(unit_errors(positions_of(row_major(), PITCH, PITCH), 90, gm_id))
+    assert first_row == pytest.approx(0.045)
+    assert inl[128] == pytest.approx(SIDE * SIDE * first_row / 4, rel=0.1)
+    across = endpoint_inl(unit_errors(positions_of(row_major(), PITCH, PITCH), 0, gm_id))
+    assert abs(across[128]) < 0.1 * inl[128]
+
+
+# ------------------------------------------------------------------
+# Limits, worst-case picking and bad input
+# ------------------------------------------------------------------
+
+def test_limit_edges():
+    assert meets(LIMIT)
+    assert meets(LIMIT - 1e-4)
+    assert not meets(LIMIT + 1e-4)
+    with pytest.raises(ValueError):
+        meets(float("nan"))
+
+
+def test_worst_angle_found_in_either_order():
+    positions = positions_of(row_major(), PITCH, PITCH)
+    forward = worst_inl(positions, 10.0, angles=[0, 90])
+    backward = worst_inl(positions, 10.0, angles=[90, 0])
+    assert forward == backward and forward[1] == 90
+
+
+def test_empty_or_garbled_positions_fail():
+    with pytest.raises(ValueError):
+        worst_inl([], 10.0)
+    with pytest.raises((TypeError, ValueError)):
+        worst_inl([(0.0, "row")], 10.0)
+    with pytest.raises(ValueError):
+        worst_inl([(0.0, 0.0), (1.0, 0.0)], float("nan"))
+
+
+def test_every_angle_step_is_run():
+    assert list(ANGLES) == list(range(0, 166, 15))
+
+
+# ------------------------------------------------------------------
+# gm/ID of MS against a fresh simulation
+# ------------------------------------------------------------------
+
+MODELS = {
+    "sky130": ("{root}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+               "sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l}"),
+    "sg13g2": ("{root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt",
+               "sg13_hv_nmos w={w}u l={l}u"),
+}
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_unit_gm_id_matches_simulation(tmp_path, kit_name):
+    kit = load(kit_name)
+    models, device = MODELS[kit_name]
+    deck = f"""* gm/ID of MS at 0.5 uA
+.lib {models.format(root=pdk_root())}
+vd d 0 0.4
+vg g 0 0.8
+x1 d g 0 0 {device.format(w=kit.unit['source_w'], l=kit.unit['source_l'])}
+.control
+dc vg 0.3 1.5 0.001
+let id = -i(vd)
+let gmid = deriv(id) / id
+meas dc gmid_at find gmid when id=0.5e-6
+.endc
+.end
+"""
+    (tmp_path / "deck.sp").write_text(deck)
+    if kit_name == "sg13g2":
+        shutil.copy(pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=300, env=environment)
+    found = re.search(r"gmid_at\s*=\s*(\S+)", run.stdout)
+    assert found, run.stdout[-2000:] + run.stderr[-2000:]
+    assert float(found.group(1)) == pytest.approx(kit.unit["gm_id"], rel=0.05)
