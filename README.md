@@ -8,45 +8,113 @@ Two commands build and check everything on a fresh machine.
 
 | command | effect |
 |---|---|
-| `make` | creates `.venv` (Hdl21 with sky130-hdl21 and ihp-hdl21, klayout, numpy, pytest) and writes every layout, netlist and view of both kits into `build/` |
+| `make` | creates `.venv` (Hdl21 with sky130-hdl21 and ihp-hdl21, klayout, numpy, pytest) and writes every layout and netlist of both kits into `build/` |
 | `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and fails when any of them fails |
 
-`.ci/run` installs the tools that are missing (apt packages included), runs `make venv`, `make` and `make test` with each step timed, and prints `signoff/pending`. It sets a temporary HOME when HOME is empty or unset. Other targets are `make pytest`, `make signoff`, `make signoff-NAME` for one configuration (for example `make signoff-primitives_sky130`) and `make budget` for the simulation budget of section 6.
+`.ci/run` installs the tools that are missing (apt packages included), runs `make venv`, `make layouts` and `make test` with each step timed, and prints `signoff/pending`. It sets a temporary HOME when HOME is empty or unset. Other targets are `make pytest`, `make signoff`, `make signoff-NAME` for one configuration (for example `make signoff-primitives_sky130`) and `make budget` for the simulation budget of section 7.
 
 ## 2 Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It runs the kits' DRC decks (KLayout on both kits and Magic's full rules on SKY130), LVS with Magic and netgen, RC extraction, the benches of each configuration at its corners, and the faults, and compares the lock in `signoff/*.limits.toml` with the project's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is the one list of unmet figures and unbuilt parts and is printed by CI.
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It runs the kits' DRC decks (KLayout on both kits and Magic's full rules on SKY130), LVS with Magic and netgen, RC extraction, the benches of each configuration at its corners, and the faults, and compares the locked limits in `signoff/*.limits.toml` with the shared lock. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is the one list of unmet figures and unbuilt parts and is printed by CI.
 
-The configurations are listed below.
+The configurations are listed below, with the verdicts of `make signoff` on the build of the last commit.
 
-| configuration | cells | state |
+| configuration | cells | verdict |
 |---|---|---|
-| primitives_sky130, primitives_sg13g2 | the primitive test cells of section 4 | drc, lvs and pex pass; mirror_ratio is open |
-| idac_sky130, idac_sg13g2 | idac, idac_array (no layout yet) | every binding row and the loop-gain goal are open |
-| comparator_sky130, comparator_sg13g2 | comparator (no layout yet) | open |
+| primitives_sky130, primitives_sg13g2 | the 15 test cells of section 4 | PASS |
+| idac_sky130, idac_sg13g2 | idac_array; idac (no layout yet) | OPEN: every binding row and the loop-gain goal wait for the IDAC |
+| comparator_sky130, comparator_sg13g2 | comparator (no layout yet) | OPEN |
 
 ## 3 Kits and netlists
 
-`risprim.kit.load("sky130")` and `load("sg13g2")` return a kit record with the layer numbers, the rule values named as the kits' decks name them, the contact stack (SKY130 has li1 between the contacts and metal1, SG13G2 contacts land on Metal1), the via stack and the device models. Any other name raises `KitError`. The generators in `risprim/draw` and `risprim/primitives` name no kit.
+`risprim.kit.load("sky130")` and `load("sg13g2")` return a kit record with the layer numbers, the rule values named as the kits' decks name them, the contact stack (SKY130 has li1 between the contacts and metal1, SG13G2 contacts land on Metal1), the via stack to metal4, the device models and the first sizes of the array unit. Any other name raises `KitError`. The generators in `risprim/draw` and `risprim/primitives` name no kit, which `tests/test_kits.py` holds.
 
-Netlists come from Hdl21 7.0.0 with sky130-hdl21 and ihp-hdl21 7.0.0, so no Jinja2 fallback is used. The SKY130 models read w and l as bare numbers in um, and the SG13G2 models read metres, so SKY130 sizes are written as plain numbers (`w='4' l='7.25'`) and SG13G2 sizes with the micro prefix (`w='3u' l='5.7u'`). `tests/test_netlist.py` holds both forms and simulates one device of 2 and 4 um on each kit, whose drain currents must differ by a factor of 2 within 5 %. On SKY130 every device line carries m and mult with the same value, because the model's mult only scales the mismatch.
+Netlists come from Hdl21 7.0.0 with sky130-hdl21 and ihp-hdl21 7.0.0, so the Jinja2 fallback is not used. The SKY130 models read w and l as bare numbers in um and the SG13G2 models read metres, so SKY130 sizes are written as plain numbers (`w='4' l='7.25'`) and SG13G2 sizes with the micro prefix (`w='3u' l='5.7u'`). A SKY130 device of several fingers is written as one finger's width with m and mult both set to the finger count. Written with nf, a wide device falls into another model bin than its fingers do: w=16 nf=8 carried 7 % more current than eight devices of w=2 at VGS = VDS = 0.9 V (an ngspice op of both at tt), while the extracted layout holds one device per finger. mult equals m because the model's mult only scales the mismatch. SG13G2 devices keep ng, which its PSP models scale exactly (the same op gave equal currents). `tests/test_netlist.py` holds both forms and simulates one device of 2 and 4 um on each kit, whose currents must differ by a factor of 2 within 5 %.
 
 ## 4 Primitives
 
-Each primitive returns a layout cell with its ports labelled on metal and a list of device lines from which the Hdl21 netlist is written, so both views come from one parameter record. The primitives built so far are listed below.
+Each primitive returns a layout cell with its ports labelled on metal and the device lines from which the Hdl21 netlist is written, so both views come from one parameter record. The primitives and their test cells are listed below. Every test cell passes drc, lvs and pex on both kits.
 
 | primitive | module | test cells |
 |---|---|---|
-| MOS unit: fingers, gate strap, source strap on m1, drain strap on m2, body tap, optional shorted edge dummies | `risprim/primitives/mos.py` | NMOS and PMOS at 2/0.5 with one finger and 8/1 with four fingers, 6/1 NMOS with three fingers and dummies, 8/1 PMOS with four fingers and dummies |
-| cascoded unit current source: MS over a substrate tap, optional cascode MK in the same diffusion, optional switches MWF, MWA and MWC | `risprim/primitives/unit_source.py` | `unit_array` (MS with the three switches), `unit_reference` (MS and MK) |
+| MOS unit: fingers, gate strap, source strap on m1, drain strap on m2, body tap, optional shorted edge dummies | `mos.py` | NMOS and PMOS 2/0.5 with one finger and 8/1 with four fingers, 6/1 NMOS with three fingers and dummies, 8/1 PMOS with four fingers and dummies |
+| cascoded unit current source: MS over a substrate tap with the cascode MK in its diffusion, or the array tile of section 5 | `unit_source.py` | `unit_reference` (MS and MK), `unit_array` (the array tile) |
+| guard ring: closed p-tap ring, or n-tap ring in an n-well | `guard_ring.py` | 8/1 NMOS in a p ring, 8/1 PMOS in an n ring |
+| dummy edge: dummy gates about 4 um deep around a core, every terminal on VSS | `dummy_edge.py` | `unit_array_edge` (one array tile inside the dummy edge and a p ring) |
+| common-centroid differential pair: ABBA in one row or a cross-quad in two rows, two-finger units, end dummies, common source | `diff_pair.py` | `pair_abba_n`, `pair_cross_p` (4/1 units) |
+| ratioed mirror: reference and output units in a palindrome, so that both centroids sit at the middle, with end dummies | `mirror.py` | `mirror_1to4` (4/2 units) |
+| array placer with its router | `placer.py`, `placement.py` | `idac_array` |
 
-The unit sizes are the first cut of the plan: MS of 4/7.25 um on SKY130 (29 um2) and 3/5.7 um on SG13G2 (17.1 um2), switches of 0.42/1 um, and MK of the MS width at 1 um. The array form places the switch strip above MS, so that the unit decodes itself with NMOS switches alone and holds no n-well. Its size, as `signoff run` of the primitives configurations reported it, is given below.
+The mirror bench (`benches/mirror.sp`) feeds 2 uA into the reference of `mirror_1to4`, holds the output at the reference's drain voltage and prints the deviation from the drawn ratio. `signoff sim signoff/primitives_KIT.toml mirror --corner C` on the extracted cells gave the figures below against the 1 % limit of the mirror_ratio row.
 
-| kit | unit_array bounding box | area | unit_reference area |
+| corner | sky130 | sg13g2 |
+|---|---|---|
+| tt | 0.011 % | 0.00016 % |
+| ss_hot_low | 0.0085 % | 0.00013 % |
+| ff_cold_high | 0.014 % | 0.00017 % |
+
+The figure is systematic only, since the row is judged without mismatch. `tests/test_mirror_bench.py` runs the same deck on a mirror drawn 2:10, where the hand calculation gives 100 (5 / 4 - 1) = 25 %, and holds the bench's figure within 0.5 % of it on both kits.
+
+`tests/test_device_match.py` runs `signoff extract` on every test cell of both kits, which fails on any difference of wiring or size after parallel fingers are merged, and then holds the count of extracted devices and each one's W and L within 1 % against the device lines, since LVS merges fingers.
+
+## 5 Unit array
+
+The array holds 255 switched units and one spare site on a 16 x 16 core, the dummy edge, a p-tap guard ring, and its own routing. Each unit is a tile: MS over its own substrate tap, the VBN strap, and above it one switch strip N0, C, M, A, X, F, N1 (MWC joins N0 and M, MWA joins M and X, MWF joins X and N1), so the unit decodes itself with NMOS switches alone and holds no n-well. N1 sits straight above the MS drain. The gate pads rise on m1 to four m2 row tracks (F and A of the row that owns the left half of the physical row, then of the right half), C and X rise to m3 column tracks, and VBN runs on m2 across every row.
+
+The thermometer decoding uses rows and columns. Unit 16 i + j + 1 belongs to decoded row i and decoded column j, and turns on when its row is full (F_i) or its row is active (A_i) and its column is on (C_j). Decoded column j sits in physical column 7 - j / 2 for even j and 8 + (j - 1) / 2 for odd j, so each C line is one vertical wire. Decoded row i puts its even units in the left half of physical row r_i and its odd units in the right half of row 15 - r_i, with r_i taken from the centre out (7, 8, 6, 9 and so on). Units 2m + 1 and 2m + 2 of every row then sit point-symmetrically about the centre, and a linear gradient in any direction cancels pair by pair. F_15 and C_15 are never asserted and are tied to VSS, so site 256 never conducts. A left channel of m3 lines joins each row line's two physical rows, the C lines leave at the bottom, the X columns join on an m3 bar at the top, the VSS columns on an m4 bar at the bottom, and VBN on an m3 line at the right.
+
+The array's size, as `signoff run` of the primitives configurations reported it, is given below.
+
+| kit | tile pitch (x by y) | tile area | idac_array area |
 |---|---|---|---|
-| sky130 | 8.20 x 6.73 um | 55.1 um2 | 52.0 um2 |
-| sg13g2 | 6.92 x 5.93 um | 41.0 um2 | 38.8 um2 |
+| sky130 | 9.23 x 9.135 um | 89.5 um2 | 29,265 um2 |
+| sg13g2 | 7.69 x 8.575 um | 72.8 um2 | 23,179 um2 |
 
-A 16 x 16 array with a dummy edge about 4 um wide and a guard ring meets the 40,000 um2 array_area row when the unit pitch is 11.8 um or less in both directions, so the units leave room for the row and column lines.
+Both meet the 40,000 um2 array_area stretch row, which the idac configurations measure.
 
-`tests/test_device_match.py` runs `signoff extract` on every test cell of both kits, which fails on any difference of wiring or size after parallel fingers are merged, and then holds the count of extracted devices, W and L within 1 % against the device lines, since LVS merges fingers.
+Two own checks guard the array, and both are product code with tests in `tests/`. `python -m risprim.checks.gradient_inl --kit KIT` applies the stated threshold gradient of 0.05 mV/um at every angle from 0 to 165 deg in 15 deg steps to the placement at the tile pitch, turns each unit's threshold shift into a current error through MS's gm/ID (12.1 /V on sky130 and 10.8 /V on sg13g2, from a DC sweep at 0.5 uA that `tests/test_gradient_inl.py` repeats), and reports the largest end-point INL over every code and angle. It gave 0.085 LSB at 120 deg on sky130 and 0.070 LSB at 105 deg on sg13g2 against 0.5 LSB. Units in row-major order give 1.66 LSB at 30 deg and 3.05 LSB at 90 deg. The test compares the signed INL at code 128 of row-major order under a gradient along y with the hand figure +N E / 4 (E = 0.045, N = 256, giving 2.88 LSB) within 10 %. `python -m risprim.checks.ring_closure build/KIT/gds/idac_array.gds --kit KIT` merges the p-tap diffusion and counts the pieces whose hole holds all channel diffusion, dummy edge included; the array must have exactly one, and the units' own tap rows never count.
+
+The faults of the array are [[fault]] entries of the primitives configurations. `tests/faults/sequential_placement.patch` orders the units row by row, and the gradient check then fails. `tests/faults/guard_ring_deleted.patch` leaves out the guard ring with every unit's tap in place, and the ring-closure check then fails.
+
+## 6 CI time
+
+The steps of `.ci/run` on a fresh clone with an empty HOME took the times below on the 8-core development machine (`env -i PATH=$PATH HOME= CI=true bash .ci/run`, with other work running beside it).
+
+| step | time |
+|---|---|
+| venv | TIME_VENV |
+| layouts | TIME_LAYOUTS |
+| pytest | TIME_PYTEST |
+| signoff, all six configurations | TIME_SIGNOFF |
+| total | TIME_TOTAL |
+
+## 7 Simulation budget
+
+Every ngspice run loads the models, and the benches of the IDAC will run on extracted netlists of about 1,300 devices. The figures below were measured on the 8-core machine with one thread per ngspice run. The load and sweep rows come from `benches/budget/budget.py /tmp/risprim_budget --repeat 3` (median of three runs, one after another), on a flat stand-in of 255 units and 16 reference units (1,036 devices, a distinct W per device) whose code is swept by `dc vcode 0 255 1`. The extracted rows come from `benches/budget/standin_array.py KIT`, which lays out 256 array tiles unrouted, `signoff extract build/budget/KIT/standin.toml standin` (RC extraction, 1,024 devices) and `benches/budget/standin_sweep.py KIT build/budget/KIT`, which ran both kits at once.
+
+| figure | sky130 | sg13g2 |
+|---|---|---|
+| model load, tt or mismatch section | 9.2 to 9.7 s | 0.1 s |
+| 256-point sweep of the stand-in, Sparse | 64 s | 31 s |
+| the same, KLU | 44 s | 22 s |
+| the same, KLU, reltol 1e-5 | 33 s | 30 s |
+| op at code 255 in the mismatch section, KLU | 8.2 s | 5.8 s |
+| RC extraction of the 1,024-device stand-in layout | 70 s | 40 s |
+| 256-point sweep of that RC netlist, Sparse | 632 s | 325 s |
+| the same, KLU | 124 s | 50 s |
+
+KLU is selected with `.options klu`. The same decks ran up to 1.9 times faster or slower between two runs of the driver 25 minutes apart, so each figure carries that spread.
+
+The sweep of a netlist that Magic extracted with R and C cost about three times that of the plain stand-in on sky130 with KLU, and ten times without it, so every bench of the IDAC must use KLU. The projection below scales the driver's per-run costs by that measured factor (3 on sky130, 2.3 on sg13g2) and by 1.3 for the IDAC's larger netlist, with the run counts of the plan. The step bench is costed at 8,000 Newton iterations, which is not measured.
+
+| group, per kit | runs | sky130 CPU min | sg13g2 CPU min |
+|---|---|---|---|
+| IDAC benches at 3 corners (codes, compliance, loop, step, supply) | 15 | 27 | 30 |
+| Monte Carlo, units at tt | 40 | 10 | 5 |
+| faults, with two re-extractions | 12 | 22 | 10 |
+| comparator | 23 | 4 | 1 |
+| total | 90 | 63 | 46 |
+
+With the kits side by side on two cores, and the build, pytest and the extractions of section 6 added, a 2-core CI would take about 70 to 80 minutes, over the 60-minute limit. On 8 cores it would take about 20 minutes. The way out is a cheaper bench and not fewer rows, for example INL and DNL at every corner from one operating point that reads each unit's current, with the full 256-code sweep kept at tt.
+
+The gate length in the array is a first cut as well. MS at 4/7.25 um runs at gm/ID = 12.1 /V on sky130 (DC sweep at 0.5 uA and VDS = 0.4 V, tt), so with the kit's Pelgrom coefficient of about 8.2 mV um its unit mismatch is near 1.8 %, above the 1.5 % aimed at. The gm/ID sizing is not built yet.
