@@ -6,7 +6,6 @@ PYTHON  ?= python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
 KITS    := sky130 sg13g2
-CONFIGS := $(foreach block,primitives idac comparator,$(foreach kit,$(KITS),signoff/$(block)_$(kit).toml))
 
 export OMP_NUM_THREADS := 1
 export PDK_ROOT ?= /opt/pdk
@@ -51,10 +50,15 @@ test: layouts
 pytest: venv
 	$(PY) -m pytest -q
 
+# The two kits run side by side, each configuration's report printed whole.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	@$(MAKE) --no-print-directory -j2 $(foreach kit,$(KITS),signoff-kit-$(kit))
+
+signoff-kit-%:
+	@mkdir -p build/logs; status=0; \
+	for block in primitives idac comparator; do \
+	    signoff run signoff/$${block}_$*.toml > build/logs/$${block}_$*.out 2>&1 || status=1; \
+	    echo "== signoff run signoff/$${block}_$*.toml"; cat build/logs/$${block}_$*.out; \
 	done; exit $$status
 
 signoff-%:

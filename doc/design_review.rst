@@ -16,10 +16,10 @@ worked into the same plan.
 1 Findings
 ==========
 
-At the time of writing only the foundation is being built (repository, kit modules,
-MOS unit, cascoded unit current source, sign-off configurations, device-match pytest
-and the ngspice budget measurement). A test or run that does not exist yet is marked
-not built yet, together with the key of the pending row that tracks it. The findings
+The primitives, the unit array with its checks and faults, and the budget
+measurement are built; the IDAC's bias, amplifier, decoder and benches are not. A
+test or run that does not exist yet is marked not built yet, together with the key
+of the pending row that tracks it. The findings
 are listed in the table below.
 
 .. list-table::
@@ -43,7 +43,7 @@ are listed in the table below.
        The other bias lines shared by the array gates are treated the same way.
      - Step bench from code 0 on the schematic array and bias at the three corners
        before layout, not built yet (``risprim:block:bias``). Settling row on the
-       extracted IDAC, not built yet (``idac_sky130:*``, ``idac_sg13g2:*``).
+       extracted IDAC, not built yet (the bench rows of ``signoff/pending``).
        Crossings run, not built yet (``risprim:study:crossings``).
    * - R2
      - With the amplifier output tied to a fixed bias at code 255 and 1.65 V, a
@@ -69,7 +69,7 @@ are listed in the table below.
        array and reference see the same VDS.
      - Headroom table from gm/ID sweeps at ss and 125 C, not built yet
        (``risprim:sizing:gmid``). Compliance and full_scale rows at all three corners,
-       not built yet (``idac_sky130:*``, ``idac_sg13g2:*``).
+       not built yet (the bench rows of ``signoff/pending``).
    * - R4
      - At code 0 with VG parked, X floats up and the amplifier saturates, sinking its
        whole current against a park replica of equal strength. VG ends up to 1 V below
@@ -80,7 +80,7 @@ are listed in the table below.
        amplifier holds VG at its full-scale value. No replica current reaches IOUT.
      - Step bench from code 0 at the three corners and in Monte Carlo, and the zero_code
        row, not built yet (``risprim:block:decoder``, ``risprim:block:amplifier``,
-       ``idac_sky130:*``, ``idac_sg13g2:*``).
+       the bench rows of ``signoff/pending``).
    * - R5
      - Under the stated gradient of 0.05 mV/um, the centre-out row and column order
        gives 0.34 LSB at 30 deg, 0.48 LSB at 45 deg, 0.60 LSB at 60 deg and 0.71 LSB
@@ -90,9 +90,10 @@ are listed in the table below.
        for example as half-rows at physical rows a and 15 - a with mirrored columns,
        which gives 0.03 to 0.09 LSB at any angle in the same model. The check sweeps
        the gradient from 0 to 165 deg in 15 deg steps.
-     - Gradient INL check at all angles, not built yet
-       (``risprim:check:gradient_inl``). Sequential-placement fault at 30 deg, not
-       built yet (``risprim:fault:sequential_placement``).
+     - ``risprim.checks.gradient_inl`` at every angle, run by
+       ``tests/test_gradient_inl.py`` (0.085 LSB on sky130, 0.070 LSB on SG13G2), and
+       the fault ``sequential_placement`` of the primitives configurations, which that
+       check catches.
    * - R6
      - In DRC of the array on either kit, the guard ring outside the dummy edge is the
        only p-tap, about 100 um from a centre unit. Magic's sky130 rules allow 15 um
@@ -101,10 +102,10 @@ are listed in the table below.
      - Each unit cell carries a substrate tap, and each decoder n-well has a tap of
        its own. The ring-closure check requires a closed ring outside the dummy edge
        around the whole array, which the inner taps cannot replace.
-     - DRC of the array through signoff, not built yet
-       (``risprim:block:idac_layout``, ``idac_sky130:*``, ``idac_sg13g2:*``).
-       Guard-ring fault with the inner taps present, not built yet
-       (``risprim:fault:guard_ring_deleted``, ``risprim:check:ring_closure``).
+     - drc of ``idac_array`` in the primitives and idac configurations, where every
+       array tile carries its own tap. The fault ``guard_ring_deleted``, which leaves
+       the inner taps in place and which ``risprim.checks.ring_closure`` catches. The
+       decoder n-wells are not built yet (``risprim:block:decoder``).
    * - R7
      - A CI landing on 2 cores runs about 150 ngspice jobs per kit that each load the
        models (6 to 10 s on sky130), a codes bench of 256 operating points on a
@@ -117,9 +118,10 @@ are listed in the table below.
        operating point per sample, the comparator offset uses 20 samples and the
        primitives have no Monte Carlo row. The kits run side by side, and a measured
        shortfall is raised before design work goes on.
-     - Measured time table in the README (``benches/budget/``), being built in the
-       foundation issue. CI time on 2 cores with the IDAC benches in place, not built
-       yet (``idac_sky130:*``, ``idac_sg13g2:*``).
+     - Measured time table and projection in the README (section 7, from
+       ``benches/budget/``). The projection with extracted RC netlists exceeds 60 min
+       on 2 cores, which stays open until the IDAC benches exist
+       (``idac_sky130:spec:inl`` and the other bench rows).
    * - R8
      - At a 12 um pitch with a ring of full dummy cells, the array is 18 x 18 cells and
        with its guard ring covers about 48,000 um2 against the 40,000 um2 array_area
@@ -128,9 +130,9 @@ are listed in the table below.
      - The dummy edge is a strip of dummy source gates about 4 um wide. The unit cell
        is drawn first and the placer takes its pitch from it, with a target of 11.8 um
        or less.
-     - array_area row, not built yet (``idac_sky130:*``, ``idac_sg13g2:*``). Area
-       figure of the unit cell, due with the cascoded unit current source that the
-       foundation issue is building (``risprim:primitive:unit_source``).
+     - array_area stretch row of the idac configurations: 29,265 um2 on sky130 and
+       23,179 um2 on SG13G2, with tile pitches of 9.23 x 9.135 um and
+       7.69 x 8.575 um.
    * - R9
      - Unit matching sized at exactly 1.4 % passes a 40-sample statistic only by
        chance, and the Pelgrom coefficients differ between the kits (about 8.2 mV um
@@ -139,7 +141,7 @@ are listed in the table below.
      - MS is sized from each kit's own coefficient for a unit mismatch of 1.5 % (one
        sigma) or better, about 29 um2 of gate on sky130 and 17 um2 on SG13G2. The
        inl_monte_carlo row then holds with high probability.
-     - inl_monte_carlo row, not built yet (``idac_sky130:*``, ``idac_sg13g2:*``).
+     - inl_monte_carlo row, not built yet (the bench rows of ``signoff/pending``).
        ``make mc`` with more runs, not built yet
        (``risprim:bench:monte_carlo_target``).
    * - R10
@@ -150,7 +152,7 @@ are listed in the table below.
      - The switches are drawn at 0.42 x 1 um (about 10 pA each, on-drop near 11 mV).
        At the ff hot crossing, where leakage is about five times higher, a zero-code
        miss is listed if it occurs.
-     - zero_code row, not built yet (``idac_sky130:*``, ``idac_sg13g2:*``).
+     - zero_code row, not built yet (the bench rows of ``signoff/pending``).
        Crossings run, not built yet (``risprim:study:crossings``).
    * - R11
      - The hand cross-check of the gradient INL check compared magnitudes with
@@ -162,8 +164,8 @@ are listed in the table below.
        and the signed INL at code 128 against +N E / 4, where E is the signed relative
        current error of the first row against the array mean (3.05 against 2.87 LSB in
        the planning model). A flipped sign, a factor of 2 or swapped x and y then fail.
-     - The gradient check's own test, not built yet
-       (``risprim:check:gradient_inl``).
+     - ``tests/test_gradient_inl.py``, which holds the signed INL at code 128 within
+       10 % of +N E / 4 (2.88 LSB).
    * - R12
      - In Monte Carlo of a multiplied sky130 device, the instance parameter mult only
        divides the threshold spread and does not multiply the device. A netlist with
@@ -172,9 +174,9 @@ are listed in the table below.
      - medium
      - A multiplied device carries m and mult with the same value, and the
        device-match test holds W, L and multiplicity between netlist and layout.
-     - Unit-source netlist and the device-match pytest
-       (``tests/test_device_match.py``), being built in the foundation issue
-       (``risprim:primitive:unit_source``, ``risprim:test:device_match``).
+     - ``tests/test_netlist.py`` (m and mult written equal, one finger's width per
+       device line) and ``tests/test_device_match.py`` (count, W and L of every
+       extracted device of every test cell).
    * - R13
      - The requirements ask for LVS on SG13G2 with the kit's KLayout deck, but the plan
        ran it from a make target outside ``make test``, where CI would not reach it.
