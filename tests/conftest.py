@@ -24,3 +24,33 @@ def build_root():
 
 def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+# ------------------------------------------------------------------
+# ngspice on the kits' models
+# ------------------------------------------------------------------
+
+MODELS = {
+    "sky130": "{root}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+    "sg13g2": "{root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt",
+}
+
+
+def model_line(kit_name):
+    return ".lib " + MODELS[kit_name].format(root=pdk_root())
+
+
+def run_ngspice(deck, folder, kit_name):
+    """Run a deck in batch mode on one thread; its output, or a failed assertion."""
+    import shutil
+    import subprocess
+
+    (folder / "deck.sp").write_text(deck)
+    if kit_name == "sg13g2":
+        shutil.copy(pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2",
+                       OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                         text=True, timeout=300, env=environment)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return run.stdout

@@ -2,14 +2,10 @@
 # test_gradient_inl.py: gradient INL check and its hand calculation
 # ------------------------------------------------------------------
 
-import math
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
-from conftest import pdk_root
+from conftest import model_line, run_ngspice
 
 from risprim.checks.gradient_inl import (ANGLES, GRADIENT, LIMIT, endpoint_inl, meets,
                                          positions_of, unit_errors, worst_inl)
@@ -118,23 +114,21 @@ def test_every_angle_step_is_run():
 # gm/ID of MS against a fresh simulation
 # ------------------------------------------------------------------
 
-MODELS = {
-    "sky130": ("{root}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-               "sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l}"),
-    "sg13g2": ("{root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt",
-               "sg13_hv_nmos w={w}u l={l}u"),
+DEVICE = {
+    "sky130": "sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l}",
+    "sg13g2": "sg13_hv_nmos w={w}u l={l}u",
 }
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 def test_unit_gm_id_matches_simulation(tmp_path, kit_name):
     kit = load(kit_name)
-    models, device = MODELS[kit_name]
+    device = DEVICE[kit_name].format(w=kit.unit["source_w"], l=kit.unit["source_l"])
     deck = f"""* gm/ID of MS at 0.5 uA
-.lib {models.format(root=pdk_root())}
+{model_line(kit_name)}
 vd d 0 0.4
 vg g 0 0.8
-x1 d g 0 0 {device.format(w=kit.unit['source_w'], l=kit.unit['source_l'])}
+x1 d g 0 0 {device}
 .control
 dc vg 0.3 1.5 0.001
 let id = -i(vd)
@@ -143,12 +137,6 @@ meas dc gmid_at find gmid when id=0.5e-6
 .endc
 .end
 """
-    (tmp_path / "deck.sp").write_text(deck)
-    if kit_name == "sg13g2":
-        shutil.copy(pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300, env=environment)
-    found = re.search(r"gmid_at\s*=\s*(\S+)", run.stdout)
-    assert found, run.stdout[-2000:] + run.stderr[-2000:]
+    found = re.search(r"gmid_at\s*=\s*(\S+)", run_ngspice(deck, tmp_path, kit_name))
+    assert found
     assert float(found.group(1)) == pytest.approx(kit.unit["gm_id"], rel=0.05)

@@ -2,38 +2,22 @@
 # test_mirror_bench.py: mirror bench against a hand calculation
 # ------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
-from conftest import ROOT, pdk_root
+from conftest import ROOT, model_line, run_ngspice
 
 from risprim.kit import load
 from risprim.netlist import spice
 from risprim.primitives.mirror import MirrorParams, centroid_pattern, mirror
 
-MODELS = {
-    "sky130": "{root}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-    "sg13g2": "{root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt",
-}
-
-
 def run_bench(kit_name, params, folder):
     """The mirror bench on the schematic of a mirror drawn with params."""
     primitive = mirror(load(kit_name), params, "mirror_1to4")
     title, body = (ROOT / "benches" / "mirror.sp").read_text().split("\n", 1)
-    models = ".lib " + MODELS[kit_name].format(root=pdk_root())
-    deck = "\n".join([title, models, spice(primitive), body.replace("{vdd}", "3.3")])
-    (folder / "deck.sp").write_text(deck)
-    if kit_name == "sg13g2":
-        shutil.copy(pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                         text=True, timeout=300, env=environment)
-    found = re.search(r"^ratio_error_pct = (\S+)", run.stdout, re.M)
-    assert run.returncode == 0 and found, run.stdout[-2000:] + run.stderr[-2000:]
+    deck = "\n".join([title, model_line(kit_name), spice(primitive), body.replace("{vdd}", "3.3")])
+    found = re.search(r"^ratio_error_pct = (\S+)", run_ngspice(deck, folder, kit_name), re.M)
+    assert found
     return float(found.group(1))
 
 

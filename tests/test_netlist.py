@@ -2,13 +2,10 @@
 # test_netlist.py: Hdl21 netlists and their device units
 # ------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
-from conftest import pdk_root
+from conftest import model_line, run_ngspice
 
 from risprim.kit import load
 from risprim.netlist import spice
@@ -55,31 +52,20 @@ def test_subcircuit_keeps_port_order():
 
 def drain_current(kit_name, width, folder):
     primitive = one_device(kit_name, w=width, l=1.0)
-    root = pdk_root()
-    if kit_name == "sky130":
-        models = f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice tt"
-    else:
-        models = f".lib {root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt"
-        shutil.copy(root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     deck = f"""* drain current of one device
-{models}
+{model_line(kit_name)}
 {spice(primitive)}
 xdut d g 0 0 nmos_test
 vd d 0 3.3
 vg g 0 1.5
 .control
-set num_threads=1
 op
 print -i(vd)
 .endc
 .end
 """
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK_ROOT=str(root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                         text=True, timeout=300, env=environment)
-    found = re.search(r"-i\(vd\) = ([-+0-9.eE]+)", run.stdout)
-    assert run.returncode == 0 and found, run.stdout[-2000:] + run.stderr[-2000:]
+    found = re.search(r"-i\(vd\) = ([-+0-9.eE]+)", run_ngspice(deck, folder, kit_name))
+    assert found
     return float(found.group(1))
 
 

@@ -111,23 +111,24 @@ class Canvas:
 
     def cut_row(self, layer, size, space, x0, x1, y):
         """Cuts of one size centred on y, as many as fit between x0 and x1."""
-        count = max(1, int(math.floor((x1 - x0 + space) / (size + space) + 1e-9)))
-        span = count * size + (count - 1) * space
-        start = self.kit.snap((x0 + x1) / 2 - span / 2)
-        placed = []
-        for i in range(count):
-            left = start + i * (size + space)
-            placed.append(self.rect(layer, Box(left, y - size / 2, left + size, y + size / 2)))
-        return placed
+        return self._cuts(layer, size, space, x0, x1, y, vertical=False)
 
     def cut_column(self, layer, size, space, x, y0, y1):
-        count = max(1, int(math.floor((y1 - y0 + space) / (size + space) + 1e-9)))
+        """Cuts of one size centred on x, as many as fit between y0 and y1."""
+        return self._cuts(layer, size, space, y0, y1, x, vertical=True)
+
+    def _cuts(self, layer, size, space, low, high, across, vertical):
+        count = max(1, int(math.floor((high - low + space) / (size + space) + 1e-9)))
         span = count * size + (count - 1) * space
-        start = self.kit.snap((y0 + y1) / 2 - span / 2)
+        start = self.kit.snap((low + high) / 2 - span / 2)
         placed = []
         for i in range(count):
-            bottom = start + i * (size + space)
-            placed.append(self.rect(layer, Box(x - size / 2, bottom, x + size / 2, bottom + size)))
+            near = start + i * (size + space)
+            if vertical:
+                box = Box(across - size / 2, near, across + size / 2, near + size)
+            else:
+                box = Box(near, across - size / 2, near + size, across + size / 2)
+            placed.append(self.rect(layer, box))
         return placed
 
     def contacts(self, area, vertical=True):

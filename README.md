@@ -70,7 +70,7 @@ The array's size, as `signoff run` of the primitives configurations reported it,
 | sky130 | 9.23 x 9.135 um | 89.5 um2 | 29,265 um2 |
 | sg13g2 | 7.69 x 8.575 um | 72.8 um2 | 23,179 um2 |
 
-Both meet the 40,000 um2 array_area stretch row, which the idac configurations measure.
+Both meet the 40,000 um2 array_area stretch row, which the idac configurations measure. With the left channel, the dummy edge and the ring around it, the row allows a square tile pitch of about 11.0 um on sky130.
 
 Two own checks guard the array, and both are product code with tests in `tests/`. `python -m risprim.checks.gradient_inl --kit KIT` applies the stated threshold gradient of 0.05 mV/um at every angle from 0 to 165 deg in 15 deg steps to the placement at the tile pitch, turns each unit's threshold shift into a current error through MS's gm/ID (12.1 /V on sky130 and 10.8 /V on sg13g2, from a DC sweep at 0.5 uA that `tests/test_gradient_inl.py` repeats), and reports the largest end-point INL over every code and angle. It gave 0.085 LSB at 120 deg on sky130 and 0.070 LSB at 105 deg on sg13g2 against 0.5 LSB. Units in row-major order give 1.66 LSB at 30 deg and 3.05 LSB at 90 deg. The test compares the signed INL at code 128 of row-major order under a gradient along y with the hand figure +N E / 4 (E = 0.045, N = 256, giving 2.88 LSB) within 10 %. `python -m risprim.checks.ring_closure build/KIT/gds/idac_array.gds --kit KIT` merges the p-tap diffusion and counts the pieces whose hole holds all channel diffusion, dummy edge included; the array must have exactly one, and the units' own tap rows never count.
 
@@ -78,19 +78,21 @@ The faults of the array are [[fault]] entries of the primitives configurations. 
 
 ## 6 CI time
 
-The steps of `.ci/run` on a fresh clone with an empty HOME took the times below on the 8-core development machine (`env -i PATH=$PATH HOME= CI=true bash .ci/run`, with other work running beside it).
+The steps of `.ci/run` on a fresh clone with an empty HOME took the times below (`env -i PATH=$PATH PDK_ROOT=/opt/pdk HOME= CI=true bash .ci/run`), once on all 8 cores of the development machine and once held to two of them with `taskset -c 0,1`, both with other work running beside them.
 
-| step | time |
-|---|---|
-| venv | TIME_VENV |
-| layouts | TIME_LAYOUTS |
-| pytest | TIME_PYTEST |
-| signoff, all six configurations | TIME_SIGNOFF |
-| total | TIME_TOTAL |
+| step | 8 cores | 2 cores |
+|---|---|---|
+| venv (pip install) | 40 s | 48 s |
+| layouts | 2 s | 4 s |
+| pytest (114 tests) | 204 s | 224 s |
+| signoff, six configurations, kits side by side | 173 s | 266 s |
+| total | 7.0 min | 9.1 min |
+
+Most of pytest is `signoff extract` of every test cell for the device-match test, of which idac_array takes about 80 s on sky130 and 35 s on sg13g2.
 
 ## 7 Simulation budget
 
-Every ngspice run loads the models, and the benches of the IDAC will run on extracted netlists of about 1,300 devices. The figures below were measured on the 8-core machine with one thread per ngspice run. The load and sweep rows come from `benches/budget/budget.py /tmp/risprim_budget --repeat 3` (median of three runs, one after another), on a flat stand-in of 255 units and 16 reference units (1,036 devices, a distinct W per device) whose code is swept by `dc vcode 0 255 1`. The extracted rows come from `benches/budget/standin_array.py KIT`, which lays out 256 array tiles unrouted, `signoff extract build/budget/KIT/standin.toml standin` (RC extraction, 1,024 devices) and `benches/budget/standin_sweep.py KIT build/budget/KIT`, which ran both kits at once.
+Every ngspice run loads the models, and the benches of the IDAC will run on extracted netlists of about 1,300 devices. The figures below were measured on the 8-core machine with one thread per ngspice run. The load and sweep rows come from `benches/budget/budget.py RUNDIR --repeat 3` with a scratch run folder outside the repository (median of three runs, one after another), on a flat stand-in of 255 units and 16 reference units (1,036 devices, a distinct W per device) whose code is swept by `dc vcode 0 255 1`. The extracted rows come from `benches/budget/standin_array.py KIT`, which lays out 256 array tiles unrouted, `signoff extract build/budget/KIT/standin.toml standin` (RC extraction, 1,024 devices) and `benches/budget/standin_sweep.py KIT build/budget/KIT`, which ran both kits at once.
 
 | figure | sky130 | sg13g2 |
 |---|---|---|
