@@ -131,7 +131,7 @@ are listed in the table below.
        is drawn first and the placer takes its pitch from it, with a target of 11.8 um
        or less.
      - array_area stretch row of the idac configurations: 29,265 um2 on sky130 and
-       23,179 um2 on SG13G2, with tile pitches of 9.23 x 9.135 um and
+       22,759 um2 on SG13G2, with tile pitches of 9.23 x 9.135 um and
        7.69 x 8.575 um.
    * - R9
      - Unit matching sized at exactly 1.4 % passes a 40-sample statistic only by

@@ -108,6 +108,7 @@ GEOMETRY = {
     "tap_distance":           RULES["LU.a"],
     "m1_space":               RULES["M1.b"],
     "m2_space":               RULES["Mn.b"],
+    "m3_space":               RULES["Mn.b"],
     "ring_space":             2 * RULES["pSD.c"] + RULES["pSD.b"],
 }
 

@@ -91,6 +91,7 @@ RULES = {
     "m2.4":        0.055,
     "m2.5":        0.085,
     "m2.6":        0.0676,
+    "m3.2":        0.30,
     "nsd.10b":     0.0701,  # tap area
     "nsdm.enc":    0.125,
     "psdm.1":      0.38,    # psdm and nsdm spacing
@@ -134,6 +135,7 @@ GEOMETRY = {
     "tap_distance":          RULES["LU.2"],
     "m1_space":              RULES["m1.2"],
     "m2_space":              RULES["m2.2"],
+    "m3_space":              RULES["m3.2"],
     "ring_space":            2 * RULES["nsdm.enc"] + RULES["psdm.1"],
 }
 

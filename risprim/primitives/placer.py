@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from risprim.draw import Box, Canvas
-from risprim.primitives import DeviceLine, Primitive
+from risprim.primitives import Primitive
 from risprim.primitives.dummy_edge import dummy_edge, frame
 from risprim.primitives.guard_ring import guard_ring
 from risprim.primitives.placement import ROWS, SIDE, placement
@@ -29,7 +29,7 @@ class Array:
     sites: list             # placement.Site for every tile
     pitch: tuple            # tile pitch (x, y), um
     core: Box               # the tiles
-    unit_centres: dict      # thermometer index -> MS centre (x, y), um
+    unit_centres: dict      # thermometer index -> centre of MS's diffusion (x, y), um
 
 
 def unit_array(kit, name="idac_array", sites=None):
@@ -51,8 +51,7 @@ def unit_array(kit, name="idac_array", sites=None):
                 "A": f"A_{site.decoded_row}", "C": f"C_{site.decoded_column}"}
         nets = {port: TIED.get(net, net) for port, net in nets.items()}
         instances.append((f"U{site.index}", tile.primitive, nets))
-        ms = tile.primitive.canvas.bbox([kit.devices["nmos"].diffusion])
-        centres[site.index] = (dx + ms.cx, dy + ms.cy)
+        centres[site.index] = (dx + tile.source.cx, dy + tile.source.cy)
 
     # dummy edge and guard ring
     inner = tiles["a"].primitive.canvas.bbox()
@@ -83,7 +82,7 @@ def _route(canvas, tile, core, outline):
     pitch_x, pitch_y = tile.pitch
     m3 = kit.vias[1]
     line_width = m3.size + 2 * m3.side
-    line_pitch = kit.snap(line_width + max(0.3, kit.size("m2_space")) + 0.1)
+    line_pitch = kit.snap(line_width + kit.size("m3_space") + 0.1)
     clear = 1.0
     ports = {}
 

@@ -105,6 +105,7 @@ class Tile:
     pitch: tuple            # (x, y), um
     tracks: dict            # m2 row track name -> Box across the tile
     columns: dict           # m3 column track name (X, C, VSS) -> Box along the tile
+    source: Box             # MS's diffusion
 
 
 def array_tile(kit, half="a", name=None, params=None, layout=None, pins=True):
@@ -143,13 +144,12 @@ def array_tile(kit, half="a", name=None, params=None, layout=None, pins=True):
     sw_low, _ = metal_extent(kit, device, params.switch_w, lengths)
     y_switch = kit.snap(max(link_y1 + m1_space - sw_low,
                             vbn_bar.y1 + kit.size("poly_space") + kit.size("poly_endcap")))
-    lengths = [params.switch_l] * 6
     probe = Canvas(kit, "probe")
-    sample = draw_strip(probe, device, params.switch_w, lengths[:3])
+    sample = draw_strip(probe, device, params.switch_w, lengths)
     last_offset = sample.columns[-1].cx - sample.diffusion.x0
     x_switch = kit.snap(drain.cx - last_offset)
-    switch = draw_strip(canvas, device, params.switch_w, [params.switch_l] * 3, x_switch, y_switch)
-    n0, m_region, x_region, n1 = switch.columns
+    switch = draw_strip(canvas, device, params.switch_w, lengths, x_switch, y_switch)
+    n0, _, x_region, n1 = switch.columns
     if x_switch < margin:
         raise ValueError("the switch strip does not fit over MS")
 
@@ -179,8 +179,7 @@ def array_tile(kit, half="a", name=None, params=None, layout=None, pins=True):
     for port in ("F", "A"):
         target = tracks[f"{port}_{half}"]
         pad = pads[port]
-        riser = canvas.rect("m1", Box(pad.cx - stack_m1.width, pad.y0, pad.cx + stack_m1.width,
-                                      target.cy))
+        canvas.rect("m1", Box(pad.cx - stack_m1.width, pad.y0, pad.cx + stack_m1.width, target.cy))
         canvas.via("m1", "m2", pad.cx, target.cy, vertical=False, lengthen=False)
 
     # C and X rise above the tracks to their m3 stacks
@@ -234,4 +233,4 @@ def array_tile(kit, half="a", name=None, params=None, layout=None, pins=True):
         DeviceLine("MWF", "nmos", params.switch_w, params.switch_l, 1, ("N", "F", "X", "VSS")),
     ]
     primitive = Primitive(name, kit, canvas, ("X", "F", "A", "C", "VBN", "VSS"), devices)
-    return Tile(primitive, (pitch_x, pitch_y), tracks, columns)
+    return Tile(primitive, (pitch_x, pitch_y), tracks, columns, strip.diffusion)

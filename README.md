@@ -68,7 +68,7 @@ The array's size, as `signoff run` of the primitives configurations reported it,
 | kit | tile pitch (x by y) | tile area | idac_array area |
 |---|---|---|---|
 | sky130 | 9.23 x 9.135 um | 89.5 um2 | 29,265 um2 |
-| sg13g2 | 7.69 x 8.575 um | 72.8 um2 | 23,179 um2 |
+| sg13g2 | 7.69 x 8.575 um | 72.8 um2 | 22,759 um2 |
 
 Both meet the 40,000 um2 array_area stretch row, which the idac configurations measure. With the left channel, the dummy edge and the ring around it, the row allows a square tile pitch of about 11.0 um on sky130.
 
