@@ -5,7 +5,7 @@
 import pytest
 
 from risprim.kit import load
-from risprim.primitives.placement import SIDE, placement
+from risprim.primitives.placement import SIDE
 from risprim.primitives.placer import PORTS, TIED, unit_array
 
 

@@ -4,7 +4,6 @@
 
 import pytest
 import klayout.db as db
-from conftest import ROOT
 
 from risprim.checks.ring_closure import RingError, check, closed_rings, main
 from risprim.kit import load

@@ -24,7 +24,7 @@ def deck(kit_name, netlist, klu):
     else:
         models = f".lib {root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt"
     ports = Path(netlist).read_text().split("\n", 2)[1].split()[2:]
-    lines = [f"* stand-in array, 256-code sweep", models, f".include {netlist}",
+    lines = ["* stand-in array, 256-code sweep", models, f".include {netlist}",
              "vcode code 0 0", "vx xnode 0 0.45", f"vbn vbn 0 {BIAS[kit_name]}", "vss vss 0 0"]
     nets = []
     for port in ports:

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -41,6 +41,15 @@ class Box:
     def union(self, other):
         return Box(min(self.x0, other.x0), min(self.y0, other.y0),
                    max(self.x1, other.x1), max(self.y1, other.y1))
+
+
+def enclosing(boxes):
+    """The smallest box around all of the given boxes."""
+    boxes = list(boxes)
+    if not boxes:
+        raise ValueError("no box to enclose")
+    return Box(min(b.x0 for b in boxes), min(b.y0 for b in boxes),
+               max(b.x1 for b in boxes), max(b.y1 for b in boxes))
 
 
 @dataclass

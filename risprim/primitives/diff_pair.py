@@ -2,9 +2,9 @@
 # diff_pair.py: common-centroid differential pair generator
 # ------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
-from risprim.draw import Box, Canvas
+from risprim.draw import Box, Canvas, enclosing
 from risprim.primitives import Primitive
 from risprim.primitives.mos import oxide_and_well
 from risprim.primitives.row import unit_row
@@ -82,10 +82,9 @@ def _buses(canvas, rows, nets):
     """One vertical m3 line per net at the left, reached from every row."""
     kit = canvas.kit
     left = min(r.diffusion.x0 for r in rows) - BUS_PITCH
-    pitch = BUS_PITCH
     buses = {}
     for order, net in enumerate(nets):
-        x = kit.snap(left - order * pitch)
+        x = kit.snap(left - order * BUS_PITCH)
         ys = []
         for row in rows:
             for metal, box in row.points[net]:
@@ -93,10 +92,7 @@ def _buses(canvas, rows, nets):
                 canvas.rect(metal, Box(x - 0.2, box.cy - half, box.x0 + 0.01, box.cy + half))
                 pads = canvas.via(metal, "m3", x, box.cy, vertical=False)
                 ys.append(pads["m3"])
-        line = ys[0]
-        for pad in ys[1:]:
-            line = line.union(pad)
-        buses[net] = canvas.rect("m3", line)
+        buses[net] = canvas.rect("m3", enclosing(ys))
     return buses
 
 
@@ -110,9 +106,7 @@ def _merged(devices):
         key = line.nets
         if key in merged:
             old = merged[key]
-            merged[key] = type(old)(f"M{old.name[-1]}", old.kind, old.w + line.w, old.l,
-                                    old.fingers + line.fingers, old.nets, old.multiplier)
+            merged[key] = replace(old, w=old.w + line.w, fingers=old.fingers + line.fingers)
         else:
-            merged[key] = type(line)(f"M{line.name[-1]}", line.kind, line.w, line.l, line.fingers,
-                                     line.nets, line.multiplier)
+            merged[key] = replace(line, name=f"M{line.name[-1]}")
     return list(merged.values())

@@ -2,7 +2,7 @@
 # mirror.py: ratioed current mirror generator
 # ------------------------------------------------------------------
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 from risprim.draw import Box, Canvas
 from risprim.primitives import Primitive

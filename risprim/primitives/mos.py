@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from risprim.draw import Box, Canvas
+from risprim.draw import Box, Canvas, enclosing
 from risprim.primitives import DeviceLine, Primitive
 
 
@@ -124,14 +124,43 @@ def tap_row(canvas, device, x0, x1, y_centre):
     return tap, metal
 
 
+def tap_metal_half(kit):
+    """Half height of the m1 over a tap row's contacts."""
+    stack_m1 = kit.stack[-1]
+    return max(kit.size("contact") / 2 + stack_m1.side, stack_m1.width / 2)
+
+
+def below_pad(kit, bar):
+    """Highest tap edge that clears a poly pad below the diffusion and its contacts."""
+    contact_bottom = bar.y0 + kit.size("poly_contact_enclosure")
+    return min(bar.y0 - kit.size("poly_diff_space"),
+               contact_bottom - kit.size("poly_contact_diff_space"))
+
+
+def strip_above_tap(kit, low):
+    """Bottom of a strip's diffusion over a tap row at the origin.
+
+    low is how far the strip's contact metals reach below its diffusion.
+    """
+    half = kit.size("tap_width") / 2
+    return max(2 * half + kit.size("diff_tap_space"),
+               half + tap_metal_half(kit) + kit.size("m1_space") - low)
+
+
+def tap_centre_below(kit, diffusion, lowest_m1, tap_limit):
+    """Centre of a body tap row below a strip, clear of its m1, diffusion and poly."""
+    half = kit.size("tap_width") / 2
+    return min(lowest_m1 - kit.size("m1_space") - tap_metal_half(kit),
+               diffusion.y0 - kit.size("diff_tap_space") - half,
+               tap_limit - half)
+
+
 def implants(canvas, device, diffusion_boxes):
     """Implants of one device type as one box over all of the given diffusions.
 
     One box lets strips closer than the implant spacing merge.
     """
-    channel = diffusion_boxes[0]
-    for box in diffusion_boxes[1:]:
-        channel = channel.union(box)
+    channel = enclosing(diffusion_boxes)
     for layer, dx, dy in device.implants:
         canvas.rect(layer, channel.grown(dx, dy))
 
@@ -139,9 +168,7 @@ def implants(canvas, device, diffusion_boxes):
 def oxide_and_well(canvas, device, boxes):
     """One n-well where the device needs it, and one thick-oxide box, over all boxes."""
     kit = canvas.kit
-    everything = boxes[0]
-    for box in boxes[1:]:
-        everything = everything.union(box)
+    everything = enclosing(boxes)
     oxide = everything.grown(kit.size("oxide_enclosure"))
     if device.well:
         well = everything.grown(kit.size("well_enclosure"))
@@ -206,27 +233,18 @@ def mos(kit, params, name=None):
     for dummy in (strip.gates[:extra] + strip.gates[len(strip.gates) - extra:]):
         bar, pad = gate_bar(canvas, strip, gates=[dummy], above=False)
         strap = strap.union(Box(pad.x0, min(strap.y0, pad.y0), pad.x1, strap.y1))
-        contact_bottom = bar.y0 + kit.size("poly_contact_enclosure")
-        tap_limit = min(tap_limit, bar.y0 - kit.size("poly_diff_space"),
-                        contact_bottom - kit.size("poly_contact_diff_space"))
+        tap_limit = min(tap_limit, below_pad(kit, bar))
     canvas.rect("m1", strap)
     for column in sources:
         canvas.rect("m1", Box(column.x0, strap.y0, column.x1, column.y1))
 
     # drains strapped on m2 across the diffusion
     pads = [canvas.via("m1", "m2", c.cx, strip.diffusion.cy) for c in drains]
-    drain_strap = pads[0]["m2"]
-    for pad in pads[1:]:
-        drain_strap = drain_strap.union(pad["m2"])
+    drain_strap = enclosing(pad["m2"] for pad in pads)
     canvas.rect("m2", drain_strap)
 
     # body tap below the source strap
-    stack_m1 = kit.stack[-1]
-    tap_half = kit.size("tap_width") / 2
-    tap_half_metal = max(kit.size("contact") / 2 + stack_m1.side, stack_m1.width / 2)
-    y_tap = min(strap.y0 - m1_space - tap_half_metal,
-                strip.diffusion.y0 - kit.size("diff_tap_space") - tap_half,
-                tap_limit - tap_half)
+    y_tap = tap_centre_below(kit, strip.diffusion, strap.y0, tap_limit)
     tap, tap_metal = tap_row(canvas, device, strip.diffusion.x0, strip.diffusion.x1, y_tap)
     wells(canvas, device, [strip.diffusion], [tap])
 

@@ -4,9 +4,10 @@
 
 from dataclasses import dataclass, field
 
-from risprim.draw import Box
+from risprim.draw import Box, enclosing
 from risprim.primitives import DeviceLine
-from risprim.primitives.mos import draw_strip, gate_bar, implants, tap_row, wells
+from risprim.primitives.mos import (below_pad, draw_strip, gate_bar, implants, tap_centre_below,
+                                    tap_row, wells)
 
 
 @dataclass
@@ -80,10 +81,7 @@ def unit_row(canvas, kind, unit_w, l, pattern, gate_of, drain_of, source="S", bo
         y = kit.snap(strip.diffusion.y0 + height * (2 * order + 1) / (2 * len(straps)))
         pads = [canvas.via("m1", "m2", column.cx, y, lengthen=False)["m2"]
                 for column, owner in zip(regions, nets) if owner == net]
-        strap = pads[0]
-        for pad in pads[1:]:
-            strap = strap.union(pad)
-        row.add(net, "m2", canvas.stretch("m2", strap))
+        row.add(net, "m2", canvas.stretch("m2", enclosing(pads)))
 
     # dummy gates to the body tap below
     tap_limit = strip.gates[0].y0 - kit.size("poly_diff_space")
@@ -97,17 +95,10 @@ def unit_row(canvas, kind, unit_w, l, pattern, gate_of, drain_of, source="S", bo
     for dummy in strip.gates[:extra] + strip.gates[len(strip.gates) - extra:]:
         bar, pad = gate_bar(canvas, strip, gates=[dummy], above=False, clear=two, lower=lower)
         dummy_pads.append(pad)
-        contact_bottom = bar.y0 + kit.size("poly_contact_enclosure")
-        tap_limit = min(tap_limit, bar.y0 - kit.size("poly_diff_space"),
-                        contact_bottom - kit.size("poly_contact_diff_space"))
+        tap_limit = min(tap_limit, below_pad(kit, bar))
     lowest_metal = min([box.y0 for net in row.points for metal, box in row.points[net]
                         if metal == "m1"] + [p.y0 for p in dummy_pads] + [strip.diffusion.y0])
-    stack_m1 = kit.stack[-1]
-    tap_half = kit.size("tap_width") / 2
-    tap_half_metal = max(kit.size("contact") / 2 + stack_m1.side, stack_m1.width / 2)
-    y_tap = min(lowest_metal - kit.size("m1_space") - tap_half_metal,
-                strip.diffusion.y0 - kit.size("diff_tap_space") - tap_half,
-                tap_limit - tap_half)
+    y_tap = tap_centre_below(kit, strip.diffusion, lowest_metal, tap_limit)
     tap, tap_metal = tap_row(canvas, device, strip.diffusion.x0, strip.diffusion.x1, y_tap)
     for pad in dummy_pads:
         canvas.rect("m1", Box(pad.x0, tap_metal.y1 - 0.01, pad.x1, pad.y1))

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from risprim.draw import Box, Canvas
 from risprim.primitives import DeviceLine, Primitive
 from risprim.primitives.mos import (draw_strip, gate_bar, implants, metal_extent, oxide_and_well,
-                                    region_width, tap_row, wells)
+                                    region_width, strip_above_tap, tap_row, wells)
 
 # Space between the MS diffusions of neighbouring tiles: the n-tip
 # implant over each (0.185 um beyond it on sky130) must keep 0.7 um.
@@ -39,23 +39,16 @@ def unit_source(kit, params, name):
     """MS over a body tap, with MK in the same diffusion when a cascode length is given."""
     device = kit.devices["nmos"]
     canvas = Canvas(kit, name)
-    m1_space = kit.size("m1_space")
     lengths = [params.source_l] + ([params.cascode_l] if params.cascode_l else [])
 
     # tap row and MS strip
     tap_half = kit.size("tap_width") / 2
     low, _ = metal_extent(kit, device, params.source_w, lengths)
-    stack_m1 = kit.stack[-1]
-    tap_metal_half = max(kit.size("contact") / 2 + stack_m1.side, stack_m1.width / 2)
-    y_strip = max(2 * tap_half + kit.size("diff_tap_space"),
-                  tap_half + tap_metal_half + m1_space - low)
+    y_strip = strip_above_tap(kit, low)
     strip = draw_strip(canvas, device, params.source_w, lengths, 0.0, y_strip)
 
     # gate pads of MS and MK
-    pads = []
-    for gate in strip.gates:
-        pads.append(gate_bar(canvas, strip, gates=[gate], above=True))
-    top = max(bar.y1 for bar, _ in pads)
+    pads = [gate_bar(canvas, strip, gates=[gate], above=True) for gate in strip.gates]
 
     diffusions = [strip.diffusion]
     ports = {"VBN": ("m1", pads[0][1])}
@@ -126,9 +119,7 @@ def array_tile(kit, half="a", name=None, params=None, layout=None, pins=True):
     margin = kit.snap(kit.size("diff_space") / 2 + ARRAY_SPACE / 2)
     tap_half = kit.size("tap_width") / 2
     low, _ = metal_extent(kit, device, params.source_w, [params.source_l])
-    tap_metal_half = max(kit.size("contact") / 2 + stack_m1.side, stack_m1.width / 2)
-    y_strip = max(2 * tap_half + kit.size("diff_tap_space"),
-                  tap_half + tap_metal_half + m1_space - low)
+    y_strip = strip_above_tap(kit, low)
     strip = draw_strip(canvas, device, params.source_w, [params.source_l], margin, y_strip)
     pitch_x = kit.snap(strip.diffusion.x1 + margin)
     source, drain = strip.columns
