@@ -137,7 +137,7 @@ DEVICES = {
 # MS is sized for a unit mismatch near 1.5 % from the kit's Pelgrom
 # coefficient of about 7 mV um, which needs 17 um2 of gate.
 
-UNIT = {"source_w": 3.0, "source_l": 5.7, "cascode_l": 1.0,
+UNIT = {"source_w": 2.0, "source_l": 10.0, "cascode_l": 1.0,
         "switch_w": 0.42, "switch_l": 1.0, "gm_id": 10.8}
 
 KIT = Kit(

@@ -166,7 +166,7 @@ DEVICES = {
 # MS is sized for a unit mismatch near 1.5 % from the kit's Pelgrom
 # coefficient of about 8.2 mV um, which needs 29 um2 of gate.
 
-UNIT = {"source_w": 4.0, "source_l": 7.25, "cascode_l": 1.0,
+UNIT = {"source_w": 2.0, "source_l": 12.0, "cascode_l": 1.0,
         "switch_w": 0.42, "switch_l": 1.0, "gm_id": 12.1}
 
 KIT = Kit(
