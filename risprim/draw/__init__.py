@@ -140,13 +140,21 @@ class Canvas:
             placed.append(self.rect(layer, box))
         return placed
 
-    def contacts(self, area, vertical=True):
+    def contacts(self, area, vertical=True, most=None):
         """Contact run from diffusion or poly up to m1 inside area; returns the m1 box.
 
-        The span of the first cuts is kept in last_cuts for marker layers.
+        most caps the first cuts at that many, centred in the area. The span
+        of the first cuts is kept in last_cuts for marker layers.
         """
         metal = None
         self.last_cuts = None
+        if most:
+            first = self.kit.stack[0]
+            half = (most * first.size + (most - 1) * first.space) / 2
+            if vertical and area.height > 2 * half:
+                area = Box(area.x0, area.cy - half, area.x1, area.cy + half)
+            elif not vertical and area.width > 2 * half:
+                area = Box(area.cx - half, area.y0, area.cx + half, area.y1)
         for level in self.kit.stack:
             if metal is not None:
                 area = Box(max(area.x0, metal.x0), max(area.y0, metal.y0),

@@ -12,6 +12,11 @@ from risprim.primitives.mos import draw_strip, gate_bar
 
 NET = "VSS"
 
+# Contact pairs of the p-tap ring around an edged core, um apart. The
+# ring collects no DC current, and a contact at every pitch would put
+# thousands of nodes into the extracted VSS network.
+RING_PITCH = 8.0
+
 
 @dataclass
 class DummyEdge:
@@ -70,8 +75,9 @@ def _side(canvas, name, section, width, span, zone, length, pitch):
     start = kit.snap((zone[0] + zone[1]) / 2 - (section.piece + (count - 1) * pitch) / 2)
     diffusions = []
     for index in range(max(count, 0)):
-        strip = draw_strip(side, device, section.finger, [length], start + index * pitch, bottom)
-        gate_bar(side, strip, above=False)
+        strip = draw_strip(side, device, section.finger, [length], start + index * pitch, bottom,
+                           cuts=1)
+        gate_bar(side, strip, above=False, cuts=1)
         for column in strip.columns:
             side.rect("m1", Box(column.x0, bus.y0, column.x1, column.y1))
         diffusions.append(strip.diffusion)
@@ -149,7 +155,7 @@ def dummy_edge_cell(kit, inner_size, name, width=4.0):
     canvas = Canvas(kit, name)
     core_width, core_height = inner_size
     edge = dummy_edge(canvas, Box(0.0, 0.0, core_width, core_height), width)
-    ring = guard_ring(canvas, edge.diffusion, "p", NET)
+    ring = guard_ring(canvas, edge.diffusion, "p", NET, pitch=RING_PITCH)
 
     # m1 from the bus across to the ring
     bottom, top, left, right = edge.bus
@@ -173,7 +179,7 @@ def edged_cell(kit, core, name, width=4.0):
     inner = inner.grown(max(0.0, (shortest - inner.width) / 2),
                         max(0.0, (shortest - inner.height) / 2))
     edge = dummy_edge(canvas, inner, width)
-    ring = guard_ring(canvas, edge.diffusion, "p", NET)
+    ring = guard_ring(canvas, edge.diffusion, "p", NET, pitch=RING_PITCH)
     bottom, top, left, right = edge.bus
     for box in frame(ring.outer, Box(left.x1, bottom.y1, right.x0, top.y0)):
         canvas.rect("m1", box)

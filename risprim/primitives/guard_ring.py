@@ -46,13 +46,15 @@ def clearance(kit):
     return kit.snap(max(kit.size("ring_space"), reach + kit.size("poly_contact_diff_space")))
 
 
-def guard_ring(canvas, inner, kind, net):
+def guard_ring(canvas, inner, kind, net, pitch=None):
     """Tap ring around inner, the box of the diffusion that it encloses.
 
     Every layer of the ring (tap, contact metals, m1) is one closed loop.
     The n-well and the thick-oxide marker are drawn as solid boxes over the
     ring and everything inside it, so that they merge with those of the
-    enclosed devices.
+    enclosed devices. pitch spaces the contacts in pairs that far apart,
+    with the lower contact metals only over each pair; without it the
+    contacts run the whole ring.
     """
     if kind not in BODY:
         raise ValueError(f"ring kind {kind!r} is neither 'p' nor 'n'")
@@ -71,14 +73,16 @@ def guard_ring(canvas, inner, kind, net):
     half = kit.size("contact") / 2
     corner = width + max(level.space for level in kit.stack)
     for y in (outer.y0 + width / 2, outer.y1 - width / 2):
-        canvas.contacts(Box(outer.x0 + enclosure, y - half, outer.x1 - enclosure, y + half),
-                        vertical=False)
+        _contact_run(canvas, Box(outer.x0 + enclosure, y - half, outer.x1 - enclosure, y + half),
+                     False, pitch)
     for x in (outer.x0 + width / 2, outer.x1 - width / 2):
-        canvas.contacts(Box(x - half, outer.y0 + corner, x + half, outer.y1 - corner),
-                        vertical=True)
+        _contact_run(canvas, Box(x - half, outer.y0 + corner, x + half, outer.y1 - corner),
+                     True, pitch)
 
     # contact metals and m1
     for level in kit.stack:
+        if pitch and level is not kit.stack[-1]:
+            continue
         metals = [canvas.rect(level.metal, box) for box in frame(outer, edge)]
 
     # implants, well and thick oxide
@@ -91,6 +95,23 @@ def guard_ring(canvas, inner, kind, net):
         oxide = oxide.union(well)
     canvas.rect(kit.thick_oxide, oxide)
     return Ring(outer, edge, taps, metals, net)
+
+
+def _contact_run(canvas, area, vertical, pitch):
+    """Contacts along one side of a ring, whole or in pairs at the pitch."""
+    if not pitch:
+        canvas.contacts(area, vertical=vertical)
+        return
+    start, length = (area.y0, area.height) if vertical else (area.x0, area.width)
+    count = max(1, int(length // pitch))
+    step = length / count
+    for index in range(count):
+        low = start + index * step
+        if vertical:
+            piece = Box(area.x0, low, area.x1, low + step)
+        else:
+            piece = Box(low, area.y0, low + step, area.y1)
+        canvas.contacts(piece, vertical=vertical, most=2)
 
 
 # ------------------------------------------------------------------

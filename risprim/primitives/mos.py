@@ -38,8 +38,11 @@ def end_width(kit):
                + kit.size("contact_gate_space"), kit.size("diff_overhang"))
 
 
-def draw_strip(canvas, device, width, lengths, x0=0.0, y0=0.0):
-    """Diffusion of one finger width with gates of the given lengths, left to right."""
+def draw_strip(canvas, device, width, lengths, x0=0.0, y0=0.0, cuts=None):
+    """Diffusion of one finger width with gates of the given lengths, left to right.
+
+    cuts caps the contacts of each source or drain column.
+    """
     kit = canvas.kit
     inner = region_width(kit)
     outer = end_width(kit)
@@ -63,17 +66,17 @@ def draw_strip(canvas, device, width, lengths, x0=0.0, y0=0.0):
     for centre in centres:
         area = Box(centre - kit.size("contact") / 2, y0 + enclosure,
                    centre + kit.size("contact") / 2, y0 + width - enclosure)
-        columns.append(canvas.contacts(area, vertical=True))
+        columns.append(canvas.contacts(area, vertical=True, most=cuts))
     return Strip(diffusion, gates, columns)
 
 
-def gate_bar(canvas, strip, gates=None, above=True, inset=0.0, clear=False, lower=0.0):
+def gate_bar(canvas, strip, gates=None, above=True, inset=0.0, clear=False, lower=0.0, cuts=None):
     """Poly bar joining gates beyond one edge of the diffusion, contacted to m1.
 
     inset keeps the contacts that far in from the bar's ends, to leave room
     for a wire rising beside a single-gate pad. clear moves the bar beyond
     the endcaps of gates that it does not join, and lower moves it that
-    much further out.
+    much further out. cuts caps its contacts.
     """
     kit = canvas.kit
     gates = strip.gates if gates is None else gates
@@ -100,7 +103,7 @@ def gate_bar(canvas, strip, gates=None, above=True, inset=0.0, clear=False, lowe
     area = bar.grown(-enclosure)
     if inset > enclosure:
         area = Box(bar.x0 + inset, area.y0, bar.x1 - inset, area.y1)
-    metal = canvas.contacts(area, vertical=False)
+    metal = canvas.contacts(area, vertical=False, most=cuts)
     if kit.size("npc_enclosure") > 0:
         canvas.rect("npc", canvas.last_cuts.grown(kit.size("npc_enclosure")))
     return bar, metal

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from risprim.draw import Box, Canvas
 from risprim.primitives import Primitive
-from risprim.primitives.dummy_edge import dummy_edge, frame
+from risprim.primitives.dummy_edge import RING_PITCH, dummy_edge, frame
 from risprim.primitives.guard_ring import guard_ring
 from risprim.primitives.placement import ROWS, SIDE, placement
 from risprim.primitives.unit_source import array_tile
@@ -21,6 +21,10 @@ ROW_LINES = [f"{kind}_{row}" for kind in ("F", "A") for row in range(SIDE)]
 PORTS = (("X", "VBN", "VSS") + tuple(f"F_{i}" for i in range(SIDE - 1))
          + tuple(f"A_{i}" for i in range(SIDE)) + tuple(f"C_{j}" for j in range(SIDE - 1)))
 TIED = {f"F_{SIDE - 1}": "VSS", f"C_{SIDE - 1}": "VSS"}
+
+# The m4 VSS bar carries the full-scale current of 127.5 uA to the pin,
+# so it is drawn wide (um) to hold the VSS rise of the far columns.
+VSS_BAR = 4.0
 
 
 @dataclass
@@ -58,7 +62,7 @@ def unit_array(kit, name="idac_array", sites=None):
     inner = Box(core.x0 + inner.x0, core.y0 + inner.y0,
                 core.x1 - pitch_x + inner.x1, core.y1 - pitch_y + inner.y1).grown(0.2)
     edge = dummy_edge(canvas, inner)
-    ring = guard_ring(canvas, edge.diffusion, "p", "VSS")
+    ring = guard_ring(canvas, edge.diffusion, "p", "VSS", pitch=RING_PITCH)
     bottom, top, left, right = edge.bus
     for box in frame(ring.outer, Box(left.x1, bottom.y1, right.x0, top.y0)):
         canvas.rect("m1", box)
@@ -105,8 +109,8 @@ def _route(canvas, tile, core, outline):
     channel_left = x_line - (len(ROW_LINES) - 1) * line_pitch - line_width / 2
 
     # columns: C down to the pins, X up to its bar, VSS down to the m4 bar
-    y_vss = kit.snap(outline.y0 - clear - line_width / 2)
-    y_pins = kit.snap(y_vss - line_width - clear)
+    y_vss = kit.snap(outline.y0 - clear - VSS_BAR / 2)
+    y_pins = kit.snap(y_vss - VSS_BAR / 2 - clear - line_width / 2)
     y_x = kit.snap(outline.y1 + clear + line_width / 2)
     x_columns = []
     for column in range(SIDE):
@@ -133,7 +137,7 @@ def _route(canvas, tile, core, outline):
     for box in tied:
         canvas.rect("m3", Box(box.x0, y_vss - line_width / 2, box.x1, box.y1))
         canvas.via("m3", "m4", box.cx, y_vss, vertical=False)
-    vss = canvas.rect("m4", Box(left, y_vss - line_width / 2, core.x1, y_vss + line_width / 2))
+    vss = canvas.rect("m4", Box(left, y_vss - VSS_BAR / 2, core.x1, y_vss + VSS_BAR / 2))
     ports["VSS"] = ("m4", vss)
 
     # VBN on the right, joining every row's strap

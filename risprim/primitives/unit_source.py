@@ -91,6 +91,13 @@ def unit_source(kit, params, name):
 
 TRACKS = ("F_a", "A_a", "F_b", "A_b")
 
+# MS carries 0.5 uA, so two cuts per contact run are plenty, and every
+# further cut adds nodes to the extracted RC network of the array.
+SOURCE_CUTS = 2
+
+# width of the m3 VSS column, which carries 16 units' current (um)
+VSS_COLUMN = 1.0
+
 
 @dataclass
 class Tile:
@@ -120,13 +127,14 @@ def array_tile(kit, half="a", name=None, params=None, layout=None, pins=True):
     tap_half = kit.size("tap_width") / 2
     low, _ = metal_extent(kit, device, params.source_w, [params.source_l])
     y_strip = strip_above_tap(kit, low)
-    strip = draw_strip(canvas, device, params.source_w, [params.source_l], margin, y_strip)
+    strip = draw_strip(canvas, device, params.source_w, [params.source_l], margin, y_strip,
+                       cuts=SOURCE_CUTS)
     pitch_x = kit.snap(strip.diffusion.x1 + margin)
     source, drain = strip.columns
 
     # VBN strap, its contacts kept clear of the N drop at the drain
     inset = kit.snap(m1_space + 2 * stack_m1.end + kit.size("contact"))
-    vbn_bar, vbn = gate_bar(canvas, strip, above=True, inset=inset)
+    vbn_bar, vbn = gate_bar(canvas, strip, above=True, inset=inset, cuts=SOURCE_CUTS)
 
     # N link band and the switch strip above it
     link_y0 = vbn.y1 + m1_space
@@ -188,7 +196,11 @@ def array_tile(kit, half="a", name=None, params=None, layout=None, pins=True):
     vbn_track = canvas.rect("m2", Box(0.0, vbn_track["m2"].y0, pitch_x, vbn_track["m2"].y1))
 
     # body tap, source down to it, and its m3 stack
-    tap, tap_metal = tap_row(canvas, device, 0.0, pitch_x, tap_half)
+    # The tap is an island under the VSS stack with two cuts. A tap row
+    # that abutted across the array would tie the VSS columns into a mesh,
+    # which the extracted RC network of the array cannot afford.
+    span = kit.size("contact") + kit.size("contact_space") / 2 + kit.size("tap_contact_enclosure")
+    tap, tap_metal = tap_row(canvas, device, source.cx - span, source.cx + span, tap_half)
     canvas.rect("m1", Box(source.x0, tap_metal.y1 - 0.01, source.x1, source.y0 + 0.01))
     vss_stack = canvas.via("m1", "m3", source.cx, tap_metal.cy, vertical=False)
     implants(canvas, device, [strip.diffusion, switch.diffusion])
@@ -207,6 +219,8 @@ def array_tile(kit, half="a", name=None, params=None, layout=None, pins=True):
     for port, x, pad in (("X", x_region.cx, tops["X"]["m3"]), ("C", pads["C"].cx, tops["C"]["m3"]),
                          ("VSS", source.cx, vss_stack["m3"])):
         half_width = (pad.x1 - pad.x0) / 2
+        if port == "VSS":
+            half_width = max(half_width, VSS_COLUMN / 2)
         columns[port] = canvas.rect("m3", Box(x - half_width, 0.0, x + half_width, pitch_y))
 
     tracks["VBN"] = vbn_track
