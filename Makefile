@@ -10,7 +10,7 @@ KITS    := sky130 sg13g2
 export OMP_NUM_THREADS := 1
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv layouts test pytest signoff budget clean
+.PHONY: all venv layouts tables test pytest signoff budget clean
 
 all: layouts
 
@@ -32,6 +32,27 @@ $(VENV)/.installed: pyproject.toml
 
 layouts: venv
 	$(PY) -m risprim.build --out build
+
+# ------------------------------------------------------------------
+# gm/ID tables
+# ------------------------------------------------------------------
+# One ngspice run per kit, device and corner, at most four at once,
+# each writing risprim/sizing/tables/KIT/DEVICE_CORNER.csv.
+
+DEVICES := nmos pmos
+CORNERS := tt ss_hot_low ff_cold_high
+TABLES  := $(foreach kit,$(KITS),$(foreach device,$(DEVICES),\
+               $(foreach corner,$(CORNERS),table-$(kit)-$(device)-$(corner))))
+
+tables: venv
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j4 $(TABLES) || exit 1; \
+	echo "time: tables $$(( $$(date +%s) - start )) s"
+
+table-%:
+	@set -- $(subst -, ,$*); \
+	$(PY) -m risprim.sizing.tables --kit $$1 --device $$2 --corner $$3 \
+	    --out risprim/sizing/tables
 
 # ------------------------------------------------------------------
 # Tests and sign-off

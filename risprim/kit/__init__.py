@@ -54,6 +54,7 @@ class Kit:
     thick_oxide: str          # marker layer of the 5 V devices
     size_scale: float         # um per unit of w and l in the kit's netlists
     unit: dict = field(default_factory=dict)   # first sizes of the array unit, um
+    mismatch: dict = field(default_factory=dict)  # device -> (A_VT mV um, A_beta % um)
     supply: float = 3.3
 
     def layer(self, name):

@@ -140,6 +140,17 @@ DEVICES = {
 UNIT = {"source_w": 2.0, "source_l": 10.0, "cascode_l": 1.0,
         "switch_w": 0.42, "switch_l": 1.0, "gm_id": 10.8}
 
+# ------------------------------------------------------------------
+# Mismatch
+# ------------------------------------------------------------------
+# Pelgrom coefficients, A_VT in mV um and A_beta in % um, each from the
+# model parameters named beside it (threshold, then mobility factor).
+
+MISMATCH = {
+    "nmos": (7.0, 0.5),     # sg13g2_hv_nmos_delvto_mm, sg13g2_hv_nmos_factuo_mm
+    "pmos": (4.5, 0.4),     # sg13g2_hv_pmos_delvto_mm, sg13g2_hv_pmos_factuo_mm
+}
+
 KIT = Kit(
     name="sg13g2",
     signoff_kit="ihp-sg13g2",
@@ -172,4 +183,5 @@ KIT = Kit(
     size_scale=1e6,
     thick_oxide="thickgateox",
     unit=UNIT,
+    mismatch=MISMATCH,
 )

@@ -169,6 +169,19 @@ DEVICES = {
 UNIT = {"source_w": 2.0, "source_l": 12.0, "cascode_l": 1.0,
         "switch_w": 0.42, "switch_l": 1.0, "gm_id": 12.1}
 
+# ------------------------------------------------------------------
+# Mismatch
+# ------------------------------------------------------------------
+# Pelgrom coefficients, A_VT in mV um and A_beta in % um, each from the
+# model parameter named beside it. The hand figure leaves out the
+# models' oxide-thickness term (sw_mm_tox_hv, commented out in the 5 V
+# devices of this kit version); the models give no current factor.
+
+MISMATCH = {
+    "nmos": (8.2, 0.0),     # sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5
+    "pmos": (12.0, 0.0),    # sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5
+}
+
 KIT = Kit(
     name="sky130",
     signoff_kit="sky130",
@@ -199,4 +212,5 @@ KIT = Kit(
     size_scale=1.0,
     thick_oxide="hvi",
     unit=UNIT,
+    mismatch=MISMATCH,
 )

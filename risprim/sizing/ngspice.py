@@ -1,0 +1,150 @@
+# ------------------------------------------------------------------
+# ngspice.py: model sections, device lines and batch runs of ngspice
+# ------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from risprim.kit import KitError, load
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+# ------------------------------------------------------------------
+# Corners and model sections
+# ------------------------------------------------------------------
+# The three corners of the IDAC: process and temperature in C.
+
+CORNERS = {
+    "tt":           ("tt", 27.0),
+    "ss_hot_low":   ("ss", 125.0),
+    "ff_cold_high": ("ff", -40.0),
+}
+
+# Per kit: the model library under PDK_ROOT, its section of each process
+# and of the mismatch run, the spiceinit that the run folder needs, the
+# unit suffix of w and l, and how an inner device and its drain
+# saturation voltage are named (BSIM4 on sky130, PSP on sg13g2).
+
+SIMULATORS = {
+    "sky130": {
+        "library":   "sky130A/libs.tech/combined/sky130.lib.spice",
+        "sections":  {"tt": "tt", "ss": "ss", "ff": "ff", "mismatch": "tt_mm"},
+        "spiceinit": None,
+        "unit":      "",
+        "inner":     "@m.{instance}.m{model}[{quantity}]",
+        "vdsat":     "vdsat",
+    },
+    "sg13g2": {
+        "library":   "ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib",
+        "sections":  {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff",
+                      "mismatch": "mos_tt_mismatch"},
+        "spiceinit": "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+        "unit":      "u",
+        "inner":     "@n.{instance}.n{model}[{quantity}]",
+        "vdsat":     "vdss",
+    },
+}
+
+
+def simulator(kit_name):
+    load(kit_name)
+    try:
+        return SIMULATORS[kit_name]
+    except KeyError:
+        raise KitError(f"kit {kit_name!r} has no ngspice models in risprim.sizing") from None
+
+
+def corner(name):
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise ValueError(f"unknown corner {name!r}: the corners are {', '.join(CORNERS)}") \
+            from None
+
+
+def model_lines(kit_name, section):
+    """The .lib line of a process ("tt", "ss", "ff") or of "mismatch"."""
+    spice = simulator(kit_name)
+    return f".lib {pdk_root() / spice['library']} {spice['sections'][section]}"
+
+
+def corner_lines(kit_name, corner_name):
+    process, temperature = corner(corner_name)
+    return f"{model_lines(kit_name, process)}\n.temp {temperature:g}"
+
+
+# ------------------------------------------------------------------
+# Device lines
+# ------------------------------------------------------------------
+
+def size_text(kit_name, value):
+    """w or l in the kit's netlist unit: bare um on sky130, micro on sg13g2.
+
+    A text value is an expression in um, written in braces and scaled.
+    """
+    if isinstance(value, str):
+        scale = "*1u" if simulator(kit_name)["unit"] else ""
+        return f"{{{value}{scale}}}"
+    return f"{value:.6g}{simulator(kit_name)['unit']}"
+
+
+def device_line(kit_name, device, name, drain, gate, source, body, w, l, m=1.0):
+    """A subcircuit instance of the kit's 5 V device, m parallel fingers of width w.
+
+    sky130 gets mult equal to m as the netlists write it, since its
+    model's mismatch reads mult; sg13g2's reads m.
+    """
+    kit = load(kit_name)
+    model = kit.devices[device].model
+    line = (f"x{name} {drain} {gate} {source} {body} {model} "
+            f"w={size_text(kit_name, w)} l={size_text(kit_name, l)}")
+    if m != 1.0:
+        line += f" m={m:.6g}"
+        if kit_name == "sky130":
+            line += f" mult={m:.6g}"
+    return line
+
+
+def inner(kit_name, device, instance, quantity):
+    """Name of an operating-point quantity (gm, gds, vth, vdsat) of an instance."""
+    spice = simulator(kit_name)
+    if quantity == "vdsat":
+        quantity = spice["vdsat"]
+    model = load(kit_name).devices[device].model
+    return spice["inner"].format(instance=f"x{instance}", model=model, quantity=quantity)
+
+
+# ------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------
+
+def run(deck, folder, kit_name, timeout=900):
+    """Run a deck in batch mode on one thread in folder; its standard output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    spice = simulator(kit_name)
+    if spice["spiceinit"]:
+        shutil.copy(pdk_root() / spice["spiceinit"], folder / ".spiceinit")
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2",
+                       OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout, env=environment)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran longer than {timeout} s in {folder}") from None
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice failed with code {done.returncode} in {folder}:\n"
+                         + done.stdout[-2000:] + done.stderr[-2000:])
+    return done.stdout

@@ -11,7 +11,7 @@ Two commands build and check everything on a fresh machine.
 | `make` | creates `.venv` (Hdl21 with sky130-hdl21 and ihp-hdl21, klayout, numpy, pytest) and writes every layout and netlist of both kits into `build/` |
 | `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and fails when any of them fails |
 
-`.ci/run` installs the tools that are missing (apt packages included), runs `make venv`, `make layouts` and `make test` with each step timed, and prints `signoff/pending`. It sets a temporary HOME when HOME is empty or unset. Other targets are `make pytest`, `make signoff`, `make signoff-NAME` for one configuration (for example `make signoff-primitives_sky130`) and `make budget` for the simulation budget of section 7.
+`.ci/run` installs the tools that are missing (apt packages included), runs `make venv`, `make layouts` and `make test` with each step timed, and prints `signoff/pending`. It sets a temporary HOME when HOME is empty or unset. Other targets are `make pytest`, `make signoff`, `make signoff-NAME` for one configuration (for example `make signoff-primitives_sky130`) `make budget` for the simulation budget of section 7 and `make tables` for the gm/ID tables of section 8.
 
 ## 2 Sign-off
 
@@ -119,4 +119,22 @@ The sweep of a netlist that Magic extracted with R and C cost about three times 
 
 With the kits side by side on two cores, and the build, pytest and the extractions of section 6 added, a 2-core CI would take about 70 to 80 minutes, over the 60-minute limit. On 8 cores it would take about 20 minutes. The way out is a cheaper bench and not fewer rows, for example INL and DNL at every corner from one operating point that reads each unit's current, with the full 256-code sweep kept at tt.
 
-The gate length in the array is a first cut as well. MS at 4/7.25 um runs at gm/ID = 12.1 /V on sky130 (DC sweep at 0.5 uA and VDS = 0.4 V, tt), so with the kit's Pelgrom coefficient of about 8.2 mV um its unit mismatch is near 1.8 %, above the 1.5 % aimed at. The gm/ID sizing is not built yet.
+The gate length in the array is a first cut as well. MS at 4/7.25 um runs at gm/ID = 12.1 /V on sky130 (DC sweep at 0.5 uA and VDS = 0.4 V, tt), so with the kit's Pelgrom coefficient of about 8.2 mV um its unit mismatch is near 1.8 %, above the 1.5 % aimed at. Section 8 measures the mismatch of the unit at its present size.
+
+## 8 Sizing
+
+`make tables` writes the gm/ID tables, `risprim/sizing/tables/KIT/DEVICE_CORNER.csv` for both kits, both 5 V devices and the corners tt (27 C), ss_hot_low (ss, 125 C) and ff_cold_high (ff, -40 C). Each comes from one ngspice run (`python -m risprim.sizing.tables --kit KIT --device nmos|pmos --corner CORNER`) that sweeps one finger of 2 um over VGS from 0.2 to 2.0 V in 20 mV steps at VDS 0.1, 0.45 and 1.65 V and at L from the device's shortest (0.5 um on sky130, 0.45 and 0.4 um on sg13g2) through 1, 2, 4, 8, 10, 12 and 16 um; the PMOS is swept from its source at the top and written in magnitudes. A row holds L, VDS, VGS, ID per um of W, gm/ID, gds/ID, VDSAT and VT. The twelve runs take about 11 s at four at a time, and a second `make tables` rewrites every table byte for byte.
+
+`risprim.sizing.size(kit, device, corner, current, l, vds, gm_id=... or overdrive=...)` returns W with the VGS, gm/ID, gm, gds, VDSAT and VT that come with it, and `operating_point(kit, device, corner, current, w, l, vds)` the same record for a given W. L must be one of the table's lengths and VDS lie within its columns. gm/ID falls with VGS only above its weak-inversion peak, and sky130's long devices show a shallow bump near 18 /V, so a gm/ID target is looked up only on the top run of VGS where gm/ID falls strictly. `tests/test_sizing.py` sizes an NMOS for 10 uA at gm/ID = 10 /V, L = 1 um and VDS = 0.45 V and holds a direct ngspice operating point of that W within 3 % in ID and gm/ID; it met both within 0.5 %. Between the VDS columns the figures are coarse: sized at VDS = 0.3 V, a device carried 5 to 17 % more current than asked.
+
+`python -m risprim.sizing.matching --kit KIT [--samples 200] [--seed 1]` runs MS of the array unit (2/12 um on sky130, 2/10 um on sg13g2) at 0.5 uA and VDS = 0.45 V in the kit's mismatch section, every copy drawing its own mismatch, and compares the spread of the currents with Pelgrom's figure from the kit's coefficients (`Kit.mismatch`) and gm/ID from the tt table. It also finds MS's VDS and VDSAT under its switches MWC and MWA fed from X = 0.45 V at ss_hot_low, and fails above 1.5 % or under a 50 mV margin. With 200 samples and seed 1 it gave the figures below.
+
+| figure | sky130 | sg13g2 |
+|---|---|---|
+| gm/ID of MS at tt | 7.17 /V | 7.44 /V |
+| unit sigma, simulated | 1.24 % | 1.22 % |
+| Pelgrom figure | 1.20 % | 1.17 % |
+| VDS and VDSAT of MS at ss_hot_low | 0.427 and 0.269 V | 0.434 and 0.272 V |
+| margin | 158 mV | 162 mV |
+| run time | 14 s | 1 s |
+
