@@ -8,7 +8,11 @@ PY      := $(VENV)/bin/python
 KITS    := sky130 sg13g2
 
 export OMP_NUM_THREADS := 1
-export PDK_ROOT ?= /opt/pdk
+
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds sky130A and ihp-sg13g2)
+endif
+export PDK_ROOT
 
 .PHONY: all venv layouts tables test pytest signoff budget clean
 

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from risprim.kit import pdk_root
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 CASES = ROOT / "tests" / "cases"
@@ -20,10 +22,6 @@ def build_root():
     if not (root / "sky130" / "gds").is_dir() or not (root / "sg13g2" / "gds").is_dir():
         pytest.fail("build/ has no layouts: run `make` first")
     return root
-
-
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 # ------------------------------------------------------------------

@@ -14,7 +14,9 @@ import sys
 import time
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+from risprim.kit import pdk_root
+
+PDK_ROOT = pdk_root()
 
 # ------------------------------------------------------------------
 # Kits

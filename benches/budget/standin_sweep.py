@@ -13,12 +13,14 @@ import sys
 import time
 from pathlib import Path
 
+from risprim.kit import pdk_root
+
 SIDE = 16
 BIAS = {"sky130": 1.0, "sg13g2": 0.9}
 
 
 def deck(kit_name, netlist, klu):
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = pdk_root()
     if kit_name == "sky130":
         models = f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice tt"
     else:
@@ -53,7 +55,7 @@ def run(kit_name, folder, klu):
     work = folder / ("klu" if klu else "sparse")
     work.mkdir(parents=True, exist_ok=True)
     if kit_name == "sg13g2":
-        shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) /
+        shutil.copy(pdk_root() /
                     "ihp-sg13g2/libs.tech/ngspice/.spiceinit", work / ".spiceinit")
     (work / "deck.sp").write_text(deck(kit_name, netlist, klu))
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")

@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------
 
 import importlib
+import os
 from dataclasses import dataclass, field
+from pathlib import Path
 
 KITS = ("sky130", "sg13g2")
 
@@ -85,3 +87,12 @@ def load(name):
         raise KitError(f"unknown kit {name!r}: risprim knows {', '.join(KITS)}")
     module = importlib.import_module(f"risprim.kit.{name}")
     return module.KIT
+
+
+def pdk_root():
+    """The folder of the process kits, as the machine's PDK_ROOT names it."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise KitError("PDK_ROOT is not set: point it at the folder that holds sky130A and "
+                       "ihp-sg13g2")
+    return Path(root)

@@ -7,15 +7,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from risprim.kit import KitError, load
+from risprim.kit import KitError, load, pdk_root
 
 
 class SpiceError(RuntimeError):
     pass
-
-
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 # ------------------------------------------------------------------

@@ -78,7 +78,7 @@ The faults of the array are [[fault]] entries of the primitives configurations. 
 
 ## 6 CI time
 
-The steps of `.ci/run` on a fresh clone with an empty HOME took the times below (`env -i PATH=$PATH PDK_ROOT=/opt/pdk HOME= CI=true bash .ci/run`), once on all 8 cores of the development machine and once held to two of them with `taskset -c 0,1`, both with other work running beside them.
+The steps of `.ci/run` on a fresh clone with an empty HOME took the times below (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`), once on all 8 cores of the development machine and once held to two of them with `taskset -c 0,1`, both with other work running beside them.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
