@@ -40,9 +40,9 @@ def test_snap_to_grid():
     assert kit.snap(-0.0126) == pytest.approx(-0.015)
 
 
-def test_generators_name_no_kit():
+def test_generators_and_checks_name_no_kit():
     pattern = re.compile("|".join(KITS) + r"|ihp|sky130_fd|sg13_")
-    for folder in ("draw", "primitives"):
+    for folder in ("draw", "primitives", "checks"):
         for path in (ROOT / "risprim" / folder).glob("*.py"):
             code = "\n".join(line for line in path.read_text().splitlines()
                              if not line.lstrip().startswith("#"))

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# gradient_inl.py: INL of a placement under a linear Vt gradient
+# gradient_inl.py: INL of the drawn array under a Vt gradient
 # ------------------------------------------------------------------
 
 import argparse
@@ -59,16 +59,22 @@ def positions_of(sites, pitch_x, pitch_y):
 
 
 def main(argv=None):
+    from risprim.checks.wiring_order import WiringError, drawn_order, positions
     from risprim.kit import load
-    from risprim.primitives.placement import placement
-    from risprim.primitives.unit_source import array_tile
 
-    parser = argparse.ArgumentParser(description="Gradient INL of the array placement.")
+    parser = argparse.ArgumentParser(description="Gradient INL of the drawn unit array.")
     parser.add_argument("--kit", required=True)
+    parser.add_argument("--gds", required=True, help="layout of the array (idac_array)")
+    parser.add_argument("--angle", type=int, choices=ANGLES, help="one angle, deg (default: all)")
     args = parser.parse_args(argv)
+    angles = ANGLES if args.angle is None else [args.angle]
     kit = load(args.kit)
-    pitch_x, pitch_y = array_tile(kit, pins=False).pitch
-    worst, angle = worst_inl(positions_of(placement(), pitch_x, pitch_y), kit.unit["gm_id"])
+    try:
+        order = drawn_order(args.gds, kit)
+    except WiringError as error:
+        print(f"{args.kit}: no switching order from {args.gds}: {error}")
+        return 2
+    worst, angle = worst_inl(positions(order), kit.unit["gm_id"], angles)
     verdict = "meets" if meets(worst) else "exceeds"
     print(f"gradient_inl_lsb = {worst:.4f}")
     print(f"{args.kit}: largest |INL| {worst:.4f} LSB at {angle} deg {verdict} {LIMIT} LSB")

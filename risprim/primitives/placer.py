@@ -4,11 +4,11 @@
 
 from dataclasses import dataclass
 
-from risprim.draw import Box, Canvas
+from risprim.draw import Box, Canvas, enclosing
 from risprim.primitives import Primitive
 from risprim.primitives.dummy_edge import dummy_edge, frame
 from risprim.primitives.guard_ring import guard_ring
-from risprim.primitives.placement import ROWS, SIDE, placement
+from risprim.primitives.placement import SIDE, placement
 from risprim.primitives.unit_source import array_tile
 
 # ------------------------------------------------------------------
@@ -23,6 +23,43 @@ PORTS = (("X", "VBN", "VSS") + tuple(f"F_{i}" for i in range(SIDE - 1))
 TIED = {f"F_{SIDE - 1}": "VSS", f"C_{SIDE - 1}": "VSS"}
 
 
+# ------------------------------------------------------------------
+# Decoder lines of the sites
+# ------------------------------------------------------------------
+# The router and the instance nets both read these maps, so that the
+# drawn wiring and the netlist can only change together.
+
+def row_lines(sites):
+    """Decoded row (F and A) of every physical half row, keyed (row, half)."""
+    lines = {}
+    for site in sites:
+        _claim(lines, (site.row, site.half), site.decoded_row, "half row")
+    return _checked(lines, 2 * SIDE, 2, "half rows")
+
+
+def column_lines(sites):
+    """Decoded column (C) of every physical column."""
+    lines = {}
+    for site in sites:
+        _claim(lines, site.column, site.decoded_column, "column")
+    return _checked(lines, SIDE, 1, "columns")
+
+
+def _claim(lines, place, line, what):
+    if lines.setdefault(place, line) != line:
+        raise ValueError(f"{what} {place} holds decoded lines {lines[place]} and {line}")
+
+
+def _checked(lines, places, share, what):
+    if len(lines) != places:
+        raise ValueError(f"the sites fill {len(lines)} {what}, not {places}")
+    for line in range(SIDE):
+        count = list(lines.values()).count(line)
+        if count != share:
+            raise ValueError(f"decoded line {line} takes {count} {what}, where {share} are needed")
+    return lines
+
+
 @dataclass
 class Array:
     primitive: Primitive
@@ -35,6 +72,7 @@ class Array:
 def unit_array(kit, name="idac_array", sites=None):
     """255 units and the spare site on a 16 x 16 core, the dummy edge, the guard ring and the lines."""
     sites = sites or placement()
+    rows, columns = row_lines(sites), column_lines(sites)
     canvas = Canvas(kit, name)
     tiles = {half: array_tile(kit, half, f"{name}_unit_{half}", layout=canvas.layout, pins=False)
              for half in "ab"}
@@ -47,8 +85,9 @@ def unit_array(kit, name="idac_array", sites=None):
         tile = tiles[site.half]
         dx, dy = site.column * pitch_x, site.row * pitch_y
         canvas.place(tile.primitive.canvas, dx, dy)
-        nets = {"X": "X", "VBN": "VBN", "VSS": "VSS", "F": f"F_{site.decoded_row}",
-                "A": f"A_{site.decoded_row}", "C": f"C_{site.decoded_column}"}
+        row, column = rows[site.row, site.half], columns[site.column]
+        nets = {"X": "X", "VBN": "VBN", "VSS": "VSS", "F": f"F_{row}", "A": f"A_{row}",
+                "C": f"C_{column}"}
         nets = {port: TIED.get(net, net) for port, net in nets.items()}
         instances.append((f"U{site.index}", tile.primitive, nets))
         centres[site.index] = (dx + tile.source.cx, dy + tile.source.cy)
@@ -64,7 +103,7 @@ def unit_array(kit, name="idac_array", sites=None):
         canvas.rect("m1", box)
     outline = ring.outer
 
-    ports = _route(canvas, tiles["a"], core, outline)
+    ports = _route(canvas, tiles["a"], core, outline, rows, columns)
     for port in PORTS:
         metal, box = ports[port]
         canvas.pin(port, metal, box)
@@ -76,8 +115,11 @@ def unit_array(kit, name="idac_array", sites=None):
 # Router
 # ------------------------------------------------------------------
 
-def _route(canvas, tile, core, outline):
-    """Row lines to the left channel, columns down, X up, VBN right, VSS on m4 below."""
+def _route(canvas, tile, core, outline, rows, columns):
+    """Row lines to the left channel, columns down, X up, VBN right, VSS on m4 below.
+
+    rows and columns are the maps of row_lines and column_lines.
+    """
     kit = canvas.kit
     pitch_x, pitch_y = tile.pitch
     m3 = kit.vias[1]
@@ -86,13 +128,14 @@ def _route(canvas, tile, core, outline):
     clear = 1.0
     ports = {}
 
-    # left channel: one m3 line per decoded row line, joining its two rows
+    # left channel: one m3 line per decoded row line, joining its half rows
     x_line = kit.snap(outline.x0 - clear - line_width / 2)
     for order, net in enumerate(ROW_LINES):
         kind, row = net.split("_")
         row = int(row)
         x = x_line - order * line_pitch
-        ends = [(ROWS[row], f"{kind}_a"), (SIDE - 1 - ROWS[row], f"{kind}_b")]
+        ends = sorted((physical, f"{kind}_{half}") for (physical, half), line in rows.items()
+                      if line == row)
         pads = []
         for physical, track in ends:
             box = tile.tracks[track]
@@ -100,8 +143,7 @@ def _route(canvas, tile, core, outline):
             canvas.rect("m2", Box(x - line_width / 2, y - box.height / 2, core.x0 + 0.01,
                                   y + box.height / 2))
             pads.append(canvas.via("m2", "m3", x, y, vertical=True, lengthen=False)["m3"])
-        line = pads[0].union(pads[1])
-        ports[TIED.get(net, net)] = ("m3", canvas.rect("m3", line))
+        ports[TIED.get(net, net)] = ("m3", canvas.rect("m3", enclosing(pads)))
     channel_left = x_line - (len(ROW_LINES) - 1) * line_pitch - line_width / 2
 
     # columns: C down to the pins, X up to its bar, VSS down to the m4 bar
@@ -113,7 +155,7 @@ def _route(canvas, tile, core, outline):
         dx = column * pitch_x
         c = tile.columns["C"].moved(dx, 0.0)
         c = canvas.rect("m3", Box(c.x0, y_pins - line_width, c.x1, core.y0 + 0.01))
-        net = TIED.get(f"C_{_decoded_column(column)}", f"C_{_decoded_column(column)}")
+        net = TIED.get(f"C_{columns[column]}", f"C_{columns[column]}")
         if net == "VSS":
             canvas.via("m3", "m4", c.cx, y_vss, vertical=False)
         else:
@@ -147,8 +189,3 @@ def _route(canvas, tile, core, outline):
         pads.append(canvas.via("m2", "m3", x_vbn, y, vertical=True, lengthen=False)["m3"])
     ports["VBN"] = ("m3", canvas.rect("m3", pads[0].union(pads[-1])))
     return ports
-
-
-def _decoded_column(physical):
-    half = SIDE // 2
-    return 2 * (half - 1 - physical) if physical < half else 2 * (physical - half) + 1

@@ -61,7 +61,7 @@ The figure is systematic only, since the row is judged without mismatch. `tests/
 
 The array holds 255 switched units and one spare site on a 16 x 16 core, the dummy edge, a p-tap guard ring, and its own routing. Each unit is a tile: MS over its own substrate tap, the VBN strap, and above it one switch strip N0, C, M, A, X, F, N1 (MWC joins N0 and M, MWA joins M and X, MWF joins X and N1), so the unit decodes itself with NMOS switches alone and holds no n-well. N1 sits straight above the MS drain. The gate pads rise on m1 to four m2 row tracks (F and A of the row that owns the left half of the physical row, then of the right half), C and X rise to m3 column tracks, and VBN runs on m2 across every row.
 
-The thermometer decoding uses rows and columns. Unit 16 i + j + 1 belongs to decoded row i and decoded column j, and turns on when its row is full (F_i) or its row is active (A_i) and its column is on (C_j). Decoded column j sits in physical column 7 - j / 2 for even j and 8 + (j - 1) / 2 for odd j, so each C line is one vertical wire. Decoded row i puts its even units in the left half of physical row r_i and its odd units in the right half of row 15 - r_i, with r_i taken from the centre out (7, 8, 6, 9 and so on). Units 2m + 1 and 2m + 2 of every row then sit point-symmetrically about the centre, and a linear gradient in any direction cancels pair by pair. F_15 and C_15 are never asserted and are tied to VSS, so site 256 never conducts. A left channel of m3 lines joins each row line's two physical rows, the C lines leave at the bottom, the X columns join on an m3 bar at the top, the VSS columns on an m4 bar at the bottom, and VBN on an m3 line at the right.
+The thermometer decoding uses rows and columns. Unit 16 i + j + 1 belongs to decoded row i and decoded column j, and turns on when its row is full (F_i) or its row is active (A_i) and its column is on (C_j). Decoded column j sits in physical column 7 - j / 2 for even j and 8 + (j - 1) / 2 for odd j, so each C line is one vertical wire. Decoded row i puts its even units in the left half of physical row r_i and its odd units in the right half of row 15 - r_i, with r_i taken from the centre out (7, 8, 6, 9 and so on). Units 2m + 1 and 2m + 2 of every row then sit point-symmetrically about the centre, and a linear gradient in any direction cancels pair by pair. F_15 and C_15 are never asserted and are tied to VSS, so site 256 never conducts. A left channel of m3 lines joins each row line's two half rows, the C lines leave at the bottom, the X columns join on an m3 bar at the top, the VSS columns on an m4 bar at the bottom, and VBN on an m3 line at the right. The router and the instance nets of the netlist both take the half rows of each row line from `row_lines(sites)` and the column of each C line from `column_lines(sites)` in `placer.py`, so the drawn wiring and the netlist always follow the placer's sites together.
 
 The array's size, as `signoff run` of the primitives configurations reported it, is given below.
 
@@ -72,9 +72,30 @@ The array's size, as `signoff run` of the primitives configurations reported it,
 
 Both meet the 40,000 um2 array_area stretch row, which the idac configurations measure. With the left channel, the dummy edge and the ring around it, the row allows a square tile pitch of about 11.0 um on sky130.
 
-Two own checks guard the array, and both are product code with tests in `tests/`. `python -m risprim.checks.gradient_inl --kit KIT` applies the stated threshold gradient of 0.05 mV/um at every angle from 0 to 165 deg in 15 deg steps to the placement at the tile pitch, turns each unit's threshold shift into a current error through MS's gm/ID (12.1 /V on sky130 and 10.8 /V on sg13g2, from a DC sweep at 0.5 uA that `tests/test_gradient_inl.py` repeats), and reports the largest end-point INL over every code and angle. It gave 0.085 LSB at 120 deg on sky130 and 0.070 LSB at 105 deg on sg13g2 against 0.5 LSB. Units in row-major order give 1.66 LSB at 30 deg and 3.05 LSB at 90 deg. The test compares the signed INL at code 128 of row-major order under a gradient along y with the hand figure +N E / 4 (E = 0.045, N = 256, giving 2.88 LSB) within 10 %. `python -m risprim.checks.ring_closure build/KIT/gds/idac_array.gds --kit KIT` merges the p-tap diffusion and counts the pieces whose hole holds all channel diffusion, dummy edge included; the array must have exactly one, and the units' own tap rows never count.
+Three own checks guard the array, and all are product code with tests in `tests/`.
 
-The faults of the array are [[fault]] entries of the primitives configurations. `tests/faults/sequential_placement.patch` orders the units row by row, and the gradient check then fails. `tests/faults/guard_ring_deleted.patch` leaves out the guard ring with every unit's tap in place, and the ring-closure check then fails.
+`python -m risprim.checks.wiring_order build/KIT/gds/idac_array.gds --kit KIT` reads the switching order from the drawn array. It extracts the GDS with KLayout's MOS4 device extractor over the layers, contacts and vias of the kit record, names the nets from the labels of the top cell, and finds every unit from its MS (gate on VBN) and the three switches on MS's drain. The gates of MWF, MWA and MWC give the unit's F, A and C lines, and with them its index 16 i + j + 1, where an F or C gate on VSS stands for line 15. The check fails when a switch or a label is missing, when the F and A lines of a unit disagree, or when the indices are not 1 to 256 once each. Reading and deriving the order took 0.18 s on the sky130 array and 0.10 s on the sg13g2 array, and the whole command about 0.5 s.
+
+`python -m risprim.checks.gradient_inl --kit KIT --gds build/KIT/gds/idac_array.gds` applies the stated threshold gradient of 0.05 mV/um at every angle from 0 to 165 deg in 15 deg steps to the centres of the MS channels in the drawn switching order, turns each unit's threshold shift into a current error through the gm/ID of the kit record (12.1 /V on sky130 and 10.8 /V on sg13g2), and reports the largest end-point INL over every code and angle. The built arrays give the figures below against 0.5 LSB.
+
+| kit | largest INL | angle |
+|---|---|---|
+| sky130 | 0.080 LSB | 135 deg |
+| sg13g2 | 0.070 LSB | 120 deg |
+
+The gm/ID values of the kit records predate the present MS sizes, for which the DC sweep at 0.5 uA in `tests/test_gradient_inl.py` gives 7.13 /V on sky130 and 7.43 /V on sg13g2. That test is a listed miss (xfail), and every INL figure here scales with gm/ID. Units in row-major order at a 12 um pitch and gm/ID = 10 /V give 1.66 LSB at 30 deg and 3.05 LSB at 90 deg. The test compares the signed INL at code 128 of row-major order under a gradient along y with the hand figure +N E / 4 (E = 0.045, N = 256, giving 2.88 LSB) within 10 %.
+
+`python -m risprim.checks.ring_closure build/KIT/gds/idac_array.gds --kit KIT` merges the p-tap diffusion and counts the pieces whose hole holds all channel diffusion, dummy edge included. The array must have exactly one, and the units' own tap rows never count.
+
+The faults of the array are [[fault]] entries of the primitives configurations, each of which rebuilds the layouts of its kit. Their figures from the kit records' gm/ID are listed below.
+
+| fault | patch | check that fails | sky130 | sg13g2 |
+|---|---|---|---|---|
+| sequential_placement | the placer orders the units row by row | gradient_inl | 2.19 LSB at 90 deg | 2.08 LSB at 90 deg |
+| misrouted_rows | `row_lines()` joins decoded row i to both halves of physical row i | gradient_inl | 2.19 LSB at 90 deg | 2.08 LSB at 90 deg |
+| guard_ring_deleted | the guard ring is left out, every unit's tap kept | ring_closure | no ring | no ring |
+
+Both faulty arrays switch sequentially by rows, so they give the same figure along y. At 30 deg the check gives 1.30 and 1.19 LSB for sequential_placement and 1.12 and 1.06 LSB for misrouted_rows (sky130 and sg13g2). With misrouted_rows the netlist takes the same map as the wiring, so LVS stays clean (`signoff extract` matched idac_array on both kits) and the placer's own sites keep the common-centroid order.
 
 ## 6 CI time
 
