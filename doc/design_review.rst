@@ -10,17 +10,20 @@ runs where a number decided whether a fault was real. Nothing at block level was
 simulated, and the figures below are estimates that the test or run named beside
 them must confirm. The plan was corrected for each finding before design work
 started. Findings R11 to R13 were reported after the first corrections and were
-worked into the same plan.
+worked into the same plan. After the primitives and the array were built, the
+changed parts of the plan were read once more with the requirements alone, which
+gave R14 to R16. R14 is the same case as the first case of a second review of the
+plan.
 
 
 1 Findings
 ==========
 
-The primitives, the unit array with its checks and faults, and the budget
-measurement are built; the IDAC's bias, amplifier, decoder and benches are not. A
-test or run that does not exist yet is marked not built yet, together with the key
-of the pending row that tracks it. The findings
-are listed in the table below.
+The primitives, the unit array with its checks and faults, the gm/ID tables and
+the budget measurements are built. The IDAC's bias, amplifier, decoder and benches
+are not. A test or run that does not exist yet is marked not built yet, together
+with the key of the pending row that tracks it. The findings are listed in the
+table below.
 
 .. list-table::
    :header-rows: 1
@@ -53,10 +56,10 @@ are listed in the table below.
      - high
      - No design change, because a design is not made weaker to catch a fault. The
        rout fault entry stays and is listed as a miss with its figure if the tied Rout
-       measures above 50 MOhm. A second fault entry against the locked goal
-       loop.dc_gain_db (40 dB or more) catches the tie.
-     - Fault entries amp_output_tied (rout row) and amp_output_tied_loop (loop-gain
-       goal), with the hand figure of the tied Rout printed beside the simulated one,
+       measures above 50 MOhm. A second fault entry against the binding row loop_gain
+       (loop.dc_gain_db of 40 dB or more, R16) catches the tie.
+     - Fault entries amp_output_tied (rout row) and amp_output_tied_loop (loop_gain
+       row), with the hand figure of the tied Rout printed beside the simulated one,
        not built yet (``risprim:fault:amp_output_tied``).
    * - R3
      - At ss_hot_low and code 255 with X = VREF = 0.40 V, a unit stack of MS, MK and
@@ -67,8 +70,10 @@ are listed in the table below.
        cascode. VREF is raised to 0.45 V. The reference branch uses the cascoded unit
        current source in wide-swing form, which holds its MS drains at VREF so that
        array and reference see the same VDS.
-     - Headroom table from gm/ID sweeps at ss and 125 C, not built yet
-       (``risprim:sizing:gmid``). Compliance and full_scale rows at all three corners,
+     - ``python -m risprim.sizing.matching``, which finds MS's VDS under MWC and MWA
+       at X = 0.45 V and ss_hot_low 158 mV above its VDSAT on sky130 and 162 mV on
+       SG13G2. The headroom row of the whole IDAC, not built yet
+       (``risprim:block:bias``). Compliance and full_scale rows at all three corners,
        not built yet (the bench rows of ``signoff/pending``).
    * - R4
      - At code 0 with VG parked, X floats up and the amplifier saturates, sinking its
@@ -90,8 +95,8 @@ are listed in the table below.
        for example as half-rows at physical rows a and 15 - a with mirrored columns,
        which gives 0.03 to 0.09 LSB at any angle in the same model. The check sweeps
        the gradient from 0 to 165 deg in 15 deg steps.
-     - ``risprim.checks.gradient_inl`` at every angle, run by
-       ``tests/test_gradient_inl.py`` (0.085 LSB on sky130, 0.070 LSB on SG13G2), and
+     - ``risprim.checks.gradient_inl`` at every angle on the drawn array, run by
+       ``tests/test_gradient_inl.py`` (0.047 LSB on sky130, 0.048 LSB on SG13G2), and
        the fault ``sequential_placement`` of the primitives configurations, which that
        check catches.
    * - R6
@@ -130,18 +135,23 @@ are listed in the table below.
      - The dummy edge is a strip of dummy source gates about 4 um wide. The unit cell
        is drawn first and the placer takes its pitch from it, with a target of 11.8 um
        or less.
-     - array_area stretch row of the idac configurations: 29,265 um2 on sky130 and
-       22,759 um2 on SG13G2, with tile pitches of 9.23 x 9.135 um and
-       7.69 x 8.575 um.
+     - array_area stretch row of the idac configurations. With MS at its matched
+       size, ``signoff run`` of the primitives configurations reported 34,197 um2 on
+       sky130 and 30,450 um2 on SG13G2, with tile pitches of 13.98 x 7.135 um and
+       11.99 x 7.575 um.
    * - R9
      - Unit matching sized at exactly 1.4 % passes a 40-sample statistic only by
        chance, and the Pelgrom coefficients differ between the kits (about 8.2 mV um
        on sky130 and 7 mV um on SG13G2).
      - medium
      - MS is sized from each kit's own coefficient for a unit mismatch of 1.5 % (one
-       sigma) or better, about 29 um2 of gate on sky130 and 17 um2 on SG13G2. The
-       inl_monte_carlo row then holds with high probability.
-     - inl_monte_carlo row, not built yet (the bench rows of ``signoff/pending``).
+       sigma) or better. The gm/ID tables moved it to a lower gm/ID (about 7.2 /V)
+       at 2/12 um on sky130 and 2/10 um on SG13G2, and a mismatch run of MS set the
+       size. The inl_monte_carlo row then holds with high probability.
+     - ``python -m risprim.sizing.matching --kit KIT --samples 200 --seed 1`` on MS
+       alone: 1.24 % on sky130 (2/12 um) and 1.22 % on SG13G2 (2/10 um), against
+       Pelgrom figures of 1.20 % and 1.17 % (``tests/test_matching.py``).
+       inl_monte_carlo row, not built yet (the bench rows of ``signoff/pending``).
        ``make mc`` with more runs, not built yet
        (``risprim:bench:monte_carlo_target``).
    * - R10
@@ -185,6 +195,42 @@ are listed in the table below.
        ``make test``.
      - LVS step of ``make test`` in CI, not built yet
        (``risprim:lvs:sg13g2_klayout``).
+
+   * - R14
+     - The gradient check read the placer's list of sites, not the drawn wiring. A
+       router that joins decoded row i to physical row i keeps every F, A and C
+       combination once, so LVS is clean and the check passes while the drawn array
+       switches row by row (second review, case 1).
+     - high
+     - The router takes the row and column lines from the placer's sites, and the
+       gradient check takes each unit's thermometer index from the F, A and C lines
+       that reach its switch gates in a connectivity extraction of the drawn array
+       (``risprim.checks.wiring_order``).
+     - Fault ``misrouted_rows`` of the primitives configurations, whose patch keeps
+       LVS clean (``signoff extract`` of the patched array matched on both kits) and
+       which the check catches at 1.3 to 1.4 LSB. ``tests/test_wiring_order.py``.
+   * - R15
+     - The CI budget on two cores. The step bench on the RC netlist of the IDAC can
+       cost about 8 min per corner, the supply row needs runs of its own, the SG13G2
+       KLayout LVS runs were not counted, and faults run last on one core each, which
+       gives 110 to 130 CPU minutes against 90. On sky130 the routed array alone
+       extracted to 120,141 resistors, 115,751 of them on VSS.
+     - high
+     - No row or corner is dropped. The array's VSS is drawn as a tree of taps,
+       columns and one wide bar, so that it extracts to a small network, and each
+       bench is timed on the extracted array as soon as it exists.
+     - ``benches/budget/array_op.py``: 8,502 resistors and a 6.5 s operating point on
+       sky130, 6,460 resistors and 12.6 s on SG13G2 (README, section 7). The benches
+       are not built yet (``risprim:budget:ci_time``).
+   * - R16
+     - The locked goal on loop.dc_gain_db could never be measured, because the goals
+       check of sign-off reads only the run's own figures, so neither IDAC
+       configuration could reach PASS and a fault aimed at goals was refused.
+     - high
+     - The goal became the binding row loop_gain (loop.dc_gain_db at least 40 dB at
+       every corner), and the second amp_output_tied entry is aimed at that row.
+     - loop_gain row of the locked IDAC limits, not built yet
+       (``idac_sky130:spec:loop_gain``, ``idac_sg13g2:spec:loop_gain``).
 
 
 2 Notes

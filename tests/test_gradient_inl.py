@@ -10,6 +10,7 @@ from conftest import model_line, run_ngspice
 from risprim.checks.gradient_inl import (ANGLES, GRADIENT, LIMIT, endpoint_inl, main, meets,
                                          positions_of, unit_errors, worst_inl)
 from risprim.kit import load
+from risprim.sizing.matching import unit_gm_id
 from risprim.primitives.placement import SIDE, Site, centre_out, check_permutation, placement
 from risprim.primitives.unit_source import array_tile
 
@@ -26,7 +27,7 @@ def row_major():
 
 def test_common_centroid_meets_the_limit_at_every_angle():
     for kit_name in ("sky130", "sg13g2"):
-        gm_id = load(kit_name).unit["gm_id"]
+        gm_id = unit_gm_id(load(kit_name))
         worst, _ = worst_inl(positions_of(placement(), PITCH, PITCH), gm_id)
         assert worst < LIMIT
 
@@ -123,7 +124,7 @@ def test_drawn_array_gives_the_placement_figure(build_root, kit_name, capsys):
     out = capsys.readouterr().out
     drawn = float(re.search(r"gradient_inl_lsb = (\S+)", out).group(1))
     pitch_x, pitch_y = array_tile(kit, pins=False).pitch
-    placed, _ = worst_inl(positions_of(placement(), pitch_x, pitch_y), kit.unit["gm_id"])
+    placed, _ = worst_inl(positions_of(placement(), pitch_x, pitch_y), unit_gm_id(kit))
     assert drawn == pytest.approx(placed, abs=1e-4)
     assert f"meets {LIMIT} LSB" in out
 
@@ -152,15 +153,13 @@ DEVICE = {
 }
 
 
-@pytest.mark.xfail(strict=True, reason="kit gm_id predates the present MS size; "
-                   "the sweep gives 7.13 /V on sky130 and 7.43 /V on sg13g2")
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 def test_unit_gm_id_matches_simulation(tmp_path, kit_name):
     kit = load(kit_name)
     device = DEVICE[kit_name].format(w=kit.unit["source_w"], l=kit.unit["source_l"])
     deck = f"""* gm/ID of MS at 0.5 uA
 {model_line(kit_name)}
-vd d 0 0.4
+vd d 0 0.45
 vg g 0 0.8
 x1 d g 0 0 {device}
 .control
@@ -173,4 +172,4 @@ meas dc gmid_at find gmid when id=0.5e-6
 """
     found = re.search(r"gmid_at\s*=\s*(\S+)", run_ngspice(deck, tmp_path, kit_name))
     assert found
-    assert float(found.group(1)) == pytest.approx(kit.unit["gm_id"], rel=0.05)
+    assert float(found.group(1)) == pytest.approx(unit_gm_id(kit), rel=0.05)

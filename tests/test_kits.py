@@ -2,12 +2,14 @@
 # test_kits.py: kit records and the kit-free generators
 # ------------------------------------------------------------------
 
+import os
 import re
+import subprocess
 
 import pytest
 from conftest import ROOT
 
-from risprim.kit import KITS, KitError, load
+from risprim.kit import KITS, KitError, load, pdk_root
 
 
 def test_both_kits_load():
@@ -47,3 +49,27 @@ def test_generators_and_checks_name_no_kit():
             code = "\n".join(line for line in path.read_text().splitlines()
                              if not line.lstrip().startswith("#"))
             assert not pattern.search(code), f"{path.name} names a kit"
+
+
+# ------------------------------------------------------------------
+# Kit folder
+# ------------------------------------------------------------------
+
+def test_unset_kit_folder_is_refused(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "")
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        pdk_root()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        pdk_root()
+
+
+def test_no_project_file_names_the_kit_folder():
+    folder = os.environ["PDK_ROOT"].rstrip("/")
+    tracked = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True,
+                             check=True).stdout.split()
+    assert tracked
+    naming = [name for name in tracked
+              if (ROOT / name).is_file() and folder in (ROOT / name).read_text(errors="replace")]
+    assert naming == []
+

@@ -10,6 +10,7 @@ from risprim.checks.gradient_inl import LIMIT, positions_of, worst_inl
 from risprim.checks.wiring_order import (SIDE, SITES, Unit, WiringError, drawn_order, main,
                                          positions, thermometer_order)
 from risprim.kit import load
+from risprim.sizing.matching import unit_gm_id
 from risprim.primitives import placer
 from risprim.primitives.unit_source import array_tile
 
@@ -47,7 +48,7 @@ def test_misrouted_rows_are_read_as_sequential_rows(tmp_path, monkeypatch, kit_n
     kit = load(kit_name)
     array = placer.unit_array(kit)
     pitch_x, pitch_y = array.pitch
-    placed, _ = worst_inl(positions_of(array.sites, pitch_x, pitch_y), kit.unit["gm_id"],
+    placed, _ = worst_inl(positions_of(array.sites, pitch_x, pitch_y), unit_gm_id(kit),
                           angles=[30])
 
     monkeypatch.setattr(placer, "row_lines",
@@ -58,7 +59,7 @@ def test_misrouted_rows_are_read_as_sequential_rows(tmp_path, monkeypatch, kit_n
     sites = site_at(misrouted)
     for index, unit in order:
         assert sites[key(unit.position)].row == (index - 1) // SIDE
-    drawn, _ = worst_inl(positions(order), kit.unit["gm_id"], angles=[30])
+    drawn, _ = worst_inl(positions(order), unit_gm_id(kit), angles=[30])
     assert placed < LIMIT < drawn
 
 

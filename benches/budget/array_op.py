@@ -5,6 +5,7 @@
 
 import argparse
 import collections
+import math
 import os
 import re
 import shutil
@@ -111,6 +112,8 @@ def read_op(output):
              re.findall(r"^xdut\.vss__\S*\s*=\s*(\S+)", output, re.M | re.I)]
     if not rises:
         raise StudyError("ngspice printed no VSS piece")
+    if any(math.isnan(value) for value in rises + [float(current.group(1))]):
+        raise StudyError("ngspice printed a value that is not a number")
     return float(current.group(1)), max(rises)
 
 

@@ -61,6 +61,7 @@ def positions_of(sites, pitch_x, pitch_y):
 def main(argv=None):
     from risprim.checks.wiring_order import WiringError, drawn_order, positions
     from risprim.kit import load
+    from risprim.sizing.matching import unit_gm_id
 
     parser = argparse.ArgumentParser(description="Gradient INL of the drawn unit array.")
     parser.add_argument("--kit", required=True)
@@ -74,7 +75,7 @@ def main(argv=None):
     except WiringError as error:
         print(f"{args.kit}: no switching order from {args.gds}: {error}")
         return 2
-    worst, angle = worst_inl(positions(order), kit.unit["gm_id"], angles)
+    worst, angle = worst_inl(positions(order), unit_gm_id(kit), angles)
     verdict = "meets" if meets(worst) else "exceeds"
     print(f"gradient_inl_lsb = {worst:.4f}")
     print(f"{args.kit}: largest |INL| {worst:.4f} LSB at {angle} deg {verdict} {LIMIT} LSB")

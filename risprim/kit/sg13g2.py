@@ -132,13 +132,11 @@ DEVICES = {
 # ------------------------------------------------------------------
 # Array unit
 # ------------------------------------------------------------------
-# gm_id is MS's gm/ID in 1/V at 0.5 uA and VDS = 0.4 V at tt, from a DC
-# sweep of the gate (tests/test_gradient_inl.py repeats it).
-# MS is sized for a unit mismatch near 1.5 % from the kit's Pelgrom
-# coefficient of about 7 mV um, which needs 17 um2 of gate.
+# MS at 2/10 um runs at gm/ID near 7.4 /V at 0.5 uA, which gives a
+# unit mismatch of 1.22 % in 200 samples (python -m risprim.sizing.matching).
 
 UNIT = {"source_w": 2.0, "source_l": 10.0, "cascode_l": 1.0,
-        "switch_w": 0.42, "switch_l": 1.0, "gm_id": 10.8}
+        "switch_w": 0.42, "switch_l": 1.0}
 
 # ------------------------------------------------------------------
 # Mismatch

@@ -59,43 +59,45 @@ The figure is systematic only, since the row is judged without mismatch. `tests/
 
 ## 5 Unit array
 
-The array holds 255 switched units and one spare site on a 16 x 16 core, the dummy edge, a p-tap guard ring, and its own routing. Each unit is a tile: MS over its own substrate tap, the VBN strap, and above it one switch strip N0, C, M, A, X, F, N1 (MWC joins N0 and M, MWA joins M and X, MWF joins X and N1), so the unit decodes itself with NMOS switches alone and holds no n-well. N1 sits straight above the MS drain. The gate pads rise on m1 to four m2 row tracks (F and A of the row that owns the left half of the physical row, then of the right half), C and X rise to m3 column tracks, and VBN runs on m2 across every row.
+The array holds 255 switched units and one spare site on a 16 x 16 core, the dummy edge, a p-tap guard ring, and its own routing. Each unit is a tile: MS over its own substrate tap, the VBN strap, and above it one switch strip N0, C, M, A, X, F, N1 (MWC joins N0 and M, MWA joins M and X, MWF joins X and N1), so the unit decodes itself with NMOS switches alone and holds no n-well. N1 sits straight above the MS drain. The gate pads rise on m1 to four m2 row tracks (F and A of the row that owns the left half of the physical row, then of the right half), C and X rise to m3 column tracks, and VBN runs on m2 across every row. MS is 2/12 um on sky130 and 2/10 um on sg13g2, sized for its mismatch in section 8.
 
 The thermometer decoding uses rows and columns. Unit 16 i + j + 1 belongs to decoded row i and decoded column j, and turns on when its row is full (F_i) or its row is active (A_i) and its column is on (C_j). Decoded column j sits in physical column 7 - j / 2 for even j and 8 + (j - 1) / 2 for odd j, so each C line is one vertical wire. Decoded row i puts its even units in the left half of physical row r_i and its odd units in the right half of row 15 - r_i, with r_i taken from the centre out (7, 8, 6, 9 and so on). Units 2m + 1 and 2m + 2 of every row then sit point-symmetrically about the centre, and a linear gradient in any direction cancels pair by pair. F_15 and C_15 are never asserted and are tied to VSS, so site 256 never conducts. A left channel of m3 lines joins each row line's two half rows, the C lines leave at the bottom, the X columns join on an m3 bar at the top, the VSS columns on an m4 bar at the bottom, and VBN on an m3 line at the right. The router and the instance nets of the netlist both take the half rows of each row line from `row_lines(sites)` and the column of each C line from `column_lines(sites)` in `placer.py`, so the drawn wiring and the netlist always follow the placer's sites together.
+
+VSS is drawn as a tree, so that the array extracts to a small RC network (section 7). Each tile's tap is an island of two contacts under its VSS via stack, MS's source joins it on m1, and the stack rises to a 1 um m3 column that runs the height of the core. The sixteen columns end on a 4 um m4 bar below the array, which carries the full-scale current to the VSS pin at its middle. Contact runs of MS and of its VBN strap hold two cuts, those of the dummy edge one, and the guard ring is contacted in pairs every 8 um, because every further cut adds nodes to the extracted network while none of these carries more than 8 uA. The tap rows of the first build, which abutted across the array and were contacted at every pitch, extracted to 166,936 resistors on sky130 with MS at its present size (section 7).
 
 The array's size, as `signoff run` of the primitives configurations reported it, is given below.
 
 | kit | tile pitch (x by y) | tile area | idac_array area |
 |---|---|---|---|
-| sky130 | 9.23 x 9.135 um | 89.5 um2 | 29,265 um2 |
-| sg13g2 | 7.69 x 8.575 um | 72.8 um2 | 22,759 um2 |
+| sky130 | 13.98 x 7.135 um | 99.7 um2 | AREA_SKY130 um2 |
+| sg13g2 | 11.99 x 7.575 um | 90.8 um2 | AREA_SG13G2 um2 |
 
-Both meet the 40,000 um2 array_area stretch row, which the idac configurations measure. With the left channel, the dummy edge and the ring around it, the row allows a square tile pitch of about 11.0 um on sky130.
+Both meet the 40,000 um2 array_area stretch row, which the idac configurations measure.
 
 Three own checks guard the array, and all are product code with tests in `tests/`.
 
 `python -m risprim.checks.wiring_order build/KIT/gds/idac_array.gds --kit KIT` reads the switching order from the drawn array. It extracts the GDS with KLayout's MOS4 device extractor over the layers, contacts and vias of the kit record, names the nets from the labels of the top cell, and finds every unit from its MS (gate on VBN) and the three switches on MS's drain. The gates of MWF, MWA and MWC give the unit's F, A and C lines, and with them its index 16 i + j + 1, where an F or C gate on VSS stands for line 15. The check fails when a switch or a label is missing, when the F and A lines of a unit disagree, or when the indices are not 1 to 256 once each. Reading and deriving the order took 0.18 s on the sky130 array and 0.10 s on the sg13g2 array, and the whole command about 0.5 s.
 
-`python -m risprim.checks.gradient_inl --kit KIT --gds build/KIT/gds/idac_array.gds` applies the stated threshold gradient of 0.05 mV/um at every angle from 0 to 165 deg in 15 deg steps to the centres of the MS channels in the drawn switching order, turns each unit's threshold shift into a current error through the gm/ID of the kit record (12.1 /V on sky130 and 10.8 /V on sg13g2), and reports the largest end-point INL over every code and angle. The built arrays give the figures below against 0.5 LSB.
+`python -m risprim.checks.gradient_inl --kit KIT --gds build/KIT/gds/idac_array.gds` applies the stated threshold gradient of 0.05 mV/um at every angle from 0 to 165 deg in 15 deg steps to the centres of the MS channels in the drawn switching order, turns each unit's threshold shift into a current error through MS's gm/ID at 0.5 uA from the tt table of section 8 (7.17 /V on sky130 and 7.44 /V on sg13g2), and reports the largest end-point INL over every code and angle. The built arrays give the figures below against 0.5 LSB.
 
 | kit | largest INL | angle |
 |---|---|---|
-| sky130 | 0.080 LSB | 135 deg |
-| sg13g2 | 0.070 LSB | 120 deg |
+| sky130 | 0.047 LSB | 135 deg |
+| sg13g2 | 0.048 LSB | 120 deg |
 
-The gm/ID values of the kit records predate the present MS sizes, for which the DC sweep at 0.5 uA in `tests/test_gradient_inl.py` gives 7.13 /V on sky130 and 7.43 /V on sg13g2. That test is a listed miss (xfail), and every INL figure here scales with gm/ID. Units in row-major order at a 12 um pitch and gm/ID = 10 /V give 1.66 LSB at 30 deg and 3.05 LSB at 90 deg. The test compares the signed INL at code 128 of row-major order under a gradient along y with the hand figure +N E / 4 (E = 0.045, N = 256, giving 2.88 LSB) within 10 %.
+`tests/test_gradient_inl.py` holds the table's gm/ID within 5 % of a DC sweep of MS at 0.5 uA and VDS = 0.45 V. Units in row-major order at a 12 um pitch and gm/ID = 10 /V give 1.66 LSB at 30 deg and 3.05 LSB at 90 deg. The test compares the signed INL at code 128 of row-major order under a gradient along y with the hand figure +N E / 4 (E = 0.045, N = 256, giving 2.88 LSB) within 10 %.
 
 `python -m risprim.checks.ring_closure build/KIT/gds/idac_array.gds --kit KIT` merges the p-tap diffusion and counts the pieces whose hole holds all channel diffusion, dummy edge included. The array must have exactly one, and the units' own tap rows never count.
 
-The faults of the array are [[fault]] entries of the primitives configurations, each of which rebuilds the layouts of its kit. Their figures from the kit records' gm/ID are listed below.
+The faults of the array are [[fault]] entries of the primitives configurations, each of which rebuilds the layouts of its kit. Their figures, from the check run on a patched copy of the tree, are listed below.
 
 | fault | patch | check that fails | sky130 | sg13g2 |
 |---|---|---|---|---|
-| sequential_placement | the placer orders the units row by row | gradient_inl | 2.19 LSB at 90 deg | 2.08 LSB at 90 deg |
-| misrouted_rows | `row_lines()` joins decoded row i to both halves of physical row i | gradient_inl | 2.19 LSB at 90 deg | 2.08 LSB at 90 deg |
+| sequential_placement | the placer orders the units row by row | gradient_inl | 1.30 LSB at 90 deg | 1.43 LSB at 90 deg |
+| misrouted_rows | `row_lines()` joins decoded row i to both halves of physical row i | gradient_inl | 1.30 LSB at 90 deg | 1.43 LSB at 90 deg |
 | guard_ring_deleted | the guard ring is left out, every unit's tap kept | ring_closure | no ring | no ring |
 
-Both faulty arrays switch sequentially by rows, so they give the same figure along y. At 30 deg the check gives 1.30 and 1.19 LSB for sequential_placement and 1.12 and 1.06 LSB for misrouted_rows (sky130 and sg13g2). With misrouted_rows the netlist takes the same map as the wiring, so LVS stays clean (`signoff extract` matched idac_array on both kits) and the placer's own sites keep the common-centroid order.
+Both faulty arrays switch sequentially by rows, so they give the same figure along y. At 30 deg the check gives 0.77 and 0.82 LSB for sequential_placement and 0.67 and 0.73 LSB for misrouted_rows (sky130 and sg13g2), so the full sweep of angles is what catches them with margin. With misrouted_rows the netlist takes the same map as the wiring, so LVS stays clean (`signoff extract` matched idac_array on both kits) and the placer's own sites keep the common-centroid order.
 
 ## 6 CI time
 
@@ -140,7 +142,23 @@ The sweep of a netlist that Magic extracted with R and C cost about three times 
 
 With the kits side by side on two cores, and the build, pytest and the extractions of section 6 added, a 2-core CI would take about 70 to 80 minutes, over the 60-minute limit. On 8 cores it would take about 20 minutes. The way out is a cheaper bench and not fewer rows, for example INL and DNL at every corner from one operating point that reads each unit's current, with the full 256-code sweep kept at tt.
 
-The gate length in the array is a first cut as well. MS at 4/7.25 um runs at gm/ID = 12.1 /V on sky130 (DC sweep at 0.5 uA and VDS = 0.4 V, tt), so with the kit's Pelgrom coefficient of about 8.2 mV um its unit mismatch is near 1.8 %, above the 1.5 % aimed at. Section 8 measures the mismatch of the unit at its present size.
+The routed array itself is timed by `benches/budget/array_op.py RUNDIR`, which runs `signoff extract` on idac_array of each kit and one operating point of that RC netlist at code 255, with signoff's own start-up file and model header (taken from the tt run of the mirror bench, so the primitives configurations must have run first) and KLU. X is held at 0.45 V, every decoder line at 3.3 V or 0 V, and VBN comes from a diode-connected MS fed with 0.5 uA. The times below are the wall time of the ngspice run, model load included, on the 8-core machine while other work ran beside it. The VSS rise is the largest voltage of any VSS piece above the VSS pin.
+
+| figure | sky130 | sg13g2 |
+|---|---|---|
+| resistors in the RC netlist | 8,502 | 6,460 |
+| on VSS | 4,058 | 2,627 |
+| on X | 1,213 | 752 |
+| on VBN | 733 | 741 |
+| on each F, A or C line | 27 to 33 | 29 to 35 |
+| operating point at code 255 | 6.5 to 7.8 s | 12.6 s |
+| Newton iterations of that point | 11 | 92 |
+| full-scale current | 125.6 uA | 126.5 uA |
+| largest VSS rise | 0.169 mV | 0.174 mV |
+
+The same study on the array as first routed, with MS already at its present size, gave 166,936 resistors (161,221 on VSS), a 0.312 mV VSS rise and a 27 s operating point on sky130, and 12,520 resistors (8,687 on VSS), a 0.514 mV rise and 22 s on sg13g2. A hand sum of the VSS rise on sky130 gives 0.15 mV against the 0.169 mV simulated: 0.047 mV along the m4 bar to the farthest column (47 mOhm/sq, 8 uA per column), 0.022 mV up a 1 um m3 column, 0.027 mV in a column's via3 and 0.052 mV in the two source contacts and the vias of one unit (the resistances of Magic's sky130 extraction rules). The sg13g2 operating point needs 92 Newton iterations from its default start, against 11 on sky130, so the IDAC's DC benches on sg13g2 should start from a node set or the previous solution.
+
+The full-scale current is 1.5 % under 255 times 0.5 uA because the diode-connected reference sits at VDS = VGS, near 1 V, while the array's MS see about 0.44 V.
 
 ## 8 Sizing
 
