@@ -7,6 +7,8 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 KITS    := sky130 sg13g2
 
+SHELL   := /bin/bash
+
 export OMP_NUM_THREADS := 1
 
 ifeq ($(strip $(PDK_ROOT)),)
@@ -64,12 +66,16 @@ table-%:
 # Every configuration runs whole, and the target fails when any of
 # them ends in SIGNOFF FAIL or ERROR.
 
+# Each step prints its wall time and the CPU time of all its processes,
+# from which the README's CPU-minute table is kept.
+TIMED = TIMEFORMAT="time: STEP %R s wall, %U s user, %S s system"
+
 test: layouts
 	@status=0; \
-	start=$$(date +%s); $(MAKE) --no-print-directory pytest || status=1; \
-	echo "time: pytest $$(( $$(date +%s) - start )) s"; \
-	start=$$(date +%s); $(MAKE) --no-print-directory signoff || status=1; \
-	echo "time: signoff $$(( $$(date +%s) - start )) s"; \
+	$(TIMED); TIMEFORMAT=$${TIMEFORMAT/STEP/pytest}; \
+	time $(MAKE) --no-print-directory pytest || status=1; \
+	$(TIMED); TIMEFORMAT=$${TIMEFORMAT/STEP/signoff}; \
+	time $(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 
 pytest: venv
@@ -82,8 +88,11 @@ signoff:
 signoff-kit-%:
 	@mkdir -p build/logs; status=0; \
 	for block in primitives idac comparator; do \
-	    signoff run signoff/$${block}_$*.toml > build/logs/$${block}_$*.out 2>&1 || status=1; \
+	    $(TIMED); TIMEFORMAT=$${TIMEFORMAT/STEP/signoff $${block}_$*}; \
+	    { time signoff run signoff/$${block}_$*.toml > build/logs/$${block}_$*.out 2>&1; } \
+	        2> build/logs/$${block}_$*.time || status=1; \
 	    echo "== signoff run signoff/$${block}_$*.toml"; cat build/logs/$${block}_$*.out; \
+	    printf "%s\n" "$$(cat build/logs/$${block}_$*.time)"; \
 	done; exit $$status
 
 signoff-%:

@@ -136,8 +136,8 @@ table below.
        is drawn first and the placer takes its pitch from it, with a target of 11.8 um
        or less.
      - array_area stretch row of the idac configurations. With MS at its matched
-       size, ``signoff run`` of the primitives configurations reported 34,197 um2 on
-       sky130 and 30,450 um2 on SG13G2, with tile pitches of 13.98 x 7.135 um and
+       size, ``signoff run`` of the primitives configurations reported 34,044 um2 on
+       sky130 and 30,358 um2 on SG13G2, with tile pitches of 13.98 x 7.135 um and
        11.99 x 7.575 um.
    * - R9
      - Unit matching sized at exactly 1.4 % passes a 40-sample statistic only by

@@ -130,3 +130,35 @@ def test_dummy_edge_cell_is_all_vss_on_one_m1(kit_name):
     holes = rings(cell.canvas, kit.devices["nmos"].tap)
     assert len(holes) == 1
     assert (box_region(cell.canvas, Box(-4.0, -4.0, 24.0, 24.0)) - holes[0]).is_empty()
+
+
+# ------------------------------------------------------------------
+# Ring contacted in pairs
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_pitched_ring_keeps_its_loops_with_pairs_of_cuts(kit_name):
+    kit = load(kit_name)
+    inner = Box(0.0, 0.0, 40.0, 24.0)
+    whole, pitched = Canvas(kit, "whole"), Canvas(kit, "pitched")
+    guard_ring(whole, inner, "p", "VSS")
+    ring = guard_ring(pitched, inner, "p", "VSS", pitch=8.0)
+    for layer in (kit.devices["nmos"].tap, kit.stack[-1].metal):
+        assert loop_around(pitched, layer, inner)
+
+    # about two cuts per 8 um of each side, far fewer than the whole ring's
+    first = kit.stack[0].cut
+    cuts = region(pitched, first).count()
+    perimeter = 2 * (ring.outer.width + ring.outer.height)
+    assert 2 * perimeter / 8.0 * 0.7 < cuts <= 2 * perimeter / 8.0 + 8
+    assert cuts < region(whole, first).count() / 5
+
+
+def test_contact_run_capped_at_most_cuts():
+    kit = load("sky130")
+    canvas = Canvas(kit, "capped")
+    canvas.contacts(Box(0.0, 0.0, 0.17, 5.0), vertical=True, most=2)
+    assert region(canvas, "licon").count() == 2
+    free = Canvas(kit, "free")
+    free.contacts(Box(0.0, 0.0, 0.17, 5.0), vertical=True)
+    assert region(free, "licon").count() > 10

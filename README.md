@@ -4,14 +4,14 @@ risprim is a Python library of analog layout primitives for the SKY130 (sky130A)
 
 ## 1 Use
 
-Two commands build and check everything on a fresh machine.
+Two commands build and check everything on a fresh machine. Both need PDK_ROOT to name the folder that holds the kits (sky130A and ihp-sg13g2), as the machine sets it, and stop with a message where it is unset.
 
 | command | effect |
 |---|---|
 | `make` | creates `.venv` (Hdl21 with sky130-hdl21 and ihp-hdl21, klayout, numpy, pytest) and writes every layout and netlist of both kits into `build/` |
 | `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and fails when any of them fails |
 
-`.ci/run` installs the tools that are missing (apt packages included), runs `make venv`, `make layouts` and `make test` with each step timed, and prints `signoff/pending`. It sets a temporary HOME when HOME is empty or unset. Other targets are `make pytest`, `make signoff`, `make signoff-NAME` for one configuration (for example `make signoff-primitives_sky130`) `make budget` for the simulation budget of section 7 and `make tables` for the gm/ID tables of section 8.
+`.ci/run` installs the tools that are missing (apt packages included), runs `make venv`, `make layouts` and `make test` with each step timed, and prints `signoff/pending`. It sets a temporary HOME when HOME is empty or unset. Other targets are `make pytest`, `make signoff`, `make signoff-NAME` for one configuration (for example `make signoff-primitives_sky130`), `make budget` for the simulation budget of section 7 and `make tables` for the gm/ID tables of section 8. Each step prints its wall time and the user and system CPU time of all its processes.
 
 ## 2 Sign-off
 
@@ -22,7 +22,7 @@ The configurations are listed below, with the verdicts of `make signoff` on the 
 | configuration | cells | verdict |
 |---|---|---|
 | primitives_sky130, primitives_sg13g2 | the 15 test cells of section 4 | PASS |
-| idac_sky130, idac_sg13g2 | idac_array; idac (no layout yet) | OPEN: every binding row and the loop-gain goal wait for the IDAC |
+| idac_sky130, idac_sg13g2 | idac_array; idac (no layout yet) | OPEN: every binding row, loop_gain included, waits for the IDAC |
 | comparator_sky130, comparator_sg13g2 | comparator (no layout yet) | OPEN |
 
 ## 3 Kits and netlists
@@ -69,8 +69,8 @@ The array's size, as `signoff run` of the primitives configurations reported it,
 
 | kit | tile pitch (x by y) | tile area | idac_array area |
 |---|---|---|---|
-| sky130 | 13.98 x 7.135 um | 99.7 um2 | AREA_SKY130 um2 |
-| sg13g2 | 11.99 x 7.575 um | 90.8 um2 | AREA_SG13G2 um2 |
+| sky130 | 13.98 x 7.135 um | 99.7 um2 | 34,044 um2 |
+| sg13g2 | 11.99 x 7.575 um | 90.8 um2 | 30,358 um2 |
 
 Both meet the 40,000 um2 array_area stretch row, which the idac configurations measure.
 
