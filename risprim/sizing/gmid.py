@@ -1,30 +1,17 @@
 # ------------------------------------------------------------------
 # gmid.py: sizing from the gm/ID tables
 # ------------------------------------------------------------------
-# A table holds one finger of TABLE_WIDTH swept over VGS at a few VDS
-# and L. Between two VGS rows ln(ID) and every other column are taken
-# as linear, ln(ID) since it is straight in weak inversion. Between two
-# VDS columns every column is linear in VDS at each VGS, ln(ID) again
-# for the current. L is never interpolated: it must be one of the
-# table's lengths.
+# ln(ID) is interpolated linearly between VGS rows and between VDS
+# columns, every other column linearly; L is never interpolated. Between
+# 0.1 and 0.45 V the straight line understates the current (a device
+# sized at 0.3 V carried 5 to 17 % more than asked), so a design point
+# there needs more VDS columns.
 #
-# On a VDS column a sized device meets a direct ngspice operating point
-# within 0.3 % in ID and 0.5 % in gm/ID (10 uA, gm/ID 10 /V, L = 1 um,
-# as tests/test_sizing.py runs it). Between 0.1 and 0.45 V the current
-# bends over as the device saturates, and the straight line understates
-# it: sized at 0.3 V a device carried 5 to 17 % more than asked, at
-# 0.2 V up to 21 %, and 1 to 2 % more at 1 V. A design point below
-# 0.45 V needs more VDS columns in the tables.
-#
-# gm/ID is not monotonic in VGS everywhere. It climbs from VGS = 0.2 V,
-# where junction leakage carries the drain current, to a peak in weak
-# inversion, and sky130's binned BSIM4 adds a shallow bump in weak
-# inversion on long devices (near VGS = 0.7 V at about 18 /V on the
-# L = 12 um NMOS). Sizing by gm/ID therefore uses only the run of VGS
-# at the top of the sweep over which gm/ID falls strictly, so each
-# target has one VGS, and a target above that run is refused. In the
-# same way, a current is found only on the top run over which ID rises
-# strictly, which leaves out the leakage floor of a few tables.
+# gm/ID climbs from the leakage floor at VGS = 0.2 V to its weak-
+# inversion peak, and sky130's long devices add a shallow bump near
+# 18 /V. A gm/ID target is therefore looked up only on the top run of
+# VGS over which gm/ID falls strictly, and a current only on the top run
+# over which ID rises strictly.
 
 import functools
 import math

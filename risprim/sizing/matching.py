@@ -1,18 +1,6 @@
 # ------------------------------------------------------------------
 # matching.py: unit current mismatch of the array's MS, and its headroom
 # ------------------------------------------------------------------
-# Three ngspice runs per kit:
-#   nominal   the VGS at which MS (kit.unit W and L) carries 0.5 uA at
-#             VDS = 0.45 V with the nominal tt models;
-#   margin    MS under the switches MWC and MWA (gates at 3.0 V) fed
-#             from X = 0.45 V at ss_hot_low, its gate at the VGS of
-#             0.5 uA there: MS's VDS, its VDSAT and the difference;
-#   mismatch  N independent copies of MS at the nominal VGS and VDS =
-#             0.45 V in the kit's mismatch section with a fixed seed,
-#             every copy drawing its own mismatch; the spread of their
-#             drain currents is the unit mismatch.
-# The hand figure is Pelgrom's sqrt((gm/ID A_VT)^2 + A_beta^2) / sqrt(W L)
-# with gm/ID from the tt table.
 
 import argparse
 import math

@@ -101,17 +101,22 @@ Both faulty arrays switch sequentially by rows, so they give the same figure alo
 
 ## 6 CI time
 
-The steps of `.ci/run` on a fresh clone with an empty HOME took the times below (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`), once on all 8 cores of the development machine and once held to two of them with `taskset -c 0,1`, both with other work running beside them.
+CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone with an empty HOME (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`) on all 8 cores of the development machine gave the CPU times below, and the same run held to two cores with `taskset -c 0,1` gave the wall times of the last column.
 
-| step | 8 cores | 2 cores |
-|---|---|---|
-| venv (pip install) | 40 s | 48 s |
-| layouts | 2 s | 4 s |
-| pytest (114 tests) | 204 s | 224 s |
-| signoff, six configurations, kits side by side | 173 s | 266 s |
-| total | 7.0 min | 9.1 min |
+| step or configuration | CPU time | wall, 8 cores | wall, 2 cores |
+|---|---|---|---|
+| venv (pip install) | 0.62 min | 39 s | WALL2_VENV |
+| layouts | 0.04 min | 3 s | WALL2_LAYOUTS |
+| pytest (200 tests) | 2.51 min | 153 s | WALL2_PYTEST |
+| signoff primitives_sky130 | 0.98 min | 24 s | |
+| signoff primitives_sg13g2 | 1.06 min | 22 s | |
+| signoff idac_sky130 | 0.34 min | 11 s | |
+| signoff idac_sg13g2 | 0.47 min | 10 s | |
+| signoff comparator_sky130 and comparator_sg13g2 | 0.03 min | 2 s | |
+| signoff, all six, kits side by side | 2.88 min | 36 s | WALL2_SIGNOFF |
+| total | 6.1 min | 3.9 min | WALL2_TOTAL |
 
-Most of pytest is `signoff extract` of every test cell for the device-match test, of which idac_array takes about 80 s on sky130 and 35 s on sg13g2.
+Most of pytest is `signoff extract` of every test cell for the device-match test, run one after another. The IDAC's benches, which will dominate, are not built yet (risprim:budget:ci_time).
 
 ## 7 Simulation budget
 
@@ -140,7 +145,7 @@ The sweep of a netlist that Magic extracted with R and C cost about three times 
 | comparator | 23 | 4 | 1 |
 | total | 90 | 63 | 46 |
 
-With the kits side by side on two cores, and the build, pytest and the extractions of section 6 added, a 2-core CI would take about 70 to 80 minutes, over the 60-minute limit. On 8 cores it would take about 20 minutes. The way out is a cheaper bench and not fewer rows, for example INL and DNL at every corner from one operating point that reads each unit's current, with the full 256-code sweep kept at tt.
+With the kits side by side on two cores, and the build, pytest and the extractions of section 6 added, a 2-core CI would take about 70 to 80 minutes, over the 60-minute limit. On 8 cores it would take about 20 minutes. The way out is a cheaper bench and not fewer rows, for example INL and DNL at every corner from one operating point that reads each unit's current, with the full 256-code sweep kept at tt. This projection was made on the stand-in before the routed array was drawn lean, and it stays open as risprim:budget:ci_time until the benches of the IDAC are timed.
 
 The routed array itself is timed by `benches/budget/array_op.py RUNDIR`, which runs `signoff extract` on idac_array of each kit and one operating point of that RC netlist at code 255, with signoff's own start-up file and model header (taken from the tt run of the mirror bench, so the primitives configurations must have run first) and KLU. X is held at 0.45 V, every decoder line at 3.3 V or 0 V, and VBN comes from a diode-connected MS fed with 0.5 uA. The times below are the wall time of the ngspice run, model load included, on the 8-core machine while other work ran beside it. The VSS rise is the largest voltage of any VSS piece above the VSS pin.
 
