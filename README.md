@@ -101,20 +101,20 @@ Both faulty arrays switch sequentially by rows, so they give the same figure alo
 
 ## 6 CI time
 
-CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone with an empty HOME (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`) on all 8 cores of the development machine gave the CPU times below, and the same run held to two cores with `taskset -c 0,1` gave the wall times of the last column.
+CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone with an empty HOME (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`) gave the times below, once on all 8 cores of the development machine (commit 6b01833) and once held to two of them with `taskset -c 0,1` (commit 4b6c29b, which differs in comments and this README only).
 
-| step or configuration | CPU time | wall, 8 cores | wall, 2 cores |
-|---|---|---|---|
-| venv (pip install) | 0.62 min | 39 s | WALL2_VENV |
-| layouts | 0.04 min | 3 s | WALL2_LAYOUTS |
-| pytest (200 tests) | 2.51 min | 153 s | WALL2_PYTEST |
-| signoff primitives_sky130 | 0.98 min | 24 s | |
-| signoff primitives_sg13g2 | 1.06 min | 22 s | |
-| signoff idac_sky130 | 0.34 min | 11 s | |
-| signoff idac_sg13g2 | 0.47 min | 10 s | |
-| signoff comparator_sky130 and comparator_sg13g2 | 0.03 min | 2 s | |
-| signoff, all six, kits side by side | 2.88 min | 36 s | WALL2_SIGNOFF |
-| total | 6.1 min | 3.9 min | WALL2_TOTAL |
+| step or configuration | CPU, 8 cores | CPU, 2 cores | wall, 8 cores | wall, 2 cores |
+|---|---|---|---|---|
+| venv (pip install) | 0.62 min | 0.46 min | 39 s | 29 s |
+| layouts | 0.04 min | 0.04 min | 3 s | 3 s |
+| pytest (200 tests) | 2.51 min | 3.71 min | 153 s | 177 s |
+| signoff primitives_sky130 | 0.98 min | 0.90 min | 24 s | 55 s |
+| signoff primitives_sg13g2 | 1.06 min | 1.01 min | 22 s | 64 s |
+| signoff idac_sky130 | 0.34 min | 0.43 min | 11 s | 24 s |
+| signoff idac_sg13g2 | 0.47 min | 0.58 min | 10 s | 29 s |
+| signoff comparator_sky130 and comparator_sg13g2 | 0.03 min | 0.03 min | 2 s | 2 s |
+| signoff, all six, kits side by side | 2.88 min | 2.95 min | 36 s | 94 s |
+| total | 6.1 min | 7.2 min | 3.9 min | 5.1 min |
 
 Most of pytest is `signoff extract` of every test cell for the device-match test, run one after another. The IDAC's benches, which will dominate, are not built yet (risprim:budget:ci_time).
 
