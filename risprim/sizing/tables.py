@@ -66,14 +66,13 @@ def path_of(folder, kit_name, device, corner):
 def deck(kit_name, device, corner):
     check_choice(kit_name, device, corner)
     first = lengths(kit_name, device)[0]
+    drain, gate, current = "vd", "vg", "-i(vd)"
     if device == "nmos":
         bias = ("vd d 0 0.1\nvg g 0 0.2\n"
                 + device_line(kit_name, device, "1", "d", "g", "0", "0", TABLE_WIDTH, "lval"))
-        drain, gate, current = "vd", "vg", "-i(vd)"
     else:
         bias = (f"vtop top 0 {TOP:g}\nvd top d 0.1\nvg top g 0.2\n"
                 + device_line(kit_name, device, "1", "d", "g", "top", "top", TABLE_WIDTH, "lval"))
-        drain, gate, current = "vd", "vg", "-i(vd)"
     names = [inner(kit_name, device, "1", q) for q in QUANTITIES]
     return f"""* gm/ID table: {kit_name} {device} {corner}
 {corner_lines(kit_name, corner)}
