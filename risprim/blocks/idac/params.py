@@ -1,0 +1,106 @@
+# ------------------------------------------------------------------
+# params.py: IDAC device sizes from the gm/ID tables
+# ------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+from risprim.sizing.gmid import operating_point, size
+
+# ------------------------------------------------------------------
+# Currents (A)
+# ------------------------------------------------------------------
+
+IREF = 2e-6
+UNIT_CURRENT = 0.5e-6
+REFERENCE_UNITS = 16            # 8 uA into the reference, 1:16 per array unit
+BIAS_UNIT = 1e-6                # every mirror is a multiple of one 1 uA device
+TAIL = 2e-6
+REPLICA_UNITS = 4               # 2 uA in the zero-code replica
+FULL_SCALE = 255 * UNIT_CURRENT
+VREF = 0.45
+
+# threshold rise of the reference cascode, whose source sits at VREF (V)
+BODY = 0.14
+
+
+@dataclass(frozen=True)
+class Size:
+    w: float            # um, total over the fingers
+    l: float
+    fingers: int = 1
+
+
+@dataclass(frozen=True)
+class IdacParams:
+    bias_n: Size        # 1 uA NMOS mirror unit, gate on IREF
+    bias_p: Size        # 1 uA PMOS mirror unit, gate on VBP
+    cascode_gate: Size  # diode that sets VBC, 2 uA
+    fold_gate: Size     # diode that sets VCN, 1 uA
+    load_gate: Size     # diode that sets VCP, 1 uA
+    pair: Size          # PMOS input pair, 1 uA each
+    fold_cascode: Size  # NMOS cascodes of the folding branches
+    load_cascode: Size  # PMOS cascodes of the load
+    load: Size          # PMOS wide-swing load
+    compensation: Size  # MOS capacitor on VG
+    mc: Size            # regulated cascode, full scale
+    replica_mc: Size    # MC scaled to the replica's current
+    replica_switch: Size
+    input_switch: Size  # moves the inverting input between X and the replica
+
+
+def _up(value, step=0.05):
+    return round(math.ceil(value / step - 1e-6) * step, 3)
+
+
+def _width(kit, device, current, l, vds, **target):
+    point = size(kit.name, device, "tt", current, l, vds, **target)
+    return max(_up(point.w), kit.devices[device].min_w)
+
+
+def _width_at(kit, device, current, l, vds, vgs):
+    """Width that carries current at a given VGS, by bisection on the table."""
+    low, high = kit.devices[device].min_w, 200.0
+    for _ in range(60):
+        middle = (low * high) ** 0.5
+        if operating_point(kit.name, device, "tt", current, middle, l, vds).vgs > vgs:
+            low = middle
+        else:
+            high = middle
+    return _up(high)
+
+
+def design(kit):
+    """IDAC sizes at the typical corner, from gm/ID or overdrive targets."""
+    short = kit.devices["nmos"].min_l
+    unit = kit.unit
+
+    # mirrors near gm/ID 10, long for output resistance
+    bias_n = Size(_width(kit, "nmos", BIAS_UNIT, 8.0, 0.45, gm_id=10.0), 8.0)
+    bias_p = Size(_width(kit, "pmos", BIAS_UNIT, 8.0, 0.45, gm_id=10.0), 8.0)
+
+    # input pair near gm/ID 14, cascodes near 14, load near 8
+    pair = Size(_width(kit, "pmos", TAIL / 2, 2.0, 1.0, gm_id=14.0), 2.0)
+    fold_cascode = Size(_width(kit, "nmos", BIAS_UNIT, 1.0, 0.45, gm_id=14.0), 1.0)
+    load_cascode = Size(_width(kit, "pmos", BIAS_UNIT, 1.0, 0.45, gm_id=14.0), 1.0)
+    load = Size(_width(kit, "pmos", BIAS_UNIT, 4.0, 0.45, gm_id=8.0), 4.0)
+
+    # Cascode gate diodes: each sits one overdrive step above the device it biases,
+    # so the device below keeps about 0.3 V (VREF for the reference's MS).
+    cascode = operating_point(kit.name, "nmos", "tt", UNIT_CURRENT, unit["source_w"],
+                              unit["cascode_l"], VREF).vgs
+    cascode_gate = Size(_width_at(kit, "nmos", IREF, 4.0, 1.0, cascode + VREF + BODY), 4.0)
+    fold_gate = Size(_width(kit, "nmos", BIAS_UNIT, 4.0, 1.0, overdrive=0.35), 4.0)
+    load_gate = Size(_width(kit, "pmos", BIAS_UNIT, 4.0, 1.0, overdrive=0.35), 4.0)
+
+    # MC: wide enough to stay in regulation in triode at 0.5 V output
+    mc = Size(40.0, short, 8)
+    replica_mc = Size(_up(mc.w * REPLICA_UNITS / 255), short)
+    replica_switch = Size(REPLICA_UNITS * unit["switch_w"], unit["switch_l"])
+    input_switch = Size(unit["switch_w"], short)
+
+    # about 2 pF of gate oxide on VG
+    compensation = Size(48.0, 16.0, 4)
+    return IdacParams(bias_n, bias_p, cascode_gate, fold_gate, load_gate, pair, fold_cascode,
+                      load_cascode, load, compensation, mc, replica_mc, replica_switch,
+                      input_switch)
