@@ -8,6 +8,8 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
+from risprim.blocks.idac.decoder import decoder
+from risprim.blocks.idac.top import idac
 from risprim.cells import primitive_cells
 from risprim.kit import KITS, load
 from risprim.netlist import spice
@@ -21,7 +23,8 @@ def build_kit(kit_name, root):
     netlists.mkdir(parents=True, exist_ok=True)
 
     record = {}
-    for primitive in primitive_cells(kit):
+    cells = primitive_cells(kit)
+    for primitive in cells:
         primitive.canvas.write(gds / f"{primitive.name}.gds")
         (netlists / f"{primitive.name}.spice").write_text(spice(primitive))
         box = primitive.canvas.bbox()
@@ -32,6 +35,11 @@ def build_kit(kit_name, root):
             "height_um": round(box.height, 3),
         }
     (root / kit_name / "cells.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    # IDAC, schematic only
+    array = next(cell for cell in cells if cell.name == "idac_array")
+    top = idac(kit, array, decoder(kit))
+    (netlists / f"{top.name}.spice").write_text(spice(top))
     return record
 
 
