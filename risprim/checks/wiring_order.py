@@ -30,11 +30,12 @@ class WiringError(ValueError):
 @dataclass(frozen=True)
 class Unit:
     """One unit as drawn; a line is a net name, "" for an unlabelled net, None for no switch."""
-    position: tuple     # centre of MS's channel (x, y), um
+    position: tuple     # centre of MS's channel (x, y), um; () in a netlist
     full: str           # gate of MWF (F, row full)
     active: str         # gate of MWA (A, row active)
     column: str         # gate of MWC (C, column on)
     note: str = ""      # what kept the unit from being read
+    name: str = ""      # drain net of MS in a netlist
 
 
 # ------------------------------------------------------------------
@@ -62,6 +63,8 @@ def _line(unit, field):
 
 
 def where(unit):
+    if unit.name:
+        return f"unit {unit.name}"
     x, y = unit.position
     return f"unit at ({x:.3f}, {y:.3f}) um"
 

@@ -1,0 +1,10 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# loop.py: phase margin and loop gain of the regulation loop
+# ------------------------------------------------------------------
+
+import sys
+
+from risprim.measure.run import main, loop_figures
+
+sys.exit(main(loop_figures))
