@@ -16,10 +16,11 @@ bd7 d7 0 v = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) /
 
 xdut vdd 0 iref out d0 d1 d2 d3 d4 d5 d6 d7 idac
 
-.options klu reltol=1e-6 abstol=1e-15
+.options klu reltol=1e-5
 
 .control
 set num_threads=1
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 dc vcode 0 255 1

@@ -1,4 +1,4 @@
-* compliance bench: code 255, output swept from 0.4 V to the supply in 10 mV steps
+* compliance bench: code 255, output swept from 0.4 V to the supply in 50 mV steps
 vdd  vdd  0    {vdd}
 iref 0    iref dc 2u
 vout out  0    dc 1.65
@@ -14,14 +14,22 @@ vd7 d7 0 dc {vdd}
 
 xdut vdd 0 iref out d0 d1 d2 d3 d4 d5 d6 d7 idac
 
-.options klu reltol=1e-6 abstol=1e-15
-.dc vout 0.4 {vdd} 0.01
+.options klu reltol=1e-5
+.csparam vdd_end = {vdd}
 
 .control
 set num_threads=1
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
-run
+dc vout 0.4 $&vdd_end 0.05
+let isink = -i(vout)
+wrdata compliance.txt isink
+
+* two points 5 mV either side of 1.65 V for rout, appended
+set appendwrite
+unset wr_vecnames
+dc vout 1.645 1.655 0.01
 let isink = -i(vout)
 wrdata compliance.txt isink
 .endc

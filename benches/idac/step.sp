@@ -15,11 +15,12 @@ vd7 d7 0 pwl(0 0 100n 0 101n {vdd})
 
 xdut vdd 0 iref out d0 d1 d2 d3 d4 d5 d6 d7 idac
 
-.options klu
+.options klu method=gear
 .tran 1n 3u 0 5n
 
 .control
 set num_threads=1
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 run

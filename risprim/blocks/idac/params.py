@@ -90,8 +90,8 @@ def design(kit):
     cascode = operating_point(kit.name, "nmos", "tt", UNIT_CURRENT, unit["source_w"],
                               unit["cascode_l"], VREF).vgs
     cascode_gate = Size(_width_at(kit, "nmos", IREF, 4.0, 1.0, cascode + VREF + BODY), 4.0)
-    fold_gate = Size(_width(kit, "nmos", BIAS_UNIT, 4.0, 1.0, overdrive=0.35), 4.0)
-    load_gate = Size(_width(kit, "pmos", BIAS_UNIT, 4.0, 1.0, overdrive=0.35), 4.0)
+    fold_gate = Size(_width(kit, "nmos", BIAS_UNIT, 4.0, 1.0, overdrive=0.45), 4.0)
+    load_gate = Size(_width(kit, "pmos", BIAS_UNIT, 4.0, 1.0, overdrive=0.45), 4.0)
 
     # MC: wide enough to stay in regulation in triode at 0.5 V output
     mc = Size(40.0, short, 8)

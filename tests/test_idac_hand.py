@@ -1,0 +1,169 @@
+# ------------------------------------------------------------------
+# test_idac_hand.py: IDAC figures against hand figures
+# ------------------------------------------------------------------
+
+import math
+
+import pytest
+from conftest import ROOT, run_ngspice
+
+from risprim.blocks.idac.params import (BIAS_UNIT, IREF, REFERENCE_UNITS, REPLICA_UNITS,
+                                        TAIL, UNIT_CURRENT)
+from risprim.measure import figures
+from risprim.measure.run import Setting, supply_figures, table
+from risprim.sizing.ngspice import corner_lines, device_line
+
+VDD = {"tt": 3.3, "ss_hot_low": 3.0, "ff_cold_high": 3.6}
+
+
+def netlist(kit_name):
+    path = ROOT / "build" / kit_name / "spice" / "idac.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make` first")
+    return path
+
+
+def header(folder, kit_name, corner="tt"):
+    path = folder / "header.spice"
+    path.write_text(f"* {corner}\n{corner_lines(kit_name, corner)}\n.param vdd={VDD[corner]}\n")
+    return path
+
+
+# ------------------------------------------------------------------
+# Supply current
+# ------------------------------------------------------------------
+# Every branch is mirrored from IREF: the IREF diode, VBP's diode
+# branch, the reference, the VBC, VCN and VCP diodes, the tail, the two
+# load branches (tail / 2 each returned by the folding sinks) and the
+# replica's unit sources.
+
+def hand_overhead():
+    reference = REFERENCE_UNITS * UNIT_CURRENT
+    branches = [IREF, IREF, reference, IREF, BIAS_UNIT, BIAS_UNIT, TAIL,
+                2 * (2 * BIAS_UNIT - TAIL / 2), REPLICA_UNITS * UNIT_CURRENT]
+    return sum(branches) * 1e6
+
+
+def test_overhead_against_the_branch_sum(tmp_path):
+    values = supply_figures(Setting(header(tmp_path, "sg13g2"), netlist("sg13g2"), tmp_path, 3.3))
+    assert hand_overhead() == pytest.approx(22.0)
+    assert values["overhead_ua"] == pytest.approx(hand_overhead(), rel=0.05)
+
+
+# ------------------------------------------------------------------
+# Output resistance
+# ------------------------------------------------------------------
+# The slope of the compliance sweep at 1.65 V and the small-signal
+# output impedance at 10 Hz must agree.
+
+def test_rout_of_the_sweep_against_the_ac_impedance(tmp_path):
+    text = (ROOT / "benches" / "idac" / "compliance.sp").read_text().splitlines()
+    deck = "\n".join([text[0], header(tmp_path, "sg13g2").read_text(),
+                      f".include {netlist('sg13g2')}", *text[1:], ""])
+    run_ngspice(deck, tmp_path / "sweep", "sg13g2")
+    swept = figures.compliance(*table(tmp_path / "sweep" / "compliance.txt", 2))
+
+    ac = f"""* output impedance at 1.65 V, code 255
+{header(tmp_path, 'sg13g2').read_text()}
+.include {netlist('sg13g2')}
+vdd  vdd 0 3.3
+iref 0 iref dc 2u
+vout out 0 dc 1.65 ac 1
+""" + "\n".join(f"vd{bit} d{bit} 0 3.3" for bit in range(8)) + """
+xdut vdd 0 iref out d0 d1 d2 d3 d4 d5 d6 d7 idac
+.options klu
+.control
+set num_threads=1
+ac lin 1 10 10
+let zout = 1 / mag(i(vout))
+print zout
+.endc
+.end
+"""
+    output = run_ngspice(ac, tmp_path / "ac", "sg13g2")
+    zout = float(next(line.split("=")[1] for line in output.splitlines()
+                      if line.strip().startswith("zout")))
+    assert swept["rout_mohm"] > 50
+    assert swept["rout_mohm"] == pytest.approx(zout / 1e6, rel=0.2)
+
+
+# ------------------------------------------------------------------
+# Zero-code current
+# ------------------------------------------------------------------
+# At code 0 every switch is off and X floats up under MC, so the output
+# carries what the 256 off units leak from X. The second simulation runs
+# the array alone with X and VBN held at the IDAC's own values: its X
+# current must match the output current, and one switch's channel
+# leakage times 255 is the lower bound that the design review estimated.
+
+def printed(output, names):
+    values = {}
+    for line in output.splitlines():
+        name, _, value = line.replace(" ", "").partition("=")
+        if name in names:
+            values[name] = float(value)
+    missing = [name for name in names if name not in values]
+    if missing:
+        pytest.fail(f"ngspice printed no {', '.join(missing)}")
+    return values
+
+
+def test_zero_code_current_against_the_array_leakage(tmp_path):
+    kit_name, corner = "sky130", "ss_hot_low"
+    head = header(tmp_path, kit_name, corner).read_text()
+    bits = "\n".join(f"vd{bit} d{bit} 0 0" for bit in range(8))
+    deck = f"""* code 0
+{head}
+.include {netlist(kit_name)}
+vdd  vdd 0 {VDD[corner]}
+iref 0 iref dc 2u
+vout out 0 dc 1.65
+{bits}
+xdut vdd 0 iref out d0 d1 d2 d3 d4 d5 d6 d7 idac
+.options klu
+.control
+set num_threads=1
+op
+let zero = -i(vout)
+let vx = v(xdut.x)
+let vbn = v(xdut.vbn)
+print zero vx vbn
+.endc
+.end
+"""
+    idac = printed(run_ngspice(deck, tmp_path / "idac", kit_name), ["zero", "vx", "vbn"])
+
+    lines = " ".join(["0"] * 46)
+    array = f"""* the array alone at code 0
+{head}
+.include {netlist(kit_name)}
+vx  x   0 {idac["vx"]}
+vbn vbn 0 {idac["vbn"]}
+xarray x vbn 0 {lines} idac_array
+.options klu
+.control
+set num_threads=1
+op
+let array = -i(vx)
+print array
+.endc
+.end
+"""
+    leak = printed(run_ngspice(array, tmp_path / "array", kit_name), ["array"])["array"]
+
+    switch = device_line(kit_name, "nmos", "mwf", "x", "0", "0", "0", 0.42, 1.0)
+    single = f"""* one off switch, channel only
+{head}
+vx x 0 {idac["vx"]}
+{switch}
+.control
+op
+let channel = -i(vx)
+print channel
+.endc
+.end
+"""
+    channel = printed(run_ngspice(single, tmp_path / "switch", kit_name), ["channel"])["channel"]
+    assert idac["zero"] > 0 and leak > 0 and channel > 0
+    assert idac["zero"] == pytest.approx(leak, rel=0.3)
+    assert idac["zero"] > 255 * channel
