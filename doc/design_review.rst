@@ -20,8 +20,9 @@ plan.
 ==========
 
 The primitives, the unit array with its checks and faults, the gm/ID tables and
-the budget measurements are built. The IDAC's bias, amplifier, decoder and benches
-are not. A test or run that does not exist yet is marked not built yet, together
+the budget measurements are built. The IDAC's bias, amplifier, replica, decoder and
+benches are built as netlists and measured on the schematic (README, section 9);
+its layout is not. A test or run that does not exist yet is marked not built yet, together
 with the key of the pending row that tracks it. The findings are listed in the
 table below.
 
@@ -44,9 +45,11 @@ table below.
        (1:16 per unit), which brings the time constant near 0.15 us. No capacitor is
        placed on VBN because it slows the recovery as much as it lowers the jump.
        The other bias lines shared by the array gates are treated the same way.
-     - Step bench from code 0 on the schematic array and bias at the three corners
-       before layout, not built yet (``risprim:block:bias``). Settling row on the
-       extracted IDAC, not built yet (the bench rows of ``signoff/pending``).
+     - Step bench from code 0 on the schematic at the three corners (``.ci/run`` on
+       commit 2e4ff70): settle_us 1.31 to 1.77 us on sky130 and 1.27 to 1.58 us on
+       SG13G2, worst at ss_hot_low, with VBN lifted by about 140 mV. Settling row on
+       the extracted IDAC, not built yet (``idac_sky130:spec:settling``,
+       ``idac_sg13g2:spec:settling``).
        Crossings run, not built yet (``risprim:study:crossings``).
    * - R2
      - With the amplifier output tied to a fixed bias at code 255 and 1.65 V, a
@@ -72,9 +75,10 @@ table below.
        array and reference see the same VDS.
      - ``python -m risprim.sizing.matching``, which finds MS's VDS under MWC and MWA
        at X = 0.45 V and ss_hot_low 158 mV above its VDSAT on sky130 and 162 mV on
-       SG13G2. The headroom row of the whole IDAC, not built yet
-       (``risprim:block:bias``). Compliance and full_scale rows at all three corners,
-       not built yet (the bench rows of ``signoff/pending``).
+       SG13G2. The project's own headroom row (supply.headroom_mv, at least 50 mV
+       at every corner) on the schematic: at least 169 mV on both kits. Compliance
+       row on the schematic: 0.49 % on sky130 and 0.088 % on SG13G2 at worst. The
+       full_scale row's bench (codes) is not run (``idac_sky130:spec:inl``).
    * - R4
      - At code 0 with VG parked, X floats up and the amplifier saturates, sinking its
        whole current against a park replica of equal strength. VG ends up to 1 V below
@@ -83,9 +87,11 @@ table below.
      - While the code is 0, the zero-code signal moves the amplifier's inverting input
        from X to the source of a replica (a scaled MC over a scaled unit stack), so the
        amplifier holds VG at its full-scale value. No replica current reaches IOUT.
-     - Step bench from code 0 at the three corners and in Monte Carlo, and the zero_code
-       row, not built yet (``risprim:block:decoder``, ``risprim:block:amplifier``,
-       the bench rows of ``signoff/pending``).
+     - The project's own vg_jump row (step.vg_jump_mv, at most 100 mV at every
+       corner) on the schematic: 30 to 67 mV on sky130 and 52 to 77 mV on SG13G2.
+       The step bench in Monte Carlo is not run. The zero_code row's bench (codes)
+       is not run; ``tests/test_idac_hand.py`` measures 7.3 nA at code 0 on sky130
+       at ss_hot_low.
    * - R5
      - Under the stated gradient of 0.05 mV/um, the centre-out row and column order
        gives 0.34 LSB at 30 deg, 0.48 LSB at 45 deg, 0.60 LSB at 60 deg and 0.71 LSB
@@ -151,7 +157,9 @@ table below.
      - ``python -m risprim.sizing.matching --kit KIT --samples 200 --seed 1`` on MS
        alone: 1.24 % on sky130 (2/12 um) and 1.22 % on SG13G2 (2/10 um), against
        Pelgrom figures of 1.20 % and 1.17 % (``tests/test_matching.py``).
-       inl_monte_carlo row, not built yet (the bench rows of ``signoff/pending``).
+       inl_monte_carlo row on the schematic, 40 samples: at most 0.294 LSB on sky130
+       and 0.249 LSB on SG13G2. The comparison of one sample with a full codes sweep
+       is not run, because the codes sweep is not run (README, section 9.1).
        ``make mc`` with more runs, not built yet
        (``risprim:bench:monte_carlo_target``).
    * - R10
@@ -162,7 +170,10 @@ table below.
      - The switches are drawn at 0.42 x 1 um (about 10 pA each, on-drop near 11 mV).
        At the ff hot crossing, where leakage is about five times higher, a zero-code
        miss is listed if it occurs.
-     - zero_code row, not built yet (the bench rows of ``signoff/pending``).
+     - ``tests/test_idac_hand.py``: 255 off switches of 0.42 x 1 um leak 2.8 nA
+       (11 pA each) on sky130 at ss_hot_low, but the whole output carries 7.3 nA at
+       code 0, above the 5 nA of the zero_code stretch row. The zero_code row's bench
+       (codes) is not run.
        Crossings run, not built yet (``risprim:study:crossings``).
    * - R11
      - The hand cross-check of the gradient INL check compared magnitudes with
@@ -220,8 +231,9 @@ table below.
        columns and one wide bar, so that it extracts to a small network, and each
        bench is timed on the extracted array as soon as it exists.
      - ``benches/budget/array_op.py``: 8,502 resistors and a 6.5 s operating point on
-       sky130, 6,460 resistors and 12.6 s on SG13G2 (README, section 7). The benches
-       are not built yet (``risprim:budget:ci_time``).
+       sky130, 6,460 resistors and 12.6 s on SG13G2 (README, section 7). The IDAC's
+       benches on the schematic bring ``.ci/run`` to 87.9 CPU minutes with the codes
+       bench left out (README, section 6; ``risprim:budget:ci_time``).
    * - R16
      - The locked goal on loop.dc_gain_db could never be measured, because the goals
        check of sign-off reads only the run's own figures, so neither IDAC
@@ -229,7 +241,8 @@ table below.
      - high
      - The goal became the binding row loop_gain (loop.dc_gain_db at least 40 dB at
        every corner), and the second amp_output_tied entry is aimed at that row.
-     - loop_gain row of the locked IDAC limits, not built yet
+     - loop_gain row of the locked IDAC limits on the schematic: 69.4 dB on sky130
+       and 78.0 dB on SG13G2 at worst. On the extracted IDAC, not built yet
        (``idac_sky130:spec:loop_gain``, ``idac_sg13g2:spec:loop_gain``).
 
 

@@ -22,7 +22,7 @@ The configurations are listed below, with the verdicts of `make signoff` on the 
 | configuration | cells | verdict |
 |---|---|---|
 | primitives_sky130, primitives_sg13g2 | the 15 test cells of section 4 | PASS |
-| idac_sky130, idac_sg13g2 | idac_array; idac (no layout yet) | OPEN: every binding row, loop_gain included, waits for the IDAC |
+| idac_sky130, idac_sg13g2 | idac_array; idac (schematic, no layout yet) | OPEN: every row of section 9 is held to the schematic and waits for the layout; inl and dnl are not measured |
 | comparator_sky130, comparator_sg13g2 | comparator (no layout yet) | OPEN |
 
 ## 3 Kits and netlists
@@ -101,22 +101,22 @@ Both faulty arrays switch sequentially by rows, so they give the same figure alo
 
 ## 6 CI time
 
-CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone with an empty HOME (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`) gave the times below, once on all 8 cores of the development machine (commit 6b01833) and once held to two of them with `taskset -c 0,1` (commit 4b6c29b, which differs in comments and this README only).
+CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit 2e4ff70 with an empty HOME (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`) on all 8 cores of the development machine, while two other simulations shared it, gave the times below. That run failed only on two pending rows that named items which no longer fail, which were removed afterwards.
 
-| step or configuration | CPU, 8 cores | CPU, 2 cores | wall, 8 cores | wall, 2 cores |
-|---|---|---|---|---|
-| venv (pip install) | 0.62 min | 0.46 min | 39 s | 29 s |
-| layouts | 0.04 min | 0.04 min | 3 s | 3 s |
-| pytest (200 tests) | 2.51 min | 3.71 min | 153 s | 177 s |
-| signoff primitives_sky130 | 0.98 min | 0.90 min | 24 s | 55 s |
-| signoff primitives_sg13g2 | 1.06 min | 1.01 min | 22 s | 64 s |
-| signoff idac_sky130 | 0.34 min | 0.43 min | 11 s | 24 s |
-| signoff idac_sg13g2 | 0.47 min | 0.58 min | 10 s | 29 s |
-| signoff comparator_sky130 and comparator_sg13g2 | 0.03 min | 0.03 min | 2 s | 2 s |
-| signoff, all six, kits side by side | 2.88 min | 2.95 min | 36 s | 94 s |
-| total | 6.1 min | 7.2 min | 3.9 min | 5.1 min |
+| step or configuration | CPU | wall, 8 cores |
+|---|---|---|
+| venv (pip install) | 0.52 min | 33 s |
+| layouts | 0.05 min | 3 s |
+| pytest (325 tests) | 7.37 min | 444 s |
+| signoff primitives_sky130 | 0.82 min | 21 s |
+| signoff primitives_sg13g2 | 0.88 min | 20 s |
+| signoff idac_sky130 | 56.2 min | 688 s |
+| signoff idac_sg13g2 | 22.1 min | 397 s |
+| signoff comparator_sky130 and comparator_sg13g2 | 0.03 min | 2 s |
+| signoff, all six, kits side by side | 80.0 min | 710 s |
+| total | 87.9 min | 19.9 min |
 
-Most of pytest is `signoff extract` of every test cell for the device-match test, run one after another. The IDAC's benches, which will dominate, are not built yet (risprim:budget:ci_time).
+The IDAC configurations take nine tenths of it. Each sky130 ngspice run of the IDAC spends about 40 s setting up the model subcircuits of its 1,400 devices before it simulates, so the 40 mismatch samples of the units bench cost about 33 CPU minutes on sky130 alone. The total is 2 CPU minutes under the limit without the codes bench, so on two cores the run would take about 45 minutes by its CPU time. It has not been run on two cores, and risprim:budget:ci_time stays open.
 
 ## 7 Simulation budget
 
@@ -182,3 +182,83 @@ The full-scale current is 1.5 % under 255 times 0.5 uA because the diode-connect
 | margin | 158 mV | 162 mV |
 | run time | 14 s | 1 s |
 
+## 9 IDAC on its schematic
+
+The IDAC is built as an Hdl21 netlist from one parameter record per kit (`risprim/blocks/idac/params.py`), written by `make` to `build/KIT/spice/idac.spice`. It has no layout yet. Its blocks are listed below.
+
+| block | subcircuit | contents |
+|---|---|---|
+| bias | idac_bias | IREF into the diode MN0, mirrored through MN1 and the cascoded PMOS diode MP0 to VBP; MP1 (8 uA, cascoded from VCP) into the reference of 16 unit sources MSR under their cascodes MKR in wide-swing form; diodes for VBC (2 uA), VCN and VCP (1 uA each) |
+| amplifier | idac_amplifier | PMOS input pair M1 (VREF) and M2 (X) on a 2 uA tail, folding sinks MN3 and MN4 (2 uA each, gate on IREF), NMOS cascodes, wide-swing PMOS cascode load, and the MOS capacitor MCC (48/16 um) on VG |
+| cascode | idac_cascode | MC, 8 fingers of 5 um at the shortest length, from IOUT to X |
+| replica | idac_replica | MCR (W scaled by 4/255) over four unit sources and a held-on switch, and the switches MIX and MIR that move the amplifier's inverting input from X to the replica while ZERO is high |
+| decoder | idac_decoder | 84 static CMOS gates (inverters, NAND2, NOR2, OAI21) on the 5 V devices, 1/0.5 um NMOS and 2/0.5 um PMOS, giving F_0 to F_14, A_0 to A_15, C_0 to C_14, ZERO and ZERO_B from D0 to D7 |
+| array | idac_array | the placed array of section 5 |
+
+VREF is the reference's own MS drain node, so X and the reference's drains sit at the same voltage and the array copies the reference at equal VDS. The VBC diode is sized from the tables for 0.45 V at tt. VREF then tracks MS's overdrive over the corners: 0.44 V at tt, 0.57 V at ss_hot_low and 0.35 V at ff_cold_high on sky130, and 0.44, 0.53 and 0.38 V on SG13G2 (operating points at code 255). Every branch is mirrored from IREF, and the supply current adds up by hand to 22 uA: IREF, 2 uA for VBP, 8 uA for the reference, 2 uA for VBC, 1 uA each for VCN and VCP, 2 uA of tail, 2 uA returned by the load and 2 uA in the replica.
+
+`python -m risprim.blocks.idac.report --kit KIT` prints W, L, multiplicity, ID, gm/ID and VDS minus VDSAT of every device at the three corners, at code 255 with IOUT held at 0.5 V and at 1.65 V (six operating points per kit, 2.7 min on SG13G2 and about 5 min on sky130 at two at a time). The devices that set the IDAC's behaviour are given below at tt and 1.65 V (run on commit 2e4ff70). The margins at the other corners stay above 40 mV for every device in saturation at 1.65 V; at 0.5 V MC is in triode and the amplifier's output devices leave saturation as VG rises towards VDD, as intended.
+
+| device | sky130 W/L, m | ID | gm/ID | VDS - VDSAT | sg13g2 W/L, m | ID | gm/ID | VDS - VDSAT |
+|---|---|---|---|---|---|---|---|---|
+| array MS | 2/12, 1 | 0.503 uA | 7.1 /V | 216 mV | 2/10, 1 | 0.510 uA | 7.4 /V | 204 mV |
+| reference MSR | 2/12, 16 | 8.05 uA | 7.1 /V | 222 mV | 2/10, 16 | 8.16 uA | 7.4 /V | 209 mV |
+| MC | 40/0.5, 8 fingers | 128.2 uA | 12.8 /V | 1114 mV | 40/0.45, 8 fingers | 130.0 uA | 12.0 /V | 1045 mV |
+| tail MT | 14.3/8, 2 | 2.10 uA | 10.3 /V | 1238 mV | 19.8/8, 2 | 2.05 uA | 9.8 /V | 1381 mV |
+| pair M1, M2 | 9.2/2 | 1.05 uA | 14.0 /V | 1504 mV | 12.15/2 | 1.02 uA | 13.8 /V | 1358 mV |
+| folding sinks MN3, MN4 | 5.65/8, 2 | 1.95 uA | 10.3 /V | 124 mV | 7/8, 2 | 1.97 uA | 10.2 /V | 78 mV |
+| NMOS cascodes MN5, MN6 | 1.5/1 | 0.90 uA | 15.2 /V | 1063 mV | 1.55/1 | 0.95 uA | 15.3 /V | 878 mV |
+| load MP5, MP6 | 4/4 | 0.90 uA | 8.3 /V | 43 mV | 5.55/4 | 0.95 uA | 8.1 /V | 109 mV |
+| PMOS cascodes MP7, MP8 | 3.55/1 | 0.90 uA | 15.0 /V | 856 mV | 5.75/1 | 0.95 uA | 14.3 /V | 441 mV |
+
+The load devices of sky130 keep only 43 to 53 mV over the three corners, because VCP's diode is sized for an overdrive step of 0.45 V on both kits.
+
+### 9.1 Benches
+
+The benches are in `benches/idac/`. Each drives VDD from the corner's supply, pushes 2 uA into IREF, holds IOUT with a voltage source (the sink current is minus its current) and drives D0 to D7 at 0 V or VDD. The DC benches select KLU and reltol = 1e-5, and print 15 digits.
+
+| bench | kind | what it runs | figures |
+|---|---|---|---|
+| codes | deck, `codes_post.py` | DC sweep of a code source 0 to 255, bits from behavioural sources | inl_lsb, dnl_lsb, full_scale_ua, zero_na |
+| compliance | deck, `compliance_post.py` | code 255, IOUT swept down from VDD to 0.4 V in 50 mV steps, then two points 5 mV either side of 1.65 V | deviation_pct, rout_mohm |
+| loop | command, `loop.py` | finds MC as the device on IOUT, cuts its gate, inserts a Tian probe, AC from 1 Hz to 10 GHz at codes 1, 16 and 255 | pm_deg, dc_gain_db, ugb_mhz (smallest of the codes, and each code's own) |
+| step | deck, `step_post.py` | transient from the code-0 operating point, D0 to D7 to VDD at 100 ns with 1 ns edges, 3 us, Gear integration, largest step 5 ns | settle_us, vg_jump_mv, vbn_jump_mv |
+| supply | command, `supply.py` | operating points at codes 0 and 255 | overhead_ua, headroom_mv |
+| units | command, `units.py` | one operating point at code 255 per mismatch sample, a 0 V source at every array MS, each unit's thermometer index from the F, A and C lines on its switch gates (`risprim.checks.wiring_order`) | inl_lsb, unit_count, sigma_pct |
+
+The codes bench is not in the configurations. At every code where the decoder's outputs flip, Newton fails from the previous point and ngspice falls back to gmin stepping. A sweep of codes 1 to 5 took 5,312 iterations on SG13G2 and 24,737 on sky130, about 1,000 and 4,800 a code after the first point. The core alone, with its F, A and C lines driven by ideal sources, takes 55 iterations a code, and the decoder alone 31 (sky130) to 53 (SG13G2). Sub-steps that ramp the bits, Gray order, a larger itl2, a larger gmin and rshunt were tried on SG13G2; the best, rshunt = 10 GOhm, still took about 550 a code. A full sweep would take about 50 minutes per corner on SG13G2 and 80 on sky130, so inl and dnl stay unmeasured in `signoff/pending`, and the units bench's comparison with a codes sweep of the same sample (design review R9) is not run.
+
+### 9.2 Figures
+
+`signoff run` of both configurations on a fresh clone of commit 2e4ff70 (the `.ci/run` of section 6) measured every row below on the schematic at the three corners. The table gives the worst corner's figure and the range over the three corners. Every row is met on the schematic, and all stay open in `signoff/pending` because the IDAC has no layout.
+
+| row | limit | sky130 worst | sky130 range | sg13g2 worst | sg13g2 range |
+|---|---|---|---|---|---|
+| compliance | at most 1 % | 0.49 % (ss_hot_low) | 0.00015 to 0.49 % | 0.088 % (ss_hot_low) | 0.000017 to 0.088 % |
+| rout | at least 50 MOhm | 8,509 MOhm (ff_cold_high) | 8,509 to 14,388 MOhm | 7,750 MOhm (ff_cold_high) | 7,750 to 94,913 MOhm |
+| phase_margin | at least 60 deg | 81.5 deg (ss_hot_low) | 81.5 to 81.9 deg | 84.4 deg (ss_hot_low) | 84.4 to 85.0 deg |
+| loop_gain | at least 40 dB | 69.4 dB (ss_hot_low) | 69.4 to 70.5 dB | 78.0 dB (ss_hot_low) | 78.0 to 78.6 dB |
+| settling | at most 2 us | 1.77 us (ss_hot_low) | 1.31 to 1.77 us | 1.58 us (ss_hot_low) | 1.27 to 1.58 us |
+| overhead | at most 30 uA | 22.24 uA (ff_cold_high) | 22.14 to 22.24 uA | 22.44 uA (ff_cold_high) | 22.20 to 22.44 uA |
+| vg_jump (own row, R4) | at most 100 mV | 67 mV (ff_cold_high) | 30 to 67 mV | 77 mV (ff_cold_high) | 52 to 77 mV |
+| headroom (own row, R3) | at least 50 mV | 169 mV (ff_cold_high) | 169 to 269 mV | 169 mV (ff_cold_high) | 169 to 244 mV |
+| inl_monte_carlo (stretch) | at most 0.5 LSB | 0.294 LSB (sample 32) | 0.072 to 0.294 LSB | 0.249 LSB (sample 31) | 0.076 to 0.249 LSB |
+| inl, dnl, full_scale, zero_code | | not measured | | not measured | |
+
+The settling row has the least room. Its time is set by VBN: on the step, the 255 MS leave triode and release their gate charge onto VBN, which rises by 137 to 156 mV on sky130 (vbn_jump_mv of the step bench on the bias and array without the decoder) and recovers through the reference with a time constant near 0.27 us. On sky130 at ss_hot_low the 1.77 us leaves 0.23 us for extraction. A reference of 32 units at 16 uA would halve the time constant and bring the overhead to about 28 uA; that change of the plan's bias is left to the layout issues and to a review.
+
+Two more figures were measured outside sign-off. Full scale at code 255 and 1.65 V was 128.2 uA on sky130 and 130.0 uA on SG13G2 at tt (MC's current in the report's operating points), within the 5 % of the full_scale row. At code 0 and ss_hot_low, sky130's output carried 7.3 nA, above the 5 nA of the zero_code stretch row. The channel leakage of 255 off switches is 2.8 nA of it (11 pA each, as the design review estimated), and the array alone, held at the same X and VBN, draws the same current within 30 % (`tests/test_idac_hand.py`), so the rest leaks through the off units' other paths and junctions.
+
+### 9.3 Checks of the figures
+
+The bench figures are compared with hand figures or second simulations by the tests below.
+
+| figure | test | comparison |
+|---|---|---|
+| inl_lsb, dnl_lsb | `tests/test_measure.py` | a synthetic sweep with one unit 0.3 LSB high and another 0.3 LSB low against the hand INL and DNL |
+| settle_us | `tests/test_measure.py` | a rising and a falling exponential against tau ln(step / band) |
+| pm_deg, dc_gain_db | `tests/test_idac_benches.py` | a behavioural two-pole loop (A0 = 1000) run through the same cut and probe: 51.90 deg against 51.90 deg by hand, within 1 deg and 0.5 dB |
+| rout_mohm | `tests/test_idac_hand.py` | the compliance sweep of the SG13G2 IDAC against its AC output impedance at 10 Hz and 1.65 V, within 20 % |
+| overhead_ua | `tests/test_idac_hand.py` | the supply bench of the SG13G2 IDAC at tt against the 22 uA branch sum, within 5 % |
+| zero_na | `tests/test_idac_hand.py` | sky130 at ss_hot_low and code 0 against the array alone at the same X and VBN, within 30 %, and above 255 single-switch channel leakages |
+| units inl_lsb | `tests/test_measure.py` | the INL of unit currents summed in order against the codes figure of the same synthetic currents; the comparison with a full codes sweep of one mismatch sample (R9) is not run |
