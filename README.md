@@ -116,7 +116,17 @@ CI must end within 60 minutes on a machine that may have two cores, so the whole
 | signoff, all six, kits side by side | 80.0 min | 710 s |
 | total | 87.9 min | 19.9 min |
 
-The IDAC configurations take nine tenths of it. Each sky130 ngspice run of the IDAC spends about 40 s setting up the model subcircuits of its 1,400 devices before it simulates, so the 40 mismatch samples of the units bench cost about 33 CPU minutes on sky130 alone. The total is 2 CPU minutes under the limit without the codes bench, so on two cores the run would take about 45 minutes by its CPU time. It has not been run on two cores, and risprim:budget:ci_time stays open.
+The IDAC configurations take nine tenths of it. Each sky130 ngspice run of the IDAC spends about 40 s setting up the model subcircuits of its 1,400 devices before it simulates, so the 40 mismatch samples of the units bench cost about 33 CPU minutes on sky130 alone. A second run on a fresh clone of commit 9cb9a9d, which differs from 2e4ff70 in the README, the review table, pending rows and one pure-Python test, passed and took 95.8 CPU minutes (pytest 7.0, idac_sky130 59.8, idac_sg13g2 26.5) in 19.3 minutes of wall time, again with other simulations on the machine. The two runs put the IDAC on its schematic at the limit of 90 CPU minutes with the codes bench left out. Neither was run on two cores, where the CPU time gives about 45 to 48 minutes, and risprim:budget:ci_time stays open.
+
+The same benches will run on the extracted IDAC. The step, units and supply benches were run once at tt on a netlist of the IDAC whose array is the RC-extracted idac_array (8,502 resistors on sky130 from the idac_sky130 sign-off run, 6,460 on SG13G2 from `build/extracted/idac_array.spice`), each with signoff's own header and one thread, beside the schematic netlist (build of commit 2e4ff70). The CPU seconds per run are given below.
+
+| bench | sky130 schematic | sky130 RC array | sg13g2 schematic | sg13g2 RC array |
+|---|---|---|---|---|
+| step | 59 s | 219 s | 36 s | 303 s |
+| units, one sample | 46 s | 104 s | 17 s | 133 s |
+| supply | 59 s | 161 s | 30 s | 258 s |
+
+The RC array multiplies the cost of each Newton iteration rather than their number (6 to 105 % more iterations). Scaled to 40 units samples and three corners of the other benches, the IDAC alone would need about 250 CPU minutes after extraction, nearly three times the limit, so the budget has to be met by cheaper benches (the ways of the plan's section 9) before the layout's benches enter CI. On the RC array at tt, settle_us rose from 1.50 to 1.67 us on sky130 and from 1.37 to 1.51 us on SG13G2, and vbn_jump_mv from 136 to 184 mV on sky130.
 
 ## 7 Simulation budget
 
