@@ -116,7 +116,7 @@ CI must end within 60 minutes on a machine that may have two cores, so the whole
 | signoff, all six, kits side by side | 80.0 min | 710 s |
 | total | 87.9 min | 19.9 min |
 
-The IDAC configurations take nine tenths of it. Each sky130 ngspice run of the IDAC spends about 40 s setting up the model subcircuits of its 1,400 devices before it simulates, so the 40 mismatch samples of the units bench cost about 33 CPU minutes on sky130 alone. A second run on a fresh clone of commit 9cb9a9d, which differs from 2e4ff70 in the README, the review table, pending rows and one pure-Python test, passed and took 95.8 CPU minutes (pytest 7.0, idac_sky130 59.8, idac_sg13g2 26.5) in 19.3 minutes of wall time, again with other simulations on the machine. The two runs put the IDAC on its schematic at the limit of 90 CPU minutes with the codes bench left out. Neither was run on two cores, where the CPU time gives about 45 to 48 minutes, and risprim:budget:ci_time stays open.
+The IDAC configurations take nine tenths of it. Each sky130 ngspice run of the IDAC spends about 40 s setting up the model subcircuits of its 1,400 devices before it simulates, so the 40 mismatch samples of the units bench cost about 33 CPU minutes on sky130 alone. A second run on a fresh clone of commit 9cb9a9d, which differs from 2e4ff70 in the README, the review table, pending rows and one pure-Python test, passed and took 95.8 CPU minutes (pytest 7.0, idac_sky130 59.8, idac_sg13g2 26.5) in 19.3 minutes of wall time, again with other simulations on the machine. A third run on commit 4de02b0 (README and pending reasons only), with nothing else on the machine, passed and took 105.4 CPU minutes (pytest 7.9, idac_sky130 68.4, idac_sg13g2 26.5) in 21.6 minutes of wall time. With the codes bench left out, the IDAC on its schematic already brings the run to 88 to 105 CPU minutes, over the limit of 90 in two of the three runs. None was run on two cores, where the CPU time gives about 45 to 53 minutes, and risprim:budget:ci_time stays open.
 
 The same benches will run on the extracted IDAC. The step, units and supply benches were run once at tt on a netlist of the IDAC whose array is the RC-extracted idac_array (8,502 resistors on sky130 from the idac_sky130 sign-off run, 6,460 on SG13G2 from `build/extracted/idac_array.spice`), each with signoff's own header and one thread, beside the schematic netlist (build of commit 2e4ff70). The CPU seconds per run are given below.
 
@@ -207,7 +207,7 @@ The IDAC is built as an Hdl21 netlist from one parameter record per kit (`rispri
 
 VREF is the reference's own MS drain node, so X and the reference's drains sit at the same voltage and the array copies the reference at equal VDS. The VBC diode is sized from the tables for 0.45 V at tt. VREF then tracks MS's overdrive over the corners: 0.44 V at tt, 0.57 V at ss_hot_low and 0.35 V at ff_cold_high on sky130, and 0.44, 0.53 and 0.38 V on SG13G2 (operating points at code 255). Every branch is mirrored from IREF, and the supply current adds up by hand to 22 uA: IREF, 2 uA for VBP, 8 uA for the reference, 2 uA for VBC, 1 uA each for VCN and VCP, 2 uA of tail, 2 uA returned by the load and 2 uA in the replica.
 
-`python -m risprim.blocks.idac.report --kit KIT` prints W, L, multiplicity, ID, gm/ID and VDS minus VDSAT of every device at the three corners, at code 255 with IOUT held at 0.5 V and at 1.65 V (six operating points per kit, 2.7 min on SG13G2 and about 5 min on sky130 at two at a time). The devices that set the IDAC's behaviour are given below at tt and 1.65 V (run on commit 2e4ff70). The margins at the other corners stay above 40 mV for every device in saturation at 1.65 V; at 0.5 V MC is in triode and the amplifier's output devices leave saturation as VG rises towards VDD, as intended.
+`python -m risprim.blocks.idac.report --kit KIT` prints W, L, multiplicity, ID, gm/ID and VDS minus VDSAT of every device at the three corners, at code 255 with IOUT held at 0.5 V and at 1.65 V (six operating points per kit, two at a time; 2.7 min on SG13G2). The devices that set the IDAC's behaviour are given below at tt and 1.65 V (run on commit 2e4ff70). The margins at the other corners stay above 40 mV for every device in saturation at 1.65 V; at 0.5 V MC is in triode and the amplifier's output devices leave saturation as VG rises towards VDD, as intended.
 
 | device | sky130 W/L, m | ID | gm/ID | VDS - VDSAT | sg13g2 W/L, m | ID | gm/ID | VDS - VDSAT |
 |---|---|---|---|---|---|---|---|---|
