@@ -2,15 +2,13 @@
 # test_idac_hand.py: IDAC figures against hand figures
 # ------------------------------------------------------------------
 
-import math
-
 import pytest
 from conftest import ROOT, run_ngspice
 
 from risprim.blocks.idac.params import (BIAS_UNIT, IREF, REFERENCE_UNITS, REPLICA_UNITS,
                                         TAIL, UNIT_CURRENT)
 from risprim.measure import figures
-from risprim.measure.run import Setting, supply_figures, table
+from risprim.measure.run import Setting, printed, supply_figures, table
 from risprim.sizing.ngspice import corner_lines, device_line
 
 VDD = {"tt": 3.3, "ss_hot_low": 3.0, "ff_cold_high": 3.6}
@@ -81,8 +79,7 @@ print zout
 .end
 """
     output = run_ngspice(ac, tmp_path / "ac", "sg13g2")
-    zout = float(next(line.split("=")[1] for line in output.splitlines()
-                      if line.strip().startswith("zout")))
+    zout = printed(output, ["zout"])["zout"]
     assert swept["rout_mohm"] > 50
     assert swept["rout_mohm"] == pytest.approx(zout / 1e6, rel=0.2)
 
@@ -95,18 +92,6 @@ print zout
 # the array alone with X and VBN held at the IDAC's own values: its X
 # current must match the output current, and one switch's channel
 # leakage times 255 is the lower bound that the design review estimated.
-
-def printed(output, names):
-    values = {}
-    for line in output.splitlines():
-        name, _, value = line.replace(" ", "").partition("=")
-        if name in names:
-            values[name] = float(value)
-    missing = [name for name in names if name not in values]
-    if missing:
-        pytest.fail(f"ngspice printed no {', '.join(missing)}")
-    return values
-
 
 def test_zero_code_current_against_the_array_leakage(tmp_path):
     kit_name, corner = "sky130", "ss_hot_low"

@@ -91,8 +91,11 @@ def same(first, second):
 # Reading
 # ------------------------------------------------------------------
 
-def strip_comment(line):
-    """Text before an inline ';' or ' $' comment, outside quotes and braces."""
+def scan(line, strict=False):
+    """(index, char, bare) of every char, bare outside quotes and braces.
+
+    With strict, an unclosed quote or brace at the end of the line fails.
+    """
     depth, quote = 0, ""
     for k, char in enumerate(line):
         if quote:
@@ -103,31 +106,32 @@ def strip_comment(line):
             depth += 1
         elif char == "}":
             depth -= 1
-        elif depth == 0 and (char == ";" or (char == "$" and (k == 0 or line[k - 1] in " \t"))):
+        else:
+            yield k, char, depth == 0
+            continue
+        yield k, char, False
+    if strict and (quote or depth):
+        raise MeasureError(f"unclosed quote or brace in: {line.strip()}")
+
+
+def strip_comment(line):
+    """Text before an inline ';' or ' $' comment, outside quotes and braces."""
+    for k, char, bare in scan(line):
+        if bare and (char == ";" or (char == "$" and (k == 0 or line[k - 1] in " \t"))):
             return line[:k]
     return line
 
 
 def tokens(line):
     """Words of a line; quoted and braced text stays whole, and k = v joins to k=v."""
-    words, word, depth, quote = [], "", 0, ""
-    for char in line:
-        if quote:
-            quote = "" if char == quote else quote
-        elif char in "'\"":
-            quote = char
-        elif char == "{":
-            depth += 1
-        elif char == "}":
-            depth -= 1
-        elif char.isspace() and depth == 0:
+    words, word = [], ""
+    for _, char, bare in scan(line, strict=True):
+        if bare and char.isspace():
             if word:
                 words.append(word)
             word = ""
-            continue
-        word += char
-    if quote or depth:
-        raise MeasureError(f"unclosed quote or brace in: {line.strip()}")
+        else:
+            word += char
     if word:
         words.append(word)
 
