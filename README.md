@@ -205,7 +205,7 @@ The IDAC is built as an Hdl21 netlist from one parameter record per kit (`rispri
 | decoder | idac_decoder | 84 static CMOS gates (inverters, NAND2, NOR2, OAI21) on the 5 V devices, 1/0.5 um NMOS and 2/0.5 um PMOS, giving F_0 to F_14, A_0 to A_15, C_0 to C_14, ZERO and ZERO_B from D0 to D7 |
 | array | idac_array | the placed array of section 5 |
 
-VREF is the reference's own MS drain node, so X and the reference's drains sit at the same voltage and the array copies the reference at equal VDS. The VBC diode is sized from the tables for 0.45 V at tt. VREF then tracks MS's overdrive over the corners: 0.44 V at tt, 0.57 V at ss_hot_low and 0.35 V at ff_cold_high on sky130, and 0.44, 0.53 and 0.38 V on SG13G2 (operating points at code 255). Every branch is mirrored from IREF, and the supply current adds up by hand to 22 uA: IREF, 2 uA for VBP, 8 uA for the reference, 2 uA for VBC, 1 uA each for VCN and VCP, 2 uA of tail, 2 uA returned by the load and 2 uA in the replica.
+VREF is the reference's own MS drain node, so X and the reference's drains sit at the same voltage and the array copies the reference at equal VDS. The VBC diode is sized from the tables for 0.45 V at tt. VREF then tracks MS's overdrive over the corners: 0.44 V at tt, 0.57 V at ss_hot_low and 0.35 V at ff_cold_high on sky130, and 0.44, 0.53 and 0.38 V on SG13G2 (operating points at code 255 of the IDAC without its decoder, from scratch decks run during the design and not kept in the repository). Every branch is mirrored from IREF, and the supply current adds up by hand to 22 uA: IREF, 2 uA for VBP, 8 uA for the reference, 2 uA for VBC, 1 uA each for VCN and VCP, 2 uA of tail, 2 uA returned by the load and 2 uA in the replica.
 
 `python -m risprim.blocks.idac.report --kit KIT` prints W, L, multiplicity, ID, gm/ID and VDS minus VDSAT of every device at the three corners, at code 255 with IOUT held at 0.5 V and at 1.65 V (six operating points per kit, two at a time; 2.7 min on SG13G2). The devices that set the IDAC's behaviour are given below at tt and 1.65 V (run on commit 2e4ff70). The margins at the other corners stay above 40 mV for every device in saturation at 1.65 V; at 0.5 V MC is in triode and the amplifier's output devices leave saturation as VG rises towards VDD, as intended.
 
@@ -236,7 +236,7 @@ The benches are in `benches/idac/`. Each drives VDD from the corner's supply, pu
 | supply | command, `supply.py` | operating points at codes 0 and 255 | overhead_ua, headroom_mv |
 | units | command, `units.py` | one operating point at code 255 per mismatch sample, a 0 V source at every array MS, each unit's thermometer index from the F, A and C lines on its switch gates (`risprim.checks.wiring_order`) | inl_lsb, unit_count, sigma_pct |
 
-The codes bench is not in the configurations. At every code where the decoder's outputs flip, Newton fails from the previous point and ngspice falls back to gmin stepping. A sweep of codes 1 to 5 took 5,312 iterations on SG13G2 and 24,737 on sky130, about 1,000 and 4,800 a code after the first point. The core alone, with its F, A and C lines driven by ideal sources, takes 55 iterations a code, and the decoder alone 31 (sky130) to 53 (SG13G2). Sub-steps that ramp the bits, Gray order, a larger itl2, a larger gmin and rshunt were tried on SG13G2; the best, rshunt = 10 GOhm, still took about 550 a code. A full sweep would take about 50 minutes per corner on SG13G2 and 80 on sky130, so inl and dnl stay unmeasured in `signoff/pending`, and the units bench's comparison with a codes sweep of the same sample (design review R9) is not run.
+The codes bench is not in the configurations. At every code where the decoder's outputs flip, Newton fails from the previous point and ngspice falls back to gmin stepping. In scratch decks run during the design (not kept in the repository), a sweep of codes 1 to 5 took 5,312 iterations on SG13G2 and 24,737 on sky130, about 1,000 and 4,800 a code after the first point. The core alone, with its F, A and C lines driven by ideal sources, takes 55 iterations a code, and the decoder alone 31 (sky130) to 53 (SG13G2). Sub-steps that ramp the bits, Gray order, a larger itl2, a larger gmin and rshunt were tried on SG13G2; the best, rshunt = 10 GOhm, still took about 550 a code. A full sweep would take about 50 minutes per corner on SG13G2 and 80 on sky130, so inl and dnl stay unmeasured in `signoff/pending`, and the units bench's comparison with a codes sweep of the same sample (design review R9) is not run.
 
 ### 9.2 Figures
 
@@ -255,7 +255,7 @@ The codes bench is not in the configurations. At every code where the decoder's 
 | inl_monte_carlo (stretch) | at most 0.5 LSB | 0.294 LSB (sample 32) | 0.072 to 0.294 LSB | 0.249 LSB (sample 31) | 0.076 to 0.249 LSB |
 | inl, dnl, full_scale, zero_code | | not measured | | not measured | |
 
-The settling row has the least room. Its time is set by VBN: on the step, the 255 MS leave triode and release their gate charge onto VBN, which rises by 137 to 156 mV on sky130 (vbn_jump_mv of the step bench on the bias and array without the decoder) and recovers through the reference with a time constant near 0.27 us. On sky130 at ss_hot_low the 1.77 us leaves 0.23 us for extraction. A reference of 32 units at 16 uA would halve the time constant and bring the overhead to about 28 uA; that change of the plan's bias is left to the layout issues and to a review.
+The settling row has the least room. Its time is set by VBN: on the step, the 255 MS leave triode and release their gate charge onto VBN, which rises by 137 to 156 mV on sky130 (vbn_jump_mv of the step bench on the bias and array without the decoder) and recovers through the reference with a time constant near 0.27 us (read from the same scratch step runs). On sky130 at ss_hot_low the 1.77 us leaves 0.23 us for extraction. A reference of 32 units at 16 uA would halve the time constant and bring the overhead to about 28 uA; that change of the plan's bias is left to the layout issues and to a review.
 
 Two more figures were measured outside sign-off. Full scale at code 255 and 1.65 V was 128.2 uA on sky130 and 130.0 uA on SG13G2 at tt (MC's current in the report's operating points), within the 5 % of the full_scale row. At code 0 and ss_hot_low, sky130's output carried 7.3 nA, above the 5 nA of the zero_code stretch row. The channel leakage of 255 off switches is 2.8 nA of it (11 pA each, as the design review estimated), and the array alone, held at the same X and VBN, draws the same current within 30 % (`tests/test_idac_hand.py`), so the rest leaks through the off units' other paths and junctions.
 
