@@ -158,8 +158,11 @@ table below.
        alone: 1.24 % on sky130 (2/12 um) and 1.22 % on SG13G2 (2/10 um), against
        Pelgrom figures of 1.20 % and 1.17 % (``tests/test_matching.py``).
        inl_monte_carlo row on the schematic, 40 samples: at most 0.294 LSB on sky130
-       and 0.249 LSB on SG13G2. The comparison of one sample with a full codes sweep
-       is not run, because the codes sweep is not run (README, section 9.1).
+       and 0.249 LSB on SG13G2. One sample against all 256 codes of the same
+       sample (``benches/idac/units_codes.py``, sky130 sample 1 at tt): 0.1375 LSB
+       from the unit currents and 0.1442 LSB from the codes, 0.0067 LSB apart
+       (README, section 9.3). The same run on SG13G2 did not end within ngspice's
+       900 s, so R9 is covered on sky130 alone.
        ``make mc`` with more runs, not built yet
        (``risprim:bench:monte_carlo_target``).
    * - R10

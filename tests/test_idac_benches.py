@@ -70,13 +70,6 @@ def sink(code):
     return (5e-3 - icode) / 10.01e-3 / 1e5 + icode + 1.65 / 100e6
 
 
-def test_codes_deck(tmp_path):
-    values = deck_bench(tmp_path, "codes")
-    assert values["full_scale_ua"] == pytest.approx(sink(255) * 1e6, rel=1e-5)
-    assert values["zero_na"] == pytest.approx(sink(0) * 1e9, rel=1e-5)
-    assert values["inl_lsb"] < 1e-4 and values["dnl_lsb"] < 1e-4
-
-
 def test_compliance_deck(tmp_path):
     values = deck_bench(tmp_path, "compliance")
     assert values["rout_mohm"] == pytest.approx(100.0, rel=1e-3)

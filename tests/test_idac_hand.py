@@ -152,3 +152,33 @@ print channel
     assert idac["zero"] > 0 and leak > 0 and channel > 0
     assert idac["zero"] == pytest.approx(leak, rel=0.3)
     assert idac["zero"] > 255 * channel
+
+
+# ------------------------------------------------------------------
+# Code sweep through the decoder against a plain DC sweep
+# ------------------------------------------------------------------
+# The codes bench reaches each code through blend 0 (lines at their
+# expected levels, decoder cut) and reads blend 1 (lines on the
+# decoder). Across the row change from code 15 to 16 a plain DC sweep
+# of the same netlist, which falls back to gmin stepping there, must
+# give the same currents.
+
+def test_code_sweep_against_a_plain_dc_sweep(tmp_path):
+    from risprim.measure.run import code_sweep
+    head = header(tmp_path, "sg13g2")
+    codes, currents, moved = code_sweep(Setting(head, netlist("sg13g2"), tmp_path / "sweep", 3.3),
+                                        15, 16)
+    assert list(codes) == [15, 16] and moved < 1e-12
+    bits = "\n".join(f"bd{n} d{n} 0 v = 3.3 * (floor((v(code) + 0.5) / {2 ** n})"
+                     f" - 2 * floor((v(code) + 0.5) / {2 ** (n + 1)}))" for n in range(8))
+    deck = "\n".join(["* plain DC sweep of codes 15 and 16", head.read_text(),
+                      f".include {netlist('sg13g2')}", "vdd vdd 0 3.3", "iref 0 iref dc 2u",
+                      "vout out 0 dc 1.65", "vcode code 0 dc 0", bits,
+                      "xdut vdd 0 iref out d0 d1 d2 d3 d4 d5 d6 d7 idac",
+                      ".options klu reltol=1e-5", ".control", "set num_threads=1",
+                      "dc vcode 15 16 1", "let isink = -i(vout)",
+                      "print isink[0] isink[1]", ".endc", ".end", ""])
+    plain = printed(run_ngspice(deck, tmp_path / "plain", "sg13g2"), ["isink[0]", "isink[1]"])
+    assert currents[0] == pytest.approx(plain["isink[0]"], rel=1e-6)
+    assert currents[1] == pytest.approx(plain["isink[1]"], rel=1e-6)
+    assert currents[1] - currents[0] == pytest.approx(0.5e-6, rel=0.05)

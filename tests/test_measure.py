@@ -101,6 +101,85 @@ def test_bad_code_sweeps_fail(change):
 
 
 # ------------------------------------------------------------------
+# Staircase of codes in time (sky130's codes bench)
+# ------------------------------------------------------------------
+# Each code holds for STEP; the current moves to the next code's value
+# as an exponential of time constant tau from the step's start.
+
+STEP = 8e-6
+
+
+def staircase(code_currents, tau=0.3e-6, points=64):
+    """Times and currents of a staircase through the given code currents."""
+    times, currents = [0.0], [code_currents[0]]
+    for code in range(256):
+        start = code * STEP
+        previous = code_currents[code - 1] if code else code_currents[0]
+        for t in np.linspace(start, start + STEP, points + 1)[1:]:
+            times.append(t)
+            currents.append(code_currents[code]
+                            + (previous - code_currents[code]) * math.exp(-(t - start) / tau))
+    return np.array(times), np.array(currents)
+
+
+def test_staircase_reads_the_end_of_each_step():
+    units = ideal_units()
+    units[9], units[199] = 1.3, 0.7
+    codes, currents, drift = figures.staircase(*staircase(sweep(units)))
+    assert list(codes) == list(range(256)) and drift < 1e-6
+    assert currents == pytest.approx(sweep(units), abs=1e-15)
+
+
+# For a one-LSB step the last quarter moves by exp(-0.75 STEP / tau)
+# - exp(-STEP / tau) LSB: 0.00191 LSB at tau = 0.98 us, 0.00202 LSB at
+# tau = 0.99 us.
+
+@pytest.mark.parametrize("tau, still", [(0.98e-6, True), (0.99e-6, False)])
+def test_staircase_step_just_still_and_just_moving(tau, still):
+    times, currents = staircase(sweep(ideal_units()), tau=tau)
+    if still:
+        assert figures.staircase(times, currents)[2] < 0.002
+    else:
+        with pytest.raises(MeasureError, match="still moves"):
+            figures.staircase(times, currents)
+
+
+@pytest.mark.parametrize("change", ["late start", "reversed", "nan", "short", "flat", "sparse"])
+def test_bad_staircases_fail(change):
+    times, currents = staircase(sweep(ideal_units()))
+    if change == "late start":
+        times, currents = times[1:], currents[1:]
+    elif change == "reversed":
+        times, currents = times[::-1], currents[::-1]
+    elif change == "nan":
+        currents[300] = math.nan
+    elif change == "short":
+        times, currents = times[:-5], currents[:-5]
+    elif change == "flat":
+        currents = np.full(times.size, 1e-6)
+    elif change == "sparse":
+        # no sample in the last 3 % of code 17's step
+        keep = ~((times > 17.97 * STEP) & (times < 18 * STEP + 1e-15))
+        times, currents = times[keep], currents[keep]
+    with pytest.raises(MeasureError):
+        figures.staircase(times, currents)
+
+
+def test_staircase_sources_count_up_one_code_a_hold():
+    from risprim.measure.run import BITS, EDGE, HOLD, staircase_sources
+    for bit, line in enumerate(staircase_sources(3.0)):
+        words = line.replace("(", " ").replace(")", " ").split()
+        assert words[:4] == [f"vd{bit}", f"d{bit}", "0", "pulse"]
+        low, high, delay, rise, fall, width, period = (float(word) for word in words[4:11])
+        assert (low, high, rise, fall) == (0.0, 3.0, EDGE, EDGE)
+        assert delay == pytest.approx(2 ** bit * HOLD, rel=1e-9)
+        assert period == pytest.approx(2 ** (bit + 1) * HOLD, rel=1e-9)
+        # the fall starts where the bit's next rise would start, on a multiple of HOLD
+        assert delay + rise + width == pytest.approx(2 ** (bit + 1) * HOLD, rel=1e-9)
+    assert BITS == 8
+
+
+# ------------------------------------------------------------------
 # Unit currents in switching order
 # ------------------------------------------------------------------
 
@@ -367,3 +446,110 @@ def test_setting_needs_every_variable(tmp_path):
                         ("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))]:
         with pytest.raises(MeasureError):
             setting({**environment, name: value})
+
+
+def test_units_against_codes_refuses_a_netlist_without_the_idac(tmp_path):
+    from risprim.measure.run import Setting, units_against_codes
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=3.3\n")
+    netlist.write_text(".subckt other a b\nr1 a b 1k\n.ends\n")
+    with pytest.raises(MeasureError):
+        units_against_codes(Setting(header, netlist, tmp_path / "run", 3.3))
+
+
+# ------------------------------------------------------------------
+# Code sweep: line levels, the decoder's cut and the blended points
+# ------------------------------------------------------------------
+
+def test_line_levels_follow_the_decoder_truth_table(tmp_path):
+    from conftest import run_ngspice
+    from risprim.blocks.idac.decoder import truth
+    from risprim.measure.run import LINES, line_level
+    sources = [f"b{line} {line} 0 v = {line_level(line, 3.3)}" for line in LINES]
+    deck = "\n".join(["* line levels", "vcode code 0 dc 0", *sources, ".control",
+                      "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      "dc vcode 0 255 1",
+                      f"wrdata levels.txt {' '.join(f'v({line})' for line in LINES)}",
+                      ".endc", ".end", ""])
+    run_ngspice(deck, tmp_path, "sky130")
+    columns = table(tmp_path / "levels.txt", len(LINES) + 1)
+    for code in range(256):
+        expected = truth(code)
+        for number, line in enumerate(LINES):
+            assert columns[number + 1][code] == pytest.approx(3.3 * expected[line]), (code, line)
+
+
+def decoded_netlist(drop_driver=None, drop_line=None, piece=None):
+    """An idac whose every line has an inverter driving it and one switch on it."""
+    from risprim.measure.run import LINES
+    nfet, pfet = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
+    lines = []
+    for number, line in enumerate(LINES):
+        if line == drop_line:
+            continue
+        node, far = (f"{line}__1", f"{line}__2") if line == piece else (line, line)
+        if line != drop_driver:
+            lines += [f"xp{number} {node} D0 VDD VDD {pfet} w=1 l=0.5",
+                      f"xn{number} {node} D0 VSS VSS {nfet} w=1 l=0.5"]
+        if far != node:
+            lines.append(f"r{number} {node} {far} 10")
+        lines.append(f"xs{number} X {far} S{number} VSS {nfet} w=0.42 l=1")
+    return ("\n".join([".subckt idac VDD VSS IREF IOUT D0 D1 D2 D3 D4 D5 D6 D7", *lines,
+                       "xmc IOUT VG X VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5", ".ends"]))
+
+
+def test_split_lines_moves_the_drivers_and_keeps_the_gates():
+    from risprim.measure.run import LINES, split_lines
+    from risprim.measure.spice import flatten
+    flat = flatten(decoded_netlist(), "idac", "sky130")
+    node_of = split_lines(flat)
+    assert node_of["F_0"] == "F_0"
+    by_name = {device.name: device for device in flat.devices()}
+    for number, line in enumerate(LINES):
+        assert by_name[f"xp{number}"].drain == f"{line}_dec"
+        assert by_name[f"xn{number}"].drain == f"{line}_dec"
+        assert by_name[f"xs{number}"].gate == line
+
+
+@pytest.mark.parametrize("change", [dict(drop_driver="C_3"), dict(drop_line="A_15"),
+                                    dict(piece="F_7")])
+def test_split_lines_refuses_a_line_it_cannot_cut(change):
+    from risprim.measure.run import split_lines
+    from risprim.measure.spice import flatten
+    with pytest.raises(MeasureError):
+        split_lines(flatten(decoded_netlist(**change), "idac", "sky130"))
+
+
+def blend_points(first, last, currents_at_zero, currents_at_one):
+    codes = np.repeat(np.arange(first, last + 1, dtype=float), 2)
+    blends = np.tile([0.0, 1.0], last - first + 1)
+    currents = np.empty(codes.size)
+    currents[0::2], currents[1::2] = currents_at_zero, currents_at_one
+    return codes, blends, currents
+
+
+@pytest.mark.parametrize("first_move, second_move", [(1e-9, 3e-9), (3e-9, 1e-9)])
+def test_blended_reads_blend_one_and_the_largest_move(first_move, second_move):
+    from risprim.measure.run import blended
+    at_one = np.array([1e-6, 2e-6, 3e-6])
+    at_zero = at_one - np.array([first_move, 0.0, -second_move])
+    codes, currents, moved = blended(*blend_points(4, 6, at_zero, at_one), 4, 6)
+    assert list(codes) == [4, 5, 6] and list(currents) == list(at_one)
+    assert moved == pytest.approx(3e-9)
+
+
+@pytest.mark.parametrize("change", ["short", "blend order", "wrong code", "nan"])
+def test_blended_refuses_a_garbled_sweep(change):
+    from risprim.measure.run import blended
+    codes, blends, currents = blend_points(0, 3, np.arange(4.0), np.arange(4.0))
+    if change == "short":
+        codes, blends, currents = codes[:-1], blends[:-1], currents[:-1]
+    elif change == "blend order":
+        blends = blends[::-1].copy()
+    elif change == "wrong code":
+        codes[5] = 7.0
+    elif change == "nan":
+        currents[3] = math.nan
+    with pytest.raises(MeasureError):
+        values = blended(codes, blends, currents, 0, 3)
+        figures.codes(values[0], values[1])

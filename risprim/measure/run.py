@@ -14,7 +14,7 @@ from risprim.checks.wiring_order import (BIAS, SITES, TIED, WiringError, index_o
                                          thermometer_order)
 from risprim.kit import KitError
 from risprim.measure import figures
-from risprim.measure.figures import MeasureError, series
+from risprim.measure.figures import CODE_SLACK, MeasureError, series
 from risprim.measure.spice import (OUTPUT_PIN, Element, array_units, cut_gate, far_side,
                                    find_mc, flatten, kit_of, net, same)
 from risprim.sizing.ngspice import SpiceError, inner, run
@@ -109,7 +109,7 @@ def voltage(flat, node):
     return "0" if node == "0" else f"v(xdut.{node})"
 
 
-def deck(setting, flat, title, body, control):
+def deck(setting, flat, title, body, control, options=OPTIONS):
     setting.folder.mkdir(parents=True, exist_ok=True)
     netlist = setting.folder / f"{FLAT}.spice"
     netlist.write_text(f"* {FLAT}, flattened from {setting.netlist.name} by risprim.measure\n"
@@ -117,7 +117,7 @@ def deck(setting, flat, title, body, control):
     return "\n".join([f"* {title}",
                       f".include {setting.header}",
                       f".include {netlist.resolve()}",
-                      OPTIONS,
+                      options,
                       *body,
                       ".control",
                       "set num_threads=1",
@@ -130,13 +130,13 @@ def deck(setting, flat, title, body, control):
                       ""])
 
 
-def simulate(text, folder, kit_name, outputs=()):
+def simulate(text, folder, kit_name, outputs=(), timeout=900):
     """Run a deck in folder; stale outputs are removed first."""
     folder = Path(folder)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
     try:
-        stdout = run(text, folder, kit_name)
+        stdout = run(text, folder, kit_name, timeout=timeout)
     except SpiceError as error:
         raise MeasureError(str(error)) from None
     for failure in FAILURES:
@@ -347,6 +347,204 @@ def unit_summary(currents):
 def unit_figures(setting):
     currents, _ = unit_currents(setting)
     return unit_summary(currents)
+
+
+# ------------------------------------------------------------------
+# Code sweep
+# ------------------------------------------------------------------
+# A DC sweep with the decoder in the circuit fails to converge at every
+# decoder transition and falls back to gmin stepping (README 9.1). On
+# SG13G2 the codes bench therefore reaches each code in two DC points
+# of a nested sweep. At blend 0 every decoder line is driven to the level that the
+# decoder must give at the new code, while the decoder, cut from its
+# lines, finds its own new outputs; at blend 1 each line follows its
+# decoder output through a unity buffer, and that point is read. The
+# lines load the decoder with MOS gates alone, so at blend 1 the DC
+# solution is the IDAC's own. A decoder output that differs from the
+# expected level moves its line at blend 1, so a wrong decoder still
+# shows in the figures, and decoder_lsb prints the largest such move.
+
+LINES = ([f"F_{i}" for i in range(15)] + [f"A_{i}" for i in range(16)]
+         + [f"C_{j}" for j in range(15)] + ["ZERO", "ZERO_B"])
+CODE, BLEND = "CODE", "BLEND"
+DIGITAL = re.compile(r"^vd[0-7]\s", re.IGNORECASE)     # the D0 to D7 sources of drive()
+SWEEP_OPTIONS = ".options klu reltol=1e-5 itl2=100"
+
+
+def line_level(line, vdd):
+    """B-source expression of a line's level at the code on node CODE."""
+    code = f"v({CODE})"
+    step = lambda expression: f"u({expression})"
+    if line == "ZERO":
+        on = step(f"0.5 - {code}")
+    elif line == "ZERO_B":
+        on = step(f"{code} - 0.5")
+    else:
+        kind, number = line.split("_")
+        number = int(number)
+        if kind == "F":
+            on = step(f"{code} - {16 * number + 15.5}")
+        elif kind == "A":
+            on = f"{step(f'{code} - {16 * number - 0.5}')} * {step(f'{16 * number + 15.5} - {code}')}"
+        else:
+            on = step(f"{code} - 16 * floor(({code} + 0.5) / 16) - {number + 0.5}")
+    return f"{vdd:g} * {on}"
+
+
+def split_lines(flat):
+    """Move the decoder's end of every line to LINE_dec; the node of each line.
+
+    The decoder drives each line from the drains of its last gate, while
+    the array's and the replica's switches hang on it by their gates, so
+    every device with its drain or source on a line is the decoder's.
+    """
+    by_name = {}
+    for element in flat.elements:
+        for node in element.nodes:
+            if net(node).upper() in LINES:
+                by_name.setdefault(net(node).upper(), set()).add(node)
+    missing = [line for line in LINES if line not in by_name]
+    if missing:
+        raise MeasureError(f"no line {', '.join(missing[:6])} in {flat.name}")
+    pieces = {line: sorted(nodes) for line, nodes in by_name.items()}
+    if any(len(nodes) > 1 for nodes in pieces.values()):
+        raise MeasureError("a line in extracted pieces is not split by the codes bench yet")
+    node_of = {line: nodes[0] for line, nodes in pieces.items()}
+    flat.check_free([f"bline_{line}" for line in LINES],
+                    [f"{node_of[line]}_dec" for line in LINES] + [CODE, BLEND])
+
+    drivers, gated = {line: [] for line in LINES}, {line: 0 for line in LINES}
+    for device in flat.devices():
+        for end in (0, 2):
+            line = net(device.nodes[end]).upper()
+            if line in LINES:
+                device.nodes[end] = f"{node_of[line]}_dec"
+                if device.name not in drivers[line]:
+                    drivers[line].append(device.name)
+        line = net(device.gate).upper()
+        if line in LINES:
+            gated[line] += 1
+    undriven = [line for line in LINES if not drivers[line]]
+    unused = [line for line in LINES if not gated[line]]
+    if undriven or unused:
+        raise MeasureError(f"lines without a driving device: {undriven[:6]}; "
+                           f"lines on no gate: {unused[:6]}")
+    return node_of
+
+
+def code_sweep(setting, first=0, last=2 ** BITS - 1):
+    """Codes, currents at blend 1 and the largest blend 0 to 1 move, of a nested sweep."""
+    if not 0 <= first <= last < 2 ** BITS:
+        raise MeasureError(f"codes {first} to {last} are not within 0 to {2 ** BITS - 1}")
+    flat, kit_name = prepare(setting)
+    node_of = split_lines(flat)
+    for line, node in node_of.items():
+        flat.elements.append(Element(
+            f"bline_{line}", [node, "0"],
+            rest=["v", "=", f"v({BLEND}) * v({node}_dec) + (1 - v({BLEND})) * "
+                            f"{line_level(line, setting.vdd)}"]))
+    body = [line for line in drive(flat, first, setting.vdd)
+            if not DIGITAL.match(line) and not line.startswith("xdut")]
+    flat.ports += [CODE, BLEND]
+    body += [f"vcode code 0 dc {first}", "vblend blend 0 dc 0"]
+    for bit in range(BITS):
+        body.append(f"bd{bit} d{bit} 0 v = {setting.vdd:g} * (floor((v(code) + 0.5) / {2 ** bit})"
+                    f" - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))")
+    pins = {**PINS, CODE: "code", BLEND: "blend"}
+    body.append("xdut " + " ".join(pins[port.upper()] for port in flat.ports) + f" {FLAT}")
+    control = [f"dc vblend 0 1 1 vcode {first} {last} 1", "set numdgt=15",
+               "let isink = -i(vout)", "wrdata codes.txt v(code) v(blend) isink"]
+    text = deck(setting, flat, "code sweep through the decoder", body, control,
+                options=SWEEP_OPTIONS)
+    simulate(text, setting.folder, kit_name, outputs=["codes.txt"], timeout=CODES_TIMEOUT)
+    _, codes, blends, currents = table(setting.folder / "codes.txt", 4)
+    return blended(codes, blends, currents, first, last)
+
+
+def blended(codes, blends, currents, first, last):
+    """Codes and currents at blend 1, and the largest move from blend 0, in A."""
+    expected = np.repeat(np.arange(first, last + 1, dtype=float), 2)
+    pattern = np.tile([0.0, 1.0], last - first + 1)
+    if (codes.size != expected.size or np.any(np.abs(codes - expected) > CODE_SLACK)
+            or np.any(np.abs(blends - pattern) > CODE_SLACK)):
+        raise MeasureError(f"the sweep holds {codes.size} points, not codes {first} to {last} "
+                           f"at blend 0 and 1 each")
+    moved = np.abs(currents[1::2] - currents[0::2])
+    return expected[1::2], currents[1::2], float(np.max(moved))
+
+
+# On sky130 the nested sweep falls back to an operating point from
+# scratch at nearly every point, even where nothing moves (README 9.1),
+# so its codes are stepped in time instead: D0 to D7 count up as pulse
+# sources, one code every HOLD, and each code is read at the end of its
+# step once it has stopped moving (figures.staircase).
+
+HOLD = 8e-6             # s a code
+EDGE = 1e-9             # s
+STAIRCASE_OPTIONS = ".options klu method=gear trtol=25"
+STAIRCASE_STEP = 0.25e-6  # s, largest time step
+CODES_TIMEOUT = 3000  # s of one ngspice run of either way, against the bench's 60 minutes in signoff
+
+
+def staircase_sources(vdd):
+    """Pulse sources of D0 to D7 that count from 0 to 255, one code every HOLD."""
+    lines = []
+    for bit in range(BITS):
+        delay = 2 ** bit * HOLD
+        lines.append(f"vd{bit} d{bit} 0 pulse(0 {vdd:g} {delay:.6g} {EDGE:g} {EDGE:g} "
+                     f"{delay - EDGE:.9g} {2 * delay:.6g})")
+    return lines
+
+
+def code_staircase(setting):
+    """Codes, currents at the end of each step, and the largest late move in LSB."""
+    flat, kit_name = prepare(setting)
+    body = [line for line in drive(flat, 0, setting.vdd) if not DIGITAL.match(line)]
+    control = ["set numdgt=15", f"tran {EDGE:g} {2 ** BITS * HOLD:.6g} 0 {STAIRCASE_STEP:g}",
+               "let isink = -i(vout)", "wrdata codes.txt isink"]
+    text = deck(setting, flat, "codes 0 to 255 in a staircase", staircase_sources(setting.vdd)
+                + body, control, options=STAIRCASE_OPTIONS)
+    simulate(text, setting.folder, kit_name, outputs=["codes.txt"], timeout=CODES_TIMEOUT)
+    return figures.staircase(*table(setting.folder / "codes.txt", 2))
+
+
+def code_currents(setting):
+    """Codes and currents of all 256 codes by the kit's method, and its own figure."""
+    if kit_of(setting.netlist.read_text()) == "sky130":
+        codes, currents, drift = code_staircase(setting)
+        return codes, currents, {"drift_lsb": drift}
+    codes, currents, moved = code_sweep(setting)
+    lsb = (currents[-1] - currents[0]) / (2 ** BITS - 1)
+    return codes, currents, {"decoder_lsb": moved / lsb}
+
+
+def codes_figures(setting):
+    codes, currents, own = code_currents(setting)
+    return {**figures.codes(codes, currents), **own}
+
+
+# ------------------------------------------------------------------
+# Units against the code sweep of the same sample (design review R9)
+# ------------------------------------------------------------------
+
+def units_against_codes(setting):
+    """inl_lsb of one sample from its unit currents and from its code sweep.
+
+    Both runs read the same flat netlist under the same header, so they
+    simulate the same mismatch sample; their code-255 currents show it.
+    """
+    currents, isink = unit_currents(setting)
+    from_units = unit_summary(currents)
+    codes, sweep, _ = code_currents(Setting(setting.header, setting.netlist,
+                                            setting.folder / "codes", setting.vdd))
+    from_codes = figures.codes(codes, sweep)
+    return {
+        "inl_units_lsb":       from_units["inl_lsb"],
+        "inl_codes_lsb":       from_codes["inl_lsb"],
+        "inl_difference_lsb":  abs(from_units["inl_lsb"] - from_codes["inl_lsb"]),
+        "full_scale_units_ua": isink * 1e6,
+        "full_scale_codes_ua": from_codes["full_scale_ua"],
+    }
 
 
 # ------------------------------------------------------------------

@@ -1,0 +1,11 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# codes.py: INL, DNL and end currents of all 256 codes through the
+# decoder, from one nested DC sweep (risprim.measure.run.code_sweep)
+# ------------------------------------------------------------------
+
+import sys
+
+from risprim.measure.run import codes_figures, main
+
+sys.exit(main(codes_figures))

@@ -225,22 +225,30 @@ The load devices of sky130 keep only 43 to 53 mV over the three corners, because
 
 ### 9.1 Benches
 
-The benches are in `benches/idac/`. Each drives VDD from the corner's supply, pushes 2 uA into IREF, holds IOUT with a voltage source (the sink current is minus its current) and drives D0 to D7 at 0 V or VDD. The DC benches select KLU and reltol = 1e-5, and print 15 digits.
+The benches are in `benches/idac/`. Each drives VDD from the corner's supply, pushes 2 uA into IREF, holds IOUT with a voltage source (the sink current is minus its current) and drives D0 to D7 at 0 V or VDD. The compliance deck selects KLU and reltol = 1e-5, the command benches KLU, reltol = 1e-6 and abstol = 1e-15, and the codes and step decks KLU, Gear integration and the default tolerances. The decks write 15 digits, the command benches 10.
 
 | bench | kind | what it runs | figures |
 |---|---|---|---|
-| codes | deck, `codes_post.py` | DC sweep of a code source 0 to 255, bits from behavioural sources | inl_lsb, dnl_lsb, full_scale_ua, zero_na |
+| codes | command, `codes.py` | all 256 codes through the decoder, D0 to D7 at 0 V or VDD. SG13G2: one nested DC sweep, two points a code: at blend 0 every F, A, C, ZERO and ZERO_B line is driven to its expected level while the decoder, cut from its lines, settles on its own; at blend 1 each line follows its decoder output through a unity buffer, and that point is read (KLU, reltol = 1e-5, itl2 = 100). sky130: a transient staircase from the code-0 operating point, D0 to D7 counting as pulse sources with 1 ns edges, one code every 8 us, Gear integration, trtol = 25, largest step 0.25 us, each code read at the end of its step | inl_lsb, dnl_lsb, full_scale_ua, zero_na; decoder_lsb (SG13G2) or drift_lsb (sky130) |
 | compliance | deck, `compliance_post.py` | code 255, IOUT swept down from VDD to 0.4 V in 50 mV steps, then two points 5 mV either side of 1.65 V | deviation_pct, rout_mohm |
 | loop | command, `loop.py` | finds MC as the device on IOUT, cuts its gate, inserts a Tian probe, AC from 1 Hz to 10 GHz at codes 1, 16 and 255 | pm_deg, dc_gain_db, ugb_mhz (smallest of the codes, and each code's own) |
 | step | deck, `step_post.py` | transient from the code-0 operating point, D0 to D7 to VDD at 100 ns with 1 ns edges, 3 us, Gear integration, largest step 5 ns | settle_us, vg_jump_mv, vbn_jump_mv |
 | supply | command, `supply.py` | operating points at codes 0 and 255 | overhead_ua, headroom_mv |
 | units | command, `units.py` | one operating point at code 255 per mismatch sample, a 0 V source at every array MS, each unit's thermometer index from the F, A and C lines on its switch gates (`risprim.checks.wiring_order`) | inl_lsb, unit_count, sigma_pct |
 
-The codes bench is not in the configurations. At every code where the decoder's outputs flip, Newton fails from the previous point and ngspice falls back to gmin stepping. In scratch decks run during the design (not kept in the repository), a sweep of codes 1 to 5 took 5,312 iterations on SG13G2 and 24,737 on sky130, about 1,000 and 4,800 a code after the first point. The core alone, with its F, A and C lines driven by ideal sources, takes 55 iterations a code, and the decoder alone 31 (sky130) to 53 (SG13G2). Sub-steps that ramp the bits, Gray order, a larger itl2, a larger gmin and rshunt were tried on SG13G2; the best, rshunt = 10 GOhm, still took about 550 a code. A full sweep would take about 50 minutes per corner on SG13G2 and 80 on sky130, so inl and dnl stay unmeasured in `signoff/pending`, and the units bench's comparison with a codes sweep of the same sample (design review R9) is not run.
+The step bench's end time and largest step are set from the settling measured on the schematic (1.31 to 1.77 us over the corners and kits, section 9.2): its record runs 2.9 us past the edge, and since `settle_us` is read only when the current has stayed in band for the last fifth of the record, it reads settling times up to 2.32 us, 16 % beyond the row's 2 us, so a design that misses the row is measured rather than refused. Its largest step of 5 ns is a quarter of a percent of the limit.
+
+The codes bench cannot run as a plain DC sweep of the codes. With the decoder in the circuit, the sweep fails to converge at every decoder transition, and ngspice falls back to an operating point from scratch with gmin stepping. In scratch decks run during the design (not kept in the repository), codes 0 to 40 on SG13G2 at tt took 38,331 Newton iterations (about 930 a code) and on sky130 133,486 (about 3,250 a code), and on sky130 the fallback landed on wrong currents at 8 of the first 21 codes (-0.517 uA at code 1, 2.497 uA at code 3). The core alone, with its F, A and C lines driven by ideal sources, passed a transition in 18 to 25 iterations, and the decoder alone in about 46; the two together failed even with itl2 = 300, with rshunt from 10 MOhm to 100 TOhm, a larger gmin, nodesets from a neighbouring code, sub-steps of the bits and Gray order. An ideal amplifier in place of the folded cascode failed the same way, so the high-gain loop through MC and the array does not follow the lines while the decoder's Newton iterates move them.
+
+Each kit therefore has its own way through the codes, chosen from what its simulation did. A transient staircase of the codes (each code held for a while and read at its end) matched the DC solution within 0.61 nA on SG13G2 at tt and passed on sky130 at the three corners, but on SG13G2 it stopped with 'timestep too small' at the node IREF partway through the codes: in `signoff run signoff/idac_sg13g2.toml` at tt (632 us, code 79) and at one more corner, in mismatch sample 1 (664 us, code 83), and with its tolerances halved. Slower D edges (50 and 200 ns) and trapezoidal integration failed the same way sooner. The continuation below serves SG13G2 at about 50 iterations a code, but not sky130: there the full IDAC falls back to an operating point from scratch at nearly every DC point, even where nothing moves (at code 4, a sweep of IOUT by 30 uV cost about 430 iterations a point against 641 for the first operating point), so the blend points cost about 720 iterations a code. sky130 therefore steps its codes in time, and SG13G2 sweeps them in DC.
+
+On SG13G2 the bench reaches each code by a continuation of two DC points (`risprim.measure.run.code_sweep`). It flattens `$SIGNOFF_NETLIST`, moves the channel ends of every device on a line (the decoder's output drivers; the array's and the replica's switches sit on the lines by their gates) to a node of their own, and drives each line with a source that blends the line's expected level at the code (blend 0) with its decoder output (blend 1). At blend 0 the core sees ideal lines and the decoder, unloaded, settles beside it; at blend 1 the lines follow the decoder, whose outputs are then at their levels already. Since the lines load the decoder with MOS gates alone, the blend-1 point is the IDAC's own operating point within gate leakage, and a decoder output that is not at its expected level moves its line there, so a wrong decoder still shows in the figures; decoder_lsb prints the largest move of the output current from blend 0 to blend 1. Against the plain DC sweeps of the same netlist at tt, SG13G2 codes 0 to 20 agreed within 1e-14 A, and sky130 codes 0 to 20 agreed within 0.34 nA at the 13 codes where the plain sweep had not landed on a wrong current. `tests/test_idac_hand.py` repeats the comparison across the row change from code 15 to 16 on SG13G2.
+
+On sky130 the bench steps the codes in time (`risprim.measure.run.code_staircase`): each code holds for 8 us, and its current is read at the end of its step, where the circuit has settled. `figures.staircase` takes the step as the record's end time over 256 and refuses a code whose current moved by 0.002 LSB or more over the last quarter of its step; drift_lsb prints the largest such move. With 5 us steps the sky130 IDAC at tt still moved by 0.0016 LSB where a row switches (most at codes 240, 224 and 208), with a tail of about 0.7 us, so the step is 8 us to leave room for the slower corners and for extraction. The largest time step of 0.25 us keeps that move small: with 0.5 us the behavioural two-pole IDAC of the tests moved by 0.0067 LSB, and with 1 us the SG13G2 IDAC by up to 0.014 LSB, both numerical, while their end values stayed within 1.4 nA of the DC solution. On SG13G2 at tt, where it did not stop, the staircase agreed with DC sweeps of the same netlist within 0.83 nA over codes 0 to 40 and within 0.61 nA over codes 236 to 255. trtol = 25 lets the steps grow sooner after each edge: on SG13G2 codes 236 to 255 with 8 us steps took 5,015 Newton iterations against 6,502 at the default of 7, and their end values moved by at most 0.12 nA. These runs were scratch decks (not kept in the repository) and `signoff sim` runs of earlier versions of the bench.
 
 ### 9.2 Figures
 
-`signoff run` of both configurations on a fresh clone of commit 2e4ff70 (the `.ci/run` of section 6) measured every row below on the schematic at the three corners. The table gives the worst corner's figure and the range over the three corners. Every row is met on the schematic, and all stay open in `signoff/pending` because the IDAC has no layout.
+`signoff run` of both configurations on a fresh clone of commit 2e4ff70 (the `.ci/run` of section 6) measured every row below on the schematic at the three corners, but inl, dnl, full_scale and zero_code, which come from the codes bench of this version, measured by `signoff sim signoff/idac_KIT.toml codes --schematic` on its working tree. The table gives the worst corner's figure and the range over the three corners. Every row is met on the schematic, and all stay open in `signoff/pending` because the IDAC has no layout.
 
 | row | limit | sky130 worst | sky130 range | sg13g2 worst | sg13g2 range |
 |---|---|---|---|---|---|
@@ -253,11 +261,14 @@ The codes bench is not in the configurations. At every code where the decoder's 
 | vg_jump (own row, R4) | at most 100 mV | 67 mV (ff_cold_high) | 30 to 67 mV | 77 mV (ff_cold_high) | 52 to 77 mV |
 | headroom (own row, R3) | at least 50 mV | 169 mV (ff_cold_high) | 169 to 269 mV | 169 mV (ff_cold_high) | 169 to 244 mV |
 | inl_monte_carlo (stretch) | at most 0.5 LSB | 0.294 LSB (sample 32) | 0.072 to 0.294 LSB | 0.249 LSB (sample 31) | 0.076 to 0.249 LSB |
-| inl, dnl, full_scale, zero_code | | not measured | | not measured | |
+| inl | at most 0.5 LSB | 0.0090 LSB (ss_hot_low) | 0.0082 to 0.0090 LSB | 0.0022 LSB (ss_hot_low) | 0.0015 to 0.0022 LSB |
+| dnl | at most 0.25 LSB | 0.0096 LSB (ss_hot_low) | 0.0086 to 0.0096 LSB | 0.0023 LSB (ss_hot_low) | 0.0016 to 0.0023 LSB |
+| full_scale (stretch) | 121.125 to 133.875 uA | 128.43 uA (ff_cold_high) | 128.13 to 128.43 uA | 131.11 uA (ff_cold_high) | 129.29 to 131.11 uA |
+| zero_code (stretch) | at most 5 nA | 7.27 nA (ss_hot_low), missed | 0.41 to 7.27 nA | 0.41 nA (ss_hot_low) | 0.0003 to 0.41 nA |
 
 The settling row has the least room. Its time is set by VBN: on the step, the 255 MS leave triode and release their gate charge onto VBN, which rises by 137 to 156 mV on sky130 (vbn_jump_mv of the step bench on the bias and array without the decoder) and recovers through the reference with a time constant near 0.27 us (read from the same scratch step runs). On sky130 at ss_hot_low the 1.77 us leaves 0.23 us for extraction. A reference of 32 units at 16 uA would halve the time constant and bring the overhead to about 28 uA; that change of the plan's bias is left to the layout issues and to a review.
 
-Two more figures were measured outside sign-off. Full scale at code 255 and 1.65 V was 128.2 uA on sky130 and 130.0 uA on SG13G2 at tt (MC's current in the report's operating points), within the 5 % of the full_scale row. At code 0 and ss_hot_low, sky130's output carried 7.3 nA, above the 5 nA of the zero_code stretch row. The channel leakage of 255 off switches is 2.8 nA of it (11 pA each, as the design review estimated), and the array alone, held at the same X and VBN, draws the same current within 30 % (`tests/test_idac_hand.py`), so the rest leaks through the off units' other paths and junctions.
+The INL and DNL of the schematic are systematic: the finite loop gain and MC's output resistance move X by a little at each code, which the unit sources' own output resistance turns into a slope of the transfer. At code 0 and ss_hot_low, sky130's output carried 7.27 nA, above the 5 nA of the zero_code stretch row, which gates nothing. The channel leakage of 255 off switches is 2.8 nA of it (11 pA each, as the design review estimated), and the array alone, held at the same X and VBN, draws the same current within 30 % (`tests/test_idac_hand.py`), so the rest leaks through the off units' other paths and junctions.
 
 ### 9.3 Checks of the figures
 
@@ -271,4 +282,8 @@ The bench figures are compared with hand figures or second simulations by the te
 | rout_mohm | `tests/test_idac_hand.py` | the compliance sweep of the SG13G2 IDAC against its AC output impedance at 10 Hz and 1.65 V, within 20 % |
 | overhead_ua | `tests/test_idac_hand.py` | the supply bench of the SG13G2 IDAC at tt against the 22 uA branch sum, within 5 % |
 | zero_na | `tests/test_idac_hand.py` | sky130 at ss_hot_low and code 0 against the array alone at the same X and VBN, within 30 %, and above 255 single-switch channel leakages |
-| units inl_lsb | `tests/test_measure.py` | the INL of unit currents summed in order against the codes figure of the same synthetic currents; the comparison with a full codes sweep of one mismatch sample (R9) is not run |
+| units inl_lsb | `tests/test_measure.py` | the INL of unit currents summed in order against the codes figure of the same synthetic currents |
+| units inl_lsb against codes inl_lsb (R9) | `benches/idac/units_codes.py`, run once by hand | sky130 mismatch sample 1 at tt (the header and netlist of sample 1 of the units bench from `signoff run signoff/idac_sky130.toml` on this working tree): 0.1375 LSB from the unit currents against 0.1442 LSB from all 256 codes, 0.0067 LSB apart, within the 0.02 LSB of R9; the full scale of both runs was 125.769 uA, so they simulated the same sample. On SG13G2 the same run of sample 1 did not end within ngspice's 900 s, because the mismatch sample's DC points fall back to gmin stepping (its first operating point needed source stepping) |
+| codes currents (SG13G2 sweep) | `tests/test_idac_hand.py` | the nested sweep at codes 15 and 16 against a plain DC sweep of the same netlist, within 1e-6 |
+| codes line levels | `tests/test_measure.py` | the blend-0 level of every line at all 256 codes against the decoder's truth table |
+| codes tolerances | runs by hand | SG13G2 at tt with reltol, abstol and vntol halved: inl_lsb and dnl_lsb moved by 8e-9 LSB; sky130 at tt with reltol, abstol, vntol, chgtol, trtol and the largest step halved: inl_lsb 0.00924 against 0.00880 LSB and dnl_lsb 0.00975 against 0.00931 LSB, 0.0004 LSB apart, full scale and zero code unchanged to four digits (both on the header and netlist of the `signoff sim` tt run above) |
