@@ -101,22 +101,22 @@ Both faulty arrays switch sequentially by rows, so they give the same figure alo
 
 ## 6 CI time
 
-CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit 2e4ff70 with an empty HOME (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`) on all 8 cores of the development machine, while two other simulations shared it, gave the times below. That run failed only on two pending rows that named items which no longer fail, which were removed afterwards.
+CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit 70b4464, the first with the codes bench in both IDAC configurations, with an empty HOME (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`) on all 8 cores of the development machine, while one other simulation shared it, passed and gave the times below.
 
 | step or configuration | CPU | wall, 8 cores |
 |---|---|---|
-| venv (pip install) | 0.52 min | 33 s |
-| layouts | 0.05 min | 3 s |
-| pytest (325 tests) | 7.37 min | 444 s |
-| signoff primitives_sky130 | 0.82 min | 21 s |
-| signoff primitives_sg13g2 | 0.88 min | 20 s |
-| signoff idac_sky130 | 56.2 min | 688 s |
-| signoff idac_sg13g2 | 22.1 min | 397 s |
+| venv (pip install) | 0.56 min | 36 s |
+| layouts | 0.04 min | 3 s |
+| pytest (353 tests) | 9.32 min | 562 s |
+| signoff primitives_sky130 | 1.04 min | 26 s |
+| signoff primitives_sg13g2 | 1.13 min | 25 s |
+| signoff idac_sky130 | 87.0 min | 1,075 s |
+| signoff idac_sg13g2 | 41.7 min | 684 s |
 | signoff comparator_sky130 and comparator_sg13g2 | 0.03 min | 2 s |
-| signoff, all six, kits side by side | 80.0 min | 710 s |
-| total | 87.9 min | 19.9 min |
+| signoff, all six, kits side by side | 130.9 min | 1,102 s |
+| total | 140.9 min | 28.4 min |
 
-The IDAC configurations take nine tenths of it. Each sky130 ngspice run of the IDAC spends about 40 s setting up the model subcircuits of its 1,400 devices before it simulates, so the 40 mismatch samples of the units bench cost about 33 CPU minutes on sky130 alone. A second run on a fresh clone of commit 9cb9a9d, which differs from 2e4ff70 in the README, the review table, pending rows and one pure-Python test, passed and took 95.8 CPU minutes (pytest 7.0, idac_sky130 59.8, idac_sg13g2 26.5) in 19.3 minutes of wall time, again with other simulations on the machine. A third run on commit 4de02b0 (README and pending reasons only), with nothing else on the machine, passed and took 105.4 CPU minutes (pytest 7.9, idac_sky130 68.4, idac_sg13g2 26.5) in 21.6 minutes of wall time. With the codes bench left out, the IDAC on its schematic already brings the run to 88 to 105 CPU minutes, over the limit of 90 in two of the three runs. None was run on two cores, where the CPU time gives about 45 to 53 minutes, and risprim:budget:ci_time stays open.
+The IDAC configurations take nine tenths of it. Each sky130 ngspice run of the IDAC spends about 40 s setting up the model subcircuits of its 1,400 devices before it simulates, a time that grows with the square of the device count (250, 500 and 1,000 sky130 5 V NMOS took 1.9, 4.2 and 15.4 s; measured with ngspice and the typical model header, not kept in the repository), so the 40 mismatch samples of the units bench cost about 33 CPU minutes on sky130 alone. The codes bench adds about 18 CPU minutes on sky130 (its transient staircase, 6 minutes a corner) and 11 on SG13G2 (its DC sweep, 3.4 minutes a corner; `signoff sim ... codes --schematic` on the same tree, with nothing else on the machine for SG13G2). Three earlier runs, without the codes bench, took 87.9 (commit 2e4ff70), 95.8 (9cb9a9d) and 105.4 (4de02b0) CPU minutes, in 19 to 22 minutes of wall time. The IDAC on its schematic, with every bench of its table, now brings the run to about 141 CPU minutes, over half again the limit of 90; on two cores that is about 70 minutes, over the 60-minute limit. None was run on two cores, and risprim:budget:ci_time stays open with these figures.
 
 The same benches will run on the extracted IDAC. The step, units and supply benches were run once at tt on a netlist of the IDAC whose array is the RC-extracted idac_array (8,502 resistors on sky130 from the idac_sky130 sign-off run, 6,460 on SG13G2 from `build/extracted/idac_array.spice`), each with signoff's own header and one thread, beside the schematic netlist (build of commit 2e4ff70). The CPU seconds per run are given below.
 
@@ -242,13 +242,13 @@ The codes bench cannot run as a plain DC sweep of the codes. With the decoder in
 
 Each kit therefore has its own way through the codes, chosen from what its simulation did. A transient staircase of the codes (each code held for a while and read at its end) matched the DC solution within 0.61 nA on SG13G2 at tt and passed on sky130 at the three corners, but on SG13G2 it stopped with 'timestep too small' at the node IREF partway through the codes: in `signoff run signoff/idac_sg13g2.toml` at tt (632 us, code 79) and at one more corner, in mismatch sample 1 (664 us, code 83), and with its tolerances halved. Slower D edges (50 and 200 ns) and trapezoidal integration failed the same way sooner. The continuation below serves SG13G2 at about 50 iterations a code, but not sky130: there the full IDAC falls back to an operating point from scratch at nearly every DC point, even where nothing moves (at code 4, a sweep of IOUT by 30 uV cost about 430 iterations a point against 641 for the first operating point), so the blend points cost about 720 iterations a code. sky130 therefore steps its codes in time, and SG13G2 sweeps them in DC.
 
-On SG13G2 the bench reaches each code by a continuation of two DC points (`risprim.measure.run.code_sweep`). It flattens `$SIGNOFF_NETLIST`, moves the channel ends of every device on a line (the decoder's output drivers; the array's and the replica's switches sit on the lines by their gates) to a node of their own, and drives each line with a source that blends the line's expected level at the code (blend 0) with its decoder output (blend 1). At blend 0 the core sees ideal lines and the decoder, unloaded, settles beside it; at blend 1 the lines follow the decoder, whose outputs are then at their levels already. Since the lines load the decoder with MOS gates alone, the blend-1 point is the IDAC's own operating point within gate leakage, and a decoder output that is not at its expected level moves its line there, so a wrong decoder still shows in the figures; decoder_lsb prints the largest move of the output current from blend 0 to blend 1. Against the plain DC sweeps of the same netlist at tt, SG13G2 codes 0 to 20 agreed within 1e-14 A, and sky130 codes 0 to 20 agreed within 0.34 nA at the 13 codes where the plain sweep had not landed on a wrong current. `tests/test_idac_hand.py` repeats the comparison across the row change from code 15 to 16 on SG13G2.
+On SG13G2 the bench reaches each code by a continuation of two DC points (`risprim.measure.run.code_sweep`). It flattens `$SIGNOFF_NETLIST`, moves the channel ends of every device on a line (the decoder's output drivers; the array's and the replica's switches sit on the lines by their gates) to a node of their own, and drives each line with a source that blends the line's expected level at the code (blend 0) with its decoder output (blend 1). At blend 0 the core sees ideal lines and the decoder, unloaded, settles beside it; at blend 1 the lines follow the decoder, whose outputs are then at their levels already. Since the lines load the decoder with MOS gates alone, the blend-1 point is the IDAC's own operating point within gate leakage, and a decoder output that is not at its expected level moves its line there, so a wrong decoder still shows in the figures; decoder_lsb prints the largest move of the output current from blend 0 to blend 1. It stays below 1e-8 LSB but at ss_hot_low, where the 70b4464 CI run gave 0.018 LSB at code 4: there the blend-0 point sat 9.1 nA below the blend-1 point, and the blend-1 point lies on the line of its neighbours (steps of 0.50691 and 0.50693 uA either side), so the odd one is the blend-0 point, which is not read. Against the plain DC sweeps of the same netlist at tt, SG13G2 codes 0 to 20 agreed within 1e-14 A, and sky130 codes 0 to 20 agreed within 0.34 nA at the 13 codes where the plain sweep had not landed on a wrong current. `tests/test_idac_hand.py` repeats the comparison across the row change from code 15 to 16 on SG13G2.
 
 On sky130 the bench steps the codes in time (`risprim.measure.run.code_staircase`): each code holds for 8 us, and its current is read at the end of its step, where the circuit has settled. `figures.staircase` takes the step as the record's end time over 256 and refuses a code whose current moved by 0.002 LSB or more over the last quarter of its step; drift_lsb prints the largest such move. With 5 us steps the sky130 IDAC at tt still moved by 0.0016 LSB where a row switches (most at codes 240, 224 and 208), with a tail of about 0.7 us, so the step is 8 us to leave room for the slower corners and for extraction. The largest time step of 0.25 us keeps that move small: with 0.5 us the behavioural two-pole IDAC of the tests moved by 0.0067 LSB, and with 1 us the SG13G2 IDAC by up to 0.014 LSB, both numerical, while their end values stayed within 1.4 nA of the DC solution. On SG13G2 at tt, where it did not stop, the staircase agreed with DC sweeps of the same netlist within 0.83 nA over codes 0 to 40 and within 0.61 nA over codes 236 to 255. trtol = 25 lets the steps grow sooner after each edge: on SG13G2 codes 236 to 255 with 8 us steps took 5,015 Newton iterations against 6,502 at the default of 7, and their end values moved by at most 0.12 nA. These runs were scratch decks (not kept in the repository) and `signoff sim` runs of earlier versions of the bench.
 
 ### 9.2 Figures
 
-`signoff run` of both configurations on a fresh clone of commit 2e4ff70 (the `.ci/run` of section 6) measured every row below on the schematic at the three corners, but inl, dnl, full_scale and zero_code, which come from the codes bench of this version, measured by `signoff sim signoff/idac_KIT.toml codes --schematic` on its working tree. The table gives the worst corner's figure and the range over the three corners. Every row is met on the schematic, and all stay open in `signoff/pending` because the IDAC has no layout.
+`signoff run` of both configurations on a fresh clone of commit 2e4ff70 (a `.ci/run` named in section 6) measured every row below on the schematic at the three corners, but inl, dnl, full_scale and zero_code, which come from the codes bench and were measured by the `.ci/run` on a fresh clone of commit 70b4464 (section 6). That run gave the same figures as the earlier one for every other row. The table gives the worst corner's figure and the range over the three corners. Every row is met on the schematic, and all stay open in `signoff/pending` because the IDAC has no layout.
 
 | row | limit | sky130 worst | sky130 range | sg13g2 worst | sg13g2 range |
 |---|---|---|---|---|---|
