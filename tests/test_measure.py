@@ -479,7 +479,7 @@ def test_line_levels_follow_the_decoder_truth_table(tmp_path):
             assert columns[number + 1][code] == pytest.approx(3.3 * expected[line]), (code, line)
 
 
-def decoded_netlist(drop_driver=None, drop_line=None, piece=None):
+def decoded_netlist(drop_driver=None, drop_line=None, piece=None, through=None):
     """An idac whose every line has an inverter driving it and one switch on it."""
     from risprim.measure.run import LINES
     nfet, pfet = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
@@ -489,8 +489,12 @@ def decoded_netlist(drop_driver=None, drop_line=None, piece=None):
             continue
         node, far = (f"{line}__1", f"{line}__2") if line == piece else (line, line)
         if line != drop_driver:
+            # with piece, the NMOS drives the far piece: two driving pieces
             lines += [f"xp{number} {node} D0 VDD VDD {pfet} w=1 l=0.5",
-                      f"xn{number} {node} D0 VSS VSS {nfet} w=1 l=0.5"]
+                      f"xn{number} {far} D0 VSS VSS {nfet} w=1 l=0.5"]
+        if line == through:
+            # the switch sits in an extracted block, behind a resistor of its own net
+            far = f"block_{line}"
         if far != node:
             lines.append(f"r{number} {node} {far} 10")
         lines.append(f"xs{number} X {far} S{number} VSS {nfet} w=0.42 l=1")
@@ -509,6 +513,27 @@ def test_split_lines_moves_the_drivers_and_keeps_the_gates():
         assert by_name[f"xp{number}"].drain == f"{line}_dec"
         assert by_name[f"xn{number}"].drain == f"{line}_dec"
         assert by_name[f"xs{number}"].gate == line
+
+
+def test_split_lines_takes_a_line_that_reaches_its_switches_through_a_resistor():
+    from risprim.measure.run import split_lines
+    from risprim.measure.spice import flatten
+    flat = flatten(decoded_netlist(through="C_3"), "idac", "sky130")
+    assert split_lines(flat)["C_3"] == "C_3"
+    resistor = next(element for element in flat.elements if element.name == "r34")
+    assert resistor.nodes == ["C_3", "block_C_3"]
+
+
+def test_split_lines_cuts_a_line_in_pieces_where_the_decoder_drives_it():
+    from risprim.measure.run import LINES, split_lines
+    from risprim.measure.spice import flatten
+    text = decoded_netlist().replace("xs4 X F_4 ", "xs4 X F_4__2 ") + ""
+    text = text.replace(".ends", "r99 F_4 F_4__2 10\n.ends")
+    flat = flatten(text, "idac", "sky130")
+    assert split_lines(flat)["F_4"] == "F_4"
+    by_name = {element.name: element for element in flat.elements}
+    assert by_name["xs4"].gate == "F_4__2" and by_name["r99"].nodes == ["F_4", "F_4__2"]
+    assert by_name["xp4"].drain == "F_4_dec" and LINES[4] == "F_4"
 
 
 @pytest.mark.parametrize("change", [dict(drop_driver="C_3"), dict(drop_line="A_15"),

@@ -392,43 +392,50 @@ def line_level(line, vdd):
 
 
 def split_lines(flat):
-    """Move the decoder's end of every line to LINE_dec; the node of each line.
+    """Move the decoder's end of every line to PIECE_dec; the line-side node of each line.
 
     The decoder drives each line from the drains of its last gate, while
     the array's and the replica's switches hang on it by their gates, so
-    every device with its drain or source on a line is the decoder's.
+    every device with its drain or source on a line is the decoder's. An
+    extracted line may come in pieces joined by resistors, which carry no
+    DC current; the decoder's ends must then all sit on one piece, which
+    is where the line is cut.
     """
-    by_name = {}
+    seen, driven = set(), {line: set() for line in LINES}
     for element in flat.elements:
-        for node in element.nodes:
-            if net(node).upper() in LINES:
-                by_name.setdefault(net(node).upper(), set()).add(node)
-    missing = [line for line in LINES if line not in by_name]
-    if missing:
-        raise MeasureError(f"no line {', '.join(missing[:6])} in {flat.name}")
-    pieces = {line: sorted(nodes) for line, nodes in by_name.items()}
-    if any(len(nodes) > 1 for nodes in pieces.values()):
-        raise MeasureError("a line in extracted pieces is not split by the codes bench yet")
-    node_of = {line: nodes[0] for line, nodes in pieces.items()}
-    flat.check_free([f"bline_{line}" for line in LINES],
-                    [f"{node_of[line]}_dec" for line in LINES] + [CODE, BLEND])
-
-    drivers, gated = {line: [] for line in LINES}, {line: 0 for line in LINES}
-    for device in flat.devices():
-        for end in (0, 2):
-            line = net(device.nodes[end]).upper()
+        for number, node in enumerate(element.nodes):
+            line = net(node).upper()
             if line in LINES:
-                device.nodes[end] = f"{node_of[line]}_dec"
-                if device.name not in drivers[line]:
-                    drivers[line].append(device.name)
-        line = net(device.gate).upper()
-        if line in LINES:
-            gated[line] += 1
-    undriven = [line for line in LINES if not drivers[line]]
-    unused = [line for line in LINES if not gated[line]]
-    if undriven or unused:
-        raise MeasureError(f"lines without a driving device: {undriven[:6]}; "
-                           f"lines on no gate: {unused[:6]}")
+                seen.add(line)
+                if element.device and number in (0, 2):
+                    driven[line].add(node)
+    missing = [line for line in LINES if line not in seen]
+    undriven = [line for line in LINES if line in seen and not driven[line]]
+    if missing or undriven:
+        raise MeasureError(f"no line {', '.join(missing[:6])} in {flat.name}; lines without "
+                           f"a driving device: {', '.join(undriven[:6])}")
+    spread = [line for line in LINES if len(driven[line]) > 1]
+    if spread:
+        raise MeasureError(f"the decoder drives {', '.join(spread[:6])} from more than one "
+                           f"extracted piece, which the codes bench cannot cut")
+    node_of = {line: next(iter(driven[line])) for line in LINES}
+    flat.check_free([f"bline_{line}" for line in LINES],
+                    [f"{node}_dec" for node in node_of.values()] + [CODE, BLEND])
+
+    loads = {line: 0 for line in LINES}
+    for element in flat.elements:
+        for number, node in enumerate(element.nodes):
+            line = net(node).upper()
+            if line not in LINES:
+                continue
+            if element.device and number in (0, 2):
+                element.nodes[number] = f"{node}_dec"
+            else:
+                # a gate, or a resistor of the line's extracted pieces
+                loads[line] += 1
+    unused = [line for line in LINES if not loads[line]]
+    if unused:
+        raise MeasureError(f"lines on no gate: {', '.join(unused[:6])}")
     return node_of
 
 

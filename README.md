@@ -126,6 +126,8 @@ The same benches will run on the extracted IDAC. The step, units and supply benc
 | units, one sample | 46 s | 104 s | 17 s | 133 s |
 | supply | 59 s | 161 s | 30 s | 258 s |
 
+The codes bench of commit 70b4464 was run the same way at tt on the same RC-array netlists (working tree of this version, while a `.ci/run` shared the machine). On sky130 its staircase had not ended when ngspice's 3,000 s time-out stopped it, after 2,585 CPU seconds, against about 360 on the schematic: more than seven times the schematic, and more than 2 hours for the three corners. On SG13G2 the DC sweep ran on the RC-array netlist, whose lines come in extracted pieces inside the array, after `split_lines` learned to cut a line at the one piece the decoder drives.
+
 The RC array multiplies the cost of each Newton iteration rather than their number (6 to 105 % more iterations). Scaled to 40 units samples and three corners of the other benches, the IDAC alone would need about 250 CPU minutes after extraction, nearly three times the limit, so the budget has to be met by cheaper benches (the ways of the plan's section 9) before the layout's benches enter CI. On the RC array at tt, settle_us rose from 1.50 to 1.67 us on sky130 and from 1.37 to 1.51 us on SG13G2, and vbn_jump_mv from 136 to 184 mV on sky130.
 
 ## 7 Simulation budget
@@ -242,7 +244,7 @@ The codes bench cannot run as a plain DC sweep of the codes. With the decoder in
 
 Each kit therefore has its own way through the codes, chosen from what its simulation did. A transient staircase of the codes (each code held for a while and read at its end) matched the DC solution within 0.61 nA on SG13G2 at tt and passed on sky130 at the three corners, but on SG13G2 it stopped with 'timestep too small' at the node IREF partway through the codes: in `signoff run signoff/idac_sg13g2.toml` at tt (632 us, code 79) and at one more corner, in mismatch sample 1 (664 us, code 83), and with its tolerances halved. Slower D edges (50 and 200 ns) and trapezoidal integration failed the same way sooner. The continuation below serves SG13G2 at about 50 iterations a code, but not sky130: there the full IDAC falls back to an operating point from scratch at nearly every DC point, even where nothing moves (at code 4, a sweep of IOUT by 30 uV cost about 430 iterations a point against 641 for the first operating point), so the blend points cost about 720 iterations a code. sky130 therefore steps its codes in time, and SG13G2 sweeps them in DC.
 
-On SG13G2 the bench reaches each code by a continuation of two DC points (`risprim.measure.run.code_sweep`). It flattens `$SIGNOFF_NETLIST`, moves the channel ends of every device on a line (the decoder's output drivers; the array's and the replica's switches sit on the lines by their gates) to a node of their own, and drives each line with a source that blends the line's expected level at the code (blend 0) with its decoder output (blend 1). At blend 0 the core sees ideal lines and the decoder, unloaded, settles beside it; at blend 1 the lines follow the decoder, whose outputs are then at their levels already. Since the lines load the decoder with MOS gates alone, the blend-1 point is the IDAC's own operating point within gate leakage, and a decoder output that is not at its expected level moves its line there, so a wrong decoder still shows in the figures; decoder_lsb prints the largest move of the output current from blend 0 to blend 1. It stays below 1e-8 LSB but at ss_hot_low, where the 70b4464 CI run gave 0.018 LSB at code 4: there the blend-0 point sat 9.1 nA below the blend-1 point, and the blend-1 point lies on the line of its neighbours (steps of 0.50691 and 0.50693 uA either side), so the odd one is the blend-0 point, which is not read. Against the plain DC sweeps of the same netlist at tt, SG13G2 codes 0 to 20 agreed within 1e-14 A, and sky130 codes 0 to 20 agreed within 0.34 nA at the 13 codes where the plain sweep had not landed on a wrong current. `tests/test_idac_hand.py` repeats the comparison across the row change from code 15 to 16 on SG13G2.
+On SG13G2 the bench reaches each code by a continuation of two DC points (`risprim.measure.run.code_sweep`). It flattens `$SIGNOFF_NETLIST`, moves the channel ends of every device on a line (the decoder's output drivers; the array's and the replica's switches sit on the lines by their gates) to a node of their own (a line in extracted pieces joined by resistors is cut at the one piece that the decoder drives, and refused when the decoder drives several), and drives each line with a source that blends the line's expected level at the code (blend 0) with its decoder output (blend 1). At blend 0 the core sees ideal lines and the decoder, unloaded, settles beside it; at blend 1 the lines follow the decoder, whose outputs are then at their levels already. Since the lines load the decoder with MOS gates alone, the blend-1 point is the IDAC's own operating point within gate leakage, and a decoder output that is not at its expected level moves its line there, so a wrong decoder still shows in the figures; decoder_lsb prints the largest move of the output current from blend 0 to blend 1. It stays below 1e-8 LSB but at ss_hot_low, where the 70b4464 CI run gave 0.018 LSB at code 4: there the blend-0 point sat 9.1 nA below the blend-1 point, and the blend-1 point lies on the line of its neighbours (steps of 0.50691 and 0.50693 uA either side), so the odd one is the blend-0 point, which is not read. Against the plain DC sweeps of the same netlist at tt, SG13G2 codes 0 to 20 agreed within 1e-14 A, and sky130 codes 0 to 20 agreed within 0.34 nA at the 13 codes where the plain sweep had not landed on a wrong current. `tests/test_idac_hand.py` repeats the comparison across the row change from code 15 to 16 on SG13G2.
 
 On sky130 the bench steps the codes in time (`risprim.measure.run.code_staircase`): each code holds for 8 us, and its current is read at the end of its step, where the circuit has settled. `figures.staircase` takes the step as the record's end time over 256 and refuses a code whose current moved by 0.002 LSB or more over the last quarter of its step; drift_lsb prints the largest such move. With 5 us steps the sky130 IDAC at tt still moved by 0.0016 LSB where a row switches (most at codes 240, 224 and 208), with a tail of about 0.7 us, so the step is 8 us to leave room for the slower corners and for extraction. The largest time step of 0.25 us keeps that move small: with 0.5 us the behavioural two-pole IDAC of the tests moved by 0.0067 LSB, and with 1 us the SG13G2 IDAC by up to 0.014 LSB, both numerical, while their end values stayed within 1.4 nA of the DC solution. On SG13G2 at tt, where it did not stop, the staircase agreed with DC sweeps of the same netlist within 0.83 nA over codes 0 to 40 and within 0.61 nA over codes 236 to 255. trtol = 25 lets the steps grow sooner after each edge: on SG13G2 codes 236 to 255 with 8 us steps took 5,015 Newton iterations against 6,502 at the default of 7, and their end values moved by at most 0.12 nA. These runs were scratch decks (not kept in the repository) and `signoff sim` runs of earlier versions of the bench.
 
