@@ -235,8 +235,9 @@ table below.
        bench is timed on the extracted array as soon as it exists.
      - ``benches/budget/array_op.py``: 8,502 resistors and a 6.5 s operating point on
        sky130, 6,460 resistors and 12.6 s on SG13G2 (README, section 7). The IDAC's
-       benches on the schematic, the codes bench included, bring ``.ci/run`` to 140.9
-       CPU minutes on commit 70b4464 (README, section 6; ``risprim:budget:ci_time``).
+       benches on the schematic, the codes bench included, bring ``.ci/run`` to 111.8
+       and 140.9 CPU minutes on commits 06c43ad and 70b4464 (README, section 6;
+       ``risprim:budget:ci_time``).
    * - R16
      - The locked goal on loop.dc_gain_db could never be measured, because the goals
        check of sign-off reads only the run's own figures, so neither IDAC

@@ -101,22 +101,24 @@ Both faulty arrays switch sequentially by rows, so they give the same figure alo
 
 ## 6 CI time
 
-CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit 70b4464, the first with the codes bench in both IDAC configurations, with an empty HOME (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`) on all 8 cores of the development machine, while one other simulation shared it, passed and gave the times below.
+CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit 06c43ad with an empty HOME (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`) on all 8 cores of the development machine, while one other simulation shared it, passed and gave the times below.
 
 | step or configuration | CPU | wall, 8 cores |
 |---|---|---|
-| venv (pip install) | 0.56 min | 36 s |
-| layouts | 0.04 min | 3 s |
-| pytest (353 tests) | 9.32 min | 562 s |
-| signoff primitives_sky130 | 1.04 min | 26 s |
-| signoff primitives_sg13g2 | 1.13 min | 25 s |
-| signoff idac_sky130 | 87.0 min | 1,075 s |
-| signoff idac_sg13g2 | 41.7 min | 684 s |
+| venv (pip install) | 0.49 min | 30 s |
+| layouts | 0.05 min | 3 s |
+| pytest (355 tests) | 7.25 min | 437 s |
+| signoff primitives_sky130 | 1.08 min | 28 s |
+| signoff primitives_sg13g2 | 1.21 min | 28 s |
+| signoff idac_sky130 | 69.4 min | 853 s |
+| signoff idac_sg13g2 | 32.3 min | 533 s |
 | signoff comparator_sky130 and comparator_sg13g2 | 0.03 min | 2 s |
-| signoff, all six, kits side by side | 130.9 min | 1,102 s |
-| total | 140.9 min | 28.4 min |
+| signoff, all six, kits side by side | 104.0 min | 882 s |
+| total | 111.8 min | 22.6 min |
 
-The IDAC configurations take nine tenths of it. Each sky130 ngspice run of the IDAC spends about 40 s setting up the model subcircuits of its 1,400 devices before it simulates, a time that grows with the square of the device count (250, 500 and 1,000 sky130 5 V NMOS took 1.9, 4.2 and 15.4 s; measured with ngspice and the typical model header, not kept in the repository), so the 40 mismatch samples of the units bench cost about 33 CPU minutes on sky130 alone. The codes bench adds about 18 CPU minutes on sky130 (its transient staircase, 6 minutes a corner) and 11 on SG13G2 (its DC sweep, 3.4 minutes a corner; `signoff sim ... codes --schematic` on the same tree, with nothing else on the machine for SG13G2). Three earlier runs, without the codes bench, took 87.9 (commit 2e4ff70), 95.8 (9cb9a9d) and 105.4 (4de02b0) CPU minutes, in 19 to 22 minutes of wall time. The IDAC on its schematic, with every bench of its table, now brings the run to about 141 CPU minutes, over half again the limit of 90; on two cores that is about 70 minutes, over the 60-minute limit. None was run on two cores, and risprim:budget:ci_time stays open with these figures.
+An earlier run on commit 70b4464, the first with the codes bench in both IDAC configurations, passed with the same figures but for the SG13G2 codes at ss_hot_low (section 9.2) and took 140.9 CPU minutes (pytest 9.3, idac_sky130 87.0, idac_sg13g2 41.7) in 28.4 minutes of wall time, while more simulations shared the machine; the CPU time of the same work thus moved by a quarter with the load beside it.
+
+The IDAC configurations take nine tenths of it. Each sky130 ngspice run of the IDAC spends about 40 s setting up the model subcircuits of its 1,400 devices before it simulates, a time that grows with the square of the device count (250, 500 and 1,000 sky130 5 V NMOS took 1.9, 4.2 and 15.4 s; measured with ngspice and the typical model header, not kept in the repository), so the 40 mismatch samples of the units bench cost about 33 CPU minutes on sky130 alone. The codes bench adds about 18 CPU minutes on sky130 (its transient staircase, 6 minutes a corner) and 11 on SG13G2 (its DC sweep, 3.4 minutes a corner; `signoff sim ... codes --schematic` on the same tree, with nothing else on the machine for SG13G2). Three earlier runs, without the codes bench, took 87.9 (commit 2e4ff70), 95.8 (9cb9a9d) and 105.4 (4de02b0) CPU minutes, in 19 to 22 minutes of wall time. The IDAC on its schematic, with every bench of its table, now brings the run to 112 to 141 CPU minutes, a quarter to a half over the limit of 90; on two cores that is 56 to 70 minutes, against the 60-minute limit. None was run on two cores, and risprim:budget:ci_time stays open with these figures.
 
 The same benches will run on the extracted IDAC. The step, units and supply benches were run once at tt on a netlist of the IDAC whose array is the RC-extracted idac_array (8,502 resistors on sky130 from the idac_sky130 sign-off run, 6,460 on SG13G2 from `build/extracted/idac_array.spice`), each with signoff's own header and one thread, beside the schematic netlist (build of commit 2e4ff70). The CPU seconds per run are given below.
 
@@ -126,9 +128,9 @@ The same benches will run on the extracted IDAC. The step, units and supply benc
 | units, one sample | 46 s | 104 s | 17 s | 133 s |
 | supply | 59 s | 161 s | 30 s | 258 s |
 
-The codes bench of commit 70b4464 was run the same way at tt on the same RC-array netlists (working tree of this version, while a `.ci/run` shared the machine). On sky130 its staircase had not ended when ngspice's 3,000 s time-out stopped it, after 2,585 CPU seconds, against about 360 on the schematic: more than seven times the schematic, and more than 2 hours for the three corners. On SG13G2 the DC sweep ran on the RC-array netlist, whose lines come in extracted pieces inside the array, after `split_lines` learned to cut a line at the one piece the decoder drives.
+The codes bench of commit 70b4464 was run the same way at tt on the same RC-array netlists (working tree of this version, while a `.ci/run` shared the machine). On sky130 its staircase had not ended when ngspice's 3,000 s time-out stopped it, after 2,585 CPU seconds, against about 360 on the schematic: more than seven times the schematic, and more than 2 hours for the three corners. On SG13G2 the DC sweep, run after `split_lines` learned to cut a line at the one piece the decoder drives, found no operating point at code 1 after 2,215 CPU seconds: ngspice reported a singular matrix at the node between the two series switches of an off unit (`xarray.xu16_m`) and at inner nodes of the extracted devices, and gmin stepping, source stepping and the transient operating point all failed. So on the RC array neither kit's codes bench is usable as it stands; the extracted IDAC of the layout issue has to be brought to converge first.
 
-The RC array multiplies the cost of each Newton iteration rather than their number (6 to 105 % more iterations). Scaled to 40 units samples and three corners of the other benches, the IDAC alone would need about 250 CPU minutes after extraction, nearly three times the limit, so the budget has to be met by cheaper benches (the ways of the plan's section 9) before the layout's benches enter CI. On the RC array at tt, settle_us rose from 1.50 to 1.67 us on sky130 and from 1.37 to 1.51 us on SG13G2, and vbn_jump_mv from 136 to 184 mV on sky130.
+The RC array multiplies the cost of each Newton iteration rather than their number (6 to 105 % more iterations). Scaled to 40 units samples and three corners of the other benches, the IDAC alone would need about 250 CPU minutes after extraction without the codes bench, nearly three times the limit, and the codes bench did not finish on either kit (above), so the budget has to be met by cheaper benches (the ways of the plan's section 9) before the layout's benches enter CI. On the RC array at tt, settle_us rose from 1.50 to 1.67 us on sky130 and from 1.37 to 1.51 us on SG13G2, and vbn_jump_mv from 136 to 184 mV on sky130.
 
 ## 7 Simulation budget
 
@@ -244,13 +246,13 @@ The codes bench cannot run as a plain DC sweep of the codes. With the decoder in
 
 Each kit therefore has its own way through the codes, chosen from what its simulation did. A transient staircase of the codes (each code held for a while and read at its end) matched the DC solution within 0.61 nA on SG13G2 at tt and passed on sky130 at the three corners, but on SG13G2 it stopped with 'timestep too small' at the node IREF partway through the codes: in `signoff run signoff/idac_sg13g2.toml` at tt (632 us, code 79) and at one more corner, in mismatch sample 1 (664 us, code 83), and with its tolerances halved. Slower D edges (50 and 200 ns) and trapezoidal integration failed the same way sooner. The continuation below serves SG13G2 at about 50 iterations a code, but not sky130: there the full IDAC falls back to an operating point from scratch at nearly every DC point, even where nothing moves (at code 4, a sweep of IOUT by 30 uV cost about 430 iterations a point against 641 for the first operating point), so the blend points cost about 720 iterations a code. sky130 therefore steps its codes in time, and SG13G2 sweeps them in DC.
 
-On SG13G2 the bench reaches each code by a continuation of two DC points (`risprim.measure.run.code_sweep`). It flattens `$SIGNOFF_NETLIST`, moves the channel ends of every device on a line (the decoder's output drivers; the array's and the replica's switches sit on the lines by their gates) to a node of their own (a line in extracted pieces joined by resistors is cut at the one piece that the decoder drives, and refused when the decoder drives several), and drives each line with a source that blends the line's expected level at the code (blend 0) with its decoder output (blend 1). At blend 0 the core sees ideal lines and the decoder, unloaded, settles beside it; at blend 1 the lines follow the decoder, whose outputs are then at their levels already. Since the lines load the decoder with MOS gates alone, the blend-1 point is the IDAC's own operating point within gate leakage, and a decoder output that is not at its expected level moves its line there, so a wrong decoder still shows in the figures; decoder_lsb prints the largest move of the output current from blend 0 to blend 1. It stays below 1e-8 LSB but at ss_hot_low, where the 70b4464 CI run gave 0.018 LSB at code 4: there the blend-0 point sat 9.1 nA below the blend-1 point, and the blend-1 point lies on the line of its neighbours (steps of 0.50691 and 0.50693 uA either side), so the odd one is the blend-0 point, which is not read. Against the plain DC sweeps of the same netlist at tt, SG13G2 codes 0 to 20 agreed within 1e-14 A, and sky130 codes 0 to 20 agreed within 0.34 nA at the 13 codes where the plain sweep had not landed on a wrong current. `tests/test_idac_hand.py` repeats the comparison across the row change from code 15 to 16 on SG13G2.
+On SG13G2 the bench reaches each code by a continuation of two DC points (`risprim.measure.run.code_sweep`). It flattens `$SIGNOFF_NETLIST`, moves the channel ends of every device on a line (the decoder's output drivers; the array's and the replica's switches sit on the lines by their gates) to a node of their own (a line in extracted pieces joined by resistors is cut at the one piece that the decoder drives, and refused when the decoder drives several), and drives each line with a source that blends the line's expected level at the code (blend 0) with its decoder output (blend 1). At blend 0 the core sees ideal lines and the decoder, unloaded, settles beside it; at blend 1 the lines follow the decoder, whose outputs are then at their levels already. Since the lines load the decoder with MOS gates alone, the blend-1 point is the IDAC's own operating point within gate leakage, and a decoder output that is not at its expected level moves its line there, so a wrong decoder still shows in the figures; decoder_lsb prints the largest move of the output current from blend 0 to blend 1. It stays below 1e-8 LSB but at ss_hot_low, where the 70b4464 CI run gave 0.018 LSB at code 4: there the blend-0 point sat 9.1 nA below the blend-1 point, and the blend-1 point lies on the line of its neighbours (steps of 0.50691 and 0.50693 uA either side), so the odd one is the blend-0 point, which is not read. In the 06c43ad run the two points of code 4 agreed. Against the plain DC sweeps of the same netlist at tt, SG13G2 codes 0 to 20 agreed within 1e-14 A, and sky130 codes 0 to 20 agreed within 0.34 nA at the 13 codes where the plain sweep had not landed on a wrong current. `tests/test_idac_hand.py` repeats the comparison across the row change from code 15 to 16 on SG13G2.
 
 On sky130 the bench steps the codes in time (`risprim.measure.run.code_staircase`): each code holds for 8 us, and its current is read at the end of its step, where the circuit has settled. `figures.staircase` takes the step as the record's end time over 256 and refuses a code whose current moved by 0.002 LSB or more over the last quarter of its step; drift_lsb prints the largest such move. With 5 us steps the sky130 IDAC at tt still moved by 0.0016 LSB where a row switches (most at codes 240, 224 and 208), with a tail of about 0.7 us, so the step is 8 us to leave room for the slower corners and for extraction. The largest time step of 0.25 us keeps that move small: with 0.5 us the behavioural two-pole IDAC of the tests moved by 0.0067 LSB, and with 1 us the SG13G2 IDAC by up to 0.014 LSB, both numerical, while their end values stayed within 1.4 nA of the DC solution. On SG13G2 at tt, where it did not stop, the staircase agreed with DC sweeps of the same netlist within 0.83 nA over codes 0 to 40 and within 0.61 nA over codes 236 to 255. trtol = 25 lets the steps grow sooner after each edge: on SG13G2 codes 236 to 255 with 8 us steps took 5,015 Newton iterations against 6,502 at the default of 7, and their end values moved by at most 0.12 nA. These runs were scratch decks (not kept in the repository) and `signoff sim` runs of earlier versions of the bench.
 
 ### 9.2 Figures
 
-`signoff run` of both configurations on a fresh clone of commit 2e4ff70 (a `.ci/run` named in section 6) measured every row below on the schematic at the three corners, but inl, dnl, full_scale and zero_code, which come from the codes bench and were measured by the `.ci/run` on a fresh clone of commit 70b4464 (section 6). That run gave the same figures as the earlier one for every other row. The table gives the worst corner's figure and the range over the three corners. Every row is met on the schematic, and all stay open in `signoff/pending` because the IDAC has no layout.
+`signoff run` of both configurations on a fresh clone of commit 2e4ff70 (a `.ci/run` named in section 6) measured every row below on the schematic at the three corners, but inl, dnl, full_scale and zero_code, which come from the codes bench and were measured by the `.ci/run` on a fresh clone of commit 06c43ad (section 6). That run gave the same figures as the earlier one for every other row. The run on 70b4464 gave the same codes figures but for SG13G2 at ss_hot_low (inl 0.0022 and dnl 0.0023 LSB there): from code 4 upward its currents lay lower by 0.0099 nA a code, 2.36 nA at code 255, a gain lower by 1.8e-5. The two runs read the same devices with the line sources written in another order, so at 125 C the DC sweep can land on operating points that differ by that much, which moves inl and dnl by 0.0002 LSB. The table gives the worst corner's figure and the range over the three corners. Every binding row is met on the schematic, and all stay open in `signoff/pending` because the IDAC has no layout.
 
 | row | limit | sky130 worst | sky130 range | sg13g2 worst | sg13g2 range |
 |---|---|---|---|---|---|
@@ -263,8 +265,8 @@ On sky130 the bench steps the codes in time (`risprim.measure.run.code_staircase
 | vg_jump (own row, R4) | at most 100 mV | 67 mV (ff_cold_high) | 30 to 67 mV | 77 mV (ff_cold_high) | 52 to 77 mV |
 | headroom (own row, R3) | at least 50 mV | 169 mV (ff_cold_high) | 169 to 269 mV | 169 mV (ff_cold_high) | 169 to 244 mV |
 | inl_monte_carlo (stretch) | at most 0.5 LSB | 0.294 LSB (sample 32) | 0.072 to 0.294 LSB | 0.249 LSB (sample 31) | 0.076 to 0.249 LSB |
-| inl | at most 0.5 LSB | 0.0090 LSB (ss_hot_low) | 0.0082 to 0.0090 LSB | 0.0022 LSB (ss_hot_low) | 0.0015 to 0.0022 LSB |
-| dnl | at most 0.25 LSB | 0.0096 LSB (ss_hot_low) | 0.0086 to 0.0096 LSB | 0.0023 LSB (ss_hot_low) | 0.0016 to 0.0023 LSB |
+| inl | at most 0.5 LSB | 0.0090 LSB (ss_hot_low) | 0.0082 to 0.0090 LSB | 0.0023 LSB (ss_hot_low) | 0.0015 to 0.0023 LSB |
+| dnl | at most 0.25 LSB | 0.0096 LSB (ss_hot_low) | 0.0086 to 0.0096 LSB | 0.0025 LSB (ss_hot_low) | 0.0016 to 0.0025 LSB |
 | full_scale (stretch) | 121.125 to 133.875 uA | 128.43 uA (ff_cold_high) | 128.13 to 128.43 uA | 131.11 uA (ff_cold_high) | 129.29 to 131.11 uA |
 | zero_code (stretch) | at most 5 nA | 7.27 nA (ss_hot_low), missed | 0.41 to 7.27 nA | 0.41 nA (ss_hot_low) | 0.0003 to 0.41 nA |
 
