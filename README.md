@@ -244,7 +244,7 @@ The step bench's end time and largest step are set from the settling measured on
 
 The codes bench cannot run as a plain DC sweep of the codes. With the decoder in the circuit, the sweep fails to converge at every decoder transition, and ngspice falls back to an operating point from scratch with gmin stepping. In scratch decks run during the design (not kept in the repository), codes 0 to 40 on SG13G2 at tt took 38,331 Newton iterations (about 930 a code) and on sky130 133,486 (about 3,250 a code), and on sky130 the fallback landed on wrong currents at 8 of the first 21 codes (-0.517 uA at code 1, 2.497 uA at code 3). The core alone, with its F, A and C lines driven by ideal sources, passed a transition in 18 to 25 iterations, and the decoder alone in about 46; the two together failed even with itl2 = 300, with rshunt from 10 MOhm to 100 TOhm, a larger gmin, nodesets from a neighbouring code, sub-steps of the bits and Gray order. An ideal amplifier in place of the folded cascode failed the same way, so the high-gain loop through MC and the array does not follow the lines while the decoder's Newton iterates move them.
 
-Each kit therefore has its own way through the codes, chosen from what its simulation did. A transient staircase of the codes (each code held for a while and read at its end) matched the DC solution within 0.61 nA on SG13G2 at tt and passed on sky130 at the three corners, but on SG13G2 it stopped with 'timestep too small' at the node IREF partway through the codes: in `signoff run signoff/idac_sg13g2.toml` at tt (632 us, code 79) and at one more corner, in mismatch sample 1 (664 us, code 83), and with its tolerances halved. Slower D edges (50 and 200 ns) and trapezoidal integration failed the same way sooner. The continuation below serves SG13G2 at about 50 iterations a code, but not sky130: there the full IDAC falls back to an operating point from scratch at nearly every DC point, even where nothing moves (at code 4, a sweep of IOUT by 30 uV cost about 430 iterations a point against 641 for the first operating point), so the blend points cost about 720 iterations a code. sky130 therefore steps its codes in time, and SG13G2 sweeps them in DC.
+Each kit therefore has its own way through the codes, chosen from what its simulation did. A transient staircase of the codes (each code held for a while and read at its end) matched the DC solution within 0.61 nA on SG13G2 at tt and passed on sky130 at the three corners, but on SG13G2 it stopped with 'timestep too small' at the node IREF partway through the codes: in `signoff run signoff/idac_sg13g2.toml` at tt (632 us, code 79) and at one more corner, in mismatch sample 1 (664 us, code 83), and with its tolerances halved. Slower D edges (50 and 200 ns) and trapezoidal integration failed the same way sooner. The continuation below serves SG13G2 at about 60 iterations a code, but not sky130: there the full IDAC falls back to an operating point from scratch at nearly every DC point, even where nothing moves (at code 4, a sweep of IOUT by 30 uV cost about 430 iterations a point against 641 for the first operating point), so the blend points cost about 720 iterations a code. sky130 therefore steps its codes in time, and SG13G2 sweeps them in DC.
 
 On SG13G2 the bench reaches each code by a continuation of two DC points (`risprim.measure.run.code_sweep`). It flattens `$SIGNOFF_NETLIST`, moves the channel ends of every device on a line (the decoder's output drivers; the array's and the replica's switches sit on the lines by their gates) to a node of their own (a line in extracted pieces joined by resistors is cut at the one piece that the decoder drives, and refused when the decoder drives several), and drives each line with a source that blends the line's expected level at the code (blend 0) with its decoder output (blend 1). At blend 0 the core sees ideal lines and the decoder, unloaded, settles beside it; at blend 1 the lines follow the decoder, whose outputs are then at their levels already. Since the lines load the decoder with MOS gates alone, the blend-1 point is the IDAC's own operating point within gate leakage, and a decoder output that is not at its expected level moves its line there, so a wrong decoder still shows in the figures; decoder_lsb prints the largest move of the output current from blend 0 to blend 1. It stays below 1e-8 LSB but at ss_hot_low, where the 70b4464 CI run gave 0.018 LSB at code 4: there the blend-0 point sat 9.1 nA below the blend-1 point, and the blend-1 point lies on the line of its neighbours (steps of 0.50691 and 0.50693 uA either side), so the odd one is the blend-0 point, which is not read. In the 06c43ad run the two points of code 4 agreed. Against the plain DC sweeps of the same netlist at tt, SG13G2 codes 0 to 20 agreed within 1e-14 A, and sky130 codes 0 to 20 agreed within 0.34 nA at the 13 codes where the plain sweep had not landed on a wrong current. `tests/test_idac_hand.py` repeats the comparison across the row change from code 15 to 16 on SG13G2.
 
