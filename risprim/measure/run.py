@@ -355,9 +355,9 @@ def unit_figures(setting):
 # A DC sweep with the decoder in the circuit fails to converge at every
 # decoder transition and falls back to gmin stepping (README 9.1). On
 # SG13G2 the codes bench therefore reaches each code in two DC points
-# of a nested sweep. At blend 0 every decoder line is driven to the level that the
-# decoder must give at the new code, while the decoder, cut from its
-# lines, finds its own new outputs; at blend 1 each line follows its
+# of a nested sweep. At blend 0 every decoder line is driven to the
+# level that the decoder must give at the new code, while the decoder,
+# cut from its lines, finds its own new outputs; at blend 1 each line follows its
 # decoder output through a unity buffer, and that point is read. The
 # lines load the decoder with MOS gates alone, so at blend 1 the DC
 # solution is the IDAC's own. A decoder output that differs from the
@@ -369,6 +369,7 @@ LINES = ([f"F_{i}" for i in range(15)] + [f"A_{i}" for i in range(16)]
 CODE, BLEND = "CODE", "BLEND"
 DIGITAL = re.compile(r"^vd[0-7]\s", re.IGNORECASE)     # the D0 to D7 sources of drive()
 SWEEP_OPTIONS = ".options klu reltol=1e-5 itl2=100"
+CODES_TIMEOUT = 3000    # s of one ngspice run of either way, against the bench's 60 minutes in signoff
 
 
 def line_level(line, vdd):
@@ -490,7 +491,6 @@ HOLD = 8e-6             # s a code
 EDGE = 1e-9             # s
 STAIRCASE_OPTIONS = ".options klu method=gear trtol=25"
 STAIRCASE_STEP = 0.25e-6  # s, largest time step
-CODES_TIMEOUT = 3000  # s of one ngspice run of either way, against the bench's 60 minutes in signoff
 
 
 def staircase_sources(vdd):
