@@ -116,7 +116,7 @@ CI must end within 60 minutes on a machine that may have two cores, so the whole
 | signoff, all six, kits side by side | 104.0 min | 882 s |
 | total | 111.8 min | 22.6 min |
 
-An earlier run on commit 70b4464, the first with the codes bench in both IDAC configurations, passed with the same figures but for the SG13G2 codes at ss_hot_low (section 9.2) and took 140.9 CPU minutes (pytest 9.3, idac_sky130 87.0, idac_sg13g2 41.7) in 28.4 minutes of wall time, while more simulations shared the machine; the CPU time of the same work thus moved by a quarter with the load beside it.
+An earlier run on commit 70b4464, the first with the codes bench in both IDAC configurations, passed with the same figures but for the SG13G2 codes at ss_hot_low (section 9.2) and took 140.9 CPU minutes (pytest 9.3, idac_sky130 87.0, idac_sg13g2 41.7) in 28.4 minutes of wall time, while more simulations shared the machine; the CPU time of the same work thus moved by a quarter with the load beside it. A run on commit 9deb2b9 (comments and the place of one constant changed), with nothing else on the machine, passed with the same figures as 06c43ad and took 118.3 CPU minutes (pytest 8.0, idac_sky130 73.2, idac_sg13g2 34.3) in 23.1 minutes of wall time.
 
 The IDAC configurations take nine tenths of it. Each sky130 ngspice run of the IDAC spends about 40 s setting up the model subcircuits of its 1,400 devices before it simulates, a time that grows with the square of the device count (250, 500 and 1,000 sky130 5 V NMOS took 1.9, 4.2 and 15.4 s; measured with ngspice and the typical model header, not kept in the repository), so the 40 mismatch samples of the units bench cost about 33 CPU minutes on sky130 alone. The codes bench adds about 18 CPU minutes on sky130 (its transient staircase, 6 minutes a corner) and 11 on SG13G2 (its DC sweep, 3.4 minutes a corner; `signoff sim ... codes --schematic` on the same tree, with nothing else on the machine for SG13G2). Three earlier runs, without the codes bench, took 87.9 (commit 2e4ff70), 95.8 (9cb9a9d) and 105.4 (4de02b0) CPU minutes, in 19 to 22 minutes of wall time. The IDAC on its schematic, with every bench of its table, now brings the run to 112 to 141 CPU minutes, a quarter to a half over the limit of 90; on two cores that is 56 to 70 minutes, against the 60-minute limit. None was run on two cores, and risprim:budget:ci_time stays open with these figures.
 
