@@ -43,8 +43,8 @@ def subcircuits(text):
         elif head == ".ENDS":
             current = None
         elif current is not None and head.startswith("X"):
-            params = dict(re.findall(r"(\w+)='([^']*)'", line))
-            nodes = re.sub(r"\w+='[^']*'", " ", line).split()[1:]
+            params = dict(re.findall(r"(\w+)=(\S+)", line))
+            nodes = re.sub(r"\w+=\S+", " ", line).split()[1:]
             if any("=" in node or "'" in node for node in nodes):
                 raise AssertionError(f"unparsed parameters in: {line}")
             current[1].append((words[0], nodes[:-1], nodes[-1], params))

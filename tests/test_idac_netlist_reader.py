@@ -15,6 +15,7 @@ from risprim.measure.spice import (array_units, cut_gate, find_mc, flatten, kit_
 
 CASE = CASES / "measure"
 HIERARCHY = (CASE / "hierarchy.spice").read_text()
+QUOTED = (CASE / "quoted_parameter.spice").read_text()
 EXTRACTED = (CASE / "extracted_idac.spice").read_text()
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 
@@ -70,7 +71,7 @@ def test_hierarchy_flattens_to_path_names():
     assert lines["rxb.xq.rq"].nodes == ["xb.mid", "OUT"]
     assert lines["xa.xdev"].nodes == ["centre", "xa.mid", "0", "0"]
     assert lines["xa.xdev"].device == "nmos" and lines["xa.xdev"].model == NFET
-    assert lines["xa.xdev"].rest == ["w=2", "l='12'"]
+    assert lines["xa.xdev"].rest == ["w=2", "l=12"]
     assert not lines["rload"].device
 
 
@@ -103,6 +104,45 @@ def test_flatten_faults(change, message):
     top = "nothing" if message.startswith("no subcircuit") else "pair"
     with pytest.raises(MeasureError, match=message):
         flatten(change(HIERARCHY), top, "sky130")
+
+
+# ------------------------------------------------------------------
+# Quoted values
+# ------------------------------------------------------------------
+# The case holds one quoted parameter, nrd of xm1, among bare ones.
+
+def test_one_quoted_parameter_fails():
+    with pytest.raises(MeasureError, match=r"xleg\.xm1: parameter nrd is quoted \(nrd='0\.29 / w'\)"):
+        flatten(QUOTED, "top", "sky130")
+
+
+def test_the_case_without_its_quote_flattens():
+    flat = flatten(QUOTED.replace("nrd='0.29 / w'", "nrd=0.145"), "top", "sky130")
+    assert [element.name for element in flat.elements] == ["xleg.xm0", "xleg.xm1", "rxleg.r1"]
+    assert "nrd=0.145" in flat.elements[1].rest
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.replace("nrd='0.29 / w'", 'nrd="0.29 / w"'), "xleg.xm1: parameter nrd"),
+    (lambda t: t.replace("nrd='0.29 / w'", "nrd=0.145").replace(" m=1\nr1", " m='1'\nr1"),
+     "xleg.xm1: parameter m"),
+    (lambda t: t.replace("nrd='0.29 / w'", "nrd=0.145").replace("r1 A B 1k", "r1 A B '1k'"),
+     "rxleg.r1: value is quoted"),
+    (lambda t: t.replace("nrd='0.29 / w'", "nrd=0.145").replace("xleg IN OUT leg",
+                                                                "xleg IN OUT leg k='2'"),
+     "xleg: parameter k"),
+])
+def test_every_quoted_value_fails(change, message):
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        flatten(change(QUOTED), "top", "sky130")
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_built_idac_flattens_with_bare_numbers(build_root, kit_name):
+    text = (build_root / kit_name / "spice" / "idac.spice").read_text()
+    flat = flatten(text, "idac", kit_name)
+    assert len(flat.devices()) > 1000
+    assert not any("'" in word for element in flat.elements for word in element.rest)
 
 
 # ------------------------------------------------------------------

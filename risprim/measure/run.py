@@ -440,10 +440,13 @@ def split_lines(flat):
     return node_of
 
 
-def code_sweep(setting, first=0, last=2 ** BITS - 1):
-    """Codes, currents at blend 1 and the largest blend 0 to 1 move, of a nested sweep."""
-    if not 0 <= first <= last < 2 ** BITS:
-        raise MeasureError(f"codes {first} to {last} are not within 0 to {2 ** BITS - 1}")
+def code_sweep_deck(setting, first, control, options=SWEEP_OPTIONS, single=False):
+    """Deck of a blend and code sweep from code first, and its kit.
+
+    With single, one source vpoint counts the points (2 code + blend), so
+    that the sweep is not nested: ngspice restarts a nested sweep from its
+    junction guess at every step of the outer source.
+    """
     flat, kit_name = prepare(setting)
     node_of = split_lines(flat)
     for line, node in node_of.items():
@@ -454,16 +457,28 @@ def code_sweep(setting, first=0, last=2 ** BITS - 1):
     body = [line for line in drive(flat, first, setting.vdd)
             if not DIGITAL.match(line) and not line.startswith("xdut")]
     flat.ports += [CODE, BLEND]
-    body += [f"vcode code 0 dc {first}", "vblend blend 0 dc 0"]
+    if single:
+        body += [f"vpoint point 0 dc {2 * first}",
+                 "bcode code 0 v = floor((v(point) + 0.5) / 2)",
+                 "bblend blend 0 v = v(point) - 2 * floor((v(point) + 0.5) / 2)"]
+    else:
+        body += [f"vcode code 0 dc {first}", "vblend blend 0 dc 0"]
     for bit in range(BITS):
         body.append(f"bd{bit} d{bit} 0 v = {setting.vdd:g} * (floor((v(code) + 0.5) / {2 ** bit})"
                     f" - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))")
     pins = {**PINS, CODE: "code", BLEND: "blend"}
     body.append("xdut " + " ".join(pins[port.upper()] for port in flat.ports) + f" {FLAT}")
+    text = deck(setting, flat, "code sweep through the decoder", body, control, options=options)
+    return text, kit_name
+
+
+def code_sweep(setting, first=0, last=2 ** BITS - 1):
+    """Codes, currents at blend 1 and the largest blend 0 to 1 move, of a nested sweep."""
+    if not 0 <= first <= last < 2 ** BITS:
+        raise MeasureError(f"codes {first} to {last} are not within 0 to {2 ** BITS - 1}")
     control = [f"dc vblend 0 1 1 vcode {first} {last} 1", "set numdgt=15",
                "let isink = -i(vout)", "wrdata codes.txt v(code) v(blend) isink"]
-    text = deck(setting, flat, "code sweep through the decoder", body, control,
-                options=SWEEP_OPTIONS)
+    text, kit_name = code_sweep_deck(setting, first, control)
     simulate(text, setting.folder, kit_name, outputs=["codes.txt"], timeout=CODES_TIMEOUT)
     _, codes, blends, currents = table(setting.folder / "codes.txt", 4)
     return blended(codes, blends, currents, first, last)

@@ -213,6 +213,21 @@ def split_instance(words):
     return nodes[:-1], nodes[-1], parameters
 
 
+def refuse_quotes(name, words):
+    """MeasureError on a quoted value or parameter of element name.
+
+    ngspice evaluates a quoted expression one instance at a time, at a
+    cost that grows with the square of the device count, so a bench
+    netlist carries bare numbers alone.
+    """
+    for word in words:
+        if "'" in word or '"' in word:
+            key, equals, _ = word.partition("=")
+            what = f"parameter {key}" if equals and key[:1] not in "'\"" else "value"
+            raise MeasureError(f"{name}: {what} is quoted ({word}); a flat netlist carries "
+                               f"bare numbers alone")
+
+
 def flat_name(path, name):
     """Path-qualified name that still starts with the element's own letter."""
     joined = SEPARATOR.join([*path, name])
@@ -259,6 +274,7 @@ def flatten(text, top, kit_name):
         for words in subckt.lines:
             letter = words[0][0].lower()
             name = flat_name(path, words[0])
+            refuse_quotes(name, words[1:])
             if letter == "x":
                 nodes, model, parameters = split_instance(words)
                 inner = subckts.get(model.lower())

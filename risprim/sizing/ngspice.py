@@ -129,7 +129,10 @@ def run(deck, folder, kit_name, timeout=900):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     spice = simulator(kit_name)
-    if spice["spiceinit"]:
+
+    # Under signoff, SPICE_USERINIT_DIR names its start-up file, which a
+    # local .spiceinit would override, so command benches and decks run alike.
+    if spice["spiceinit"] and not os.environ.get("SPICE_USERINIT_DIR"):
         shutil.copy(pdk_root() / spice["spiceinit"], folder / ".spiceinit")
     environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2",
                        OMP_NUM_THREADS="1")

@@ -11,7 +11,7 @@ r2 mid OUT
 xq mid
 * a comment inside a continued line
 + OUT quarter
-xdev OUT mid 0 0 sky130_fd_pr__nfet_g5v0d10v5 w = 2 l='12'
+xdev OUT mid 0 0 sky130_fd_pr__nfet_g5v0d10v5 w = 2 l=12
 .ends
 
 .subckt pair IN OUT
