@@ -16,7 +16,7 @@ $(error PDK_ROOT is not set: point it at the folder that holds sky130A and ihp-s
 endif
 export PDK_ROOT
 
-.PHONY: all venv layouts tables test pytest signoff budget clean
+.PHONY: all venv layouts tables test pytest signoff budget setup-budget trust clean
 
 all: layouts
 
@@ -104,6 +104,35 @@ signoff-%:
 
 budget: venv
 	$(PY) benches/budget/budget.py build/budget
+
+# Set-up time of the IDAC's flat netlist with bare numbers against the
+# quoted form, and the loop at code 1 in both forms.
+setup-budget: layouts
+	@for kit in $(KITS); do \
+	    $(PY) benches/budget/setup.py --kit $$kit --loop build/budget/setup_$$kit || exit 1; \
+	done
+
+# DC solutions of the IDAC at tt: sweeps of IOUT by 10 uV, the step from
+# code 239 to 240 and the codes bench against operating points from
+# scratch, on the schematic and with the array that sign-off extracted
+# (run `make signoff` first), and the floating nodes by two ways to an
+# operating point on sky130. SG13G2's transient operating point does not
+# settle its floating nodes (README 9.4), so that study is not run there.
+TRUST = $(PY) -m risprim.measure.trust build/$$kit/spice/idac.spice
+
+trust: layouts
+	@status=0; for kit in $(KITS); do \
+	    array=build/signoff/idac_$$kit/netlists/idac_array.spice; \
+	    for study in "" --step --cold; do \
+	        $(TRUST) build/trust/$$kit --kit $$kit --config signoff/idac_$$kit.toml \
+	            $$study || status=1; \
+	        $(TRUST) build/trust/$${kit}_rc --kit $$kit --config signoff/idac_$$kit.toml \
+	            --array $$array $$study || status=1; \
+	    done; \
+	done; \
+	kit=sky130; $(TRUST) build/trust/$$kit --kit $$kit --config signoff/idac_$$kit.toml \
+	    --floating || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build spec

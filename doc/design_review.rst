@@ -248,6 +248,65 @@ table below.
      - loop_gain row of the locked IDAC limits on the schematic: 69.4 dB on sky130
        and 78.0 dB on SG13G2 at worst. On the extracted IDAC, not built yet
        (``idac_sky130:spec:loop_gain``, ``idac_sg13g2:spec:loop_gain``).
+   * - R17
+     - Every sky130 run of the IDAC spent about 46 s setting up, because the netlist
+       wrote each instance parameter as a quoted expression, which ngspice evaluates
+       one instance at a time.
+     - high
+     - Every netlist of the build carries bare numbers, the sky130 diffusion
+       parameters worked out from the kit's formulas, and the flattener of the benches
+       refuses a quoted parameter.
+     - ``tests/test_netlist.py`` and ``tests/test_idac_netlist_reader.py``;
+       ``make setup-budget`` (README, section 7); the loop at code 1 in both forms,
+       81.88758 against 81.88757 deg. The figures that moved with the bare form are
+       explained in README, section 9.4.
+   * - R18
+     - No DC point of the sky130 IDAC converged from its neighbour, so every point
+       fell back to gmin stepping.
+     - high
+     - Two causes in the simulator, found by bisection. The sign-off start-up file's
+       HSPICE compatibility makes ngspice solve every sweep point from scratch, so the
+       sky130 configuration selects Spectre compatibility through ``[spice] init``.
+       The first points of a sweep start from unwritten state history, so every
+       trusted sweep has three lead-in points.
+     - ``tests/test_trust.py`` (code 4 on both kits) and ``make trust``: sweeps of
+       IOUT at codes 0, 4, 135 and 255 without a fallback at about 2 Newton iterations
+       a point on both kits (README, section 9.4). The step from code 239 to 240 and
+       the RC-array sweeps are open in ``risprim:study:dc_trust``.
+   * - R19
+     - The M nodes of off units sat at different voltages under gmin stepping and
+       under a transient operating point, and the output current with them.
+     - high
+     - ``risprim.measure.floating`` finds the floating nodes of every decoder state,
+       which get a 0 V nodeset and no conductance. The transient operating point runs
+       for 50 ms, since these nodes settle with time constants of up to 1 ms.
+     - ``tests/test_floating.py``; ``tests/test_trust.py`` at codes 0 and 4 on both
+       kits, within 1 mV and 0.001 LSB (README, section 9.4).
+   * - R21
+     - A point that converges from its neighbour may still carry a wrong state from
+       the first solution.
+     - high
+     - Every node of a trusted sweep point must lie within 0.1 V of the supplies, and
+       codes 0 and 255 and the first code of each row are solved from scratch and
+       compared with the codes bench.
+     - rail check of ``risprim.measure.trust``; ``make trust`` with ``--cold``:
+       2.6e-7 LSB on SG13G2 and 0.0017 LSB on sky130 at worst, against 0.01 LSB
+       (README, section 9.4). The codes bench itself does not check the rails yet
+       (``risprim:study:dc_trust``).
+   * - R22
+     - Floating nodes are not only those of units with every switch off: the M nodes
+       of full rows' units, X at code 0, and the inner nodes of the decoder's series
+       stacks float too.
+     - high
+     - The floating nodes come from a connectivity pass over the netlist at each code,
+       and the trust sweeps run at codes 0, 4, 135 and 255 and across 239 to 240.
+     - ``tests/test_floating.py`` (288, 211, 160 and 35 floating nodes at codes 0, 4,
+       135 and 255 on both kits).
+   * - R23
+     - A conductance that a bench adds to a floating node moves DNL and zero_code.
+     - high
+     - No bench adds one, and gmin stays at its default.
+     - the codes bench with gmin divided by ten (README, section 9.4).
 
 
 2 Notes

@@ -2,8 +2,6 @@
 # test_trust.py: trust sweeps and floating-node operating points
 # ------------------------------------------------------------------
 
-import tomllib
-
 import numpy as np
 import pytest
 
@@ -26,24 +24,26 @@ def log(lead_total, full_total, lead_falls=1, full_falls=1):
 # ------------------------------------------------------------------
 
 def test_clean_sweep_counts_its_own_points():
-    assert trust.judged(log(500, 1022), 11) == (0, 2.0)
+    assert trust.judged(log(500, 522), 11) == (0, 2.0, 2)
 
 
 def test_one_fallback_is_counted():
-    assert trust.judged(log(500, 1500, 1, 2), 11)[0] == 1
+    assert trust.judged(log(500, 1000, 1, 2), 11)[0] == 1
 
 
-def test_twenty_one_iterations_a_point_shows():
-    assert trust.judged(log(500, 1000 + 21 * 11), 11)[1] == 21
+def test_one_slow_point_shows_in_the_bound():
+    assert trust.judged(log(500, 500 + 2 * 10 + 20), 11)[2] == 20
+    assert trust.judged(log(500, 500 + 2 * 10 + 21), 11)[2] == 21
 
 
 @pytest.mark.parametrize("text", [
     "Total iterations = 5\nTotal iterations = 12\n",
-    log(500, 1022) + trust.MARKER,
-    log(500, 1022).replace("Total iterations = 1022", "Total iterations = many"),
-    log(500, 1022).replace("Total iterations = 500", ""),
-    log(500, 900),
-    log(500, 1022, 2, 1),
+    log(500, 522) + trust.MARKER,
+    log(500, 522).replace("Total iterations = 522", "Total iterations = many"),
+    log(500, 522).replace("Total iterations = 500", ""),
+    log(500, 499),
+    log(500, 521),
+    log(500, 522, 2, 1),
 ])
 def test_garbled_log_fails(text):
     with pytest.raises(MeasureError):
@@ -52,7 +52,7 @@ def test_garbled_log_fails(text):
 
 def test_no_judged_point_fails():
     with pytest.raises(MeasureError):
-        trust.judged(log(500, 1000), 0)
+        trust.judged(log(500, 522), 0)
 
 
 # ------------------------------------------------------------------
@@ -72,6 +72,16 @@ def test_rail_excess_is_the_largest(a, b, excess):
     assert trust.rails(NAMES, rows, 3.3) == pytest.approx(excess)
 
 
+def test_configured_start_up_lines(tmp_path):
+    assert trust.configured(ROOT / "signoff" / "idac_sky130.toml") == ["set ngbehavior=spe"]
+    assert trust.configured(ROOT / "signoff" / "idac_sg13g2.toml") == []
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[spice]\ninit = 'set ngbehavior=spe'\n")
+    for path in (garbled, tmp_path / "missing.toml"):
+        with pytest.raises(MeasureError):
+            trust.configured(path)
+
+
 def test_record_without_node_voltages_fails():
     with pytest.raises(MeasureError):
         trust.rails(["v-sweep", "vout#branch"], np.zeros((2, 2)), 3.3)
@@ -81,16 +91,11 @@ def test_record_without_node_voltages_fails():
 # Simulations
 # ------------------------------------------------------------------
 
-def start_up_lines(kit_name):
-    """The [spice] init lines of the kit's IDAC configuration."""
-    config = tomllib.loads((ROOT / "signoff" / f"idac_{kit_name}.toml").read_text())
-    return config.get("spice", {}).get("init", [])
-
-
 def setting(build_root, kit_name, folder):
     header = folder / "header.spice"
     header.write_text(f"* tt\n{corner_lines(kit_name, 'tt')}\n.param vdd=3.3\n")
-    trust.startup(kit_name, folder, start_up_lines(kit_name))
+    trust.startup(kit_name, folder,
+                  trust.configured(ROOT / "signoff" / f"idac_{kit_name}.toml"))
     return Setting(header, build_root / kit_name / "spice" / "idac.spice", folder, 3.3)
 
 
@@ -98,18 +103,55 @@ def setting(build_root, kit_name, folder):
 def test_sweep_converges_from_its_neighbour(build_root, kit_name, tmp_path):
     values = trust.trust_sweep(setting(build_root, kit_name, tmp_path), 4)
     assert values["fallbacks"] == 0
-    assert values["iterations"] <= trust.MAX_ITERATIONS
+    assert values["most_iterations"] <= trust.MAX_ITERATIONS
     assert values["rail_excess_v"] <= trust.RAIL_SLACK
 
 
-# Listed miss: with 0 V nodesets on every floating node, gmin stepping and
-# the transient operating point still leave them tens of mV apart, since
-# their currents lie below abstol (README 9.4).
-@pytest.mark.xfail(reason="floating nodes differ by more than 1 mV between the two ways",
-                   strict=False)
-@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+# Listed miss on SG13G2: the transient operating point drives the M nodes
+# of off units above the supply (5.45 V after 5 ms at code 0, against
+# 0.033 V by gmin stepping), and 50 ms did not end within 1,800 s, so the
+# case is listed and not run (README 9.4).
+SG13G2_MISS = pytest.mark.xfail(reason="the transient operating point does not settle the "
+                                        "floating nodes on SG13G2", run=False)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", pytest.param("sg13g2", marks=SG13G2_MISS)])
 @pytest.mark.parametrize("code", [0, 4])
 def test_floating_nodes_agree_between_two_ways(build_root, kit_name, code, tmp_path):
     values = trust.operating_points(setting(build_root, kit_name, tmp_path), code)
     assert values["node_difference_v"] <= 1e-3
     assert values["current_difference_lsb"] <= 1e-3
+
+
+# ------------------------------------------------------------------
+# Extracted array
+# ------------------------------------------------------------------
+
+TOP = """.subckt idac_array X VSS
+m1 X g VSS VSS n w=1 l=1
+.ends idac_array
+.subckt idac X VSS
+xarray X VSS idac_array
+.ends idac
+"""
+
+
+def test_extracted_array_takes_the_place_of_the_schematic(tmp_path):
+    netlist, array = tmp_path / "idac.spice", tmp_path / "array.spice"
+    netlist.write_text(TOP)
+    array.write_text(".subckt idac_array X VSS\nr1 X X__1 10\n.ends idac_array\n")
+    text = trust.with_array(netlist, array)
+    assert "r1 X X__1 10" in text and "m1 X" not in text
+    assert text.count(".subckt idac_array") == 1
+
+
+def test_array_missing_on_either_side_fails(tmp_path):
+    netlist, array = tmp_path / "idac.spice", tmp_path / "array.spice"
+    netlist.write_text(TOP)
+    array.write_text(".subckt other X VSS\n.ends other\n")
+    with pytest.raises(MeasureError):
+        trust.with_array(netlist, array)
+    netlist.write_text(".subckt idac X VSS\n.ends idac\n")
+    array.write_text(".subckt idac_array X VSS\n.ends idac_array\n")
+    with pytest.raises(MeasureError):
+        trust.with_array(netlist, array)

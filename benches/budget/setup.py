@@ -27,6 +27,7 @@ from risprim.cells import primitive_cells  # noqa: E402
 from risprim.kit import KITS, load, pdk_root  # noqa: E402
 from risprim.measure import run as bench  # noqa: E402
 from risprim.measure import spice as reader  # noqa: E402
+from risprim.measure import trust  # noqa: E402
 from risprim.measure.figures import MeasureError  # noqa: E402
 from risprim.netlist import module, spice  # noqa: E402
 from risprim.sizing.ngspice import corner_lines  # noqa: E402
@@ -38,7 +39,6 @@ VDD       = 3.3
 DIGITS    = 7           # significant digits on which the two supply currents must agree
 DIFFUSION = ("ad", "As", "pd", "ps", "nrd", "nrs")
 SAME      = 1e-14       # relative, a worked-out value against its kit expression in floats
-SIGNOFF   = ROOT / "build" / "signoff"
 
 # ngspice's own account of its time, from rusage all
 PHASES = {
@@ -166,15 +166,16 @@ def agree(first, second, digits=DIGITS):
 # ------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------
-# Every run reads the start-up file that signoff wrote for the kit's
-# IDAC supply bench, so that both forms run as signoff runs them.
+# Every run reads the start-up lines that signoff writes for the kit,
+# with the configuration's [spice] init, so that both forms run as
+# signoff runs them.
 
-def start_up(kit_name):
-    path = SIGNOFF / f"idac_{kit_name}.sim.supply" / "spice" / ".spiceinit"
-    if not path.is_file():
-        raise StudyError(f"no start-up file at {path}: run `signoff sim "
-                         f"signoff/idac_{kit_name}.toml supply --corner tt` once")
-    return path.read_text()
+def start_up(kit_name, folder):
+    try:
+        lines = trust.configured(ROOT / "signoff" / f"idac_{kit_name}.toml")
+    except MeasureError as error:
+        raise StudyError(str(error)) from None
+    trust.startup(kit_name, folder, lines)
 
 
 def environment():
@@ -236,7 +237,7 @@ def phases(output):
 
 def setup_run(kit_name, form, flat, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(start_up(kit_name))
+    start_up(kit_name, folder)
     (folder / f"{bench.FLAT}.spice").write_text(
         f"* {bench.FLAT}, {form} form, written by benches/budget/setup.py\n" + flat.text(bench.FLAT))
     (folder / "deck.sp").write_text(setup_deck(kit_name, form, flat))
@@ -254,7 +255,7 @@ def loop_run(kit_name, form, cells, folder):
     header, netlist = folder / "header.spice", folder / "idac.spice"
     header.write_text(f"{corner_lines(kit_name, 'tt')}\n.param vdd={VDD:g}\n")
     netlist.write_text(cells[form])
-    (folder / ".spiceinit").write_text(start_up(kit_name))
+    start_up(kit_name, folder)
     setting = bench.Setting(header.resolve(), netlist.resolve(), folder.resolve(), VDD)
     guard = quotes_let_through() if form == "quoted" else contextlib.nullcontext()
     try:

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -13,9 +14,11 @@ import numpy as np
 from risprim.kit import pdk_root
 from risprim.measure.figures import MeasureError
 from risprim.measure.floating import floating_nodes
-from risprim.measure.run import (OPTIONS, OUTPUT_VOLTAGE, blended, code_sweep_deck, deck,
-                                 drive, prepare, table)
-from risprim.sizing.ngspice import simulator
+from risprim.measure.run import (OPTIONS, OUTPUT_VOLTAGE, Setting, alter, blended,
+                                 code_currents, code_sweep_deck, deck, drive, prepare, printed,
+                                 table)
+from risprim.measure.spice import find_mc
+from risprim.sizing.ngspice import inner, simulator
 
 # ------------------------------------------------------------------
 # Sweep
@@ -23,9 +26,9 @@ from risprim.sizing.ngspice import simulator
 # ngspice starts the Newton iterations of a DC sweep point from the
 # device history held in the state vector that it reuses for that
 # point. The first point is solved from scratch, and the next two
-# reuse vectors that no point has written yet (maxorder + 1 of them),
-# so they start from zeros and fall back on the sky130 IDAC. Three
-# lead-in points fill the history before the points that are judged.
+# reuse vectors that no point has written yet (one per integration
+# order), so they fall back on the sky130 IDAC. Three lead-in points
+# fill the history before the points that are judged.
 
 LEAD_IN = 3
 STEP = 10e-6            # V of IOUT between points
@@ -37,8 +40,8 @@ ROW_CHANGE = 240        # first code of the row reached by the step
 TRUST_OPTIONS = f"{OPTIONS} itl2={MAX_ITERATIONS} noopiter"
 MARKER = "risprim_judged_sweep"
 
-# noopiter sends every fallback straight to gmin stepping, so each one
-# leaves one of these notes in the log
+# noopiter sends every fallback to an operating point straight to gmin
+# stepping, so each one leaves one of these notes in the log
 FALLBACKS = ("starting dynamic gmin stepping", "starting true gmin stepping",
              "starting source stepping", "transient op started")
 ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$", re.MULTILINE)
@@ -54,6 +57,7 @@ def control():
     start, lead_end, stop = sweep_points()
     return [f"dc vout {start:.7f} {lead_end:.7f} {STEP:g}",
             "rusage totiter",
+            "reset",
             f"echo {MARKER}",
             f"dc vout {start:.7f} {stop:.7f} {STEP:g}",
             "rusage totiter",
@@ -65,10 +69,15 @@ def control():
 # ------------------------------------------------------------------
 
 def judged(log, points):
-    """Fallbacks and Newton iterations a point of the judged points of a sweep log.
+    """Fallbacks, mean Newton iterations and the most any one point can have taken.
 
-    The full sweep repeats the lead-in sweep exactly, so its own share
-    is the difference of the two.
+    A reset between the two sweeps gives both the same fresh state, so
+    the full sweep repeats the lead-in exactly and its own share is the
+    difference of the two. ngspice splits a sweep step that does not
+    converge within its limit into smaller ones without a note in the
+    log, so the iteration count is the only sign of that. Every point
+    takes at least two iterations, so no single point can have taken
+    more than the share less two for each of the others.
     """
     if log.count(MARKER) != 1:
         raise MeasureError(f"the log holds the marker {log.count(MARKER)} times, not once")
@@ -80,13 +89,13 @@ def judged(log, points):
     lower_lead, lower_full = lead.lower(), full.lower()
     lead_falls = sum(lower_lead.count(note) for note in FALLBACKS)
     full_falls = sum(lower_full.count(note) for note in FALLBACKS)
-    iterations = totals[1] - 2 * totals[0]
-    if full_falls < lead_falls or iterations < 0:
-        raise MeasureError("the full sweep did less than its own lead-in, so the log is "
-                           "not of one deck")
+    iterations = totals[1] - totals[0]
     if points < 1:
         raise MeasureError("no judged point")
-    return full_falls - lead_falls, iterations / points
+    if full_falls < lead_falls or iterations < 2 * points:
+        raise MeasureError("the full sweep did less than its lead-in and two iterations a "
+                           "point, so the log is not of one deck")
+    return full_falls - lead_falls, iterations / points, iterations - 2 * (points - 1)
 
 
 def rails(names, rows, vdd):
@@ -104,6 +113,18 @@ def rails(names, rows, vdd):
 # ------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------
+
+def configured(path):
+    """The [spice] init lines of a sign-off configuration."""
+    try:
+        config = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    lines = config.get("spice", {}).get("init", [])
+    if not isinstance(lines, list) or not all(isinstance(line, str) for line in lines):
+        raise MeasureError(f"[spice] init of {path} is no list of lines")
+    return lines
+
 
 def startup(kit_name, folder, lines):
     """Write the start-up file into folder, as signoff writes its own."""
@@ -143,10 +164,10 @@ def trust_sweep(setting, code):
     flat, kit_name = prepare(setting)
     simulator(kit_name)
     text = deck(setting, flat, f"trust sweep of IOUT at code {code}",
-                drive(flat, code, setting.vdd), control(), options=f".options {TRUST_OPTIONS}")
+                drive(flat, code, setting.vdd), control(), options=TRUST_OPTIONS)
     (setting.folder / "trust.txt").unlink(missing_ok=True)
     log = run_logged(text, setting.folder)
-    falls, iterations = judged(log, STEPS + 1)
+    falls, iterations, most = judged(log, STEPS + 1)
 
     path = setting.folder / "trust.txt"
     if not path.is_file():
@@ -163,6 +184,7 @@ def trust_sweep(setting, code):
     return {
         "fallbacks":          float(falls),
         "iterations":         iterations,
+        "most_iterations":    float(most),
         "rail_excess_v":      rails(names, judged_rows, setting.vdd),
         "current_ua":         float(np.mean(current) * 1e6),
         "current_spread_lsb": float(np.ptp(current) / 0.5e-6),
@@ -170,31 +192,34 @@ def trust_sweep(setting, code):
 
 
 def trust_step(setting, code=ROW_CHANGE):
-    """Fallbacks and iterations a point of the nested blend sweep across code - 1 to code.
+    """Fallbacks and iterations a point of the blend sweep across code - 1 to code.
 
-    The lead-in covers the two codes before the step, four points, so
-    the judged points are both blends of code - 1 and of code.
+    One source counts the points, two a code. The lead-in covers the two
+    codes before the step, four points, so the judged points are both
+    blends of code - 1 and of code.
     """
     first = code - 3
     if first < 0 or code > 255:
         raise MeasureError(f"code {code} leaves no lead-in within 0 to 255")
     control = [f"dc vpoint {2 * first} {2 * first + 3} 1",
                "rusage totiter",
+               "reset",
                f"echo {MARKER}",
                f"dc vpoint {2 * first} {2 * code + 1} 1",
                "rusage totiter",
                "let isink = -i(vout)",
                "wrdata codes.txt v(code) v(blend) isink"]
     text, kit_name = code_sweep_deck(setting, first, control,
-                                     options=f".options {TRUST_OPTIONS}", single=True)
+                                     options=TRUST_OPTIONS, single=True)
     (setting.folder / "codes.txt").unlink(missing_ok=True)
     log = run_logged(text, setting.folder)
-    falls, iterations = judged(log, 4)
+    falls, iterations, most = judged(log, 4)
     _, codes, blends, currents = table(setting.folder / "codes.txt", 4)
     codes, currents, moved = blended(codes, blends, currents, first, code)
     return {
-        "fallbacks":  float(falls),
-        "iterations": iterations,
+        "fallbacks":       float(falls),
+        "iterations":      iterations,
+        "most_iterations": float(most),
         "step_ua":    float(currents[-1] - currents[-2]) * 1e6,
         "moved_ua":   moved * 1e6,
     }
@@ -204,9 +229,13 @@ def trust_step(setting, code=ROW_CHANGE):
 # Floating nodes under two ways to an operating point
 # ------------------------------------------------------------------
 # Both ways start from the same initial value of every floating node,
-# 0 V, given as a nodeset, which adds no conductance.
+# 0 V, given as a nodeset, which adds no conductance. The transient
+# runs for 50 ms, because a node held by nothing but leakage and gmin
+# settles with a time constant of up to a millisecond: after 10 us X
+# still lay 32 mV from its DC value at code 0 on sky130.
 
-OPTRAN = "optran 1 0 0 10n 10u 0"
+OPTRAN = "optran 1 0 0 100u 50m 0"
+DRAIN_CURRENT = {"sky130": "id", "sg13g2": "ids"}
 
 
 def operating_points(setting, code):
@@ -221,7 +250,16 @@ def operating_points(setting, code):
         raise MeasureError(f"no node floats at code {code}")
     body = drive(flat, code, setting.vdd)
     body += [f".nodeset v(xdut.{node})=0" for node in nodes]
-    control = ["op", "wrdata gmin.txt all", "reset", OPTRAN, "op", "wrdata optran.txt all"]
+
+    # The branch current of vout after a transient operating point still
+    # carries the charge currents of its last step (12 nA at code 4 on
+    # sky130), so the output current is read as MC's own drain current.
+    quantity = DRAIN_CURRENT[kit_name]
+    fingers = [inner(kit_name, "nmos", f"dut.{device.name}", quantity)
+               for device in find_mc(flat)]
+    sink = ["let sink = " + " + ".join(fingers)]
+    control = ["op", *sink, "print sink", "wrdata gmin.txt all", "reset", OPTRAN, "op", *sink,
+               "print sink", "wrdata optran.txt all"]
     for name in ("gmin.txt", "optran.txt"):
         (setting.folder / name).unlink(missing_ok=True)
     text = deck(setting, flat, f"floating nodes at code {code}, two ways", body, control,
@@ -229,6 +267,9 @@ def operating_points(setting, code):
     log = run_logged(text, setting.folder)
     if "transient op started" not in log.lower():
         raise MeasureError("the second operating point was not a transient operating point")
+    sinks = [float(value) for value in re.findall(r"^sink\s*=\s*(\S+)\s*$", log, re.MULTILINE)]
+    if len(sinks) != 2:
+        raise MeasureError(f"the log holds {len(sinks)} drain currents of MC, not two")
 
     points = []
     for name in ("gmin.txt", "optran.txt"):
@@ -238,20 +279,75 @@ def operating_points(setting, code):
         names = [word.lower() for word in path.read_text().splitlines()[0].split()]
         points.append(dict(zip(names, table(path, len(names))[:, 0])))
     wanted = [f"xdut.{node.lower()}" for node in nodes]
-    missing = [name for name in wanted + ["vout#branch"] if name not in points[0]
-               or name not in points[1]]
+    missing = [name for name in wanted if name not in points[0] or name not in points[1]]
     if missing:
         raise MeasureError(f"the records lack {', '.join(missing[:4])}")
     volts = max(abs(points[0][name] - points[1][name]) for name in wanted)
-    lsb = abs(points[0]["vout#branch"] - points[1]["vout#branch"]) / 0.5e-6
+    lsb = abs(sinks[0] - sinks[1]) / 0.5e-6
     return {"node_difference_v": float(volts), "current_difference_lsb": float(lsb),
             "floating_nodes": float(len(nodes))}
+
+
+# ------------------------------------------------------------------
+# Cold against neighbour
+# ------------------------------------------------------------------
+
+COLD_CODES = (0, *range(16, 256, 16), 255)
+COLD_LIMIT_LSB = 0.01
+
+
+def cold_currents(setting, codes=COLD_CODES):
+    """Output current of each code by an operating point from scratch, in A."""
+    flat, kit_name = prepare(setting)
+    control = []
+    for code in codes:
+        control += alter(code, setting.vdd)
+        control += ["op", f"let cold{code} = -i(vout)", f"print cold{code}"]
+    text = deck(setting, flat, "operating points from scratch at the first code of each row",
+                drive(flat, codes[0], setting.vdd), control)
+    log = run_logged(text, setting.folder)
+    values = printed(log, [f"cold{code}" for code in codes])
+    return {code: values[f"cold{code}"] for code in codes}
+
+
+def cold_against_neighbour(setting):
+    """Largest difference in LSB between the codes bench and cold operating points."""
+    codes, currents, _ = code_currents(Setting(setting.header, setting.netlist,
+                                               setting.folder / "codes", setting.vdd))
+    cold = cold_currents(Setting(setting.header, setting.netlist, setting.folder / "cold",
+                                 setting.vdd))
+    lsb = (currents[-1] - currents[0]) / (currents.size - 1)
+    by_code = dict(zip((int(round(code)) for code in codes), currents))
+    missing = [code for code in cold if code not in by_code]
+    if missing:
+        raise MeasureError(f"the codes bench gave no current at codes {missing}")
+    differences = {code: abs(by_code[code] - value) / lsb for code, value in cold.items()}
+    worst = max(differences, key=differences.get)
+    return {"cold_difference_lsb": differences[worst], "cold_worst_code": float(worst)}
+
+
+def with_array(netlist, array):
+    """Netlist text whose idac_array subcircuit is taken from another netlist."""
+    kept, skipping = [], False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1:2] == ["idac_array"]:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        elif words and words[0].lower() == ".ends":
+            skipping = False
+    extracted = Path(array).read_text()
+    if len(kept) == len(Path(netlist).read_text().splitlines()):
+        raise MeasureError(f"{netlist} defines no idac_array")
+    if not re.search(r"^\.subckt\s+idac_array\s", extracted, re.MULTILINE | re.IGNORECASE):
+        raise MeasureError(f"{array} defines no idac_array")
+    return "\n".join(kept) + "\n" + extracted
 
 
 def main(argv=None):
     import argparse
 
-    from risprim.measure.run import Setting
     from risprim.sizing.ngspice import corner_lines
 
     parser = argparse.ArgumentParser(description="Trust sweeps of IOUT at fixed codes.")
@@ -264,15 +360,28 @@ def main(argv=None):
     parser.add_argument("--step", action="store_true", help="the row-change step alone")
     parser.add_argument("--floating", action="store_true",
                         help="floating nodes by gmin stepping against the transient op")
-    parser.add_argument("--init", action="append", default=[],
-                        help="start-up line added after the kit's own")
+    parser.add_argument("--cold", action="store_true",
+                        help="codes bench against operating points from scratch")
+    parser.add_argument("--array", help="netlist of an extracted idac_array to use instead")
+    parser.add_argument("--config", help="sign-off configuration whose [spice] init is added")
     args = parser.parse_args(argv)
 
     folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = Path(args.netlist)
+    if args.array:
+        try:
+            text = with_array(netlist, args.array)
+        except (OSError, MeasureError) as error:
+            print(error, file=sys.stderr)
+            return 1
+        netlist = folder / "idac_rc_array.spice"
+        netlist.write_text(text)
     status = 0
-    kind = "step" if args.step else "floating" if args.floating else "sweep"
-    codes = [ROW_CHANGE] if args.step else args.code or ((0, 4) if args.floating
-                                                         else TRUST_CODES)
+    kind = ("step" if args.step else "floating" if args.floating
+            else "cold" if args.cold else "sweep")
+    codes = {"step": [ROW_CHANGE], "cold": ["s"],
+             "floating": args.code or (0, 4)}.get(kind, args.code or TRUST_CODES)
     jobs = [(kind, code) for code in codes]
     for kind, code in jobs:
         run_folder = folder / f"{kind}{code}"
@@ -280,20 +389,24 @@ def main(argv=None):
         header = run_folder / "header.spice"
         header.write_text(f"* {args.corner}\n{corner_lines(args.kit, args.corner)}\n"
                           f".param vdd={args.vdd:g}\n")
-        startup(args.kit, run_folder, args.init)
+        startup(args.kit, run_folder, configured(args.config) if args.config else [])
+        os.environ["SPICE_USERINIT_DIR"] = str(run_folder.resolve())
         try:
-            setting = Setting(header.resolve(), Path(args.netlist).resolve(), run_folder,
-                              args.vdd)
-            measure = {"step": trust_step, "sweep": trust_sweep,
-                       "floating": operating_points}[kind]
-            values = measure(setting, code)
+            setting = Setting(header.resolve(), netlist.resolve(), run_folder, args.vdd)
+            if kind == "cold":
+                values = cold_against_neighbour(setting)
+            else:
+                measure = {"step": trust_step, "sweep": trust_sweep,
+                           "floating": operating_points}[kind]
+                values = measure(setting, code)
         except MeasureError as error:
             print(f"code {code}: {error}", file=sys.stderr)
             status = 1
             continue
         print(f"{kind} {code}: " + ", ".join(f"{name} = {value:.6g}"
                                            for name, value in values.items()))
-        if values.get("fallbacks", 0) > 0 or values.get("rail_excess_v", 0) > RAIL_SLACK:
+        if (values.get("fallbacks", 0) > 0 or values.get("rail_excess_v", 0) > RAIL_SLACK
+                or values.get("most_iterations", 0) > MAX_ITERATIONS):
             status = 1
     return status
 
