@@ -271,8 +271,10 @@ table below.
        trusted sweep has three lead-in points.
      - ``tests/test_trust.py`` (code 4 on both kits) and ``make trust``: sweeps of
        IOUT at codes 0, 4, 135 and 255 without a fallback at about 2 Newton iterations
-       a point on both kits (README, section 9.4). The step from code 239 to 240 and
-       the RC-array sweeps are open in ``risprim:study:dc_trust``.
+       a point on both kits, on the schematic and with the RC-extracted array (README,
+       section 9.4). The step from code 239 to 240 takes more than 20 iterations at
+       its blend-0 points and stays open (noted on the inl and dnl rows of
+       ``signoff/pending``).
    * - R19
      - The M nodes of off units sat at different voltages under gmin stepping and
        under a transient operating point, and the output current with them.
@@ -280,8 +282,9 @@ table below.
      - ``risprim.measure.floating`` finds the floating nodes of every decoder state,
        which get a 0 V nodeset and no conductance. The transient operating point runs
        for 50 ms, since these nodes settle with time constants of up to 1 ms.
-     - ``tests/test_floating.py``; ``tests/test_trust.py`` at codes 0 and 4 on both
-       kits, within 1 mV and 0.001 LSB (README, section 9.4).
+     - ``tests/test_floating.py``; ``tests/test_trust.py`` at codes 0 and 4: within
+       2.2 uV and 7.7e-6 LSB on sky130. On SG13G2 the transient operating point leaves
+       the M nodes above the supply, a listed miss of ``tests/test_trust.py``.
    * - R21
      - A point that converges from its neighbour may still carry a wrong state from
        the first solution.
@@ -291,8 +294,7 @@ table below.
        compared with the codes bench.
      - rail check of ``risprim.measure.trust``; ``make trust`` with ``--cold``:
        2.6e-7 LSB on SG13G2 and 0.0017 LSB on sky130 at worst, against 0.01 LSB
-       (README, section 9.4). The codes bench itself does not check the rails yet
-       (``risprim:study:dc_trust``).
+       (README, section 9.4). The codes bench itself does not check the rails yet.
    * - R22
      - Floating nodes are not only those of units with every switch off: the M nodes
        of full rows' units, X at code 0, and the inner nodes of the decoder's series
@@ -306,7 +308,9 @@ table below.
      - A conductance that a bench adds to a floating node moves DNL and zero_code.
      - high
      - No bench adds one, and gmin stays at its default.
-     - the codes bench with gmin divided by ten (README, section 9.4).
+     - the codes bench with gmin divided by ten at ss_hot_low (README, section 9.4):
+       unchanged on SG13G2; on sky130 inl and dnl moved by 0.0004 LSB and zero_na fell
+       by 0.56 nA, the gmin of the junctions on X at code 0, which stays open.
 
 
 2 Notes

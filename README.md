@@ -337,17 +337,17 @@ These nodes are held by leakage and gmin alone, with time constants of up to a m
 
 | study | sky130 schematic | sky130 RC array | sg13g2 schematic | sg13g2 RC array |
 |---|---|---|---|---|
-| sweep at code 0: fallbacks, iterations a point | 0, 4.5 (at most 10) | 0, 2.2 | 0, 2.0 | 0, 3.7 |
-| sweep at code 4 | 0, 2.0 | 0, 2.0 | 0, 2.0 | SG_RC4 |
-| sweep at code 135 | 0, 2.0 | 0, 2.0 | 0, 2.0 | 0, 2.0 |
-| sweep at code 255 | 0, 2.0 | 0, 2.0 | 0, 2.0 | 0, 2.0 |
+| sweep at code 0: fallbacks, iterations a point (most for one point) | 0, 4.5 (10) | 0, 2.2 (4) | 0, 2.0 (2) | 0, 3.7 (21) |
+| sweep at code 4 | 0, 2.0 (2) | 0, 2.0 (2) | 0, 2.0 (2) | 0, 2.0 (2) |
+| sweep at code 135 | 0, 2.0 (2) | 0, 2.0 (2) | 0, 2.0 (2) | 0, 2.0 (2) |
+| sweep at code 255 | 0, 2.0 (2) | 0, 2.0 (2) | 0, 2.0 (2) | 0, 2.0 (2) |
 | largest excess of a node over the supplies | 1.5 uV | 1.4 uV | 0 | 0 |
-| step from code 239 to 240: fallbacks, iterations a point | 0, 26.8 | SKY_RC_STEP | 0, 22.0 | SG_RC_STEP |
+| step from code 239 to 240: fallbacks, iterations a point | 0, 26.8 | 0, 28.5 | 0, 22.0 | did not end in 1,800 s |
 | codes bench against operating points from scratch, codes 0, 255 and 16 k | 0.0017 LSB (code 240) | not run | 2.6e-7 LSB (code 240) | not run |
 | floating nodes, gmin stepping against transient operating point, code 0 | 1.6 uV, 4.9e-9 LSB | not run | missed | not run |
 | the same, code 4 | 2.2 uV, 7.7e-6 LSB | not run | missed | not run |
 
-Every sweep of IOUT converged from its neighbour. Measured one point at a time (one sweep more for each point, with a reset between), the judged points at code 0 on sky130 took between 2 and 10 iterations. The step from code 239 to 240 gave no fallback note either, but its blend-0 points took 36 and 48 Newton iterations on SG13G2 (one point at a time), against the 20 a point asked, because ngspice splits a sweep step that does not converge within its limit into smaller steps and says nothing in the log. The decoder's gates switch at those points. The step is therefore open in `risprim:study:dc_trust`, with the RC array's step and the codes bench's own rail check.
+Every sweep of IOUT converged from its neighbour without a fallback note. The most that one point can have taken follows from the sum, since every point takes at least two iterations, and `make trust` fails where it exceeds 20. On sky130 at code 0 the sum allows 29, so that sweep was measured one point at a time as well (one sweep more for each point, with a reset between), and its judged points took between 2 and 10 iterations. On the SG13G2 RC array at code 0 the sum allows 21 and was not split further. The step from code 239 to 240 gave no fallback note either, but its blend-0 points took 36 and 48 Newton iterations on SG13G2 (one point at a time), against the 20 a point asked, because ngspice splits a sweep step that does not converge within its limit into smaller steps and says nothing in the log. The decoder's gates switch at those points. With the RC array the step took 28.5 iterations a point on sky130, and on SG13G2 it did not end within 1,800 s, in line with the singular matrix that the codes bench met there before (section 6). The step therefore stays open, noted on the inl and dnl rows of `signoff/pending`, and the codes bench does not yet check the rails at its own points.
 
 On SG13G2 the transient operating point does not settle the floating nodes. After 5 ms at code 0 it left the M nodes of off units at 5.45 V, above the supply, and X at 1.52 V, against 0.033 V and 0.94 V by gmin stepping, and a run of 50 ms did not end within 1,800 s. The case stays in `tests/test_trust.py` as a listed miss that is not run.
 
@@ -359,7 +359,7 @@ The codes bench was run with gmin divided by ten (1e-13, through `[spice] option
 | dnl_lsb | 0.0095641 | 0.0099390 | 0.0024669 | 0.0024669 |
 | zero_na | 7.3004 | 6.7448 | 0.40718 | 0.40718 |
 
-On SG13G2 nothing moved. On sky130 inl and dnl moved by 0.0004 LSB, as much as halving the staircase's tolerances moved them (section 9.3), but zero_na fell by 0.56 nA, 8 %. At code 0 X is held by nothing but leakage, and ngspice's gmin across the junctions of about 510 off switches on X draws about 0.5 nA at 0.92 V, which MC must carry. The sky130 zero_code figure thus holds about 0.5 nA of simulator conductance at the default gmin. It is a stretch row and is missed either way. This is listed in `risprim:study:dc_trust`.
+On SG13G2 nothing moved. On sky130 inl and dnl moved by 0.0004 LSB, as much as halving the staircase's tolerances moved them (section 9.3), but zero_na fell by 0.56 nA, 8 %. At code 0 X is held by nothing but leakage, and ngspice's gmin across the junctions of about 510 off switches on X draws about 0.5 nA at 0.92 V, which MC must carry. The sky130 zero_code figure thus holds about 0.5 nA of simulator conductance at the default gmin. It is a stretch row and is missed either way. This stays open.
 
 The bare-number netlists changed some sky130 figures. `signoff run signoff/idac_sky130.toml` on a clone of d14b553 (quoted) and on this tree (bare) gave the same figures at tt but for rout, and moved them at ss_hot_low and ff_cold_high and in the Monte Carlo samples. Both forms give every device the same sizes, areas and perimeters, but the pruning of binned models that ngspice does in HSPICE and Spectre compatibility reads the sizes of bare instances only, and it takes the lower of two bins for a device whose length lies exactly on a bin edge, where ngspice's own selection takes the upper one. MN0 (L = 8 um, on the edge between the 4 to 8 um and 8 to 20.2 um bins of the 5 V NMOS) thus runs on nhv_model.22 in the bare netlist and on nhv_model.23 in the quoted one or without a compatibility mode, and its VTH at ss_hot_low differs by 11 uV. Both bins are valid for the device. SG13G2 has no such pruning, and its figures did not change at all. The sky130 figures that moved are given below (worst corner, quoted against bare).
 
