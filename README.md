@@ -22,7 +22,7 @@ The configurations are listed below, with the verdicts of `make signoff` on the 
 | configuration | cells | verdict |
 |---|---|---|
 | primitives_sky130, primitives_sg13g2 | the 15 test cells of section 4 | PASS |
-| idac_sky130, idac_sg13g2 | idac_array; idac (schematic, no layout yet) | OPEN: every row of section 9 is held to the schematic and waits for the layout; inl and dnl are not measured |
+| idac_sky130, idac_sg13g2 | idac_array; idac (schematic, no layout yet) | OPEN: every row of section 9 is held to the schematic and waits for the layout |
 | comparator_sky130, comparator_sg13g2 | comparator (no layout yet) | OPEN |
 
 ## 3 Kits and netlists
@@ -101,24 +101,22 @@ Both faulty arrays switch sequentially by rows, so they give the same figure alo
 
 ## 6 CI time
 
-CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit 06c43ad with an empty HOME (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`) on all 8 cores of the development machine, while one other simulation shared it, passed and gave the times below.
+CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit f265a9a with an empty HOME (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`) on the 8 cores of the development machine, while one pytest run shared it, passed and gave the times below, beside those of the run on 06c43ad with quoted netlists.
 
-| step or configuration | CPU | wall, 8 cores |
-|---|---|---|
-| venv (pip install) | 0.49 min | 30 s |
-| layouts | 0.05 min | 3 s |
-| pytest (355 tests) | 7.25 min | 437 s |
-| signoff primitives_sky130 | 1.08 min | 28 s |
-| signoff primitives_sg13g2 | 1.21 min | 28 s |
-| signoff idac_sky130 | 69.4 min | 853 s |
-| signoff idac_sg13g2 | 32.3 min | 533 s |
-| signoff comparator_sky130 and comparator_sg13g2 | 0.03 min | 2 s |
-| signoff, all six, kits side by side | 104.0 min | 882 s |
-| total | 111.8 min | 22.6 min |
+| step or configuration | CPU, f265a9a | wall, f265a9a | CPU, 06c43ad |
+|---|---|---|---|
+| venv (pip install) | 0.64 min | 40 s | 0.49 min |
+| layouts | 0.06 min | 4 s | 0.05 min |
+| pytest | 12.57 min (517 tests, 2 listed misses) | 758 s | 7.25 min (355 tests) |
+| signoff primitives_sky130 | 1.24 min | 34 s | 1.08 min |
+| signoff primitives_sg13g2 | 1.40 min | 31 s | 1.21 min |
+| signoff idac_sky130 | 31.1 min | 590 s | 69.4 min |
+| signoff idac_sg13g2 | 41.4 min | 535 s | 32.3 min |
+| signoff comparator_sky130 and comparator_sg13g2 | 0.03 min | 2 s | 0.03 min |
+| signoff, all six, kits side by side | 75.2 min | 624 s | 104.0 min |
+| total | 88.6 min | 23.8 min | 111.8 min |
 
-An earlier run on commit 70b4464, the first with the codes bench in both IDAC configurations, passed with the same figures but for the SG13G2 codes at ss_hot_low (section 9.2) and took 140.9 CPU minutes (pytest 9.3, idac_sky130 87.0, idac_sg13g2 41.7) in 28.4 minutes of wall time, while more simulations shared the machine; the CPU time of the same work thus moved by a quarter with the load beside it. A run on commit 9deb2b9 (comments and the place of one constant changed), with nothing else on the machine, passed with the same figures as 06c43ad and took 118.3 CPU minutes (pytest 8.0, idac_sky130 73.2, idac_sg13g2 34.3) in 23.1 minutes of wall time.
-
-The IDAC configurations take nine tenths of it. Each sky130 ngspice run of the IDAC spends about 40 s setting up the model subcircuits of its 1,400 devices before it simulates, a time that grows with the square of the device count (250, 500 and 1,000 sky130 5 V NMOS took 1.9, 4.2 and 15.4 s; measured with ngspice and the typical model header, not kept in the repository), so the 40 mismatch samples of the units bench cost about 33 CPU minutes on sky130 alone. The codes bench adds about 18 CPU minutes on sky130 (its transient staircase, 6 minutes a corner) and 11 on SG13G2 (its DC sweep, 3.4 minutes a corner; `signoff sim ... codes --schematic` on the same tree, with nothing else on the machine for SG13G2). Three earlier runs, without the codes bench, took 87.9 (commit 2e4ff70), 95.8 (9cb9a9d) and 105.4 (4de02b0) CPU minutes, in 19 to 22 minutes of wall time. The IDAC on its schematic, with every bench of its table, now brings the run to 112 to 141 CPU minutes, a quarter to a half over the limit of 90; on two cores that is 56 to 70 minutes, against the 60-minute limit. None was run on two cores, and risprim:budget:ci_time stays open with these figures.
+The bare-number netlists and Spectre compatibility (section 9.4) took idac_sky130 from 69.4 to 31.1 CPU minutes. idac_sg13g2 rose from 32.3 to 41.4: its set-up gained nothing from bare numbers (section 7), and its supply deck took 40.8 s with the sign-off start-up file and 44.7 s with the kit's own, so the rise was not traced to a change of this tree. A run of the same configuration on a clone of d14b553 took 27.2 CPU minutes while other simulations shared the machine, so the CPU time of the same work moves by up to a quarter with the load beside it. pytest grew by 162 tests, of which the trust sweeps and the floating-node operating points of `tests/test_trust.py` take about 2.3 minutes. Its slowest tests are the hand tests of the IDAC in `tests/test_idac_hand.py` (113 s for the zero-code test and 107 s for the rout test, in a pytest run with `--durations` beside the CI run), which run sky130 without a start-up file and so without the model pruning. The run fits the 90 CPU minutes with 1.4 to spare, which is less than the spread of the load. risprim:budget:ci_time stays open until a run on two cores fits in 60 minutes.
 
 The same benches will run on the extracted IDAC. The step, units and supply benches were run once at tt on a netlist of the IDAC whose array is the RC-extracted idac_array (8,502 resistors on sky130 from the idac_sky130 sign-off run, 6,460 on SG13G2 from `build/extracted/idac_array.spice`), each with signoff's own header and one thread, beside the schematic netlist (build of commit 2e4ff70). The CPU seconds per run are given below.
 
@@ -314,11 +312,11 @@ Every DC point of the IDAC's benches must converge from its neighbour and land o
 |---|---|---|
 | quoted instance parameters | the sky130 IDAC spent 38 s expanding its quoted parameters and under 3 s with bare numbers (section 7) | bare numbers in every netlist (section 3) |
 | HSPICE compatibility, which the sign-off start-up file sets for sky130 (`set ngbehavior=hsa`) | in that mode ngspice solves every point of a `.dc` sweep from the junction guess: MN0 of the bias alone, swept over 11 points that change nothing, took 9 Newton iterations a point with it and 2.5 without; the IDAC at code 4 fell back to gmin stepping at all 12 points of an operating point and an 11-point sweep of IOUT with it, and at 4 without | `idac_sky130` adds `set ngbehavior=spe` through `[spice] init`, so decks and command benches run alike in Spectre compatibility |
-| unwritten state history | the first three points of every sweep fell back, also in a sweep of a source that changes nothing; with Gear integration of order 1, 2, 3, 5 and 6 the cut-down circuit below fell back at 2, 3, 4, 6 and 7 points, the order plus one | every trusted sweep starts with three lead-in points |
+| unwritten state history | in Spectre compatibility the first three points of every sweep fell back on sky130, also in a sweep of a source that changes nothing; with Gear integration of order 1, 2, 3, 5 and 6 the cut-down circuit below fell back at 2, 3, 4, 6 and 7 points, the order plus one | every trusted sweep starts with three lead-in points |
 
 Spectre compatibility keeps the pruning of binned models that makes the sky130 set-up short, and solves each sweep point from the previous one. An operating point and an 11-point sweep at code 255 took 15 s in it, 33 s in HSPICE compatibility and 74 s in neither. `signoff run signoff/idac_sky130.toml` on this tree gave every figure of section 9.2 the same to the printed digits with and without the `[spice] init` line (compliance at tt 0.00015454 against 0.0001546 %), in 31.1 and 39.8 CPU minutes on 8 shared cores. SG13G2's sign-off start-up file sets no compatibility mode and is left as it is; its command benches now read that file, as its decks do, instead of the kit's own `.spiceinit`.
 
-ngspice rotates its device state vectors at every sweep point and starts a point's Newton iterations from the history held in the vector it reuses, and the first of these vectors have never been written by any point. The folded-cascode loop does not recover from that start within the iteration limit. The circuit cut down to the bias, the amplifier, MC, the replica and one unit fell back at the same three points with an iteration limit of 1,000, and never with an ideal amplifier of any gain in place of the folded cascode. SG13G2's PSP devices fall back only at the first point. A nested sweep restarts its inner source from the junction guess at every step of the outer one, so the step below counts its points with one source (two points a code, blend 0 and blend 1) instead of the codes bench's nested sweep.
+ngspice rotates its device state vectors at every sweep point and starts a point's Newton iterations from the history held in the vector it reuses, and the first of these vectors have never been written by any point. The folded-cascode loop does not recover from that start within the iteration limit. The circuit cut down to the bias, the amplifier, MC, the replica and one unit fell back at the same three points with an iteration limit of 1,000, and never with an ideal amplifier of gain 30, 1,000 or 100,000 in place of the folded cascode. SG13G2's PSP devices fall back only at the first point. A nested sweep restarts its inner source from the junction guess at every step of the outer one, so the step below counts its points with one source (two points a code, blend 0 and blend 1) instead of the codes bench's nested sweep.
 
 The floating nodes of each decoder state are found by `risprim.measure.floating`, a switch-level pass over the flat netlist. A node floats when it is joined by resistors and conducting switches to no port and touches no conducting channel, or when its only conductor is one channel with an analog gate whose far side is no supply (X at code 0, reached from IOUT through MC alone). The counts below hold on both kits.
 
@@ -333,7 +331,7 @@ The floating nodes of each decoder state are found by `risprim.measure.floating`
 
 These nodes are held by leakage and gmin alone, with time constants of up to a millisecond, so a transient operating point of 10 us left X 32 mV from its DC value at code 0 on sky130 and the decoder's stack nodes up to 3.26 V from theirs. `risprim.measure.trust.operating_points` therefore gives every floating node a 0 V nodeset (no conductance), finds one operating point by gmin stepping and one by a transient operating point of 50 ms (`optran 1 0 0 100u 50m 0`), and compares them. The output current is read as MC's own drain current, since after a transient operating point the branch current of the output source still carries the charge currents of the last step (12 nA at code 4 on sky130).
 
-`make trust` runs the studies below at tt on the built netlists, each kit in its own run folder, with the kit's sign-off start-up lines and the configuration's `[spice] init`. A trusted sweep moves IOUT from 1.65 V in ten steps of 10 uV after its lead-in, under the DC benches' options with an iteration limit of 20 and no plain Newton before gmin stepping, so that every fallback leaves a note in the log. A reset between the lead-in and the full sweep makes the full sweep repeat the lead-in exactly, so the judged points' fallbacks and iterations are the differences of the two. Every node of a judged point must lie within 0.1 V of the supplies. `tests/test_trust.py` runs the sweep at code 4 on both kits and the two operating points at codes 0 and 4. The results are given below (schematic, run on this tree).
+`make trust` runs the studies below at tt on the built netlists, each kit in its own run folder, with the kit's sign-off start-up lines and the configuration's `[spice] init`. A trusted sweep moves IOUT from 1.65 V in ten steps of 10 uV after its lead-in, under the DC benches' options with an iteration limit of 20 and no plain Newton before gmin stepping, so that every fallback leaves a note in the log. A reset between the lead-in and the full sweep makes the full sweep repeat the lead-in exactly, so the judged points' fallbacks and iterations are the differences of the two. Every node of a judged point must lie within 0.1 V of the supplies. `tests/test_trust.py` runs the sweep at code 4 on both kits and the two operating points at codes 0 and 4. The results are given below, from runs of `python -m risprim.measure.trust` on this tree as `make trust` calls it. The RC array is the idac_array that `signoff run` extracted, 8,502 resistors on sky130 and 6,460 on SG13G2.
 
 | study | sky130 schematic | sky130 RC array | sg13g2 schematic | sg13g2 RC array |
 |---|---|---|---|---|
