@@ -9,7 +9,7 @@ from conftest import ROOT
 from risprim.measure import trust
 from risprim.measure.figures import MeasureError
 from risprim.measure.run import Setting
-from risprim.sizing.ngspice import corner_lines
+from risprim.sizing.ngspice import SpiceError, configured, corner_lines, startup
 
 NOTE = "Note: Starting dynamic gmin stepping\n"
 
@@ -73,13 +73,13 @@ def test_rail_excess_is_the_largest(a, b, excess):
 
 
 def test_configured_start_up_lines(tmp_path):
-    assert trust.configured(ROOT / "signoff" / "idac_sky130.toml") == ["set ngbehavior=spe"]
-    assert trust.configured(ROOT / "signoff" / "idac_sg13g2.toml") == []
+    assert configured(ROOT / "signoff" / "idac_sky130.toml") == ["set ngbehavior=spe"]
+    assert configured(ROOT / "signoff" / "idac_sg13g2.toml") == []
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[spice]\ninit = 'set ngbehavior=spe'\n")
     for path in (garbled, tmp_path / "missing.toml"):
-        with pytest.raises(MeasureError):
-            trust.configured(path)
+        with pytest.raises(SpiceError):
+            configured(path)
 
 
 def test_record_without_node_voltages_fails():
@@ -94,8 +94,8 @@ def test_record_without_node_voltages_fails():
 def setting(build_root, kit_name, folder):
     header = folder / "header.spice"
     header.write_text(f"* tt\n{corner_lines(kit_name, 'tt')}\n.param vdd=3.3\n")
-    trust.startup(kit_name, folder,
-                  trust.configured(ROOT / "signoff" / f"idac_{kit_name}.toml"))
+    startup(kit_name, folder,
+                  configured(ROOT / "signoff" / f"idac_{kit_name}.toml"))
     return Setting(header, build_root / kit_name / "spice" / "idac.spice", folder, 3.3)
 
 

@@ -27,10 +27,9 @@ from risprim.cells import primitive_cells  # noqa: E402
 from risprim.kit import KITS, load, pdk_root  # noqa: E402
 from risprim.measure import run as bench  # noqa: E402
 from risprim.measure import spice as reader  # noqa: E402
-from risprim.measure import trust  # noqa: E402
 from risprim.measure.figures import MeasureError  # noqa: E402
 from risprim.netlist import module, spice  # noqa: E402
-from risprim.sizing.ngspice import corner_lines  # noqa: E402
+from risprim.sizing.ngspice import SpiceError, configured, corner_lines, startup  # noqa: E402
 
 FORMS     = ("quoted", "bare")
 CODE      = 255         # every unit on
@@ -172,10 +171,10 @@ def agree(first, second, digits=DIGITS):
 
 def start_up(kit_name, folder):
     try:
-        lines = trust.configured(ROOT / "signoff" / f"idac_{kit_name}.toml")
-    except MeasureError as error:
+        lines = configured(ROOT / "signoff" / f"idac_{kit_name}.toml")
+    except SpiceError as error:
         raise StudyError(str(error)) from None
-    trust.startup(kit_name, folder, lines)
+    startup(kit_name, folder, lines)
 
 
 def environment():

@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +17,7 @@ from risprim.measure.run import (OPTIONS, OUTPUT_VOLTAGE, Setting, alter, blende
                                  code_currents, code_sweep_deck, deck, drive, prepare, printed,
                                  table)
 from risprim.measure.spice import find_mc
-from risprim.sizing.ngspice import inner, simulator
+from risprim.sizing.ngspice import SpiceError, configured, inner, simulator, startup
 
 # ------------------------------------------------------------------
 # Sweep
@@ -113,30 +112,6 @@ def rails(names, rows, vdd):
 # ------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------
-
-def configured(path):
-    """The [spice] init lines of a sign-off configuration."""
-    try:
-        config = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    lines = config.get("spice", {}).get("init", [])
-    if not isinstance(lines, list) or not all(isinstance(line, str) for line in lines):
-        raise MeasureError(f"[spice] init of {path} is no list of lines")
-    return lines
-
-
-def startup(kit_name, folder, lines):
-    """Write the start-up file into folder, as signoff writes its own."""
-    text = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    if kit_name == "sky130":
-        text.append("set ngbehavior=hsa")
-    else:
-        osdi = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        text += [f"osdi {osdi / name}.osdi"
-                 for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
-    (Path(folder) / ".spiceinit").write_text("\n".join(text + list(lines)) + "\n")
-
 
 def run_logged(text, folder, timeout=1800):
     """Run a deck in folder; standard output and error in their order."""
@@ -380,7 +355,7 @@ def main(argv=None):
     status = 0
     kind = ("step" if args.step else "floating" if args.floating
             else "cold" if args.cold else "sweep")
-    codes = {"step": [ROW_CHANGE], "cold": ["s"],
+    codes = {"step": [ROW_CHANGE], "cold": [""],
              "floating": args.code or (0, 4)}.get(kind, args.code or TRUST_CODES)
     jobs = [(kind, code) for code in codes]
     for kind, code in jobs:
@@ -389,9 +364,9 @@ def main(argv=None):
         header = run_folder / "header.spice"
         header.write_text(f"* {args.corner}\n{corner_lines(args.kit, args.corner)}\n"
                           f".param vdd={args.vdd:g}\n")
-        startup(args.kit, run_folder, configured(args.config) if args.config else [])
         os.environ["SPICE_USERINIT_DIR"] = str(run_folder.resolve())
         try:
+            startup(args.kit, run_folder, configured(args.config) if args.config else [])
             setting = Setting(header.resolve(), netlist.resolve(), run_folder, args.vdd)
             if kind == "cold":
                 values = cold_against_neighbour(setting)
@@ -399,8 +374,8 @@ def main(argv=None):
                 measure = {"step": trust_step, "sweep": trust_sweep,
                            "floating": operating_points}[kind]
                 values = measure(setting, code)
-        except MeasureError as error:
-            print(f"code {code}: {error}", file=sys.stderr)
+        except (MeasureError, SpiceError) as error:
+            print(f"{kind} {code}: {error}", file=sys.stderr)
             status = 1
             continue
         print(f"{kind} {code}: " + ", ".join(f"{name} = {value:.6g}"

@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------
 
 import os
-import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 from risprim.kit import KitError, load, pdk_root
@@ -26,15 +26,14 @@ CORNERS = {
 }
 
 # Per kit: the model library under PDK_ROOT, its section of each process
-# and of the mismatch run, the spiceinit that the run folder needs, the
-# unit suffix of w and l, and how an inner device and its drain
-# saturation voltage are named (BSIM4 on sky130, PSP on sg13g2).
+# and of the mismatch run, the unit suffix of w and l, and how an inner
+# device and its drain saturation voltage are named (BSIM4 on sky130,
+# PSP on sg13g2).
 
 SIMULATORS = {
     "sky130": {
         "library":   "sky130A/libs.tech/combined/sky130.lib.spice",
         "sections":  {"tt": "tt", "ss": "ss", "ff": "ff", "mismatch": "tt_mm"},
-        "spiceinit": None,
         "unit":      "",
         "inner":     "@m.{instance}.m{model}[{quantity}]",
         "vdsat":     "vdsat",
@@ -43,7 +42,6 @@ SIMULATORS = {
         "library":   "ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib",
         "sections":  {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff",
                       "mismatch": "mos_tt_mismatch"},
-        "spiceinit": "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
         "unit":      "u",
         "inner":     "@n.{instance}.n{model}[{quantity}]",
         "vdsat":     "vdss",
@@ -120,6 +118,40 @@ def inner(kit_name, device, instance, quantity):
 
 
 # ------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------
+# A run outside signoff writes the same start-up lines as signoff, with
+# the [spice] init of the kit's IDAC configuration, so that tests,
+# studies and benches all run in one compatibility mode.
+
+CONFIGURATIONS = Path(__file__).resolve().parents[2] / "signoff"
+
+
+def configured(path):
+    """The [spice] init lines of a sign-off configuration."""
+    try:
+        config = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"cannot read {path}: {error}") from None
+    lines = config.get("spice", {}).get("init", [])
+    if not isinstance(lines, list) or not all(isinstance(line, str) for line in lines):
+        raise SpiceError(f"[spice] init of {path} is no list of lines")
+    return lines
+
+
+def startup(kit_name, folder, lines):
+    """Write the start-up file into folder with the lines that signoff writes for the kit."""
+    text = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    if kit_name == "sky130":
+        text.append("set ngbehavior=hsa")
+    else:
+        osdi = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        text += [f"osdi {osdi / name}.osdi"
+                 for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    (Path(folder) / ".spiceinit").write_text("\n".join(text + list(lines)) + "\n")
+
+
+# ------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------
 
@@ -128,12 +160,12 @@ def run(deck, folder, kit_name, timeout=900):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
-    spice = simulator(kit_name)
+    simulator(kit_name)
 
     # Under signoff, SPICE_USERINIT_DIR names its start-up file, which a
     # local .spiceinit would override, so command benches and decks run alike.
-    if spice["spiceinit"] and not os.environ.get("SPICE_USERINIT_DIR"):
-        shutil.copy(pdk_root() / spice["spiceinit"], folder / ".spiceinit")
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        startup(kit_name, folder, configured(CONFIGURATIONS / f"idac_{kit_name}.toml"))
     environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2",
                        OMP_NUM_THREADS="1")
     try:

@@ -116,7 +116,7 @@ CI must end within 60 minutes on a machine that may have two cores, so the whole
 | signoff, all six, kits side by side | 75.2 min | 624 s | 104.0 min |
 | total | 88.6 min | 23.8 min | 111.8 min |
 
-The bare-number netlists and Spectre compatibility (section 9.4) took idac_sky130 from 69.4 to 31.1 CPU minutes. idac_sg13g2 rose from 32.3 to 41.4: its set-up gained nothing from bare numbers (section 7), and its supply deck took 40.8 s with the sign-off start-up file and 44.7 s with the kit's own, so the rise was not traced to a change of this tree. A run of the same configuration on a clone of d14b553 took 27.2 CPU minutes while other simulations shared the machine, so the CPU time of the same work moves by up to a quarter with the load beside it. pytest grew by 162 tests, of which the trust sweeps and the floating-node operating points of `tests/test_trust.py` take about 2.3 minutes. Its slowest tests are the hand tests of the IDAC in `tests/test_idac_hand.py` (113 s for the zero-code test and 107 s for the rout test, in a pytest run with `--durations` beside the CI run), which run sky130 without a start-up file and so without the model pruning. The run fits the 90 CPU minutes with 1.4 to spare, which is less than the spread of the load. risprim:budget:ci_time stays open until a run on two cores fits in 60 minutes.
+The bare-number netlists and Spectre compatibility (section 9.4) took idac_sky130 from 69.4 to 31.1 CPU minutes. idac_sg13g2 rose from 32.3 to 41.4: its set-up gained nothing from bare numbers (section 7), and its supply deck took 40.8 s with the sign-off start-up file and 44.7 s with the kit's own, so the rise was not traced to a change of this tree. A run of the same configuration on a clone of d14b553 took 27.2 CPU minutes while other simulations shared the machine, so the CPU time of the same work moves by up to a quarter with the load beside it. pytest grew by 162 tests, of which the trust sweeps and the floating-node operating points of `tests/test_trust.py` take about 2.3 minutes. Its slowest tests were the hand tests of the IDAC in `tests/test_idac_hand.py` (113 s for the zero-code test and 107 s for the rout test, in a pytest run with `--durations` beside that CI run), which ran sky130 without a start-up file and so without the model pruning. With the start-up lines of section 9.4 in every run outside signoff, the zero-code test took 31 s and the whole suite 629 s of wall time instead of 778 s (the same kind of pytest run, later). The run fits the 90 CPU minutes with 1.4 to spare, which is less than the spread of the load. risprim:budget:ci_time stays open until a run on two cores fits in 60 minutes.
 
 The same benches will run on the extracted IDAC. The step, units and supply benches were run once at tt on a netlist of the IDAC whose array is the RC-extracted idac_array (8,502 resistors on sky130 from the idac_sky130 sign-off run, 6,460 on SG13G2 from `build/extracted/idac_array.spice`), each with signoff's own header and one thread, beside the schematic netlist (build of commit 2e4ff70). The CPU seconds per run are given below.
 
@@ -193,7 +193,7 @@ The bare form sets the sky130 IDAC up 4.5 times faster. SG13G2's quoted values w
 
 ## 8 Sizing
 
-`make tables` writes the gm/ID tables, `risprim/sizing/tables/KIT/DEVICE_CORNER.csv` for both kits, both 5 V devices and the corners tt (27 C), ss_hot_low (ss, 125 C) and ff_cold_high (ff, -40 C). Each comes from one ngspice run (`python -m risprim.sizing.tables --kit KIT --device nmos|pmos --corner CORNER`) that sweeps one finger of 2 um over VGS from 0.2 to 2.0 V in 20 mV steps at VDS 0.1, 0.45 and 1.65 V and at L from the device's shortest (0.5 um on sky130, 0.45 and 0.4 um on sg13g2) through 1, 2, 4, 8, 10, 12 and 16 um; the PMOS is swept from its source at the top and written in magnitudes. A row holds L, VDS, VGS, ID per um of W, gm/ID, gds/ID, VDSAT and VT. The twelve runs take about 11 s at four at a time, and a second `make tables` rewrites every table byte for byte.
+`make tables` writes the gm/ID tables, `risprim/sizing/tables/KIT/DEVICE_CORNER.csv` for both kits, both 5 V devices and the corners tt (27 C), ss_hot_low (ss, 125 C) and ff_cold_high (ff, -40 C). Each comes from one ngspice run (`python -m risprim.sizing.tables --kit KIT --device nmos|pmos --corner CORNER`) that sweeps one finger of 2 um over VGS from 0.2 to 2.0 V in 20 mV steps at VDS 0.1, 0.45 and 1.65 V and at L from the device's shortest (0.5 um on sky130, 0.45 and 0.4 um on sg13g2) through 1, 2, 4, 8, 10, 12 and 16 um; the PMOS is swept from its source at the top and written in magnitudes. A row holds L, VDS, VGS, ID per um of W, gm/ID, gds/ID, VDSAT and VT. The twelve runs take about 11 s at four at a time, and a second `make tables` rewrites every table byte for byte. The tables were written again with the start-up lines of section 9.4, which changed 45 of their lines in the last printed digit.
 
 `risprim.sizing.size(kit, device, corner, current, l, vds, gm_id=... or overdrive=...)` returns W with the VGS, gm/ID, gm, gds, VDSAT and VT that come with it, and `operating_point(kit, device, corner, current, w, l, vds)` the same record for a given W. L must be one of the table's lengths and VDS lie within its columns. gm/ID falls with VGS only above its weak-inversion peak, and sky130's long devices show a shallow bump near 18 /V, so a gm/ID target is looked up only on the top run of VGS where gm/ID falls strictly. `tests/test_sizing.py` sizes an NMOS for 10 uA at gm/ID = 10 /V, L = 1 um and VDS = 0.45 V and holds a direct ngspice operating point of that W within 3 % in ID and gm/ID; it met both within 0.5 %. Between the VDS columns the figures are coarse: sized at VDS = 0.3 V, a device carried 5 to 17 % more current than asked.
 
@@ -314,7 +314,7 @@ Every DC point of the IDAC's benches must converge from its neighbour and land o
 | HSPICE compatibility, which the sign-off start-up file sets for sky130 (`set ngbehavior=hsa`) | in that mode ngspice solves every point of a `.dc` sweep from the junction guess: MN0 of the bias alone, swept over 11 points that change nothing, took 9 Newton iterations a point with it and 2.5 without; the IDAC at code 4 fell back to gmin stepping at all 12 points of an operating point and an 11-point sweep of IOUT with it, and at 4 without | `idac_sky130` adds `set ngbehavior=spe` through `[spice] init`, so decks and command benches run alike in Spectre compatibility |
 | unwritten state history | in Spectre compatibility the first three points of every sweep fell back on sky130, also in a sweep of a source that changes nothing; with Gear integration of order 1, 2, 3, 5 and 6 the cut-down circuit below fell back at 2, 3, 4, 6 and 7 points, the order plus one | every trusted sweep starts with three lead-in points |
 
-Spectre compatibility keeps the pruning of binned models that makes the sky130 set-up short, and solves each sweep point from the previous one. An operating point and an 11-point sweep at code 255 took 15 s in it, 33 s in HSPICE compatibility and 74 s in neither. `signoff run signoff/idac_sky130.toml` on this tree gave every figure of section 9.2 the same to the printed digits with and without the `[spice] init` line (compliance at tt 0.00015454 against 0.0001546 %), in 31.1 and 39.8 CPU minutes on 8 shared cores. SG13G2's sign-off start-up file sets no compatibility mode and is left as it is; its command benches now read that file, as its decks do, instead of the kit's own `.spiceinit`.
+Spectre compatibility keeps the pruning of binned models that makes the sky130 set-up short, and solves each sweep point from the previous one. An operating point and an 11-point sweep at code 255 took 15 s in it, 33 s in HSPICE compatibility and 74 s in neither. `signoff run signoff/idac_sky130.toml` on this tree gave every figure of section 9.2 the same to the printed digits with and without the `[spice] init` line (compliance at tt 0.00015454 against 0.0001546 %), in 31.1 and 39.8 CPU minutes on 8 shared cores. SG13G2's sign-off start-up file sets no compatibility mode and is left as it is; its command benches now read that file, as its decks do, instead of the kit's own `.spiceinit`. Every ngspice run outside signoff (tests, studies, `make tables`) writes the same start-up lines as signoff for its kit, with the `[spice] init` of the kit's IDAC configuration (`risprim.sizing.ngspice.startup`), so all of them run in one mode. The pruning then applies to the tests as well, which is why the comparison of a bare and a quoted sky130 device in `tests/test_setup_bench.py` holds at L = 1.5 um and is a listed miss at L = 1 um, a bin edge (see below).
 
 ngspice rotates its device state vectors at every sweep point and starts a point's Newton iterations from the history held in the vector it reuses, and the first of these vectors have never been written by any point. The folded-cascode loop does not recover from that start within the iteration limit. The circuit cut down to the bias, the amplifier, MC, the replica and one unit fell back at the same three points with an iteration limit of 1,000, and never with an ideal amplifier of gain 30, 1,000 or 100,000 in place of the folded cascode. SG13G2's PSP devices fall back only at the first point. A nested sweep restarts its inner source from the junction guess at every step of the outer one, so the step below counts its points with one source (two points a code, blend 0 and blend 1) instead of the codes bench's nested sweep.
 
