@@ -303,6 +303,9 @@ The bench figures are compared with hand figures or second simulations by the te
 | codes currents (SG13G2 sweep) | `tests/test_idac_hand.py` | the nested sweep at codes 15 and 16 against a plain DC sweep of the same netlist, within 1e-6 |
 | codes line levels | `tests/test_measure.py` | the blend-0 level of every line at all 256 codes against the decoder's truth table |
 | codes tolerances | runs by hand | SG13G2 at tt with reltol, abstol and vntol halved: inl_lsb and dnl_lsb moved by 8e-9 LSB; sky130 at tt with reltol, abstol, vntol, chgtol, trtol and the largest step halved: inl_lsb 0.00924 against 0.00880 LSB and dnl_lsb 0.00975 against 0.00931 LSB, 0.0004 LSB apart, full scale and zero code unchanged to four digits (both on the header and netlist of the `signoff sim` tt run above) |
+| trust sweep iterations a point | runs by hand | the judged share from the difference of two sweeps after a reset, against one sweep more for each point: sky130 at code 0 gave 49 iterations for the 11 judged points from the difference, and 2 to 10 a point, 47 in all, for the first ten measured one at a time |
+| trust sweep fallbacks | `tests/test_trust.py` | hand-made logs with one fallback note more after the marker than before, and garbled logs, which must fail; the sweep at code 4 on both kits |
+| floating nodes by two ways | `tests/test_trust.py` | gmin stepping against a transient operating point of 50 ms on sky130 at codes 0 and 4: within 2.2 uV and 7.7e-6 LSB |
 
 ### 9.4 DC solutions
 
@@ -345,7 +348,7 @@ These nodes are held by leakage and gmin alone, with time constants of up to a m
 | floating nodes, gmin stepping against transient operating point, code 0 | 1.6 uV, 4.9e-9 LSB | not run | missed | not run |
 | the same, code 4 | 2.2 uV, 7.7e-6 LSB | not run | missed | not run |
 
-Every sweep of IOUT converged from its neighbour without a fallback note. The most that one point can have taken follows from the sum, since every point takes at least two iterations, and `make trust` fails where it exceeds 20. On sky130 at code 0 the sum allows 29, so that sweep was measured one point at a time as well (one sweep more for each point, with a reset between), and its judged points took between 2 and 10 iterations. On the SG13G2 RC array at code 0 the sum allows 21 and was not split further. The step from code 239 to 240 gave no fallback note either, but its blend-0 points took 36 and 48 Newton iterations on SG13G2 (one point at a time), against the 20 a point asked, because ngspice splits a sweep step that does not converge within its limit into smaller steps and says nothing in the log. The decoder's gates switch at those points. With the RC array the step took 28.5 iterations a point on sky130, and on SG13G2 it did not end within 1,800 s, in line with the singular matrix that the codes bench met there before (section 6). The step therefore stays open, noted on the inl and dnl rows of `signoff/pending`, and the codes bench does not yet check the rails at its own points.
+Every sweep of IOUT converged from its neighbour without a fallback note. The most that one point can have taken follows from the sum, since every point takes at least two iterations, and `make trust` fails where it exceeds 20. On sky130 at code 0 the sum allows 29, so that sweep was measured one point at a time as well (one sweep more for each point, with a reset between), and its first ten judged points took between 2 and 10 iterations. On the SG13G2 RC array at code 0 the sum allows 21 and was not split further. The step from code 239 to 240 gave no fallback note either, but its blend-0 points took 36 and 48 Newton iterations on SG13G2 (one point at a time), against the 20 a point asked, because ngspice splits a sweep step that does not converge within its limit into smaller steps and says nothing in the log. The decoder's gates switch at those points. With the RC array the step took 28.5 iterations a point on sky130, and on SG13G2 it did not end within 1,800 s, in line with the singular matrix that the codes bench met there before (section 6). The step therefore stays open, noted on the inl and dnl rows of `signoff/pending`, and the codes bench does not yet check the rails at its own points.
 
 On SG13G2 the transient operating point does not settle the floating nodes. After 5 ms at code 0 it left the M nodes of off units at 5.45 V, above the supply, and X at 1.52 V, against 0.033 V and 0.94 V by gmin stepping, and a run of 50 ms did not end within 1,800 s. The case stays in `tests/test_trust.py` as a listed miss that is not run.
 
