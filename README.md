@@ -101,22 +101,22 @@ Both faulty arrays switch sequentially by rows, so they give the same figure alo
 
 ## 6 CI time
 
-CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit f265a9a with an empty HOME (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true bash .ci/run`) on the 8 cores of the development machine, while one pytest run shared it, passed and gave the times below, beside those of the run on 06c43ad with quoted netlists.
+CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit 755c6f6 with an empty HOME (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true taskset -c 2-7 bash .ci/run`) on 6 cores of the development machine, while another `.ci/run` used the other two, passed and gave the times below, beside those of the run on 06c43ad with quoted netlists.
 
-| step or configuration | CPU, f265a9a | wall, f265a9a | CPU, 06c43ad |
+| step or configuration | CPU, 755c6f6 | wall, 755c6f6 | CPU, 06c43ad |
 |---|---|---|---|
-| venv (pip install) | 0.64 min | 40 s | 0.49 min |
-| layouts | 0.06 min | 4 s | 0.05 min |
-| pytest | 12.57 min (517 tests, 2 listed misses) | 758 s | 7.25 min (355 tests) |
-| signoff primitives_sky130 | 1.24 min | 34 s | 1.08 min |
-| signoff primitives_sg13g2 | 1.40 min | 31 s | 1.21 min |
-| signoff idac_sky130 | 31.1 min | 590 s | 69.4 min |
-| signoff idac_sg13g2 | 41.4 min | 535 s | 32.3 min |
-| signoff comparator_sky130 and comparator_sg13g2 | 0.03 min | 2 s | 0.03 min |
-| signoff, all six, kits side by side | 75.2 min | 624 s | 104.0 min |
-| total | 88.6 min | 23.8 min | 111.8 min |
+| venv (pip install) | 0.56 min | 35 s | 0.49 min |
+| layouts | 0.05 min | 3 s | 0.05 min |
+| pytest | 9.97 min (517 tests, 3 listed misses) | 601 s | 7.25 min (355 tests) |
+| signoff primitives_sky130 | 1.04 min | 28 s | 1.08 min |
+| signoff primitives_sg13g2 | 1.15 min | 27 s | 1.21 min |
+| signoff idac_sky130 | 28.9 min | 648 s | 69.4 min |
+| signoff idac_sg13g2 | 37.9 min | 689 s | 32.3 min |
+| signoff comparator_sky130 and comparator_sg13g2 | 0.02 min | 2 s | 0.03 min |
+| signoff, all six, kits side by side | 69.1 min | 718 s | 104.0 min |
+| total | 79.7 min | 22.7 min | 111.8 min |
 
-The bare-number netlists and Spectre compatibility (section 9.4) took idac_sky130 from 69.4 to 31.1 CPU minutes. idac_sg13g2 rose from 32.3 to 41.4: its set-up gained nothing from bare numbers (section 7), and its supply deck took 40.8 s with the sign-off start-up file and 44.7 s with the kit's own, so the rise was not traced to a change of this tree. A run of the same configuration on a clone of d14b553 took 27.2 CPU minutes while other simulations shared the machine, so the CPU time of the same work moves by up to a quarter with the load beside it. pytest grew by 162 tests, of which the trust sweeps and the floating-node operating points of `tests/test_trust.py` take about 2.3 minutes. Its slowest tests were the hand tests of the IDAC in `tests/test_idac_hand.py` (113 s for the zero-code test and 107 s for the rout test, in a pytest run with `--durations` beside that CI run), which ran sky130 without a start-up file and so without the model pruning. With the start-up lines of section 9.4 in every run outside signoff, the zero-code test took 31 s and the whole suite 629 s of wall time instead of 778 s (the same kind of pytest run, later). The run fits the 90 CPU minutes with 1.4 to spare, which is less than the spread of the load. risprim:budget:ci_time stays open until a run on two cores fits in 60 minutes.
+The bare-number netlists and Spectre compatibility (section 9.4) took idac_sky130 from 69.4 to 28.9 CPU minutes. idac_sg13g2 rose from 32.3 to 37.9: its set-up gained nothing from bare numbers (section 7), and its supply deck took 40.8 s with the sign-off start-up file and 44.7 s with the kit's own, so the rise was not traced to a change of this tree. A run of the same configuration on a clone of d14b553 took 27.2 CPU minutes while other simulations shared the machine, so the CPU time of the same work moves by up to a quarter with the load beside it. An earlier run on commit f265a9a, whose tests still ran sky130 without a start-up file outside signoff, took 88.6 CPU minutes (pytest 12.6, idac_sky130 31.1, idac_sg13g2 41.4) in 23.8 minutes on 8 cores. pytest grew by 162 tests, of which the trust sweeps and the floating-node operating points of `tests/test_trust.py` take about 2.3 minutes. Its slowest tests are the rout and codes hand tests of `tests/test_idac_hand.py` (101 s and 46 s in a pytest run with `--durations`). The run fits the 90 CPU minutes with 10 to spare. risprim:budget:ci_time stays open until a run on two cores fits in 60 minutes.
 
 The same benches will run on the extracted IDAC. The step, units and supply benches were run once at tt on a netlist of the IDAC whose array is the RC-extracted idac_array (8,502 resistors on sky130 from the idac_sky130 sign-off run, 6,460 on SG13G2 from `build/extracted/idac_array.spice`), each with signoff's own header and one thread, beside the schematic netlist (build of commit 2e4ff70). The CPU seconds per run are given below.
 
