@@ -4,20 +4,18 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from risprim.kit import pdk_root
 from risprim.measure.figures import MeasureError
 from risprim.measure.floating import floating_nodes
 from risprim.measure.run import (OPTIONS, OUTPUT_VOLTAGE, Setting, alter, blended,
                                  code_currents, code_sweep_deck, deck, drive, prepare, printed,
                                  table)
 from risprim.measure.spice import find_mc
-from risprim.sizing.ngspice import SpiceError, configured, inner, simulator, startup
+from risprim.sizing.ngspice import SpiceError, configured, inner, run, simulator, startup
 
 # ------------------------------------------------------------------
 # Sweep
@@ -113,25 +111,14 @@ def rails(names, rows, vdd):
 # Run
 # ------------------------------------------------------------------
 
-def run_logged(text, folder, timeout=1800):
-    """Run a deck in folder; standard output and error in their order."""
-    folder = Path(folder)
-    (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2",
-                       OMP_NUM_THREADS="1")
+def run_logged(text, folder, kit_name, timeout=1800):
+    """Run a deck in folder; standard output and error in their order, kept as deck.log."""
     try:
-        done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                              timeout=timeout, env=environment)
-    except FileNotFoundError:
-        raise MeasureError("ngspice or stdbuf is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice ran longer than {timeout} s in {folder}") from None
-    (folder / "deck.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice failed with code {done.returncode} in {folder}:\n"
-                           + done.stdout[-2000:])
-    return done.stdout
+        log = run(text, folder, kit_name, timeout=timeout, merged=True)
+    except SpiceError as error:
+        raise MeasureError(str(error)) from None
+    (Path(folder) / "deck.log").write_text(log)
+    return log
 
 
 def trust_sweep(setting, code):
@@ -141,7 +128,7 @@ def trust_sweep(setting, code):
     text = deck(setting, flat, f"trust sweep of IOUT at code {code}",
                 drive(flat, code, setting.vdd), control(), options=TRUST_OPTIONS)
     (setting.folder / "trust.txt").unlink(missing_ok=True)
-    log = run_logged(text, setting.folder)
+    log = run_logged(text, setting.folder, kit_name)
     falls, iterations, most = judged(log, STEPS + 1)
 
     path = setting.folder / "trust.txt"
@@ -187,7 +174,7 @@ def trust_step(setting, code=ROW_CHANGE):
     text, kit_name = code_sweep_deck(setting, first, control,
                                      options=TRUST_OPTIONS, single=True)
     (setting.folder / "codes.txt").unlink(missing_ok=True)
-    log = run_logged(text, setting.folder)
+    log = run_logged(text, setting.folder, kit_name)
     falls, iterations, most = judged(log, 4)
     _, codes, blends, currents = table(setting.folder / "codes.txt", 4)
     codes, currents, moved = blended(codes, blends, currents, first, code)
@@ -239,7 +226,7 @@ def operating_points(setting, code):
         (setting.folder / name).unlink(missing_ok=True)
     text = deck(setting, flat, f"floating nodes at code {code}, two ways", body, control,
                 options=".options klu reltol=1e-6 abstol=1e-15 noopiter")
-    log = run_logged(text, setting.folder)
+    log = run_logged(text, setting.folder, kit_name)
     if "transient op started" not in log.lower():
         raise MeasureError("the second operating point was not a transient operating point")
     sinks = [float(value) for value in re.findall(r"^sink\s*=\s*(\S+)\s*$", log, re.MULTILINE)]
@@ -280,7 +267,7 @@ def cold_currents(setting, codes=COLD_CODES):
         control += ["op", f"let cold{code} = -i(vout)", f"print cold{code}"]
     text = deck(setting, flat, "operating points from scratch at the first code of each row",
                 drive(flat, codes[0], setting.vdd), control)
-    log = run_logged(text, setting.folder)
+    log = run_logged(text, setting.folder, kit_name)
     values = printed(log, [f"cold{code}" for code in codes])
     return {code: values[f"cold{code}"] for code in codes}
 

@@ -155,8 +155,13 @@ def startup(kit_name, folder, lines):
 # Runs
 # ------------------------------------------------------------------
 
-def run(deck, folder, kit_name, timeout=900):
-    """Run a deck in batch mode on one thread in folder; its standard output."""
+def run(deck, folder, kit_name, timeout=900, merged=False):
+    """Run a deck in batch mode on one thread in folder; its standard output.
+
+    With merged, standard error joins standard output line by line in the
+    order ngspice wrote them, so that notes such as a fallback to gmin
+    stepping can be placed between the printed results.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
@@ -168,14 +173,19 @@ def run(deck, folder, kit_name, timeout=900):
         startup(kit_name, folder, configured(CONFIGURATIONS / f"idac_{kit_name}.toml"))
     environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2",
                        OMP_NUM_THREADS="1")
+    command = ["ngspice", "-b", "deck.sp"]
+    streams = {"capture_output": True}
+    if merged:
+        command = ["stdbuf", "-oL", "-eL", *command]
+        streams = {"stdout": subprocess.PIPE, "stderr": subprocess.STDOUT}
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout, env=environment)
+        done = subprocess.run(command, cwd=folder, text=True, timeout=timeout,
+                              env=environment, **streams)
     except FileNotFoundError:
-        raise SpiceError("ngspice is not installed") from None
+        raise SpiceError(f"{command[0]} is not installed") from None
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice ran longer than {timeout} s in {folder}") from None
     if done.returncode != 0:
         raise SpiceError(f"ngspice failed with code {done.returncode} in {folder}:\n"
-                         + done.stdout[-2000:] + done.stderr[-2000:])
+                         + done.stdout[-2000:] + (done.stderr or "")[-2000:])
     return done.stdout
