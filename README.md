@@ -116,7 +116,7 @@ CI must end within 60 minutes on a machine that may have two cores, so the whole
 | signoff, all six, kits side by side | 69.1 min | 718 s | 104.0 min |
 | total | 79.7 min | 22.7 min | 111.8 min |
 
-The bare-number netlists and Spectre compatibility (section 9.4) took idac_sky130 from 69.4 to 28.9 CPU minutes. idac_sg13g2 rose from 32.3 to 37.9: its set-up gained nothing from bare numbers (section 7), and its supply deck took 40.8 s with the sign-off start-up file and 44.7 s with the kit's own, so the rise was not traced to a change of this tree. A run of the same configuration on a clone of d14b553 took 27.2 CPU minutes while other simulations shared the machine, so the CPU time of the same work moves by up to a quarter with the load beside it. An earlier run on commit f265a9a, whose tests still ran sky130 without a start-up file outside signoff, took 88.6 CPU minutes (pytest 12.6, idac_sky130 31.1, idac_sg13g2 41.4) in 23.8 minutes on 8 cores. pytest grew by 162 tests, of which the trust sweeps and the floating-node operating points of `tests/test_trust.py` take about 2.3 minutes. Its slowest tests are the rout and codes hand tests of `tests/test_idac_hand.py` (101 s and 46 s in a pytest run with `--durations`). The run fits the 90 CPU minutes with 10 to spare. A run of commit f265a9a held to two cores (`taskset -c 0,1`, the same command otherwise) while another `.ci/run` used the other six passed in 46.8 minutes of wall time and 80.0 CPU minutes (pytest 15.1, idac_sky130 26.6, idac_sg13g2 35.3, all six configurations 64.2), inside the 60 minutes, so risprim:budget:ci_time is met and its row has left `signoff/pending`. The same commit took 88.6 CPU minutes on 8 shared cores, so the CPU time also grows with the number of busy cores.
+The bare-number netlists and Spectre compatibility (section 9.4) took idac_sky130 from 69.4 to 28.9 CPU minutes. idac_sg13g2 rose from 32.3 to 37.9: its set-up gained nothing from bare numbers (section 7), and its supply deck took 40.8 s with the sign-off start-up file and 44.7 s with the kit's own, so the rise was not traced to a change of this tree. A run of the same configuration on a clone of d14b553 took 27.2 CPU minutes while other simulations shared the machine, so the CPU time of the same work moves by up to a quarter with the load beside it. An earlier run on commit f265a9a, whose tests still ran sky130 without a start-up file outside signoff, took 88.6 CPU minutes (pytest 12.6, idac_sky130 31.1, idac_sg13g2 41.4) in 23.8 minutes on 8 cores. pytest grew by 162 tests, of which the trust sweeps and the floating-node operating points of `tests/test_trust.py` take about 2.3 minutes. Its slowest tests are the rout and codes hand tests of `tests/test_idac_hand.py` (101 s and 46 s in a pytest run with `--durations`). The run fits the 90 CPU minutes with 10 to spare. The same command on commit 6aac7fe, where the trust studies call the common ngspice runner, passed in 70.6 CPU minutes and 20.4 minutes of wall time (pytest 9.4, idac_sky130 25.3, idac_sg13g2 33.4, all six configurations 60.6). A run of commit f265a9a held to two cores (`taskset -c 0,1`, the same command otherwise) while another `.ci/run` used the other six passed in 46.8 minutes of wall time and 80.0 CPU minutes (pytest 15.1, idac_sky130 26.6, idac_sg13g2 35.3, all six configurations 64.2), inside the 60 minutes, so risprim:budget:ci_time is met and its row has left `signoff/pending`. The same commit took 88.6 CPU minutes on 8 shared cores, so the CPU time also grows with the number of busy cores.
 
 The same benches will run on the extracted IDAC. The step, units and supply benches were run once at tt on a netlist of the IDAC whose array is the RC-extracted idac_array (8,502 resistors on sky130 from the idac_sky130 sign-off run, 6,460 on SG13G2 from `build/extracted/idac_array.spice`), each with signoff's own header and one thread, beside the schematic netlist (build of commit 2e4ff70). The CPU seconds per run are given below.
 
