@@ -15,7 +15,7 @@ from risprim.measure.run import (OPTIONS, OUTPUT_VOLTAGE, Setting, alter, blende
                                  code_currents, code_sweep_deck, deck, drive, prepare, printed,
                                  table)
 from risprim.measure.spice import find_mc
-from risprim.sizing.ngspice import SpiceError, configured, inner, run, simulator, startup
+from risprim.sizing.ngspice import SpiceError, configured, inner, run, startup
 
 # ------------------------------------------------------------------
 # Sweep
@@ -97,10 +97,9 @@ def judged(log, points):
 
 def rails(names, rows, vdd):
     """Largest distance in V by which a node voltage lies outside 0 to vdd."""
-    columns = [k for k, name in enumerate(names) if name.lower().startswith("v(")
-               or not re.match(r"^[a-z]+\(", name.lower())]
-    columns = [k for k in columns if k > 0 and not names[k].lower().startswith("i(")
-               and "#branch" not in names[k].lower()]
+    columns = [k for k, name in enumerate(names[1:], start=1)
+               if "#branch" not in name.lower()
+               and (name.lower().startswith("v(") or not re.match(r"^[a-z]+\(", name.lower()))]
     if not columns:
         raise MeasureError("the sweep record holds no node voltage")
     values = rows[:, columns]
@@ -124,7 +123,6 @@ def run_logged(text, folder, kit_name, timeout=1800):
 def trust_sweep(setting, code):
     """Fallbacks, iterations a point, rail excess and output current range of one code."""
     flat, kit_name = prepare(setting)
-    simulator(kit_name)
     text = deck(setting, flat, f"trust sweep of IOUT at code {code}",
                 drive(flat, code, setting.vdd), control(), options=TRUST_OPTIONS)
     (setting.folder / "trust.txt").unlink(missing_ok=True)
@@ -290,8 +288,9 @@ def cold_against_neighbour(setting):
 
 def with_array(netlist, array):
     """Netlist text whose idac_array subcircuit is taken from another netlist."""
+    lines = Path(netlist).read_text().splitlines()
     kept, skipping = [], False
-    for line in Path(netlist).read_text().splitlines():
+    for line in lines:
         words = line.split()
         if words and words[0].lower() == ".subckt" and words[1:2] == ["idac_array"]:
             skipping = True
@@ -300,7 +299,7 @@ def with_array(netlist, array):
         elif words and words[0].lower() == ".ends":
             skipping = False
     extracted = Path(array).read_text()
-    if len(kept) == len(Path(netlist).read_text().splitlines()):
+    if len(kept) == len(lines):
         raise MeasureError(f"{netlist} defines no idac_array")
     if not re.search(r"^\.subckt\s+idac_array\s", extracted, re.MULTILINE | re.IGNORECASE):
         raise MeasureError(f"{array} defines no idac_array")
@@ -368,7 +367,8 @@ def main(argv=None):
         print(f"{kind} {code}: " + ", ".join(f"{name} = {value:.6g}"
                                            for name, value in values.items()))
         if (values.get("fallbacks", 0) > 0 or values.get("rail_excess_v", 0) > RAIL_SLACK
-                or values.get("most_iterations", 0) > MAX_ITERATIONS):
+                or values.get("most_iterations", 0) > MAX_ITERATIONS
+                or values.get("cold_difference_lsb", 0) > COLD_LIMIT_LSB):
             status = 1
     return status
 
