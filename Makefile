@@ -16,7 +16,7 @@ $(error PDK_ROOT is not set: point it at the folder that holds sky130A and ihp-s
 endif
 export PDK_ROOT
 
-.PHONY: all venv layouts tables test pytest signoff budget setup-budget trust clean
+.PHONY: all venv layouts tables test pytest signoff budget setup-budget trust codes-rc clean
 
 all: layouts
 
@@ -132,6 +132,19 @@ trust: layouts
 	done; \
 	kit=sky130; $(TRUST) build/trust/$$kit --kit $$kit --config signoff/idac_$$kit.toml \
 	    --floating || status=1; \
+	exit $$status
+
+# The codes bench on the IDAC whose idac_array is the one that sign-off
+# extracted (run `make signoff` first), at the three corners, with its
+# CPU seconds (README 6).
+codes-rc: layouts
+	@status=0; for kit in $(KITS); do \
+	    array=build/signoff/idac_$$kit/netlists/idac_array.spice; \
+	    for corner in tt ss_hot_low ff_cold_high; do \
+	        $(TRUST) build/codes_rc/$$kit --kit $$kit --config signoff/idac_$$kit.toml \
+	            --array $$array --codes --corner $$corner || status=1; \
+	    done; \
+	done; \
 	exit $$status
 
 clean:

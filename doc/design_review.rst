@@ -272,9 +272,11 @@ table below.
      - ``tests/test_trust.py`` (code 4 on both kits) and ``make trust``: sweeps of
        IOUT at codes 0, 4, 135 and 255 without a fallback at about 2 Newton iterations
        a point on both kits, on the schematic and with the RC-extracted array (README,
-       section 9.4). The step from code 239 to 240 takes more than 20 iterations at
-       its blend-0 points and stays open (noted on the inl and dnl rows of
-       ``signoff/pending``).
+       section 9.4). The step from code 239 to 240 of the codes bench's own sweep
+       (the lines at the decoder's levels) took 8.7 and 14.3 iterations a point on
+       average on sky130 and SG13G2 without a fallback, but one point can have taken
+       up to 22 and 39, against 20, so it stays open (noted on the inl and dnl rows
+       of ``signoff/pending``).
    * - R19
      - The M nodes of off units sat at different voltages under gmin stepping and
        under a transient operating point, and the output current with them.
@@ -292,9 +294,10 @@ table below.
      - Every node of a trusted sweep point must lie within 0.1 V of the supplies, and
        codes 0 and 255 and the first code of each row are solved from scratch and
        compared with the codes bench.
-     - rail check of ``risprim.measure.trust``; ``make trust`` with ``--cold``:
-       2.6e-7 LSB on SG13G2 and 0.0017 LSB on sky130 at worst, against 0.01 LSB
-       (README, section 9.4). The codes bench itself does not check the rails yet.
+     - rail check of ``risprim.measure.trust`` and of the SG13G2 codes bench, which
+       fails above 0.1 V (3.1 uV at worst on the schematic); ``make trust`` with
+       ``--cold``: 2.6e-7 LSB on SG13G2 and 0.0017 LSB on sky130 at worst, against
+       0.01 LSB (README, section 9.4). sky130's staircase does not check the rails.
    * - R22
      - Floating nodes are not only those of units with every switch off: the M nodes
        of full rows' units, X at code 0, and the inner nodes of the decoder's series
@@ -311,6 +314,21 @@ table below.
      - the codes bench with gmin divided by ten at ss_hot_low (README, section 9.4):
        unchanged on SG13G2; on sky130 inl and dnl moved by 0.0004 LSB and zero_na fell
        by 0.56 nA, the gmin of the junctions on X at code 0, which stays open.
+   * - R24
+     - The codes bench did not end on the IDAC with its array RC-extracted, and CI was
+       over its budget.
+     - high
+     - The codes bench drops the capacitors and the resistors that carry no DC
+       current. On SG13G2 it solves the decoder alone and then the IDAC without it,
+       one DC point a code from its neighbour; sky130 keeps its staircase, since its
+       BSIM4 devices extrapolate each DC point from the last two.
+     - ``tests/test_parted.py``; ``tests/test_idac_hand.py`` (codes 14 to 17 against
+       operating points from scratch); ``tests/test_trust.py`` (the full codes against
+       their 0.001 LSB); the runs of README, sections 6 and 9.1: the SG13G2 schematic
+       in 113 to 136 CPU s a corner, the same currents as the nested sweep within
+       5.3e-8 LSB; the SG13G2 RC array in 148 CPU s at tt; the sky130 RC array in 534
+       to 572 CPU s a corner against the goal of 180. The SG13G2 RC array at ss_hot_low and
+       ff_cold_high is not measured yet.
 
 
 2 Notes

@@ -155,30 +155,22 @@ print channel
 
 
 # ------------------------------------------------------------------
-# Code sweep through the decoder against a plain DC sweep
+# Codes bench in two parts against operating points from scratch
 # ------------------------------------------------------------------
-# The codes bench reaches each code through blend 0 (lines at their
-# expected levels, decoder cut) and reads blend 1 (lines on the
-# decoder). Across the row change from code 15 to 16 a plain DC sweep
-# of the same netlist, which falls back to gmin stepping there, must
-# give the same currents.
+# The codes bench solves the decoder alone and then the IDAC without it
+# with its lines at the decoder's levels, one DC point a code. Across
+# the row change from code 15 to 16, operating points of the whole
+# netlist from scratch, decoder included, must give the same currents.
 
-def test_code_sweep_against_a_plain_dc_sweep(tmp_path):
-    from risprim.measure.run import code_sweep
+def test_parted_sweep_against_operating_points_from_scratch(tmp_path):
+    from risprim.measure.run import parted_sweep
+    from risprim.measure.trust import cold_currents
     head = header(tmp_path, "sg13g2")
-    codes, currents, moved = code_sweep(Setting(head, netlist("sg13g2"), tmp_path / "sweep", 3.3),
-                                        15, 16)
-    assert list(codes) == [15, 16] and moved < 1e-12
-    bits = "\n".join(f"bd{n} d{n} 0 v = 3.3 * (floor((v(code) + 0.5) / {2 ** n})"
-                     f" - 2 * floor((v(code) + 0.5) / {2 ** (n + 1)}))" for n in range(8))
-    deck = "\n".join(["* plain DC sweep of codes 15 and 16", head.read_text(),
-                      f".include {netlist('sg13g2')}", "vdd vdd 0 3.3", "iref 0 iref dc 2u",
-                      "vout out 0 dc 1.65", "vcode code 0 dc 0", bits,
-                      "xdut vdd 0 iref out d0 d1 d2 d3 d4 d5 d6 d7 idac",
-                      ".options klu reltol=1e-5", ".control", "set num_threads=1",
-                      "dc vcode 15 16 1", "let isink = -i(vout)",
-                      "print isink[0] isink[1]", ".endc", ".end", ""])
-    plain = printed(run_ngspice(deck, tmp_path / "plain", "sg13g2"), ["isink[0]", "isink[1]"])
-    assert currents[0] == pytest.approx(plain["isink[0]"], rel=1e-6)
-    assert currents[1] == pytest.approx(plain["isink[1]"], rel=1e-6)
-    assert currents[1] - currents[0] == pytest.approx(0.5e-6, rel=0.05)
+    codes, currents, own = parted_sweep(Setting(head, netlist("sg13g2"), tmp_path / "sweep", 3.3),
+                                        14, 17)
+    assert list(codes) == [14, 15, 16, 17] and own["fallbacks"] == 0
+    assert own["decoder_error_v"] < 1e-3 and own["rail_excess_v"] < 0.1
+    cold = cold_currents(Setting(head, netlist("sg13g2"), tmp_path / "cold", 3.3), (15, 16))
+    assert currents[1] == pytest.approx(cold[15], rel=1e-6)
+    assert currents[2] == pytest.approx(cold[16], rel=1e-6)
+    assert currents[2] - currents[1] == pytest.approx(0.5e-6, rel=0.05)

@@ -155,3 +155,29 @@ def test_array_missing_on_either_side_fails(tmp_path):
     array.write_text(".subckt idac_array X VSS\n.ends idac_array\n")
     with pytest.raises(MeasureError):
         trust.with_array(netlist, array)
+
+
+# ------------------------------------------------------------------
+# Codes bench against the whole netlist from scratch
+# ------------------------------------------------------------------
+
+def test_a_full_code_just_past_its_limit_misses():
+    code, share = trust.worst_against_limits({16: 0.0011, 32: 0.0011})
+    assert (code, share) == (16, pytest.approx(1.1))
+
+
+def test_a_row_code_under_its_own_limit_passes():
+    code, share = trust.worst_against_limits({15: 0.0009, 32: 0.0099})
+    assert share < 1 and code == 32
+
+
+@pytest.mark.parametrize("first, second", [(0.0005, 0.0002), (0.0002, 0.0005)])
+def test_the_worst_code_in_either_order(first, second):
+    code, share = trust.worst_against_limits({1: first, 255: second})
+    assert code == (1 if first > second else 255)
+    assert share == pytest.approx(max(first, second) / 0.001)
+
+
+def test_no_code_to_compare_fails():
+    with pytest.raises(MeasureError):
+        trust.worst_against_limits({})

@@ -15,8 +15,9 @@ from risprim.checks.wiring_order import (BIAS, SITES, TIED, WiringError, index_o
 from risprim.kit import KitError
 from risprim.measure import figures
 from risprim.measure.figures import CODE_SLACK, MeasureError, series
-from risprim.measure.spice import (OUTPUT_PIN, Element, array_units, cut_gate, far_side,
-                                   find_mc, flatten, kit_of, net, same)
+from risprim.blocks.idac.decoder import truth
+from risprim.measure.spice import (OUTPUT_PIN, Element, Flat, array_units, contract_dc,
+                                   cut_gate, far_side, find_mc, flatten, kit_of, net, same)
 from risprim.sizing.ngspice import SpiceError, inner, run
 
 TOP = "idac"
@@ -130,13 +131,17 @@ def deck(setting, flat, title, body, control, options=OPTIONS):
                       ""])
 
 
-def simulate(text, folder, kit_name, outputs=(), timeout=900):
-    """Run a deck in folder; stale outputs are removed first."""
+def simulate(text, folder, kit_name, outputs=(), timeout=900, merged=False):
+    """Run a deck in folder; stale outputs are removed first.
+
+    With merged, standard error is interleaved with the output in its
+    order, as judged() reads it.
+    """
     folder = Path(folder)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
     try:
-        stdout = run(text, folder, kit_name, timeout=timeout)
+        stdout = run(text, folder, kit_name, timeout=timeout, merged=merged)
     except SpiceError as error:
         raise MeasureError(str(error)) from None
     for failure in FAILURES:
@@ -352,155 +357,21 @@ def unit_figures(setting):
 # ------------------------------------------------------------------
 # Code sweep
 # ------------------------------------------------------------------
-# A DC sweep with the decoder in the circuit fails to converge at every
-# decoder transition and falls back to gmin stepping (README 9.1). On
-# SG13G2 the codes bench therefore reaches each code in two DC points
-# of a nested sweep. At blend 0 every decoder line is driven to the
-# level that the decoder must give at the new code, while the decoder,
-# cut from its lines, finds its own new outputs; at blend 1 each line follows its
-# decoder output through a unity buffer, and that point is read. The
-# lines load the decoder with MOS gates alone, so at blend 1 the DC
-# solution is the IDAC's own. A decoder output that differs from the
-# expected level moves its line at blend 1, so a wrong decoder still
-# shows in the figures, and decoder_lsb prints the largest such move.
+# The decoder's lines, as its truth table names them (risprim.blocks.idac.decoder).
 
 LINES = ([f"F_{i}" for i in range(15)] + [f"A_{i}" for i in range(16)]
          + [f"C_{j}" for j in range(15)] + ["ZERO", "ZERO_B"])
-CODE, BLEND = "CODE", "BLEND"
 DIGITAL = re.compile(r"^vd[0-7]\s", re.IGNORECASE)     # the D0 to D7 sources of drive()
-SWEEP_OPTIONS = ".options klu reltol=1e-5 itl2=100"
-CODES_TIMEOUT = 3000    # s of one ngspice run of either way, against the bench's 60 minutes in signoff
+CODES_TIMEOUT = 3000    # s of one ngspice run of the codes bench, against its 60 minutes in signoff
 
 
-def line_level(line, vdd):
-    """B-source expression of a line's level at the code on node CODE."""
-    code = f"v({CODE})"
-    step = lambda expression: f"u({expression})"
-    if line == "ZERO":
-        on = step(f"0.5 - {code}")
-    elif line == "ZERO_B":
-        on = step(f"{code} - 0.5")
-    else:
-        kind, number = line.split("_")
-        number = int(number)
-        if kind == "F":
-            on = step(f"{code} - {16 * number + 15.5}")
-        elif kind == "A":
-            on = f"{step(f'{code} - {16 * number - 0.5}')} * {step(f'{16 * number + 15.5} - {code}')}"
-        else:
-            on = step(f"{code} - 16 * floor(({code} + 0.5) / 16) - {number + 0.5}")
-    return f"{vdd:g} * {on}"
-
-
-def split_lines(flat):
-    """Move the decoder's end of every line to PIECE_dec; the line-side node of each line.
-
-    The decoder drives each line from the drains of its last gate, while
-    the array's and the replica's switches hang on it by their gates, so
-    every device with its drain or source on a line is the decoder's. An
-    extracted line may come in pieces joined by resistors, which carry no
-    DC current; the decoder's ends must then all sit on one piece, which
-    is where the line is cut.
-    """
-    seen, driven = set(), {line: set() for line in LINES}
-    for element in flat.elements:
-        for number, node in enumerate(element.nodes):
-            line = net(node).upper()
-            if line in LINES:
-                seen.add(line)
-                if element.device and number in (0, 2):
-                    driven[line].add(node)
-    missing = [line for line in LINES if line not in seen]
-    undriven = [line for line in LINES if line in seen and not driven[line]]
-    if missing or undriven:
-        raise MeasureError(f"no line {', '.join(missing[:6])} in {flat.name}; lines without "
-                           f"a driving device: {', '.join(undriven[:6])}")
-    spread = [line for line in LINES if len(driven[line]) > 1]
-    if spread:
-        raise MeasureError(f"the decoder drives {', '.join(spread[:6])} from more than one "
-                           f"extracted piece, which the codes bench cannot cut")
-    node_of = {line: next(iter(driven[line])) for line in LINES}
-    flat.check_free([f"bline_{line}" for line in LINES],
-                    [f"{node}_dec" for node in node_of.values()] + [CODE, BLEND])
-
-    loads = {line: 0 for line in LINES}
-    for element in flat.elements:
-        for number, node in enumerate(element.nodes):
-            line = net(node).upper()
-            if line not in LINES:
-                continue
-            if element.device and number in (0, 2):
-                element.nodes[number] = f"{node}_dec"
-            else:
-                # a gate, or a resistor of the line's extracted pieces
-                loads[line] += 1
-    unused = [line for line in LINES if not loads[line]]
-    if unused:
-        raise MeasureError(f"lines on no gate: {', '.join(unused[:6])}")
-    return node_of
-
-
-def code_sweep_deck(setting, first, control, options=SWEEP_OPTIONS, single=False):
-    """Deck of a blend and code sweep from code first, and its kit.
-
-    With single, one source vpoint counts the points (2 code + blend), so
-    that the sweep is not nested: ngspice restarts a nested sweep from its
-    junction guess at every step of the outer source.
-    """
-    flat, kit_name = prepare(setting)
-    node_of = split_lines(flat)
-    for line, node in node_of.items():
-        flat.elements.append(Element(
-            f"bline_{line}", [node, "0"],
-            rest=["v", "=", f"v({BLEND}) * v({node}_dec) + (1 - v({BLEND})) * "
-                            f"{line_level(line, setting.vdd)}"]))
-    body = [line for line in drive(flat, first, setting.vdd)
-            if not DIGITAL.match(line) and not line.startswith("xdut")]
-    flat.ports += [CODE, BLEND]
-    if single:
-        body += [f"vpoint point 0 dc {2 * first}",
-                 "bcode code 0 v = floor((v(point) + 0.5) / 2)",
-                 "bblend blend 0 v = v(point) - 2 * floor((v(point) + 0.5) / 2)"]
-    else:
-        body += [f"vcode code 0 dc {first}", "vblend blend 0 dc 0"]
-    for bit in range(BITS):
-        body.append(f"bd{bit} d{bit} 0 v = {setting.vdd:g} * (floor((v(code) + 0.5) / {2 ** bit})"
-                    f" - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))")
-    pins = {**PINS, CODE: "code", BLEND: "blend"}
-    body.append("xdut " + " ".join(pins[port.upper()] for port in flat.ports) + f" {FLAT}")
-    text = deck(setting, flat, "code sweep through the decoder", body, control, options=options)
-    return text, kit_name
-
-
-def code_sweep(setting, first=0, last=2 ** BITS - 1):
-    """Codes, currents at blend 1 and the largest blend 0 to 1 move, of a nested sweep."""
-    if not 0 <= first <= last < 2 ** BITS:
-        raise MeasureError(f"codes {first} to {last} are not within 0 to {2 ** BITS - 1}")
-    control = [f"dc vblend 0 1 1 vcode {first} {last} 1", "set numdgt=15",
-               "let isink = -i(vout)", "wrdata codes.txt v(code) v(blend) isink"]
-    text, kit_name = code_sweep_deck(setting, first, control)
-    simulate(text, setting.folder, kit_name, outputs=["codes.txt"], timeout=CODES_TIMEOUT)
-    _, codes, blends, currents = table(setting.folder / "codes.txt", 4)
-    return blended(codes, blends, currents, first, last)
-
-
-def blended(codes, blends, currents, first, last):
-    """Codes and currents at blend 1, and the largest move from blend 0, in A."""
-    expected = np.repeat(np.arange(first, last + 1, dtype=float), 2)
-    pattern = np.tile([0.0, 1.0], last - first + 1)
-    if (codes.size != expected.size or np.any(np.abs(codes - expected) > CODE_SLACK)
-            or np.any(np.abs(blends - pattern) > CODE_SLACK)):
-        raise MeasureError(f"the sweep holds {codes.size} points, not codes {first} to {last} "
-                           f"at blend 0 and 1 each")
-    moved = np.abs(currents[1::2] - currents[0::2])
-    return expected[1::2], currents[1::2], float(np.max(moved))
-
-
-# On sky130 the nested sweep falls back to an operating point from
-# scratch at nearly every point, even where nothing moves (README 9.1),
-# so its codes are stepped in time instead: D0 to D7 count up as pulse
-# sources, one code every HOLD, and each code is read at the end of its
-# step once it has stopped moving (figures.staircase).
+# On sky130 a DC sweep of the codes falls back to an operating point
+# from scratch at most codes: the BSIM4 devices start each sweep point
+# from their voltages extrapolated through the last two points, which a
+# step of the lines sends far off (README 9.1). Its codes are therefore
+# stepped in time: D0 to D7 count up as pulse sources, one code every
+# HOLD, and each code is read at the end of its step once it has
+# stopped moving (figures.staircase).
 
 HOLD = 8e-6             # s a code
 EDGE = 1e-9             # s
@@ -519,8 +390,14 @@ def staircase_sources(vdd):
 
 
 def code_staircase(setting):
-    """Codes, currents at the end of each step, and the largest late move in LSB."""
+    """Codes, currents at the end of each step, and the largest late move in LSB.
+
+    The capacitors and the resistors that carry no DC current are
+    dropped first (contract_dc): the currents are read where every
+    step has settled, which the drift figure holds.
+    """
     flat, kit_name = prepare(setting)
+    contract_dc(flat)
     body = [line for line in drive(flat, 0, setting.vdd) if not DIGITAL.match(line)]
     control = ["set numdgt=15", f"tran {EDGE:g} {2 ** BITS * HOLD:.6g} 0 {STAIRCASE_STEP:g}",
                "let isink = -i(vout)", "wrdata codes.txt isink"]
@@ -531,18 +408,380 @@ def code_staircase(setting):
 
 
 def code_currents(setting):
-    """Codes and currents of all 256 codes by the kit's method, and its own figure."""
+    """Codes and currents of all 256 codes by the kit's way, and its own figures."""
     if kit_of(setting.netlist.read_text()) == "sky130":
         codes, currents, drift = code_staircase(setting)
         return codes, currents, {"drift_lsb": drift}
-    codes, currents, moved = code_sweep(setting)
-    lsb = (currents[-1] - currents[0]) / (2 ** BITS - 1)
-    return codes, currents, {"decoder_lsb": moved / lsb}
+    return parted_sweep(setting)
 
 
 def codes_figures(setting):
     codes, currents, own = code_currents(setting)
     return {**figures.codes(codes, currents), **own}
+
+
+# ------------------------------------------------------------------
+# Judged sweeps
+# ------------------------------------------------------------------
+# ngspice starts the Newton iterations of a DC sweep point from the
+# device history held in the state vector that it reuses for that
+# point. The first point is solved from scratch, and the next two
+# reuse vectors that no point has written yet (one per integration
+# order), so they fall back on the sky130 IDAC. LEAD_IN points fill
+# the history before the points that are judged.
+
+LEAD_IN = 3             # points that fill ngspice's device history before judged ones
+MARKER = "risprim_judged_sweep"
+
+# noopiter sends every fallback to an operating point straight to gmin
+# stepping, so each one leaves one of these notes in the log
+FALLBACKS = ("starting dynamic gmin stepping", "starting true gmin stepping",
+             "starting source stepping", "transient op started")
+ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$", re.MULTILINE)
+
+
+def judged(log, points):
+    """Fallbacks, mean Newton iterations and the most any one point can have taken.
+
+    A reset between the two sweeps gives both the same fresh state, so
+    the full sweep repeats the lead-in exactly and its own share is the
+    difference of the two. ngspice splits a sweep step that does not
+    converge within its limit into smaller ones without a note in the
+    log, so the iteration count is the only sign of that. Every point
+    takes at least two iterations, so no single point can have taken
+    more than the share less two for each of the others.
+    """
+    if log.count(MARKER) != 1:
+        raise MeasureError(f"the log holds the marker {log.count(MARKER)} times, not once")
+    lead, full = log.split(MARKER)
+    totals = [int(value) for value in ITERATIONS.findall(log)]
+    if len(totals) != 2 or len(ITERATIONS.findall(lead)) != 1:
+        raise MeasureError(f"the log holds {len(totals)} iteration counts, not one after "
+                           f"each sweep")
+    lower_lead, lower_full = lead.lower(), full.lower()
+    lead_falls = sum(lower_lead.count(note) for note in FALLBACKS)
+    full_falls = sum(lower_full.count(note) for note in FALLBACKS)
+    iterations = totals[1] - totals[0]
+    if points < 1:
+        raise MeasureError("no judged point")
+    if full_falls < lead_falls or iterations < 2 * points:
+        raise MeasureError("the full sweep did less than its lead-in and two iterations a "
+                           "point, so the log is not of one deck")
+    return full_falls - lead_falls, iterations / points, iterations - 2 * (points - 1)
+
+
+def rails(names, rows, vdd, skip=()):
+    """Largest distance in V by which a node voltage lies outside 0 to vdd.
+
+    The names in skip (the sweep's own vector, a bench node that counts
+    points) are no node voltages of the circuit.
+    """
+    skipped = {name.lower() for name in skip}
+    columns = [k for k, name in enumerate(names[1:], start=1)
+               if "#branch" not in name.lower() and name.lower() not in skipped
+               and (name.lower().startswith("v(") or not re.match(r"^[a-z]+\(", name.lower()))]
+    if not columns:
+        raise MeasureError("the sweep record holds no node voltage")
+    values = rows[:, columns]
+    return float(max(np.max(values - vdd), np.max(-values), 0.0))
+# ------------------------------------------------------------------
+# Code sweep in two parts
+# ------------------------------------------------------------------
+# The decoder's lines load it with MOS gates alone, so in DC its output
+# levels do not depend on the array, and the array sees the decoder
+# only through those levels. The codes bench therefore solves the two
+# apart, which is exact in DC: first the decoder alone (the fan-in cone
+# of the lines back to D0 to D7) over all 256 codes, then the rest of
+# the IDAC with every line driven at the level that the decoder gave at
+# each code. Both are single DC sweeps of one source that counts the
+# points, so every point starts from its neighbour. When the decoder
+# flips, the floating inner nodes of its gate stacks relax through
+# leakage over tens of Newton iterations; solved apart, that cost falls
+# on the small decoder circuit, and the array's points carry only the
+# change of their lines (README 9.1).
+
+SUPPLY_NETS = {"VDD", "VSS", "0"}
+RAIL_SLACK = 0.1        # V a node of a read point may lie outside the supplies
+PART_OPTIONS = f"{OPTIONS} itl2=100 noopiter"
+
+
+def decoder_cone(flat):
+    """Elements of the decoder: every element on a node of the lines' fan-in cone.
+
+    Nodes joined by channels and resistors, apart from the supplies,
+    form groups. The cone starts at the groups that hold a line and
+    takes in the group of every gate of a device in it, back to the
+    bench's pins.
+    """
+    ports = {port.upper() for port in flat.ports}
+    movable = lambda node: net(node).upper() not in SUPPLY_NETS and node.upper() not in ports
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    def join(a, b):
+        if movable(a) and movable(b):
+            parent[find(a)] = find(b)
+
+    for element in flat.elements:
+        if element.device:
+            join(element.drain, element.source)
+        elif len(element.nodes) == 2 and element.name[0].lower() in "rl":
+            join(*element.nodes)
+        elif not element.device:
+            for node in element.nodes[1:]:
+                join(element.nodes[0], node)
+
+    by_group = {}
+    for number, element in enumerate(flat.elements):
+        ends = (element.drain, element.source) if element.device else element.nodes
+        for node in ends:
+            if movable(node):
+                by_group.setdefault(find(node), set()).add(number)
+    line_nodes = {node for element in flat.elements for node in element.nodes
+                  if net(node).upper() in LINES}
+    missing = sorted(set(LINES) - {net(node).upper() for node in line_nodes})
+    if missing:
+        raise MeasureError(f"no line {', '.join(missing[:6])} in {flat.name}")
+    todo = [find(node) for node in line_nodes]
+    groups, cone = set(), set()
+    while todo:
+        group = todo.pop()
+        if group in groups:
+            continue
+        groups.add(group)
+        for number in by_group.get(group, ()):
+            element = flat.elements[number]
+            cone.add(number)
+            if element.device and movable(element.gate):
+                todo.append(find(element.gate))
+    elements = [flat.elements[number] for number in sorted(cone)]
+    reached = sorted({node.upper() for element in elements for node in element.nodes
+                      if node.upper() in ports} - SUPPLY_NETS - {f"D{bit}" for bit in range(BITS)})
+    if reached:
+        raise MeasureError(f"the decoder's cone reaches the pins {', '.join(reached)}")
+    if not any(element.device for element in elements):
+        raise MeasureError("no device drives the lines")
+    return elements
+
+
+def line_nodes(flat, cone):
+    """The one node of each line that the decoder drives, after DC contraction."""
+    inside = {id(element) for element in cone}
+    driven = {line: set() for line in LINES}
+    pieces = {line: set() for line in LINES}
+    for element in flat.elements:
+        for number, node in enumerate(element.nodes):
+            line = net(node).upper()
+            if line not in LINES:
+                continue
+            pieces[line].add(node)
+            if id(element) in inside and element.device and number in (0, 2):
+                driven[line].add(node)
+    wrong = [f"{line} ({len(pieces[line])} pieces, {len(driven[line])} driven)"
+             for line in LINES if len(driven[line]) != 1 or len(pieces[line]) != 1]
+    if wrong:
+        raise MeasureError(f"lines that are not one node driven by the decoder once: "
+                           f"{', '.join(wrong[:4])}")
+    return {line: next(iter(driven[line])) for line in LINES}
+
+
+def split_decoder(flat):
+    """The decoder as a flat cell of its own, the rest, and the node of each line."""
+    contract_dc(flat)
+    cone = decoder_cone(flat)
+    nodes = line_nodes(flat, cone)
+    inside = {id(element) for element in cone}
+    rest = Flat(flat.name, list(flat.ports) + [nodes[line] for line in LINES],
+                [element for element in flat.elements if id(element) not in inside])
+    loads = {line: 0 for line in LINES}
+    for element in rest.elements:
+        for node in element.nodes:
+            if node in nodes.values():
+                loads[net(node).upper()] += 1
+    unused = [line for line in LINES if not loads[line]]
+    if unused:
+        raise MeasureError(f"lines on no gate: {', '.join(unused[:6])}")
+    used = {node.upper() for element in cone for node in element.nodes}
+    pins = [port for port in flat.ports if port.upper() in used]
+    decoder = Flat("idac_decoder_cone", pins + [nodes[line] for line in LINES], cone)
+    return decoder, rest, nodes
+
+
+def point_sources(codes, vdd):
+    """Bench lines of vpoint and of D0 to D7, which follow the codes point by point."""
+    lines = [f"vpoint point 0 dc 0"]
+    for bit in range(BITS):
+        table = ", ".join(f"{number},{vdd * (code >> bit & 1):g}"
+                          for number, code in enumerate(codes))
+        lines.append(f"bd{bit} d{bit} 0 v = pwl(v(point), {table})")
+    return lines
+
+
+def level_source(name, node, levels):
+    """A B source that holds node at levels[k] at point k."""
+    table = ", ".join(f"{number},{level:.12g}" for number, level in enumerate(levels))
+    return f"{name} {node} 0 v = pwl(v(point), {table})"
+
+
+def decoder_levels(setting, decoder, kit_name, codes):
+    """Level of every line at each code, from a DC sweep of the decoder alone, in V."""
+    folder = setting.folder / "decoder"
+    folder.mkdir(parents=True, exist_ok=True)
+    names = {node: f"line_{net(node)}".lower() for node in decoder.ports[-len(LINES):]}
+    pins = {**PINS, **{node.upper(): bench for node, bench in names.items()}}
+    body = [f"vdd vdd 0 dc {setting.vdd:g}", *point_sources(codes, setting.vdd),
+            "xdec " + " ".join(pins[port.upper()] for port in decoder.ports) + f" {decoder.name}"]
+    columns = " ".join(f"v({names[node]})" for node in decoder.ports[-len(LINES):])
+    control = [f"dc vpoint 0 {len(codes) - 1} 1", "set numdgt=15", f"wrdata decoder.txt {columns}"]
+    netlist = folder / f"{decoder.name}.spice"
+    netlist.write_text(f"* the decoder's cone, cut from {setting.netlist.name} by risprim.measure\n"
+                       + decoder.text())
+    text = "\n".join([f"* decoder alone over codes {codes[0]} to {codes[-1]}",
+                      f".include {setting.header}", f".include {netlist.resolve()}",
+                      PART_OPTIONS, *body, ".control", "set num_threads=1",
+                      "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""])
+    simulate(text, folder, kit_name, outputs=["decoder.txt"], timeout=CODES_TIMEOUT)
+    data = table(folder / "decoder.txt", len(LINES) + 1)
+    if data.shape[1] != len(codes):
+        raise MeasureError(f"the decoder sweep holds {data.shape[1]} points, not {len(codes)}")
+    return {line: data[1 + number] for number, line in enumerate(LINES)}
+
+
+def decoder_error(levels, codes, vdd):
+    """Largest distance in V of a line from its truth-table level, and its line and code."""
+    worst = (0.0, "", 0)
+    for line, values in levels.items():
+        for code, value in zip(codes, values):
+            error = abs(value - vdd * line_level_at(line, code))
+            if error > worst[0]:
+                worst = (float(error), line, int(code))
+    return worst
+
+
+def line_level_at(line, code):
+    """1 where the line is high at the code, from the decoder's truth table."""
+    return truth(code)[line]
+
+
+ZERO_DONE = "risprim_code_zero_solved"
+START_CODE = 4          # code at which the sweep starts from scratch
+DOWN_STEPS = 8          # points a code of the walk down from START_CODE
+
+
+def walk_points(swept):
+    """Points of the sweep of the codes above 0, and the index of each code's read point.
+
+    A point is (code before, code after, share of the way): its lines lie
+    that share of the way from the levels of one code to the other's.
+    LEAD_IN points sit at the start code (START_CODE, or the lowest code
+    when START_CODE lies outside), the walk goes down to the lowest code
+    in DOWN_STEPS equal steps a code, and then up one point a code. The
+    lowest code is read at the turn, every other one on the way up.
+    """
+    if not swept or swept != list(range(swept[0], swept[-1] + 1)) or swept[0] < 1:
+        raise MeasureError("the codes above 0 must be consecutive and rising")
+    start = START_CODE if swept[0] <= START_CODE <= swept[-1] else swept[0]
+    walk = [(start, start, 1.0)] + [(code + 1, code, step / DOWN_STEPS)
+                                    for code in range(start - 1, swept[0] - 1, -1)
+                                    for step in range(1, DOWN_STEPS + 1)]
+    points = [(start, start, 1.0)] * LEAD_IN + walk + [(code, code, 1.0) for code in swept[1:]]
+    return points, list(range(LEAD_IN + len(walk) - 1, len(points)))
+
+
+def array_sweep(setting, rest, nodes, levels, codes, kit_name, options=None):
+    """Output current at each code of the IDAC without its decoder, lines held at levels.
+
+    At code 0 X is held by leakage alone (the zero-code replica holds
+    the amplifier's input), so the step to code 1 moves a node that no
+    conductance holds and fell back to gmin stepping on SG13G2. Code 0
+    is therefore solved on its own from scratch. The other codes are one
+    sweep (walk_points) that starts from scratch at START_CODE: on the
+    SG13G2 RC array code 1 found no operating point from scratch, while
+    codes 2 to 4 did. A reset between the lead-in and the full sweep
+    makes the full sweep repeat the lead-in exactly, so the codes' own
+    fallbacks and Newton iterations are the differences of the two
+    (judged).
+    """
+    swept = [code for code in codes if code]
+    alone = [0] if 0 in codes else []
+    swept_points, read = walk_points(swept)
+    points = [(0, 0, 1.0)] * len(alone) + swept_points
+    index = {code: number for number, code in enumerate(codes)}
+    names = {node: f"line_{net(node)}".lower() for node in nodes.values()}
+    pins = {**PINS, **{node.upper(): bench for node, bench in names.items()}}
+    pins_only = Flat(rest.name, rest.ports[:-len(LINES)], [])
+    body = [line for line in drive(pins_only, codes[0], setting.vdd) if not line.startswith("xdut")]
+    body.append("vpoint point 0 dc 0")
+    for line, node in nodes.items():
+        body.append(level_source(f"bline_{line}", names[node], [
+            (1 - share) * levels[line][index[before]] + share * levels[line][index[after]]
+            for before, after, share in points]))
+    body.append("xdut " + " ".join(pins[port.upper()] for port in rest.ports) + f" {FLAT}")
+    first, stop = len(alone), len(points) - 1
+    control = ["set numdgt=15"]
+    if alone:
+        control += ["dc vpoint 0 0 1", "let isink = -i(vout)", "wrdata zero.txt isink",
+                    "wrdata zero_nodes.txt all", "reset"]
+    control += [f"echo {ZERO_DONE}", f"dc vpoint {first} {first + LEAD_IN - 1} 1",
+                "rusage totiter", "reset", f"echo {MARKER}", f"dc vpoint {first} {stop} 1",
+                "rusage totiter", "let isink = -i(vout)", "wrdata codes.txt isink",
+                "wrdata nodes.txt all"]
+    text = deck(setting, rest, f"codes {codes[0]} to {codes[-1]} with the lines held at the "
+                f"decoder's levels", body, control, options=options or PART_OPTIONS)
+    outputs = ["codes.txt", "nodes.txt", "zero.txt", "zero_nodes.txt"]
+    log = simulate(text, setting.folder, kit_name, outputs=outputs, timeout=CODES_TIMEOUT,
+                   merged=True)
+    (setting.folder / "codes.log").write_text(log)
+    if log.count(ZERO_DONE) != 1:
+        raise MeasureError(f"the log holds {ZERO_DONE} {log.count(ZERO_DONE)} times, not once")
+    falls, iterations, most = judged(log.split(ZERO_DONE)[1], len(points) - first - LEAD_IN)
+
+    def record(name):
+        path = setting.folder / name
+        if not path.is_file():
+            raise MeasureError(f"no output file {path}")
+        columns = path.read_text().split("\n", 1)[0].split()
+        return columns, table(path, len(columns)).T
+
+    columns, rows = record("nodes.txt")
+    _, sink = record("codes.txt")
+    if rows.shape[0] != stop - first + 1 or sink.shape[0] != rows.shape[0]:
+        raise MeasureError(f"the sweep holds {rows.shape[0]} points, not {stop - first + 1}")
+    if read[-1] != rows.shape[0] - 1:
+        raise MeasureError("the sweep's points and its read points disagree")
+    skip = ("v-sweep", "point", "v(point)")
+    currents, excess = sink[read, 1], rails(columns, rows[read], setting.vdd, skip)
+    if alone:
+        zero_columns, zero_rows = record("zero_nodes.txt")
+        _, zero_sink = record("zero.txt")
+        if zero_rows.shape[0] != 1:
+            raise MeasureError("the code-0 record holds more than one point")
+        currents = np.concatenate([zero_sink[:, 1], currents])
+        excess = max(excess, rails(zero_columns, zero_rows, setting.vdd, skip))
+    return currents, {"fallbacks": float(falls), "newton_per_point": iterations,
+                      "newton_most": float(most), "rail_excess_v": excess}
+
+
+def parted_sweep(setting, first=0, last=2 ** BITS - 1):
+    """Codes and currents of the IDAC in two parts, and the bench's own figures."""
+    if not 0 <= first < last < 2 ** BITS:
+        raise MeasureError(f"codes {first} to {last} are not within 0 to {2 ** BITS - 1}")
+    flat, kit_name = prepare(setting)
+    decoder, rest, nodes = split_decoder(flat)
+    codes = list(range(first, last + 1))
+    levels = decoder_levels(setting, decoder, kit_name, codes)
+    error, line, at = decoder_error(levels, codes, setting.vdd)
+    currents, own = array_sweep(setting, rest, nodes, levels, codes, kit_name)
+    if own["rail_excess_v"] > RAIL_SLACK:
+        raise MeasureError(f"a node lies {own['rail_excess_v']:.3g} V outside the supplies")
+    own["decoder_error_v"] = error
+    return np.array(codes, dtype=float), currents, own
 
 
 # ------------------------------------------------------------------

@@ -424,3 +424,102 @@ def array_units(flat, output=OUTPUT):
         units.append(Unit((), lines["full"], lines["active"], lines["column"], note, name))
         array[name] = fingers
     return Array(units, array, others)
+
+
+# ------------------------------------------------------------------
+# DC reduction
+# ------------------------------------------------------------------
+# In DC a capacitor is open, and a resistor that no DC current can
+# pass leaves its two nodes at one voltage, so both may be joined into
+# one node without changing any DC solution. A resistor passes no DC
+# current when one of its sides reaches no other entry of current:
+# a node where current enters is a port, a channel end or body of a
+# MOS device, or a node of any element other than a resistor, a
+# capacitor or a MOS gate. Two passes find them: a node of one resistor
+# that no current enters is folded into its neighbour until none is
+# left, and a resistor network that current enters at one node at most
+# is folded into that node.
+
+def _is(element, letter):
+    return element.name[:1].lower() == letter and not element.device
+
+
+def contract_dc(flat):
+    """Drop the capacitors and join the nodes of resistors that carry no DC current.
+
+    Returns the number of resistors and capacitors removed. Works in
+    place; a node kept for a joined set is an entry of current where
+    there is one, so ports and device ends keep their names.
+    """
+    resistors = [element for element in flat.elements if _is(element, "r")]
+    capacitors = [element for element in flat.elements if _is(element, "c")]
+    for element in resistors + capacitors:
+        if len(element.nodes) != 2:
+            raise MeasureError(f"{element.name} has {len(element.nodes)} nodes, not two")
+    entries = {port for port in flat.ports} | {"0"}
+    for element in flat.elements:
+        if element.device:
+            entries.update(element.nodes[k] for k in (0, 2, 3))
+        elif not (_is(element, "r") or _is(element, "c")):
+            entries.update(element.nodes)
+
+    neighbours = {}
+    for number, element in enumerate(resistors):
+        a, b = element.nodes
+        if a == b:
+            continue
+        neighbours.setdefault(a, {}).setdefault(number, b)
+        neighbours.setdefault(b, {}).setdefault(number, a)
+    joined = {}     # node -> node it is joined into
+    removed = set()
+
+    # pass 1: fold leaves that no current enters
+    leaves = [node for node, edges in neighbours.items()
+              if len(edges) == 1 and node not in entries]
+    while leaves:
+        node = leaves.pop()
+        edges = neighbours.get(node, {})
+        if len(edges) != 1 or node in entries:
+            continue
+        (number, other), = edges.items()
+        removed.add(number)
+        joined[node] = other
+        del neighbours[node]
+        del neighbours[other][number]
+        if len(neighbours[other]) == 1 and other not in entries:
+            leaves.append(other)
+
+    # pass 2: networks that current enters at one node at most
+    seen = set()
+    for start in list(neighbours):
+        if start in seen or not neighbours.get(start):
+            continue
+        group, stack = [], [start]
+        seen.add(start)
+        while stack:
+            node = stack.pop()
+            group.append(node)
+            for other in neighbours[node].values():
+                if other not in seen:
+                    seen.add(other)
+                    stack.append(other)
+        inlets = [node for node in group if node in entries]
+        if len(inlets) > 1:
+            continue
+        keep = inlets[0] if inlets else min(group)
+        for node in group:
+            removed.update(neighbours[node])
+            if node != keep:
+                joined[node] = keep
+
+    def root(node):
+        while node in joined:
+            node = joined[node]
+        return node
+
+    dropped = {id(resistors[number]) for number in removed} | {id(c) for c in capacitors}
+    dropped |= {id(element) for element in resistors if element.nodes[0] == element.nodes[1]}
+    flat.elements = [element for element in flat.elements if id(element) not in dropped]
+    for element in flat.elements:
+        element.nodes = [root(node) for node in element.nodes]
+    return len(dropped)

@@ -11,9 +11,10 @@ import numpy as np
 
 from risprim.measure.figures import MeasureError
 from risprim.measure.floating import floating_nodes
-from risprim.measure.run import (OPTIONS, OUTPUT_VOLTAGE, Setting, alter, blended,
-                                 code_currents, code_sweep_deck, deck, drive, prepare, printed,
-                                 table)
+from risprim.measure.run import (FALLBACKS, ITERATIONS, LEAD_IN, MARKER, OPTIONS,  # noqa: F401
+                                 OUTPUT_VOLTAGE, RAIL_SLACK, Setting, alter, array_sweep,
+                                 code_currents, codes_figures, decoder_levels, deck, drive,
+                                 judged, prepare, printed, rails, split_decoder, table)
 from risprim.measure.spice import find_mc
 from risprim.sizing.ngspice import SpiceError, configured, inner, run, startup
 
@@ -27,21 +28,12 @@ from risprim.sizing.ngspice import SpiceError, configured, inner, run, startup
 # order), so they fall back on the sky130 IDAC. Three lead-in points
 # fill the history before the points that are judged.
 
-LEAD_IN = 3
 STEP = 10e-6            # V of IOUT between points
 STEPS = 10
 MAX_ITERATIONS = 20     # Newton iterations a point, as itl2
-RAIL_SLACK = 0.1        # V a node may lie outside the supplies
 TRUST_CODES = (0, 4, 135, 255)
 ROW_CHANGE = 240        # first code of the row reached by the step
 TRUST_OPTIONS = f"{OPTIONS} itl2={MAX_ITERATIONS} noopiter"
-MARKER = "risprim_judged_sweep"
-
-# noopiter sends every fallback to an operating point straight to gmin
-# stepping, so each one leaves one of these notes in the log
-FALLBACKS = ("starting dynamic gmin stepping", "starting true gmin stepping",
-             "starting source stepping", "transient op started")
-ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$", re.MULTILINE)
 
 
 def sweep_points(centre=OUTPUT_VOLTAGE):
@@ -59,51 +51,6 @@ def control():
             f"dc vout {start:.7f} {stop:.7f} {STEP:g}",
             "rusage totiter",
             "wrdata trust.txt all"]
-
-
-# ------------------------------------------------------------------
-# Log
-# ------------------------------------------------------------------
-
-def judged(log, points):
-    """Fallbacks, mean Newton iterations and the most any one point can have taken.
-
-    A reset between the two sweeps gives both the same fresh state, so
-    the full sweep repeats the lead-in exactly and its own share is the
-    difference of the two. ngspice splits a sweep step that does not
-    converge within its limit into smaller ones without a note in the
-    log, so the iteration count is the only sign of that. Every point
-    takes at least two iterations, so no single point can have taken
-    more than the share less two for each of the others.
-    """
-    if log.count(MARKER) != 1:
-        raise MeasureError(f"the log holds the marker {log.count(MARKER)} times, not once")
-    lead, full = log.split(MARKER)
-    totals = [int(value) for value in ITERATIONS.findall(log)]
-    if len(totals) != 2 or len(ITERATIONS.findall(lead)) != 1:
-        raise MeasureError(f"the log holds {len(totals)} iteration counts, not one after "
-                           f"each sweep")
-    lower_lead, lower_full = lead.lower(), full.lower()
-    lead_falls = sum(lower_lead.count(note) for note in FALLBACKS)
-    full_falls = sum(lower_full.count(note) for note in FALLBACKS)
-    iterations = totals[1] - totals[0]
-    if points < 1:
-        raise MeasureError("no judged point")
-    if full_falls < lead_falls or iterations < 2 * points:
-        raise MeasureError("the full sweep did less than its lead-in and two iterations a "
-                           "point, so the log is not of one deck")
-    return full_falls - lead_falls, iterations / points, iterations - 2 * (points - 1)
-
-
-def rails(names, rows, vdd):
-    """Largest distance in V by which a node voltage lies outside 0 to vdd."""
-    columns = [k for k, name in enumerate(names[1:], start=1)
-               if "#branch" not in name.lower()
-               and (name.lower().startswith("v(") or not re.match(r"^[a-z]+\(", name.lower()))]
-    if not columns:
-        raise MeasureError("the sweep record holds no node voltage")
-    values = rows[:, columns]
-    return float(max(np.max(values - vdd), np.max(-values), 0.0))
 
 
 # ------------------------------------------------------------------
@@ -152,36 +99,29 @@ def trust_sweep(setting, code):
 
 
 def trust_step(setting, code=ROW_CHANGE):
-    """Fallbacks and iterations a point of the blend sweep across code - 1 to code.
+    """Fallbacks and Newton iterations of the codes bench's sweep across code - 1 to code.
 
-    One source counts the points, two a code. The lead-in covers the two
-    codes before the step, four points, so the judged points are both
-    blends of code - 1 and of code.
+    The sweep is the codes bench's own (run.parted_sweep): the decoder
+    alone, then the IDAC without it from code - 2 to code with its
+    lines at the decoder's levels, under the trust options (an
+    iteration limit of MAX_ITERATIONS). The judged points are codes
+    code - 2, code - 1 and code, reached from their neighbours.
     """
-    first = code - 3
-    if first < 0 or code > 255:
-        raise MeasureError(f"code {code} leaves no lead-in within 0 to 255")
-    control = [f"dc vpoint {2 * first} {2 * first + 3} 1",
-               "rusage totiter",
-               "reset",
-               f"echo {MARKER}",
-               f"dc vpoint {2 * first} {2 * code + 1} 1",
-               "rusage totiter",
-               "let isink = -i(vout)",
-               "wrdata codes.txt v(code) v(blend) isink"]
-    text, kit_name = code_sweep_deck(setting, first, control,
-                                     options=TRUST_OPTIONS, single=True)
-    (setting.folder / "codes.txt").unlink(missing_ok=True)
-    log = run_logged(text, setting.folder, kit_name)
-    falls, iterations, most = judged(log, 4)
-    _, codes, blends, currents = table(setting.folder / "codes.txt", 4)
-    codes, currents, moved = blended(codes, blends, currents, first, code)
+    first = code - 2
+    if first < 1 or code > 255:
+        raise MeasureError(f"code {code} leaves no two codes before it within 1 to 255")
+    flat, kit_name = prepare(setting)
+    decoder, rest, nodes = split_decoder(flat)
+    codes = list(range(first, code + 1))
+    levels = decoder_levels(setting, decoder, kit_name, codes)
+    currents, own = array_sweep(setting, rest, nodes, levels, codes, kit_name,
+                                options=TRUST_OPTIONS)
     return {
-        "fallbacks":       float(falls),
-        "iterations":      iterations,
-        "most_iterations": float(most),
-        "step_ua":    float(currents[-1] - currents[-2]) * 1e6,
-        "moved_ua":   moved * 1e6,
+        "fallbacks":       own["fallbacks"],
+        "iterations":      own["newton_per_point"],
+        "most_iterations": own["newton_most"],
+        "rail_excess_v":   own["rail_excess_v"],
+        "step_ua":         float(currents[-1] - currents[-2]) * 1e6,
     }
 
 
@@ -252,38 +192,68 @@ def operating_points(setting, code):
 # Cold against neighbour
 # ------------------------------------------------------------------
 
+# Codes 0 and 255 and the first code of each row (R21), and the codes
+# at which the codes bench, which drops the capacitors and the
+# resistors that carry no DC current and solves the decoder apart, is
+# held to the whole netlist more tightly (design review R24).
 COLD_CODES = (0, *range(16, 256, 16), 255)
 COLD_LIMIT_LSB = 0.01
+FULL_CODES = (0, 1, 15, 16, 128, 255)
+FULL_LIMIT_LSB = 0.001
 
 
-def cold_currents(setting, codes=COLD_CODES):
+def cold_limit(code):
+    return FULL_LIMIT_LSB if code in FULL_CODES else COLD_LIMIT_LSB
+
+
+def worst_against_limits(differences):
+    """The code whose difference in LSB is largest against its limit, and that share."""
+    if not differences:
+        raise MeasureError("no code to compare")
+    shares = {code: difference / cold_limit(code) for code, difference in differences.items()}
+    worst = max(shares, key=shares.get)
+    return worst, shares[worst]
+
+
+def cold_currents(setting, codes=None):
     """Output current of each code by an operating point from scratch, in A."""
+    codes = list(codes) if codes else sorted(set(COLD_CODES) | set(FULL_CODES))
     flat, kit_name = prepare(setting)
     control = []
     for code in codes:
         control += alter(code, setting.vdd)
         control += ["op", f"let cold{code} = -i(vout)", f"print cold{code}"]
-    text = deck(setting, flat, "operating points from scratch at the first code of each row",
+    text = deck(setting, flat, "operating points from scratch of the whole netlist",
                 drive(flat, codes[0], setting.vdd), control)
     log = run_logged(text, setting.folder, kit_name)
     values = printed(log, [f"cold{code}" for code in codes])
     return {code: values[f"cold{code}"] for code in codes}
 
 
-def cold_against_neighbour(setting):
-    """Largest difference in LSB between the codes bench and cold operating points."""
+def cold_against_neighbour(setting, cold_codes=None):
+    """The codes bench against operating points of the whole netlist from scratch.
+
+    The worst code is the one whose difference is largest against its
+    own limit, FULL_LIMIT_LSB at FULL_CODES and COLD_LIMIT_LSB at the
+    others; over_limit above 1 is a miss.
+    """
     codes, currents, _ = code_currents(Setting(setting.header, setting.netlist,
                                                setting.folder / "codes", setting.vdd))
     cold = cold_currents(Setting(setting.header, setting.netlist, setting.folder / "cold",
-                                 setting.vdd))
+                                 setting.vdd), cold_codes)
     lsb = (currents[-1] - currents[0]) / (currents.size - 1)
     by_code = dict(zip((int(round(code)) for code in codes), currents))
     missing = [code for code in cold if code not in by_code]
     if missing:
         raise MeasureError(f"the codes bench gave no current at codes {missing}")
     differences = {code: abs(by_code[code] - value) / lsb for code, value in cold.items()}
-    worst = max(differences, key=differences.get)
-    return {"cold_difference_lsb": differences[worst], "cold_worst_code": float(worst)}
+    worst, share = worst_against_limits(differences)
+    values = {"cold_difference_lsb": differences[worst], "cold_worst_code": float(worst),
+              "over_limit": share}
+    full = [differences[code] for code in FULL_CODES if code in differences]
+    if full:
+        values["full_codes_difference_lsb"] = max(full)
+    return values
 
 
 def with_array(netlist, array):
@@ -306,6 +276,10 @@ def with_array(netlist, array):
     return "\n".join(kept) + "\n" + extracted
 
 
+# the supplies of the IDAC configurations' corners
+CORNER_SUPPLIES = {"tt": 3.3, "ss_hot_low": 3.0, "ff_cold_high": 3.6}
+
+
 def main(argv=None):
     import argparse
 
@@ -316,16 +290,23 @@ def main(argv=None):
     parser.add_argument("folder", help="run folder")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--vdd", type=float, default=3.3)
+    parser.add_argument("--vdd", type=float, help="supply in V; the corner's by default")
     parser.add_argument("--code", type=int, action="append")
     parser.add_argument("--step", action="store_true", help="the row-change step alone")
     parser.add_argument("--floating", action="store_true",
                         help="floating nodes by gmin stepping against the transient op")
     parser.add_argument("--cold", action="store_true",
                         help="codes bench against operating points from scratch")
+    parser.add_argument("--codes", action="store_true",
+                        help="the codes bench's figures, with its CPU seconds")
     parser.add_argument("--array", help="netlist of an extracted idac_array to use instead")
     parser.add_argument("--config", help="sign-off configuration whose [spice] init is added")
     args = parser.parse_args(argv)
+    if args.vdd is None:
+        if args.corner not in CORNER_SUPPLIES:
+            print(f"no supply known for corner {args.corner}; give --vdd", file=sys.stderr)
+            return 1
+        args.vdd = CORNER_SUPPLIES[args.corner]
 
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -340,22 +321,25 @@ def main(argv=None):
         netlist.write_text(text)
     status = 0
     kind = ("step" if args.step else "floating" if args.floating
-            else "cold" if args.cold else "sweep")
-    codes = {"step": [ROW_CHANGE], "cold": [""],
+            else "cold" if args.cold else "codes" if args.codes else "sweep")
+    codes = {"step": [ROW_CHANGE], "cold": [""], "codes": [""],
              "floating": args.code or (0, 4)}.get(kind, args.code or TRUST_CODES)
     jobs = [(kind, code) for code in codes]
     for kind, code in jobs:
-        run_folder = folder / f"{kind}{code}"
+        run_folder = folder / f"{kind}{code}" / args.corner
         run_folder.mkdir(parents=True, exist_ok=True)
         header = run_folder / "header.spice"
         header.write_text(f"* {args.corner}\n{corner_lines(args.kit, args.corner)}\n"
                           f".param vdd={args.vdd:g}\n")
         os.environ["SPICE_USERINIT_DIR"] = str(run_folder.resolve())
+        before = os.times()
         try:
             startup(args.kit, run_folder, configured(args.config) if args.config else [])
             setting = Setting(header.resolve(), netlist.resolve(), run_folder, args.vdd)
             if kind == "cold":
-                values = cold_against_neighbour(setting)
+                values = cold_against_neighbour(setting, args.code)
+            elif kind == "codes":
+                values = codes_figures(setting)
             else:
                 measure = {"step": trust_step, "sweep": trust_sweep,
                            "floating": operating_points}[kind]
@@ -364,11 +348,14 @@ def main(argv=None):
             print(f"{kind} {code}: {error}", file=sys.stderr)
             status = 1
             continue
-        print(f"{kind} {code}: " + ", ".join(f"{name} = {value:.6g}"
-                                           for name, value in values.items()))
+        after = os.times()
+        values["cpu_s"] = (after.children_user + after.children_system
+                           - before.children_user - before.children_system)
+        print(f"{kind} {code} {args.corner}: " + ", ".join(f"{name} = {value:.6g}"
+                                                         for name, value in values.items()))
         if (values.get("fallbacks", 0) > 0 or values.get("rail_excess_v", 0) > RAIL_SLACK
                 or values.get("most_iterations", 0) > MAX_ITERATIONS
-                or values.get("cold_difference_lsb", 0) > COLD_LIMIT_LSB):
+                or values.get("over_limit", 0) > 1):
             status = 1
     return status
 

@@ -11,7 +11,7 @@ Two commands build and check everything on a fresh machine. Both need PDK_ROOT t
 | `make` | creates `.venv` (Hdl21 with sky130-hdl21 and ihp-hdl21, klayout, numpy, pytest) and writes every layout and netlist of both kits into `build/` |
 | `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and fails when any of them fails |
 
-`.ci/run` installs the tools that are missing (apt packages included), runs `make venv`, `make layouts` and `make test` with each step timed, and prints `signoff/pending`. It sets a temporary HOME when HOME is empty or unset. Other targets are `make pytest`, `make signoff`, `make signoff-NAME` for one configuration (for example `make signoff-primitives_sky130`), `make budget` and `make setup-budget` for the simulation budget of section 7, `make tables` for the gm/ID tables of section 8 and `make trust` for the studies of the IDAC's DC solutions in section 9.4. Each step prints its wall time and the user and system CPU time of all its processes.
+`.ci/run` installs the tools that are missing (apt packages included), runs `make venv`, `make layouts` and `make test` with each step timed, and prints `signoff/pending`. It sets a temporary HOME when HOME is empty or unset. Other targets are `make pytest`, `make signoff`, `make signoff-NAME` for one configuration (for example `make signoff-primitives_sky130`), `make budget` and `make setup-budget` for the simulation budget of section 7, `make tables` for the gm/ID tables of section 8 `make trust` for the studies of the IDAC's DC solutions in section 9.4 and `make codes-rc` for the codes bench on the RC-extracted array at the three corners (section 6). Each step prints its wall time and the user and system CPU time of all its processes.
 
 ## 2 Sign-off
 
@@ -127,6 +127,8 @@ The same benches will run on the extracted IDAC. The step, units and supply benc
 | supply | 59 s | 161 s | 30 s | 258 s |
 
 The codes bench of commit 70b4464 was run the same way at tt on the same RC-array netlists (working tree of this version, while a `.ci/run` shared the machine). On sky130 its staircase had not ended when ngspice's 3,000 s time-out stopped it, after 2,585 CPU seconds, against about 360 on the schematic: more than seven times the schematic, and more than 2 hours for the three corners. On SG13G2 the DC sweep, run after `split_lines` learned to cut a line at the one piece the decoder drives, found no operating point at code 1 after 2,215 CPU seconds: ngspice reported a singular matrix at the node between the two series switches of an off unit (`xarray.xu16_m`) and at inner nodes of the extracted devices, and gmin stepping, source stepping and the transient operating point all failed. So on the RC array neither kit's codes bench is usable as it stands; the extracted IDAC of the layout issue has to be brought to converge first.
+
+The codes bench of this tree (section 9.1), which drops the capacitors and the resistors that carry no DC current, was run at the three corners on the same RC-array netlists of this tree's build, through `code_staircase` and `parted_sweep` in scratch folders with the corner's model section, temperature and supply, four runs at a time on the 8-core machine. On sky130 the staircase ended at every corner, in 572, 534 and 551 CPU seconds at tt, ss_hot_low and ff_cold_high, against 376 on the schematic at tt and against the goal of 180 a corner, with drift_lsb of 0.00054, 0.00042 and 0.00049 LSB. Its figures there were inl 0.036, 0.029 and 0.045 LSB, dnl 0.0088, 0.0094 and 0.0084 LSB, full scale 128.08, 128.01 and 128.25 uA and zero code 0.59, 5.97 and 0.42 nA. The staircase is a transient, so dropping the wiring capacitors changes how each code settles but not where; drift_lsb shows that every code had settled. On SG13G2 the two-part sweep ended at tt in 148 CPU seconds, against 113 on the schematic and within the goal of 180, with 2 fallbacks and 23.5 Newton iterations a point; its figures there were inl 0.070 LSB, dnl 0.0030 LSB, full scale 129.86 uA and zero code 0.0014 nA, against 0.0019 LSB, 0.0020 LSB, 130.02 uA and 0.0014 nA on the schematic. At ss_hot_low and ff_cold_high the same runs had not ended after 20 minutes of wall time on the shared machine, so the SG13G2 RC array's codes figures stand at tt alone.
 
 The RC array multiplies the cost of each Newton iteration rather than their number (6 to 105 % more iterations). Scaled to 40 units samples and three corners of the other benches, the IDAC alone would need about 250 CPU minutes after extraction without the codes bench, nearly three times the limit, and the codes bench did not finish on either kit (above), so the budget has to be met by cheaper benches (the ways of the plan's section 9) before the layout's benches enter CI. On the RC array at tt, settle_us rose from 1.50 to 1.67 us on sky130 and from 1.37 to 1.51 us on SG13G2, and vbn_jump_mv from 136 to 184 mV on sky130.
 
@@ -245,7 +247,7 @@ The benches are in `benches/idac/`. Each drives VDD from the corner's supply, pu
 
 | bench | kind | what it runs | figures |
 |---|---|---|---|
-| codes | command, `codes.py` | all 256 codes through the decoder, D0 to D7 at 0 V or VDD. SG13G2: one nested DC sweep, two points a code: at blend 0 every F, A, C, ZERO and ZERO_B line is driven to its expected level while the decoder, cut from its lines, settles on its own; at blend 1 each line follows its decoder output through a unity buffer, and that point is read (KLU, reltol = 1e-5, itl2 = 100). sky130: a transient staircase from the code-0 operating point, D0 to D7 counting as pulse sources with 1 ns edges, one code every 8 us, Gear integration, trtol = 25, largest step 0.25 us, each code read at the end of its step | inl_lsb, dnl_lsb, full_scale_ua, zero_na; decoder_lsb (SG13G2) or drift_lsb (sky130) |
+| codes | command, `codes.py` | all 256 codes, D0 to D7 at 0 V or VDD, on the flat netlist with its capacitors and the resistors that carry no DC current dropped. SG13G2: the decoder alone in one DC sweep of the codes, then the IDAC without its decoder in one DC sweep, its F, A, C, ZERO and ZERO_B lines held at the decoder's levels, from code 4 down to 1 in eight steps a code and up to 255 in one, after three lead-in points at code 4; code 0 solved from scratch (KLU, reltol = 1e-6, abstol = 1e-15, itl2 = 100). sky130: a transient staircase from the code-0 operating point, D0 to D7 counting as pulse sources with 1 ns edges, one code every 8 us, Gear integration, trtol = 25, largest step 0.25 us, each code read at the end of its step | inl_lsb, dnl_lsb, full_scale_ua, zero_na; SG13G2 also fallbacks, newton_per_point, newton_most, rail_excess_v and decoder_error_v; sky130 drift_lsb |
 | compliance | deck, `compliance_post.py` | code 255, IOUT swept down from VDD to 0.4 V in 50 mV steps, then two points 5 mV either side of 1.65 V | deviation_pct, rout_mohm |
 | loop | command, `loop.py` | finds MC as the device on IOUT, cuts its gate, inserts a Tian probe, AC from 1 Hz to 10 GHz at codes 1, 16 and 255 | pm_deg, dc_gain_db, ugb_mhz (smallest of the codes, and each code's own) |
 | step | deck, `step_post.py` | transient from the code-0 operating point, D0 to D7 to VDD at 100 ns with 1 ns edges, 3 us, Gear integration, largest step 5 ns | settle_us, vg_jump_mv, vbn_jump_mv |
@@ -254,11 +256,21 @@ The benches are in `benches/idac/`. Each drives VDD from the corner's supply, pu
 
 The step bench's end time and largest step are set from the settling measured on the schematic (1.31 to 1.77 us over the corners and kits, section 9.2): its record runs 2.9 us past the edge, and since `settle_us` is read only when the current has stayed in band for the last fifth of the record, it reads settling times up to 2.32 us, 16 % beyond the row's 2 us, so a design that misses the row is measured rather than refused. Its largest step of 5 ns is a quarter of a percent of the limit.
 
-The codes bench cannot run as a plain DC sweep of the codes. With the decoder in the circuit, the sweep fails to converge at every decoder transition, and ngspice falls back to an operating point from scratch with gmin stepping. In scratch decks run during the design (not kept in the repository), codes 0 to 40 on SG13G2 at tt took 38,331 Newton iterations (about 930 a code) and on sky130 133,486 (about 3,250 a code), and on sky130 the fallback landed on wrong currents at 8 of the first 21 codes (-0.517 uA at code 1, 2.497 uA at code 3). The core alone, with its F, A and C lines driven by ideal sources, passed a transition in 18 to 25 iterations, and the decoder alone in about 46; the two together failed even with itl2 = 300, with rshunt from 10 MOhm to 100 TOhm, a larger gmin, nodesets from a neighbouring code, sub-steps of the bits and Gray order. An ideal amplifier in place of the folded cascode failed the same way, so the high-gain loop through MC and the array does not follow the lines while the decoder's Newton iterates move them.
+Both kits' codes benches first drop the capacitors and join the nodes of every resistor that no DC current can pass (`risprim.measure.spice.contract_dc`), which changes no DC solution. A resistor passes no DC current when one of its sides reaches no other entry of current, an entry being a port, a channel end or body of a MOS device, or a node of any other element but a resistor or capacitor. The schematic holds neither, so nothing changes there. On the RC-extracted idac_array (the netlists of the primitives configurations' extraction, build of this tree) the F, A, C and VBN networks fold into one node each: sky130 went from 8,502 resistors and 4,418 nodes to 6,290 and 3,057, SG13G2 from 6,460 and 3,784 to 4,141 and 2,463, and the 19,740 and 19,756 capacitors went. The VSS and X networks stay, since they carry the unit currents and the junction leakage to the taps.
 
-Each kit therefore has its own way through the codes, chosen from what its simulation did. A transient staircase of the codes (each code held for a while and read at its end) matched the DC solution within 0.61 nA on SG13G2 at tt and passed on sky130 at the three corners, but on SG13G2 it stopped with 'timestep too small' at the node IREF partway through the codes: in `signoff run signoff/idac_sg13g2.toml` at tt (632 us, code 79) and at one more corner, in mismatch sample 1 (664 us, code 83), and with its tolerances halved. Slower D edges (50 and 200 ns) and trapezoidal integration failed the same way sooner. The continuation below serves SG13G2 at about 60 iterations a code, but not sky130: there the full IDAC falls back to an operating point from scratch at nearly every DC point, even where nothing moves (at code 4, a sweep of IOUT by 30 uV cost about 430 iterations a point against 641 for the first operating point), so the blend points cost about 720 iterations a code. sky130 therefore steps its codes in time, and SG13G2 sweeps them in DC.
+On SG13G2 the bench solves the decoder apart (`risprim.measure.run.parted_sweep`). Its lines load the decoder with MOS gates alone, so in DC the decoder's output levels do not depend on the array, and the array sees the decoder only through those levels; solving the two apart is exact in DC. The decoder is the fan-in cone of the lines: nodes joined by channels and resistors (apart from the supplies) form groups, and the cone takes in the group of every line and, for each device in it, the group of its gate, back to D0 to D7. The bench fails when the cone reaches another pin, when a line is not one node driven once by the decoder after the contraction, or when a line reaches no gate. One DC sweep of the decoder alone gives every line's level at every code; decoder_error_v prints the largest distance of a line from its truth-table level (3.0e-9 V at tt). The rest of the IDAC then runs one DC sweep of a source that counts the points, and each line is a B source that follows the decoder's level at each point's code, so every code starts from its neighbour. Code 0 is solved on its own from scratch: X is held by leakage alone there, and the step from code 0 to 1 fell back to gmin stepping. The sweep of the other codes starts from scratch at code 4, walks down to code 1 in eight equal steps of the lines a code, and then goes up one point a code to 255; code 1 is read at the turn and every other code on the way up (`walk_points`). On the SG13G2 RC array code 1 found no operating point from scratch (dynamic and true gmin stepping and source stepping failed, and the transient operating point had not ended after several minutes), while codes 2, 3 and 4 did in 912 to 951 Newton iterations, and a walk down from code 4 in one step a code fell back at the lower codes. The sweep has three lead-in points at code 4 and a reset between them and the full sweep, as the trusted sweeps of section 9.4, so fallbacks counts the codes that fell back to gmin stepping (noopiter sends every fallback there) and newton_per_point the Newton iterations a point; newton_most bounds the most that one point can have taken. rail_excess_v prints the largest distance of a node of a read point outside the supplies, and the bench fails above 0.1 V. A fallback solves its code from scratch; fallbacks is printed and does not fail the bench, since a code solved from scratch on SG13G2 gave the same current as from its neighbour within 2.6e-7 LSB (section 9.4).
 
-On SG13G2 the bench reaches each code by a continuation of two DC points (`risprim.measure.run.code_sweep`). It flattens `$SIGNOFF_NETLIST`, moves the channel ends of every device on a line (the decoder's output drivers; the array's and the replica's switches sit on the lines by their gates) to a node of their own (a line in extracted pieces joined by resistors is cut at the one piece that the decoder drives, and refused when the decoder drives several), and drives each line with a source that blends the line's expected level at the code (blend 0) with its decoder output (blend 1). At blend 0 the core sees ideal lines and the decoder, unloaded, settles beside it; at blend 1 the lines follow the decoder, whose outputs are then at their levels already. Since the lines load the decoder with MOS gates alone, the blend-1 point is the IDAC's own operating point within gate leakage, and a decoder output that is not at its expected level moves its line there, so a wrong decoder still shows in the figures; decoder_lsb prints the largest move of the output current from blend 0 to blend 1. It stays below 1e-8 LSB but at ss_hot_low, where the 70b4464 CI run gave 0.018 LSB at code 4: there the blend-0 point sat 9.1 nA below the blend-1 point, and the blend-1 point lies on the line of its neighbours (steps of 0.50691 and 0.50693 uA either side), so the odd one is the blend-0 point, which is not read. In the 06c43ad run the two points of code 4 agreed. Against the plain DC sweeps of the same netlist at tt, SG13G2 codes 0 to 20 agreed within 1e-14 A, and sky130 codes 0 to 20 agreed within 0.34 nA at the 13 codes where the plain sweep had not landed on a wrong current. `tests/test_idac_hand.py` repeats the comparison across the row change from code 15 to 16 on SG13G2.
+The decoder is solved apart because it set the cost of every code. With the decoder and the lines in one sweep, the blend-0 point of a code took 33 to 56 Newton iterations on SG13G2 at tt, and the decoder's flip alone with the lines held took as many; the lines alone took 17 in a row and 24 across the row change from 239 to 240. The inner nodes of the decoder's gate stacks that go floating when its inputs change relax through leakage over those iterations. Ramping the lines in four steps cost 22 iterations a code in a row and fell back at the row change, and so did turning the rising lines of the row change on before or after the falling ones go off. These were scratch decks at codes 236 to 241 on the schematic, run during this work and not kept.
+
+The two-part sweep gave the figures below on the SG13G2 schematic (runs of `parted_sweep` on the build of this tree in a scratch folder, with the corner's model section, temperature and supply), against the nested sweep of blend points that the bench used before, in the CI run of commit 43cbb33. The currents agreed within 5.3e-8 LSB at every code and corner, and inl, dnl, full_scale and zero_code within 2e-6 of their values (inl 0.00232592 LSB at ss_hot_low in both).
+
+| corner | fallbacks | Newton iterations a point | CPU s, both sweeps | largest difference from the nested sweep |
+|---|---|---|---|---|
+| tt | 0 | 15.6 | 113 | 1.3e-8 LSB |
+| ss_hot_low | 3 | 25.8 | 136 | 5.3e-8 LSB |
+| ff_cold_high | 3 | 16.0 | 132 | 5.4e-9 LSB |
+
+A transient staircase of the codes (below) stopped on SG13G2 with 'timestep too small' at the node IREF partway through the codes, in `signoff run signoff/idac_sg13g2.toml` at tt (632 us, code 79), at one more corner and in mismatch sample 1, also with slower D edges and trapezoidal integration, so SG13G2 sweeps its codes in DC. sky130 cannot: its BSIM4 devices start each point of a DC sweep from their terminal voltages extrapolated linearly through the last two points (ngspice's MODEINITPRED predictor in the BSIM4 load routine, with no option to turn it off), so after a step of the lines the next point starts as far beyond it. With the lines alone changing, 16 of the 20 codes from 1 to 20 fell back to gmin stepping on the sky130 schematic at tt, and ramps of the lines in two or four steps a code still fell back at about 13 of 64 and 11 of 128 points (codes 14 to 30). A point that repeats its neighbour took 23 iterations on sky130 after a step and 2 on SG13G2, whose PSP devices run through OSDI and are not extrapolated. sky130 therefore steps its codes in time.
 
 On sky130 the bench steps the codes in time (`risprim.measure.run.code_staircase`): each code holds for 8 us, and its current is read at the end of its step, where the circuit has settled. `figures.staircase` takes the step as the record's end time over 256 and refuses a code whose current moved by 0.002 LSB or more over the last quarter of its step; drift_lsb prints the largest such move. With 5 us steps the sky130 IDAC at tt still moved by 0.0016 LSB where a row switches (most at codes 240, 224 and 208), with a tail of about 0.7 us, so the step is 8 us to leave room for the slower corners and for extraction. The largest time step of 0.25 us keeps that move small: with 0.5 us the behavioural two-pole IDAC of the tests moved by 0.0067 LSB, and with 1 us the SG13G2 IDAC by up to 0.014 LSB, both numerical, while their end values stayed within 1.4 nA of the DC solution. On SG13G2 at tt, where it did not stop, the staircase agreed with DC sweeps of the same netlist within 0.83 nA over codes 0 to 40 and within 0.61 nA over codes 236 to 255. trtol = 25 lets the steps grow sooner after each edge: on SG13G2 codes 236 to 255 with 8 us steps took 5,015 Newton iterations against 6,502 at the default of 7, and their end values moved by at most 0.12 nA. These runs were scratch decks (not kept in the repository) and `signoff sim` runs of earlier versions of the bench.
 
@@ -299,9 +311,9 @@ The bench figures are compared with hand figures or second simulations by the te
 | overhead_ua | `tests/test_idac_hand.py` | the supply bench of the SG13G2 IDAC at tt against the 22 uA branch sum, within 5 % |
 | zero_na | `tests/test_idac_hand.py` | sky130 at ss_hot_low and code 0 against the array alone at the same X and VBN, within 30 %, and above 255 single-switch channel leakages |
 | units inl_lsb | `tests/test_measure.py` | the INL of unit currents summed in order against the codes figure of the same synthetic currents |
-| units inl_lsb against codes inl_lsb (R9) | `benches/idac/units_codes.py`, run once by hand | sky130 mismatch sample 1 at tt (the header and netlist of sample 1 of the units bench from `signoff run signoff/idac_sky130.toml` on this working tree): 0.1375 LSB from the unit currents against 0.1442 LSB from all 256 codes, 0.0067 LSB apart, within the 0.02 LSB of R9; the full scale of both runs was 125.769 uA, so they simulated the same sample. On SG13G2 the same run of sample 1 did not end within ngspice's 900 s, because the mismatch sample's DC points fall back to gmin stepping (its first operating point needed source stepping) |
-| codes currents (SG13G2 sweep) | `tests/test_idac_hand.py` | the nested sweep at codes 15 and 16 against a plain DC sweep of the same netlist, within 1e-6 |
-| codes line levels | `tests/test_measure.py` | the blend-0 level of every line at all 256 codes against the decoder's truth table |
+| units inl_lsb against codes inl_lsb (R9) | `benches/idac/units_codes.py`, run once by hand | sky130 mismatch sample 1 at tt (the header and netlist of sample 1 of the units bench from `signoff run signoff/idac_sky130.toml` on this working tree): 0.1375 LSB from the unit currents against 0.1442 LSB from all 256 codes, 0.0067 LSB apart, within the 0.02 LSB of R9; the full scale of both runs was 125.769 uA, so they simulated the same sample. On SG13G2, with the two-part codes sweep (section 9.1), sample 1 at tt (the header and netlist of sample 1 of the units bench from the CI run of commit 43cbb33, run on this working tree): 0.1643 LSB from the unit currents against 0.1625 LSB from all 256 codes, 0.0018 LSB apart, with a full scale of 130.966 uA in both runs, in 3.6 CPU minutes. 11 of its 255 swept codes fell back to gmin stepping, against none in the nominal sweep at tt. The decoder comes last in the netlist, so cutting it away leaves the mismatch draws of the other devices as they are, which the equal full scales show |
+| codes currents (SG13G2 sweep) | `tests/test_idac_hand.py` | the two-part sweep at codes 14 to 17 against operating points of the whole netlist from scratch at codes 15 and 16, within 1e-6; the three corners against the nested sweep of the 43cbb33 CI run (section 9.1) |
+| codes line levels and decoder cut | `tests/test_parted.py` | the decoder's levels against its truth table with one line off in either order, a flipped line; the cone, the lines and the contraction on netlists written in the test, with a line driven from two pieces, a cone that reaches IOUT and a missing line, which must fail |
 | codes tolerances | runs by hand | SG13G2 at tt with reltol, abstol and vntol halved: inl_lsb and dnl_lsb moved by 8e-9 LSB; sky130 at tt with reltol, abstol, vntol, chgtol, trtol and the largest step halved: inl_lsb 0.00924 against 0.00880 LSB and dnl_lsb 0.00975 against 0.00931 LSB, 0.0004 LSB apart, full scale and zero code unchanged to four digits (both on the header and netlist of the `signoff sim` tt run above) |
 | trust sweep iterations a point | runs by hand | the judged share from the difference of two sweeps after a reset, against one sweep more for each point: sky130 at code 0 gave 49 iterations for the 11 judged points from the difference, and 2 to 10 a point, 47 in all, for the first ten measured one at a time |
 | trust sweep fallbacks | `tests/test_trust.py` | hand-made logs with one fallback note more after the marker than before, and garbled logs, which must fail; the sweep at code 4 on both kits |
@@ -319,7 +331,7 @@ Every DC point of the IDAC's benches must converge from its neighbour and land o
 
 Spectre compatibility keeps the pruning of binned models that makes the sky130 set-up short, and solves each sweep point from the previous one. An operating point and an 11-point sweep at code 255 took 15 s in it, 33 s in HSPICE compatibility and 74 s in neither. `signoff run signoff/idac_sky130.toml` on this tree gave every figure of section 9.2 the same to the printed digits with and without the `[spice] init` line (compliance at tt 0.00015454 against 0.0001546 %), in 31.1 and 39.8 CPU minutes on 8 shared cores. SG13G2's sign-off start-up file sets no compatibility mode and is left as it is; its command benches now read that file, as its decks do, instead of the kit's own `.spiceinit`. Every ngspice run outside signoff (tests, studies, `make tables`) writes the same start-up lines as signoff for its kit, with the `[spice] init` of the kit's IDAC configuration (`risprim.sizing.ngspice.startup`), so all of them run in one mode. The pruning then applies to the tests as well, which is why the comparison of a bare and a quoted sky130 device in `tests/test_setup_bench.py` holds at L = 1.5 um and is a listed miss at L = 1 um, a bin edge (see below).
 
-ngspice rotates its device state vectors at every sweep point and starts a point's Newton iterations from the history held in the vector it reuses, and the first of these vectors have never been written by any point. The folded-cascode loop does not recover from that start within the iteration limit. The circuit cut down to the bias, the amplifier, MC, the replica and one unit fell back at the same three points with an iteration limit of 1,000, and never with an ideal amplifier of gain 30, 1,000 or 100,000 in place of the folded cascode. SG13G2's PSP devices fall back only at the first point. A nested sweep restarts its inner source from the junction guess at every step of the outer one, so the step below counts its points with one source (two points a code, blend 0 and blend 1) instead of the codes bench's nested sweep.
+ngspice rotates its device state vectors at every sweep point and starts a point's Newton iterations from the history held in the vector it reuses, and the first of these vectors have never been written by any point. The folded-cascode loop does not recover from that start within the iteration limit. The circuit cut down to the bias, the amplifier, MC, the replica and one unit fell back at the same three points with an iteration limit of 1,000, and never with an ideal amplifier of gain 30, 1,000 or 100,000 in place of the folded cascode. SG13G2's PSP devices fall back only at the first point. A nested sweep restarts its inner source from the junction guess at every step of the outer one, so every sweep of codes counts its points with one source.
 
 The floating nodes of each decoder state are found by `risprim.measure.floating`, a switch-level pass over the flat netlist. A node floats when it is joined by resistors and conducting switches to no port and touches no conducting channel, or when its only conductor is one channel with an analog gate whose far side is no supply (X at code 0, reached from IOUT through MC alone). The counts below hold on both kits.
 
@@ -343,12 +355,13 @@ These nodes are held by leakage and gmin alone, with time constants of up to a m
 | sweep at code 135 | 0, 2.0 (2) | 0, 2.0 (2) | 0, 2.0 (2) | 0, 2.0 (2) |
 | sweep at code 255 | 0, 2.0 (2) | 0, 2.0 (2) | 0, 2.0 (2) | 0, 2.0 (2) |
 | largest excess of a node over the supplies | 1.5 uV | 1.4 uV | 0 | 0 |
-| step from code 239 to 240: fallbacks, iterations a point | 0, 26.8 | 0, 28.5 | 0, 22.0 | did not end in 1,800 s |
+| step from code 239 to 240 through the decoder (blend points, before this tree): fallbacks, iterations a point | 0, 26.8 | 0, 28.5 | 0, 22.0 | did not end in 1,800 s |
+| step from code 238 to 240 of the codes bench's sweep (lines at the decoder's levels): fallbacks, iterations a point (most for one point) | 0, 8.7 (22) | not run | 0, 14.3 (39) | not run |
 | codes bench against operating points from scratch, codes 0, 255 and 16 k | 0.0017 LSB (code 240) | not run | 2.6e-7 LSB (code 240) | not run |
 | floating nodes, gmin stepping against transient operating point, code 0 | 1.6 uV, 4.9e-9 LSB | not run | missed | not run |
 | the same, code 4 | 2.2 uV, 7.7e-6 LSB | not run | missed | not run |
 
-Every sweep of IOUT converged from its neighbour without a fallback note. The most that one point can have taken follows from the sum, since every point takes at least two iterations, and `make trust` fails where it exceeds 20. On sky130 at code 0 the sum allows 29, so that sweep was measured one point at a time as well (one sweep more for each point, with a reset between), and its first ten judged points took between 2 and 10 iterations. On the SG13G2 RC array at code 0 the sum allows 21 and was not split further. The step from code 239 to 240 gave no fallback note either, but its blend-0 points took 36 and 48 Newton iterations on SG13G2 (one point at a time), against the 20 a point asked, because ngspice splits a sweep step that does not converge within its limit into smaller steps and says nothing in the log. The decoder's gates switch at those points. With the RC array the step took 28.5 iterations a point on sky130, and on SG13G2 it did not end within 1,800 s, in line with the singular matrix that the codes bench met there before (section 6). The step therefore stays open, noted on the inl and dnl rows of `signoff/pending`, and the codes bench does not yet check the rails at its own points.
+Every sweep of IOUT converged from its neighbour without a fallback note. The most that one point can have taken follows from the sum, since every point takes at least two iterations, and `make trust` fails where it exceeds 20. On sky130 at code 0 the sum allows 29, so that sweep was measured one point at a time as well (one sweep more for each point, with a reset between), and its first ten judged points took between 2 and 10 iterations. On the SG13G2 RC array at code 0 the sum allows 21 and was not split further. The step from code 239 to 240 through the decoder gave no fallback note either, but its blend-0 points took 36 and 48 Newton iterations on SG13G2 (one point at a time), against the 20 a point asked, because ngspice splits a sweep step that does not converge within its limit into smaller steps and says nothing in the log. The decoder's gates switch at those points, which is why the SG13G2 codes bench now solves the decoder apart (section 9.1). The step study of `make trust` (`--step`) now runs the codes bench's own sweep across the step, the decoder alone and then the IDAC without it from code 238 to 240 with an iteration limit of 20: no fallback on either kit, 8.7 and 14.3 iterations a point on sky130 and SG13G2 (runs of `python -m risprim.measure.trust ... --step` on the schematic of this tree at tt), but the sums allow one point 22 and 39, and on SG13G2 the row change alone took 24 in a scratch deck. With the RC array it was not run again. The step therefore stays open, noted on the inl and dnl rows of `signoff/pending`. The SG13G2 codes bench checks the rails at its own points (section 9.1); sky130's staircase does not.
 
 On SG13G2 the transient operating point does not settle the floating nodes. After 5 ms at code 0 it left the M nodes of off units at 5.45 V, above the supply, and X at 1.52 V, against 0.033 V and 0.94 V by gmin stepping, and a run of 50 ms did not end within 1,800 s. The case stays in `tests/test_trust.py` as a listed miss that is not run.
 
