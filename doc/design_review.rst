@@ -327,8 +327,9 @@ table below.
        their 0.001 LSB); the runs of README, sections 6 and 9.1: the SG13G2 schematic
        in 113 to 136 CPU s a corner, the same currents as the nested sweep within
        5.3e-8 LSB; the SG13G2 RC array in 148 CPU s at tt; the sky130 RC array in 534
-       to 572 CPU s a corner against the goal of 180. The SG13G2 RC array at ss_hot_low and
-       ff_cold_high is not measured yet.
+       to 572 CPU s a corner against the goal of 180. On the SG13G2 RC array the runs at ss_hot_low
+       and ff_cold_high and a second run at tt did not end within 30 to 40 minutes,
+       so the codes bench there is not settled.
 
 
 2 Notes

@@ -531,9 +531,8 @@ def decoder_cone(flat):
     for element in flat.elements:
         if element.device:
             join(element.drain, element.source)
-        elif len(element.nodes) == 2 and element.name[0].lower() in "rl":
-            join(*element.nodes)
-        elif not element.device:
+        else:
+            # a resistor joins its two nodes, a source or other element all of its own
             for node in element.nodes[1:]:
                 join(element.nodes[0], node)
 

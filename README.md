@@ -101,20 +101,22 @@ Both faulty arrays switch sequentially by rows, so they give the same figure alo
 
 ## 6 CI time
 
-CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit 755c6f6 with an empty HOME (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true taskset -c 2-7 bash .ci/run`) on 6 cores of the development machine, while another `.ci/run` used the other two, passed and gave the times below, beside those of the run on 06c43ad with quoted netlists.
+CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit 5a21798 with an empty HOME, held to two cores (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true taskset -c 0,1 bash .ci/run`) while simulations of this work used the other six, passed in 37.3 minutes of wall time and gave the times below. Beside them stand the run on 755c6f6 on 6 cores and the run on 06c43ad with quoted netlists.
 
-| step or configuration | CPU, 755c6f6 | wall, 755c6f6 | CPU, 06c43ad |
-|---|---|---|---|
-| venv (pip install) | 0.56 min | 35 s | 0.49 min |
-| layouts | 0.05 min | 3 s | 0.05 min |
-| pytest | 9.97 min (517 tests, 3 listed misses) | 601 s | 7.25 min (355 tests) |
-| signoff primitives_sky130 | 1.04 min | 28 s | 1.08 min |
-| signoff primitives_sg13g2 | 1.15 min | 27 s | 1.21 min |
-| signoff idac_sky130 | 28.9 min | 648 s | 69.4 min |
-| signoff idac_sg13g2 | 37.9 min | 689 s | 32.3 min |
-| signoff comparator_sky130 and comparator_sg13g2 | 0.02 min | 2 s | 0.03 min |
-| signoff, all six, kits side by side | 69.1 min | 718 s | 104.0 min |
-| total | 79.7 min | 22.7 min | 111.8 min |
+| step or configuration | CPU, 5a21798, 2 cores | wall, 5a21798 | CPU, 755c6f6 | CPU, 06c43ad |
+|---|---|---|---|---|
+| venv (pip install) | 0.53 min | 33 s | 0.56 min | 0.49 min |
+| layouts | 0.05 min | 3 s | 0.05 min | 0.05 min |
+| pytest | 9.38 min (531 tests, 3 listed misses) | 566 s | 9.97 min (517 tests) | 7.25 min (355 tests) |
+| signoff primitives_sky130 | 1.04 min | 66 s | 1.04 min | 1.08 min |
+| signoff primitives_sg13g2 | 1.16 min | 67 s | 1.15 min | 1.21 min |
+| signoff idac_sky130 | 24.0 min | 1,451 s | 28.9 min | 69.4 min |
+| signoff idac_sg13g2 | 28.0 min | 1,567 s | 37.9 min | 32.3 min |
+| signoff comparator_sky130 and comparator_sg13g2 | 0.03 min | 3 s | 0.02 min | 0.03 min |
+| signoff, all six, kits side by side | 54.3 min | 1,634 s | 69.1 min | 104.0 min |
+| total | 64.3 min | 37.3 min | 79.7 min | 111.8 min |
+
+The run fits the 90 CPU minutes with 26 to spare and the 60 minutes of wall time with 23, so risprim:budget:ci_time stays out of `signoff/pending`. idac_sg13g2 fell from 37.9 to 28.0 CPU minutes with the two-part codes bench of section 9.1, and idac_sky130, whose benches did not change, from 28.9 to 24.0, which is within the spread that the load beside a run gives (below).
 
 The bare-number netlists and Spectre compatibility (section 9.4) took idac_sky130 from 69.4 to 28.9 CPU minutes. idac_sg13g2 rose from 32.3 to 37.9: its set-up gained nothing from bare numbers (section 7), and its supply deck took 40.8 s with the sign-off start-up file and 44.7 s with the kit's own, so the rise was not traced to a change of this tree. A run of the same configuration on a clone of d14b553 took 27.2 CPU minutes while other simulations shared the machine, so the CPU time of the same work moves by up to a quarter with the load beside it. An earlier run on commit f265a9a, whose tests still ran sky130 without a start-up file outside signoff, took 88.6 CPU minutes (pytest 12.6, idac_sky130 31.1, idac_sg13g2 41.4) in 23.8 minutes on 8 cores. pytest grew by 162 tests, of which the trust sweeps and the floating-node operating points of `tests/test_trust.py` take about 2.3 minutes. Its slowest tests are the rout and codes hand tests of `tests/test_idac_hand.py` (101 s and 46 s in a pytest run with `--durations`). The run fits the 90 CPU minutes with 10 to spare. The same command on commit 6aac7fe, where the trust studies call the common ngspice runner, passed in 70.6 CPU minutes and 20.4 minutes of wall time (pytest 9.4, idac_sky130 25.3, idac_sg13g2 33.4, all six configurations 60.6). A run of commit f265a9a held to two cores (`taskset -c 0,1`, the same command otherwise) while another `.ci/run` used the other six passed in 46.8 minutes of wall time and 80.0 CPU minutes (pytest 15.1, idac_sky130 26.6, idac_sg13g2 35.3, all six configurations 64.2), inside the 60 minutes, so risprim:budget:ci_time is met and its row has left `signoff/pending`. The same commit took 88.6 CPU minutes on 8 shared cores, so the CPU time also grows with the number of busy cores.
 
@@ -128,9 +130,9 @@ The same benches will run on the extracted IDAC. The step, units and supply benc
 
 The codes bench of commit 70b4464 was run the same way at tt on the same RC-array netlists (working tree of this version, while a `.ci/run` shared the machine). On sky130 its staircase had not ended when ngspice's 3,000 s time-out stopped it, after 2,585 CPU seconds, against about 360 on the schematic: more than seven times the schematic, and more than 2 hours for the three corners. On SG13G2 the DC sweep, run after `split_lines` learned to cut a line at the one piece the decoder drives, found no operating point at code 1 after 2,215 CPU seconds: ngspice reported a singular matrix at the node between the two series switches of an off unit (`xarray.xu16_m`) and at inner nodes of the extracted devices, and gmin stepping, source stepping and the transient operating point all failed. So on the RC array neither kit's codes bench is usable as it stands; the extracted IDAC of the layout issue has to be brought to converge first.
 
-The codes bench of this tree (section 9.1), which drops the capacitors and the resistors that carry no DC current, was run at the three corners on the same RC-array netlists of this tree's build, through `code_staircase` and `parted_sweep` in scratch folders with the corner's model section, temperature and supply, four runs at a time on the 8-core machine. On sky130 the staircase ended at every corner, in 572, 534 and 551 CPU seconds at tt, ss_hot_low and ff_cold_high, against 376 on the schematic at tt and against the goal of 180 a corner, with drift_lsb of 0.00054, 0.00042 and 0.00049 LSB. Its figures there were inl 0.036, 0.029 and 0.045 LSB, dnl 0.0088, 0.0094 and 0.0084 LSB, full scale 128.08, 128.01 and 128.25 uA and zero code 0.59, 5.97 and 0.42 nA. The staircase is a transient, so dropping the wiring capacitors changes how each code settles but not where; drift_lsb shows that every code had settled. On SG13G2 the two-part sweep ended at tt in 148 CPU seconds, against 113 on the schematic and within the goal of 180, with 2 fallbacks and 23.5 Newton iterations a point; its figures there were inl 0.070 LSB, dnl 0.0030 LSB, full scale 129.86 uA and zero code 0.0014 nA, against 0.0019 LSB, 0.0020 LSB, 130.02 uA and 0.0014 nA on the schematic. At ss_hot_low and ff_cold_high the same runs had not ended after 20 minutes of wall time on the shared machine, so the SG13G2 RC array's codes figures stand at tt alone.
+The codes bench of this tree (section 9.1), which drops the capacitors and the resistors that carry no DC current, was run at the three corners on the same RC-array netlists of this tree's build, through `code_staircase` and `parted_sweep` in scratch folders with the corner's model section, temperature and supply, four runs at a time on the 8-core machine. On sky130 the staircase ended at every corner, in 572, 534 and 551 CPU seconds at tt, ss_hot_low and ff_cold_high, against 376 on the schematic at tt and against the goal of 180 a corner, with drift_lsb of 0.00054, 0.00042 and 0.00049 LSB. Its figures there were inl 0.036, 0.029 and 0.045 LSB, dnl 0.0088, 0.0094 and 0.0084 LSB, full scale 128.08, 128.01 and 128.25 uA and zero code 0.59, 5.97 and 0.42 nA. The staircase is a transient, so dropping the wiring capacitors changes how each code settles but not where; drift_lsb shows that every code had settled. Against operating points of the whole RC-array netlist from scratch (decoder, capacitors and every resistor kept, `cold_currents` at tt, 372 CPU s for the six codes), the staircase on the contracted netlist differed by 1.0e-6, 1.2e-6, 1.3e-8, 0.00070, 0.00098 and 1.7e-7 LSB at codes 0, 1, 15, 16, 128 and 255, within the 0.001 LSB asked but with little room at code 128, where the staircase's own drift (0.00054 LSB at worst) is of the same size. On SG13G2 the two-part sweep ended at tt in 148 CPU seconds, against 113 on the schematic and within the goal of 180, with 2 fallbacks and 23.5 Newton iterations a point; its figures there were inl 0.070 LSB, dnl 0.0030 LSB, full scale 129.86 uA and zero code 0.0014 nA, against 0.0019 LSB, 0.0020 LSB, 130.02 uA and 0.0014 nA on the schematic. At ss_hot_low and ff_cold_high the same runs were stopped by their 40-minute time-out, and a second run at tt, the codes bench of the comparison with the whole netlist (`python -m risprim.measure.trust ... --array ... --cold`), had not ended after 30 minutes when it was stopped. Code 1 finds no operating point from scratch on this netlist, so a code whose point falls back to one from scratch can end in ngspice's transient operating point, which on the RC array runs for tens of minutes; which codes fell back in these runs was not traced. The SG13G2 RC array's codes figures therefore stand at tt alone, from one run, and the comparison with the whole netlist was not made on SG13G2.
 
-The RC array multiplies the cost of each Newton iteration rather than their number (6 to 105 % more iterations). Scaled to 40 units samples and three corners of the other benches, the IDAC alone would need about 250 CPU minutes after extraction without the codes bench, nearly three times the limit, and the codes bench did not finish on either kit (above), so the budget has to be met by cheaper benches (the ways of the plan's section 9) before the layout's benches enter CI. On the RC array at tt, settle_us rose from 1.50 to 1.67 us on sky130 and from 1.37 to 1.51 us on SG13G2, and vbn_jump_mv from 136 to 184 mV on sky130.
+The RC array multiplies the cost of each Newton iteration rather than their number (6 to 105 % more iterations). Scaled to 40 units samples and three corners of the step and supply benches, with the codes bench at the CPU seconds above (sky130 1,657 s for the three corners, SG13G2 444 s if its other corners cost what tt did), the two idac configurations would need about 116 and 124 CPU minutes after extraction, before the loop and compliance benches, which were not run on the RC array: about 240 CPU minutes for the IDAC alone, nearly three times the limit. The 40 units samples are about two thirds of it (4,160 and 5,320 CPU s). The budget therefore has to be met by cheaper benches (the ways of the plan's section 9) before the layout's benches enter CI, and the projection is not a measured run of the whole table. On the RC array at tt, settle_us rose from 1.50 to 1.67 us on sky130 and from 1.37 to 1.51 us on SG13G2, and vbn_jump_mv from 136 to 184 mV on sky130.
 
 ## 7 Simulation budget
 
@@ -314,7 +316,7 @@ The bench figures are compared with hand figures or second simulations by the te
 | units inl_lsb against codes inl_lsb (R9) | `benches/idac/units_codes.py`, run once by hand | sky130 mismatch sample 1 at tt (the header and netlist of sample 1 of the units bench from `signoff run signoff/idac_sky130.toml` on this working tree): 0.1375 LSB from the unit currents against 0.1442 LSB from all 256 codes, 0.0067 LSB apart, within the 0.02 LSB of R9; the full scale of both runs was 125.769 uA, so they simulated the same sample. On SG13G2, with the two-part codes sweep (section 9.1), sample 1 at tt (the header and netlist of sample 1 of the units bench from the CI run of commit 43cbb33, run on this working tree): 0.1643 LSB from the unit currents against 0.1625 LSB from all 256 codes, 0.0018 LSB apart, with a full scale of 130.966 uA in both runs, in 3.6 CPU minutes. 11 of its 255 swept codes fell back to gmin stepping, against none in the nominal sweep at tt. The decoder comes last in the netlist, so cutting it away leaves the mismatch draws of the other devices as they are, which the equal full scales show |
 | codes currents (SG13G2 sweep) | `tests/test_idac_hand.py` | the two-part sweep at codes 14 to 17 against operating points of the whole netlist from scratch at codes 15 and 16, within 1e-6; the three corners against the nested sweep of the 43cbb33 CI run (section 9.1) |
 | codes line levels and decoder cut | `tests/test_parted.py` | the decoder's levels against its truth table with one line off in either order, a flipped line; the cone, the lines and the contraction on netlists written in the test, with a line driven from two pieces, a cone that reaches IOUT and a missing line, which must fail |
-| codes tolerances | runs by hand | SG13G2 at tt with reltol, abstol and vntol halved: inl_lsb and dnl_lsb moved by 8e-9 LSB; sky130 at tt with reltol, abstol, vntol, chgtol, trtol and the largest step halved: inl_lsb 0.00924 against 0.00880 LSB and dnl_lsb 0.00975 against 0.00931 LSB, 0.0004 LSB apart, full scale and zero code unchanged to four digits (both on the header and netlist of the `signoff sim` tt run above) |
+| codes tolerances | runs by hand | SG13G2 at tt with reltol, abstol and vntol halved (the nested sweep before this tree): inl_lsb and dnl_lsb moved by 8e-9 LSB; sky130 at tt with reltol, abstol, vntol, chgtol, trtol and the largest step halved: inl_lsb 0.00924 against 0.00880 LSB and dnl_lsb 0.00975 against 0.00931 LSB, 0.0004 LSB apart, full scale and zero code unchanged to four digits (both on the header and netlist of the `signoff sim` tt run above) |
 | trust sweep iterations a point | runs by hand | the judged share from the difference of two sweeps after a reset, against one sweep more for each point: sky130 at code 0 gave 49 iterations for the 11 judged points from the difference, and 2 to 10 a point, 47 in all, for the first ten measured one at a time |
 | trust sweep fallbacks | `tests/test_trust.py` | hand-made logs with one fallback note more after the marker than before, and garbled logs, which must fail; the sweep at code 4 on both kits |
 | floating nodes by two ways | `tests/test_trust.py` | gmin stepping against a transient operating point of 50 ms on sky130 at codes 0 and 4: within 2.2 uV and 7.7e-6 LSB |
