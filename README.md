@@ -313,11 +313,11 @@ The bench figures are compared with hand figures or second simulations by the te
 | overhead_ua | `tests/test_idac_hand.py` | the supply bench of the SG13G2 IDAC at tt against the 22 uA branch sum, within 5 % |
 | zero_na | `tests/test_idac_hand.py` | sky130 at ss_hot_low and code 0 against the array alone at the same X and VBN, within 30 %, and above 255 single-switch channel leakages |
 | units inl_lsb | `tests/test_measure.py` | the INL of unit currents summed in order against the codes figure of the same synthetic currents |
-| units inl_lsb against codes inl_lsb (R9) | `benches/idac/units_codes.py`, run once by hand | sky130 mismatch sample 1 at tt (the header and netlist of sample 1 of the units bench from `signoff run signoff/idac_sky130.toml` on this working tree): 0.1375 LSB from the unit currents against 0.1442 LSB from all 256 codes, 0.0067 LSB apart, within the 0.02 LSB of R9; the full scale of both runs was 125.769 uA, so they simulated the same sample. On SG13G2, with the two-part codes sweep (section 9.1), sample 1 at tt (the header and netlist of sample 1 of the units bench from the CI run of commit 43cbb33, run on this working tree): 0.1643 LSB from the unit currents against 0.1625 LSB from all 256 codes, 0.0018 LSB apart, with a full scale of 130.966 uA in both runs, in 3.6 CPU minutes. 11 of its 255 swept codes fell back to gmin stepping, against none in the nominal sweep at tt. The decoder comes last in the netlist, so cutting it away leaves the mismatch draws of the other devices as they are, which the equal full scales show |
+| units inl_lsb against codes inl_lsb (R9) | `benches/idac/units_codes.py`, run once outside CI | sky130 mismatch sample 1 at tt (the header and netlist of sample 1 of the units bench from `signoff run signoff/idac_sky130.toml` on this working tree): 0.1375 LSB from the unit currents against 0.1442 LSB from all 256 codes, 0.0067 LSB apart, within the 0.02 LSB of R9; the full scale of both runs was 125.769 uA, so they simulated the same sample. On SG13G2, with the two-part codes sweep (section 9.1), sample 1 at tt (the header and netlist of sample 1 of the units bench from the CI run of commit 43cbb33, run on this working tree): 0.1643 LSB from the unit currents against 0.1625 LSB from all 256 codes, 0.0018 LSB apart, with a full scale of 130.966 uA in both runs, in 3.6 CPU minutes. 11 of its 255 swept codes fell back to gmin stepping, against none in the nominal sweep at tt. The decoder comes last in the netlist, so cutting it away leaves the mismatch draws of the other devices as they are, which the equal full scales show |
 | codes currents (SG13G2 sweep) | `tests/test_idac_hand.py` | the two-part sweep at codes 14 to 17 against operating points of the whole netlist from scratch at codes 15 and 16, within 1e-6; the three corners against the nested sweep of the 43cbb33 CI run (section 9.1) |
 | codes line levels and decoder cut | `tests/test_parted.py` | the decoder's levels against its truth table with one line off in either order, a flipped line; the cone, the lines and the contraction on netlists written in the test, with a line driven from two pieces, a cone that reaches IOUT and a missing line, which must fail |
-| codes tolerances | runs by hand | SG13G2 at tt with reltol, abstol and vntol halved (the nested sweep before this tree): inl_lsb and dnl_lsb moved by 8e-9 LSB; sky130 at tt with reltol, abstol, vntol, chgtol, trtol and the largest step halved: inl_lsb 0.00924 against 0.00880 LSB and dnl_lsb 0.00975 against 0.00931 LSB, 0.0004 LSB apart, full scale and zero code unchanged to four digits (both on the header and netlist of the `signoff sim` tt run above) |
-| trust sweep iterations a point | runs by hand | the judged share from the difference of two sweeps after a reset, against one sweep more for each point: sky130 at code 0 gave 49 iterations for the 11 judged points from the difference, and 2 to 10 a point, 47 in all, for the first ten measured one at a time |
+| codes tolerances | runs outside CI | SG13G2 at tt with reltol, abstol and vntol halved (the nested sweep before this tree): inl_lsb and dnl_lsb moved by 8e-9 LSB; sky130 at tt with reltol, abstol, vntol, chgtol, trtol and the largest step halved: inl_lsb 0.00924 against 0.00880 LSB and dnl_lsb 0.00975 against 0.00931 LSB, 0.0004 LSB apart, full scale and zero code unchanged to four digits (both on the header and netlist of the `signoff sim` tt run above) |
+| trust sweep iterations a point | runs outside CI | the judged share from the difference of two sweeps after a reset, against one sweep more for each point: sky130 at code 0 gave 49 iterations for the 11 judged points from the difference, and 2 to 10 a point, 47 in all, for the first ten measured one at a time |
 | trust sweep fallbacks | `tests/test_trust.py` | hand-made logs with one fallback note more after the marker than before, and garbled logs, which must fail; the sweep at code 4 on both kits |
 | floating nodes by two ways | `tests/test_trust.py` | gmin stepping against a transient operating point of 50 ms on sky130 at codes 0 and 4: within 2.2 uV and 7.7e-6 LSB |
 
