@@ -15,6 +15,7 @@ from risprim.checks.wiring_order import (BIAS, SITES, TIED, WiringError, index_o
 from risprim.kit import KitError
 from risprim.measure import figures
 from risprim.measure.figures import CODE_SLACK, MeasureError, series
+from risprim.measure.floating import Groups
 from risprim.blocks.idac.decoder import truth
 from risprim.measure.spice import (OUTPUT_PIN, Element, Flat, array_units, contract_dc,
                                    cut_gate, far_side, find_mc, flatten, kit_of, net, same)
@@ -201,6 +202,15 @@ def table(path, columns):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds NaN or inf")
     return data
+
+
+def named_table(path):
+    """Column names and rows of a wrdata file written with wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no output file {path}")
+    names = path.read_text().split("\n", 1)[0].split()
+    return names, table(path, len(names)).T
 
 
 def report(values):
@@ -515,18 +525,12 @@ def decoder_cone(flat):
     """
     ports = {port.upper() for port in flat.ports}
     movable = lambda node: net(node).upper() not in SUPPLY_NETS and node.upper() not in ports
-    parent = {}
-
-    def find(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
+    groups = Groups({node for element in flat.elements for node in element.nodes})
+    find = groups.find
 
     def join(a, b):
         if movable(a) and movable(b):
-            parent[find(a)] = find(b)
+            groups.join(a, b)
 
     for element in flat.elements:
         if element.device:
@@ -542,18 +546,18 @@ def decoder_cone(flat):
         for node in ends:
             if movable(node):
                 by_group.setdefault(find(node), set()).add(number)
-    line_nodes = {node for element in flat.elements for node in element.nodes
-                  if net(node).upper() in LINES}
-    missing = sorted(set(LINES) - {net(node).upper() for node in line_nodes})
+    on_lines = {node for element in flat.elements for node in element.nodes
+                if net(node).upper() in LINES}
+    missing = sorted(set(LINES) - {net(node).upper() for node in on_lines})
     if missing:
         raise MeasureError(f"no line {', '.join(missing[:6])} in {flat.name}")
-    todo = [find(node) for node in line_nodes]
-    groups, cone = set(), set()
+    todo = [find(node) for node in on_lines]
+    taken, cone = set(), set()
     while todo:
         group = todo.pop()
-        if group in groups:
+        if group in taken:
             continue
-        groups.add(group)
+        taken.add(group)
         for number in by_group.get(group, ()):
             element = flat.elements[number]
             cone.add(number)
@@ -598,10 +602,11 @@ def split_decoder(flat):
     inside = {id(element) for element in cone}
     rest = Flat(flat.name, list(flat.ports) + [nodes[line] for line in LINES],
                 [element for element in flat.elements if id(element) not in inside])
+    line_set = set(nodes.values())
     loads = {line: 0 for line in LINES}
     for element in rest.elements:
         for node in element.nodes:
-            if node in nodes.values():
+            if node in line_set:
                 loads[net(node).upper()] += 1
     unused = [line for line in LINES if not loads[line]]
     if unused:
@@ -654,18 +659,14 @@ def decoder_levels(setting, decoder, kit_name, codes):
 
 def decoder_error(levels, codes, vdd):
     """Largest distance in V of a line from its truth-table level, and its line and code."""
+    expected = {code: truth(code) for code in codes}
     worst = (0.0, "", 0)
     for line, values in levels.items():
         for code, value in zip(codes, values):
-            error = abs(value - vdd * line_level_at(line, code))
+            error = abs(value - vdd * expected[code][line])
             if error > worst[0]:
                 worst = (float(error), line, int(code))
     return worst
-
-
-def line_level_at(line, code):
-    """1 where the line is high at the code, from the decoder's truth table."""
-    return truth(code)[line]
 
 
 ZERO_DONE = "risprim_code_zero_solved"
@@ -741,15 +742,8 @@ def array_sweep(setting, rest, nodes, levels, codes, kit_name, options=None):
         raise MeasureError(f"the log holds {ZERO_DONE} {log.count(ZERO_DONE)} times, not once")
     falls, iterations, most = judged(log.split(ZERO_DONE)[1], len(points) - first - LEAD_IN)
 
-    def record(name):
-        path = setting.folder / name
-        if not path.is_file():
-            raise MeasureError(f"no output file {path}")
-        columns = path.read_text().split("\n", 1)[0].split()
-        return columns, table(path, len(columns)).T
-
-    columns, rows = record("nodes.txt")
-    _, sink = record("codes.txt")
+    columns, rows = named_table(setting.folder / "nodes.txt")
+    _, sink = named_table(setting.folder / "codes.txt")
     if rows.shape[0] != stop - first + 1 or sink.shape[0] != rows.shape[0]:
         raise MeasureError(f"the sweep holds {rows.shape[0]} points, not {stop - first + 1}")
     if read[-1] != rows.shape[0] - 1:
@@ -757,8 +751,8 @@ def array_sweep(setting, rest, nodes, levels, codes, kit_name, options=None):
     skip = ("v-sweep", "point", "v(point)")
     currents, excess = sink[read, 1], rails(columns, rows[read], setting.vdd, skip)
     if alone:
-        zero_columns, zero_rows = record("zero_nodes.txt")
-        _, zero_sink = record("zero.txt")
+        zero_columns, zero_rows = named_table(setting.folder / "zero_nodes.txt")
+        _, zero_sink = named_table(setting.folder / "zero.txt")
         if zero_rows.shape[0] != 1:
             raise MeasureError("the code-0 record holds more than one point")
         currents = np.concatenate([zero_sink[:, 1], currents])
@@ -767,16 +761,22 @@ def array_sweep(setting, rest, nodes, levels, codes, kit_name, options=None):
                       "newton_most": float(most), "rail_excess_v": excess}
 
 
+def parted_currents(setting, codes, options=None):
+    """Currents of consecutive codes in two parts, the sweep's figures and the decoder's error."""
+    flat, kit_name = prepare(setting)
+    decoder, rest, nodes = split_decoder(flat)
+    levels = decoder_levels(setting, decoder, kit_name, codes)
+    error, _, _ = decoder_error(levels, codes, setting.vdd)
+    currents, own = array_sweep(setting, rest, nodes, levels, codes, kit_name, options)
+    return currents, own, error
+
+
 def parted_sweep(setting, first=0, last=2 ** BITS - 1):
     """Codes and currents of the IDAC in two parts, and the bench's own figures."""
     if not 0 <= first < last < 2 ** BITS:
         raise MeasureError(f"codes {first} to {last} are not within 0 to {2 ** BITS - 1}")
-    flat, kit_name = prepare(setting)
-    decoder, rest, nodes = split_decoder(flat)
     codes = list(range(first, last + 1))
-    levels = decoder_levels(setting, decoder, kit_name, codes)
-    error, line, at = decoder_error(levels, codes, setting.vdd)
-    currents, own = array_sweep(setting, rest, nodes, levels, codes, kit_name)
+    currents, own, error = parted_currents(setting, codes)
     if own["rail_excess_v"] > RAIL_SLACK:
         raise MeasureError(f"a node lies {own['rail_excess_v']:.3g} V outside the supplies")
     own["decoder_error_v"] = error

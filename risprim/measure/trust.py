@@ -12,9 +12,9 @@ import numpy as np
 from risprim.measure.figures import MeasureError
 from risprim.measure.floating import floating_nodes
 from risprim.measure.run import (FALLBACKS, ITERATIONS, LEAD_IN, MARKER, OPTIONS,  # noqa: F401
-                                 OUTPUT_VOLTAGE, RAIL_SLACK, Setting, alter, array_sweep,
-                                 code_currents, codes_figures, decoder_levels, deck, drive,
-                                 judged, prepare, printed, rails, split_decoder, table)
+                                 OUTPUT_VOLTAGE, RAIL_SLACK, Setting, alter, code_currents,
+                                 codes_figures, deck, drive, judged, named_table,
+                                 parted_currents, prepare, printed, rails)
 from risprim.measure.spice import find_mc
 from risprim.sizing.ngspice import SpiceError, configured, inner, run, startup
 
@@ -77,10 +77,7 @@ def trust_sweep(setting, code):
     falls, iterations, most = judged(log, STEPS + 1)
 
     path = setting.folder / "trust.txt"
-    if not path.is_file():
-        raise MeasureError(f"no output file {path}")
-    names = path.read_text().splitlines()[0].split()
-    data = table(path, len(names)).T
+    names, data = named_table(path)
     if data.shape[0] != LEAD_IN + STEPS + 1:
         raise MeasureError(f"{path} holds {data.shape[0]} points, not {LEAD_IN + STEPS + 1}")
     judged_rows = data[LEAD_IN:]
@@ -110,12 +107,7 @@ def trust_step(setting, code=ROW_CHANGE):
     first = code - 2
     if first < 1 or code > 255:
         raise MeasureError(f"code {code} leaves no two codes before it within 1 to 255")
-    flat, kit_name = prepare(setting)
-    decoder, rest, nodes = split_decoder(flat)
-    codes = list(range(first, code + 1))
-    levels = decoder_levels(setting, decoder, kit_name, codes)
-    currents, own = array_sweep(setting, rest, nodes, levels, codes, kit_name,
-                                options=TRUST_OPTIONS)
+    currents, own, _ = parted_currents(setting, list(range(first, code + 1)), TRUST_OPTIONS)
     return {
         "fallbacks":       own["fallbacks"],
         "iterations":      own["newton_per_point"],
@@ -173,11 +165,8 @@ def operating_points(setting, code):
 
     points = []
     for name in ("gmin.txt", "optran.txt"):
-        path = setting.folder / name
-        if not path.is_file():
-            raise MeasureError(f"no output file {path}")
-        names = [word.lower() for word in path.read_text().splitlines()[0].split()]
-        points.append(dict(zip(names, table(path, len(names))[:, 0])))
+        names, rows = named_table(setting.folder / name)
+        points.append(dict(zip((word.lower() for word in names), rows[0])))
     wanted = [f"xdut.{node.lower()}" for node in nodes]
     missing = [name for name in wanted if name not in points[0] or name not in points[1]]
     if missing:
