@@ -16,7 +16,7 @@ $(error PDK_ROOT is not set: point it at the folder that holds sky130A and ihp-s
 endif
 export PDK_ROOT
 
-.PHONY: all venv layouts tables test pytest signoff budget setup-budget trust codes-rc clean
+.PHONY: all venv layouts tables test pytest signoff budget setup-budget trust codes-rc bias-study clean
 
 all: layouts
 
@@ -146,6 +146,29 @@ codes-rc: layouts
 	    done; \
 	done; \
 	exit $$status
+
+# The biases of the IDAC on the step and supply benches at the three
+# corners, and on the codes bench at tt, with the idac_array that sign-off
+# extracted (run `make signoff` first), and the table that chooses among
+# them (README 9.5). The runs are independent, so make -j shares them out.
+BIASES        = reference16 reference24 reference32 follower4 follower8
+STUDY_CORNERS = tt ss_hot_low ff_cold_high
+STUDY_FOLDERS = $(foreach kit,$(KITS),$(foreach bias,$(BIASES),$(foreach corner,$(STUDY_CORNERS),\
+                    build/bias_study/$(kit)-$(bias)-$(corner))))
+study_word    = $(word $(1),$(subst -, ,$(notdir $(2))))
+study_args    = --kit $(call study_word,1,$(1)) --bias $(call study_word,2,$(1)) \
+                --corner $(call study_word,3,$(1)) --config signoff/idac_$(call study_word,1,$(1)).toml \
+                --array build/signoff/idac_$(call study_word,1,$(1))/netlists/idac_array.spice
+
+bias-study: $(addsuffix /figures.json,$(STUDY_FOLDERS)) \
+            $(addsuffix /codes.json,$(filter %-tt,$(STUDY_FOLDERS)))
+	$(PY) -m risprim.measure.bias_study --table build/bias_study
+
+build/bias_study/%/figures.json: | layouts
+	$(PY) -m risprim.measure.bias_study build/bias_study/$* $(call study_args,$*)
+
+build/bias_study/%/codes.json: | layouts
+	$(PY) -m risprim.measure.bias_study build/bias_study/$* $(call study_args,$*) --codes
 
 clean:
 	rm -rf build spec

@@ -5,8 +5,9 @@
 import pytest
 from conftest import ROOT, run_ngspice
 
-from risprim.blocks.idac.params import (BIAS_UNIT, IREF, REFERENCE_UNITS, REPLICA_UNITS,
-                                        TAIL, UNIT_CURRENT)
+from risprim.blocks.idac.params import (BIAS_UNIT, IREF, REPLICA_UNITS, TAIL, UNIT_CURRENT,
+                                        design)
+from risprim.kit import load
 from risprim.measure import figures
 from risprim.measure.run import Setting, printed, supply_figures, table
 from risprim.sizing.ngspice import corner_lines, device_line
@@ -31,12 +32,13 @@ def header(folder, kit_name, corner="tt"):
 # Supply current
 # ------------------------------------------------------------------
 # Every branch is mirrored from IREF: the IREF diode, VBP's diode
-# branch, the reference, the VBC, VCN and VCP diodes, the tail, the two
-# load branches (tail / 2 each returned by the folding sinks) and the
-# replica's unit sources.
+# branch, the reference with its follower and that one's sink, the VBC,
+# VCN and VCP diodes, the tail, the two load branches (tail / 2 each
+# returned by the folding sinks) and the replica's unit sources.
 
-def hand_overhead():
-    reference = REFERENCE_UNITS * UNIT_CURRENT
+def hand_overhead(params):
+    follower = params.follower.units * BIAS_UNIT if params.follower else 0.0
+    reference = params.reference_units * UNIT_CURRENT + follower
     branches = [IREF, IREF, reference, IREF, BIAS_UNIT, BIAS_UNIT, TAIL,
                 2 * (2 * BIAS_UNIT - TAIL / 2), REPLICA_UNITS * UNIT_CURRENT]
     return sum(branches) * 1e6
@@ -44,8 +46,9 @@ def hand_overhead():
 
 def test_overhead_against_the_branch_sum(tmp_path):
     values = supply_figures(Setting(header(tmp_path, "sg13g2"), netlist("sg13g2"), tmp_path, 3.3))
-    assert hand_overhead() == pytest.approx(22.0)
-    assert values["overhead_ua"] == pytest.approx(hand_overhead(), rel=0.05)
+    assert hand_overhead(design(load("sg13g2"), "reference16")) == pytest.approx(22.0)
+    assert values["overhead_ua"] == pytest.approx(hand_overhead(design(load("sg13g2"))),
+                                                  rel=0.05)
 
 
 # ------------------------------------------------------------------

@@ -266,50 +266,106 @@ def exponential(rising=True):
     return FULL * (1 - decay) if rising else 0.1 * FULL + FULL * decay
 
 
+def final_of(rising=True):
+    return FULL if rising else 0.1 * FULL
+
+
 @pytest.mark.parametrize("rising", [True, False])
 def test_settle_of_an_exponential(rising):
-    result = figures.settle(TIMES, exponential(rising), EDGE, FULL / 255)
+    result = figures.settle(TIMES, exponential(rising), EDGE, final_of(rising), FULL / 255)
     assert result["settle_us"] == pytest.approx(TAU * math.log(255) * 1e6, rel=0.01)
+    assert result["final_gap_lsb"] < 1e-3
 
 
 @pytest.mark.parametrize("size, moved", [(0.99, False), (1.01, True)])
 def test_late_glitch_just_inside_and_outside_the_band(size, moved):
     currents = np.where(TIMES < EDGE, 0.0, FULL)
     currents[2000] -= size * FULL / 255
-    settle = figures.settle(TIMES, currents, EDGE, FULL / 255)["settle_us"]
+    settle = figures.settle(TIMES, currents, EDGE, FULL, FULL / 255)["settle_us"]
     if moved:
         assert 1.900 < settle < 1.901
     else:
         assert settle == 0.0
 
 
-@pytest.mark.parametrize("at, fails", [(2410, False), (2430, True)])
-def test_settling_too_near_the_end_fails(at, fails):
-    # the last fifth of the 2.9 us after the edge starts at 2.42 us
+@pytest.mark.parametrize("gap, fails", [(0.09, False), (0.11, True), (-0.11, True)])
+def test_last_sample_against_the_final_operating_point(gap, fails):
     currents = exponential()
-    currents[at] += 2 * FULL / 255
+    currents[-1] = FULL + gap * FULL / 255
     if fails:
-        with pytest.raises(MeasureError, match="too near the end"):
-            figures.settle(TIMES, currents, EDGE, FULL / 255)
+        with pytest.raises(MeasureError, match="ends too soon"):
+            figures.settle(TIMES, currents, EDGE, FULL, FULL / 255)
     else:
-        figures.settle(TIMES, currents, EDGE, FULL / 255)
+        assert figures.settle(TIMES, currents, EDGE, FULL, FULL / 255)["final_gap_lsb"] == \
+            pytest.approx(abs(gap))
+
+
+def test_slow_tail_read_against_the_final_value():
+    # A record cut short at 1.6 us, with a second slow pole of 0.6 LSB: read
+    # against its last sample it settles early, against the final value later.
+    tail = 0.6 * FULL / 255 * np.exp(-np.clip(TIMES - EDGE, 0, None) / 1e-6)
+    currents = exponential() - tail
+    short = TIMES <= 1.6e-6
+    against_last = figures.settle(TIMES[short], currents[short], EDGE, currents[short][-1],
+                                  FULL / 255)["settle_us"]
+    assert against_last == pytest.approx(TAU * math.log(255 / 1.0) * 1e6, rel=0.05)
+    with pytest.raises(MeasureError, match="ends too soon"):
+        figures.settle(TIMES[short], currents[short], EDGE, FULL, FULL / 255)
 
 
 def test_settled_at_the_edge_is_zero():
-    assert figures.settle(TIMES, np.full(TIMES.size, FULL), EDGE, FULL / 255)["settle_us"] == 0
+    assert figures.settle(TIMES, np.full(TIMES.size, FULL), EDGE, FULL,
+                          FULL / 255)["settle_us"] == 0
 
 
 def test_settle_faults():
     currents = exponential()
     with pytest.raises(MeasureError):
-        figures.settle(TIMES, currents, 4e-6, FULL / 255)
+        figures.settle(TIMES, currents, 4e-6, FULL, FULL / 255)
     with pytest.raises(MeasureError):
-        figures.settle(TIMES, currents, EDGE, 0.0)
+        figures.settle(TIMES, currents, EDGE, FULL, 0.0)
     with pytest.raises(MeasureError):
-        figures.settle(TIMES[::-1], currents, EDGE, FULL / 255)
+        figures.settle(TIMES, currents, EDGE, math.nan, FULL / 255)
+    with pytest.raises(MeasureError):
+        figures.settle(TIMES[::-1], currents, EDGE, FULL, FULL / 255)
     currents[5] = math.inf
     with pytest.raises(MeasureError):
-        figures.settle(TIMES, currents, EDGE, FULL / 255)
+        figures.settle(TIMES, currents, EDGE, FULL, FULL / 255)
+
+
+# ------------------------------------------------------------------
+# Recovery of VBN
+# ------------------------------------------------------------------
+
+def bias_wave(tau, jump=0.15, final=1.0):
+    after = np.clip(TIMES - EDGE, 0, None)
+    return final + np.where(TIMES > EDGE, jump * np.exp(-after / tau), 0.0)
+
+
+@pytest.mark.parametrize("tau", [0.1e-6, 0.27e-6])
+def test_recovery_of_an_exponential(tau):
+    assert figures.recovery(TIMES, bias_wave(tau), 1.0, EDGE) == pytest.approx(tau * 1e6,
+                                                                              rel=1e-3)
+
+
+def test_recovery_of_a_dip():
+    assert figures.recovery(TIMES, bias_wave(0.2e-6, jump=-0.1), 1.0, EDGE) == \
+        pytest.approx(0.2, rel=1e-3)
+
+
+def test_recovery_faults():
+    with pytest.raises(MeasureError, match="never comes back"):
+        figures.recovery(TIMES, bias_wave(10e-6), 1.0, EDGE)
+    with pytest.raises(MeasureError, match="never comes back"):
+        figures.recovery(TIMES, bias_wave(0.2e-6), 0.9, EDGE)
+    with pytest.raises(MeasureError, match="only 2 samples"):
+        figures.recovery(TIMES, bias_wave(1e-9), 1.0, EDGE)
+    with pytest.raises(MeasureError):
+        figures.recovery(TIMES, bias_wave(0.2e-6)[:-1], 1.0, EDGE)
+    with pytest.raises(MeasureError):
+        figures.recovery(TIMES, bias_wave(0.2e-6), math.nan, EDGE)
+    with pytest.raises(MeasureError, match="no sample after"):
+        figures.recovery(TIMES, bias_wave(0.2e-6), 1.0, 5e-6)
 
 
 # ------------------------------------------------------------------
@@ -323,16 +379,18 @@ def test_jumps_in_either_order(first, second):
     bias[50] += 9e-3            # before the edge, left out
     bias[200] += first
     bias[300] += second
-    result = figures.jumps(TIMES, gate, bias, EDGE)
+    result = figures.jumps(TIMES, gate, bias, EDGE, 1.2)
     assert result["vg_jump_mv"] == pytest.approx(200.0)
     assert result["vbn_jump_mv"] == pytest.approx(5.0)
 
 
 def test_jump_faults():
     with pytest.raises(MeasureError):
-        figures.jumps(TIMES, np.ones(TIMES.size), np.ones(TIMES.size - 1), EDGE)
+        figures.jumps(TIMES, np.ones(TIMES.size), np.ones(TIMES.size - 1), EDGE, 1.0)
     with pytest.raises(MeasureError):
-        figures.jumps(TIMES, np.ones(TIMES.size), np.ones(TIMES.size), -1.0)
+        figures.jumps(TIMES, np.ones(TIMES.size), np.ones(TIMES.size), -1.0, 1.0)
+    with pytest.raises(MeasureError):
+        figures.jumps(TIMES, np.ones(TIMES.size), np.ones(TIMES.size), EDGE, math.inf)
 
 
 # ------------------------------------------------------------------

@@ -5,17 +5,6 @@
 
 import sys
 
-from risprim.measure import figures
-from risprim.measure.figures import TOP_CODE
-from risprim.measure.run import post
+from risprim.measure.run import post_step
 
-EDGE = 100e-9   # s, where step.sp starts the bit edges
-
-
-def step(times, currents, gate, bias):
-    values = figures.settle(times, currents, EDGE, abs(currents[-1]) / TOP_CODE)
-    values.update(figures.jumps(times, gate, bias, EDGE))
-    return values
-
-
-sys.exit(post("step.txt", 4, step))
+sys.exit(post_step())

@@ -11,7 +11,7 @@ CODES = 256
 TOP_CODE = CODES - 1
 CODE_SLACK = 1e-6       # a sweep value within this of an integer is that code
 EDGE_SLACK = 1e-9       # V, s: sweep points this close to a window edge are inside it
-SETTLED_SHARE = 0.2     # share of the post-edge record that must end settled
+FINAL_SLACK = 0.1       # LSB the step's last sample may lie from the final operating point
 STILL_SHARE = 0.25      # last share of a staircase step that must be still
 STILL_LSB = 0.002       # LSB the current may move in that share
 FLOOR = 1e-12           # smallest |T| the dB figure takes
@@ -172,30 +172,72 @@ def compliance(voltages, sink_currents, at=1.65, low=0.5):
 # Code step
 # ------------------------------------------------------------------
 
-def settle(times, sink_currents, t_edge, band):
-    """Time in us from t_edge until the current stays within band of its last sample."""
+def settle(times, sink_currents, t_edge, final, lsb):
+    """Time in us from t_edge until the current stays within one LSB of its final value.
+
+    The final value is the operating point at the last code, solved in
+    the same run. A record whose last sample lies more than FINAL_SLACK
+    LSB from it was cut short, and a slow tail would read as settled.
+    """
     times, currents = paired(times, sink_currents, "transient")
     rising(times, "time")
-    if not band > 0:
-        raise MeasureError(f"settling band {band!r} is not positive")
+    if not lsb > 0:
+        raise MeasureError(f"LSB {lsb!r} is not positive")
+    if not np.isfinite(final):
+        raise MeasureError(f"final current {final!r} is no number")
     if not times[0] <= t_edge < times[-1]:
         raise MeasureError(f"the edge at {t_edge:.4g} s is outside the record")
+    gap = abs(currents[-1] - final) / lsb
+    if gap > FINAL_SLACK:
+        raise MeasureError(f"the last sample lies {gap:.3g} LSB from the operating point at the "
+                           f"final code, more than {FINAL_SLACK}: the record ends too soon")
 
-    error = np.abs(currents - currents[-1])
-    outside = np.flatnonzero((error > band) & (times >= t_edge))
+    error = np.abs(currents - final)
+    outside = np.flatnonzero((error > lsb) & (times >= t_edge))
     if outside.size == 0:
-        return {"settle_us": 0.0}
+        return {"settle_us": 0.0, "final_gap_lsb": float(gap)}
 
     # crossing between the last sample outside and the next one
     k = outside[-1]
-    share = (error[k] - band) / (error[k] - error[k + 1])
+    share = (error[k] - lsb) / (error[k] - error[k + 1])
     crossing = times[k] + share * (times[k + 1] - times[k])
-    span = times[-1] - t_edge
-    if times[-1] - crossing < SETTLED_SHARE * span:
-        raise MeasureError(f"the current settles {(crossing - t_edge) * 1e6:.4g} us after the "
-                           f"edge, too near the end of the record to trust its last sample "
-                           f"as final")
-    return {"settle_us": float((crossing - t_edge) * 1e6)}
+    return {"settle_us": float((crossing - t_edge) * 1e6), "final_gap_lsb": float(gap)}
+
+
+RECOVERY_SPAN = (0.6, 0.1)  # shares of VBN's largest excursion between which its tail is fitted
+RECOVERY_POINTS = 5
+
+
+def recovery(times, bias, final, t_edge):
+    """Time constant in us of VBN's return to its final value after its largest excursion.
+
+    log|VBN - final| is fitted by a straight line over the samples after
+    the peak whose distance lies between the two shares of RECOVERY_SPAN.
+    """
+    times, bias = paired(times, bias, "VBN")
+    rising(times, "time")
+    if not np.isfinite(final):
+        raise MeasureError(f"final VBN {final!r} is no number")
+    after = np.flatnonzero(times > t_edge)
+    if after.size == 0:
+        raise MeasureError(f"no sample after the edge at {t_edge:.4g} s")
+    distance = np.abs(bias - final)
+    peak = after[np.argmax(distance[after])]
+    high, low = (share * distance[peak] for share in RECOVERY_SPAN)
+    tail = np.arange(peak, times.size)
+    below = np.flatnonzero(distance[tail] < low)
+    if below.size == 0:
+        raise MeasureError("VBN never comes back within "
+                           f"{RECOVERY_SPAN[1]:.0%} of its excursion from the final value")
+    tail = tail[:below[0]]
+    fitted = tail[distance[tail] <= high]
+    if fitted.size < RECOVERY_POINTS:
+        raise MeasureError(f"only {fitted.size} samples of VBN's recovery to fit, fewer than "
+                           f"{RECOVERY_POINTS}")
+    slope = np.polyfit(times[fitted], np.log(distance[fitted]), 1)[0]
+    if not slope < 0:
+        raise MeasureError("VBN's distance from its final value does not fall")
+    return float(-1e6 / slope)
 
 
 def before(times, values, t_edge):
@@ -207,16 +249,18 @@ def before(times, values, t_edge):
     return values[k[-1]]
 
 
-def jumps(times, gate, bias, t_edge):
-    """VG's shift from before the edge to the end, and VBN's largest excursion, in mV."""
+def jumps(times, gate, bias, t_edge, final_gate):
+    """VG's shift from before the edge to its final value, and VBN's largest excursion, in mV."""
     times, gate = paired(times, gate, "VG")
     _, bias = paired(times, bias, "VBN")
     rising(times, "time")
+    if not np.isfinite(final_gate):
+        raise MeasureError(f"final VG {final_gate!r} is no number")
     vg_start = before(times, gate, t_edge)
     vbn_start = before(times, bias, t_edge)
     after = times > t_edge
     return {
-        "vg_jump_mv":  float(abs(vg_start - gate[-1]) * 1e3),
+        "vg_jump_mv":  float(abs(vg_start - final_gate) * 1e3),
         "vbn_jump_mv": float(np.max(np.abs(bias[after] - vbn_start)) * 1e3),
     }
 

@@ -14,7 +14,7 @@ from risprim.checks.wiring_order import (BIAS, SITES, TIED, WiringError, index_o
                                          thermometer_order)
 from risprim.kit import KitError
 from risprim.measure import figures
-from risprim.measure.figures import CODE_SLACK, MeasureError, series
+from risprim.measure.figures import CODE_SLACK, TOP_CODE, MeasureError, series
 from risprim.measure.floating import Groups
 from risprim.blocks.idac.decoder import truth
 from risprim.measure.spice import (OUTPUT_PIN, Element, Flat, array_units, contract_dc,
@@ -229,15 +229,58 @@ def main(bench):
     return 0
 
 
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
 def post(file_name, columns, compute):
     """Figures of a deck bench from the wrdata file it left in $SIGNOFF_DIR."""
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        values = compute(*table(Path(folder) / file_name, columns))
+        values = compute(*table(run_folder() / file_name, columns))
     except MeasureError as error:
         print(f"{Path(sys.argv[0]).stem}: {error}", file=sys.stderr)
+        return 1
+    report(values)
+    return 0
+
+
+# ------------------------------------------------------------------
+# Code step
+# ------------------------------------------------------------------
+
+STEP_EDGE = 100e-9      # s, where step.sp starts the bit edges
+FINAL = ("isink", "v(xdut.vg)", "v(xdut.vbn)")
+
+
+def final_point(path):
+    """Output current, VG and VBN of the step's operating point at code 255."""
+    names, rows = named_table(path)
+    names = [name.lower() for name in names]
+    missing = [name for name in FINAL if name not in names]
+    if missing:
+        raise MeasureError(f"{path} holds no {', '.join(missing)}")
+    if rows.shape[0] != 1:
+        raise MeasureError(f"{path} holds {rows.shape[0]} points, not one")
+    return tuple(float(rows[0, names.index(name)]) for name in FINAL)
+
+
+def step_figures(folder):
+    """Settling against the final operating point, VG's shift and VBN's jump."""
+    times, currents, gate, bias = table(folder / "step.txt", 4)
+    current, final_gate, _ = final_point(folder / "final.txt")
+    values = figures.settle(times, currents, STEP_EDGE, current, abs(current) / TOP_CODE)
+    values.update(figures.jumps(times, gate, bias, STEP_EDGE, final_gate))
+    return values
+
+
+def post_step():
+    try:
+        values = step_figures(run_folder())
+    except MeasureError as error:
+        print(f"step_post: {error}", file=sys.stderr)
         return 1
     report(values)
     return 0

@@ -2,8 +2,7 @@
 # blocks.py: IDAC bias, amplifier, cascode and replica netlists
 # ------------------------------------------------------------------
 
-from risprim.blocks.idac.params import (BIAS_UNIT, REFERENCE_UNITS, REPLICA_UNITS, UNIT_CURRENT,
-                                        Size)
+from risprim.blocks.idac.params import BIAS_UNIT, REPLICA_UNITS, UNIT_CURRENT, Size
 from risprim.primitives import DeviceLine, Primitive
 
 
@@ -24,8 +23,12 @@ def _block(kit, name, ports, devices, instances=()):
 # the reference current holds its ratio to IREF.
 # The reference is a wide-swing cascode: MK's drain is VBN, and its MS
 # drains are VREF, the node that the amplifier copies onto X.
+#
+# With a follower, the reference's own gate is VBR. M1R lifts it by one
+# VGS to VIN, and the source follower M1 over the sink MNF brings VIN
+# back down onto the array's VBN. M1R's 1 uA flows into the reference,
+# so MP1 delivers that much less.
 
-REFERENCE_MIRROR = round(REFERENCE_UNITS * UNIT_CURRENT / BIAS_UNIT)
 BIAS_PORTS = ("VDD", "VSS", "IREF", "VBN", "VREF", "VBP", "VCN", "VCP")
 
 
@@ -34,22 +37,33 @@ def bias(kit, params):
     source = Size(unit["source_w"], unit["source_l"])
     cascode = Size(unit["source_w"], unit["cascode_l"])
     n, p = params.bias_n, params.bias_p
+    driver = params.follower
+    gate = "VBR" if driver else "VBN"
+    mirror = round(params.reference_units * UNIT_CURRENT / BIAS_UNIT) - (1 if driver else 0)
     devices = [
         _line("MN0", "nmos", n, ("IREF", "IREF", "VSS", "VSS"), 2),
         _line("MN1", "nmos", n, ("VBP", "IREF", "VSS", "VSS"), 2),
         _line("MN2", "nmos", n, ("VCP", "IREF", "VSS", "VSS"), 1),
         _line("MP0", "pmos", p, ("P0", "VBP", "VDD", "VDD"), 2),
         _line("MP0C", "pmos", params.load_cascode, ("VBP", "VCP", "P0", "VDD"), 2),
-        _line("MP1", "pmos", p, ("P1", "VBP", "VDD", "VDD"), REFERENCE_MIRROR),
-        _line("MP1C", "pmos", params.load_cascode, ("VBN", "VCP", "P1", "VDD"), REFERENCE_MIRROR),
+        _line("MP1", "pmos", p, ("P1", "VBP", "VDD", "VDD"), mirror),
+        _line("MP1C", "pmos", params.load_cascode, (gate, "VCP", "P1", "VDD"), mirror),
         _line("MP2", "pmos", p, ("VBC", "VBP", "VDD", "VDD"), 2),
         _line("MP3", "pmos", p, ("VCN", "VBP", "VDD", "VDD"), 1),
-        _line("MSR", "nmos", source, ("VREF", "VBN", "VSS", "VSS"), REFERENCE_UNITS),
-        _line("MKR", "nmos", cascode, ("VBN", "VBC", "VREF", "VSS"), REFERENCE_UNITS),
+        _line("MSR", "nmos", source, ("VREF", gate, "VSS", "VSS"), params.reference_units),
+        _line("MKR", "nmos", cascode, (gate, "VBC", "VREF", "VSS"), params.reference_units),
         _line("MBC", "nmos", params.cascode_gate, ("VBC", "VBC", "VSS", "VSS")),
         _line("MBN", "nmos", params.fold_gate, ("VCN", "VCN", "VSS", "VSS")),
         _line("MBP", "pmos", params.load_gate, ("VCP", "VCP", "VDD", "VDD")),
     ]
+    if driver:
+        devices += [
+            _line("MP4", "pmos", p, ("P4", "VBP", "VDD", "VDD")),
+            _line("MP4C", "pmos", params.load_cascode, ("VIN", "VCP", "P4", "VDD")),
+            _line("M1R", "nmos", driver.device, ("VIN", "VIN", "VBR", "VSS")),
+            _line("M1", "nmos", driver.follower, ("VDD", "VIN", "VBN", "VSS"), driver.units),
+            _line("MNF", "nmos", n, ("VBN", "IREF", "VSS", "VSS"), driver.units),
+        ]
     return _block(kit, "idac_bias", BIAS_PORTS, devices)
 
 

@@ -32,6 +32,14 @@ class Size:
 
 
 @dataclass(frozen=True)
+class Follower:
+    """Source follower that drives the array's VBN from a copy of the reference's."""
+    device: Size        # M1R at 1 uA, whose source is the reference's gate
+    follower: Size      # M1 at 1 uA, narrower than M1R for its larger VDS
+    units: int          # copies of M1, over a sink of as many uA
+
+
+@dataclass(frozen=True)
 class IdacParams:
     bias_n: Size        # 1 uA NMOS mirror unit, gate on IREF
     bias_p: Size        # 1 uA PMOS mirror unit, gate on VBP
@@ -47,6 +55,8 @@ class IdacParams:
     replica_mc: Size    # MC scaled to the replica's current
     replica_switch: Size
     input_switch: Size  # moves the inverting input between X and the replica
+    reference_units: int = REFERENCE_UNITS
+    follower: Follower | None = None
 
 
 def _up(value, step=0.05):
@@ -70,8 +80,39 @@ def _width_at(kit, device, current, l, vds, vgs):
     return _up(high)
 
 
-def design(kit):
+# ------------------------------------------------------------------
+# Bias choices
+# ------------------------------------------------------------------
+
+BIASES = {                      # reference units, follower units
+    "reference16": (16, 0),
+    "reference24": (24, 0),
+    "reference32": (32, 0),
+    "follower4":   (8, 4),
+    "follower8":   (8, 8),
+}
+CHOSEN_BIAS = "reference16"
+FOLLOWER_L = 4.0
+
+
+def follower(kit, units):
+    """M1R and M1 near gm/ID 16, M1 at M1R's VGS with its drain on VDD.
+
+    M1R's VDS is its VGS, M1's about VDD - VBN, and drain-induced
+    lowering of M1's threshold would lift VBN above the reference's
+    gate. M1 is therefore sized from the 1.65 V column of the tables
+    for the VGS that M1R takes in the 0.45 V column.
+    """
+    device = Size(_width(kit, "nmos", BIAS_UNIT, FOLLOWER_L, 0.45, gm_id=16.0), FOLLOWER_L)
+    vgs = operating_point(kit.name, "nmos", "tt", BIAS_UNIT, device.w, FOLLOWER_L, 0.45).vgs
+    width = _width_at(kit, "nmos", BIAS_UNIT, FOLLOWER_L, 1.65, vgs)
+    return Follower(device, Size(width, FOLLOWER_L), units)
+
+
+def design(kit, bias=CHOSEN_BIAS):
     """IDAC sizes at the typical corner, from gm/ID or overdrive targets."""
+    if bias not in BIASES:
+        raise ValueError(f"no bias {bias!r}; the choices are {', '.join(BIASES)}")
     short = kit.devices["nmos"].min_l
     unit = kit.unit
 
@@ -101,6 +142,8 @@ def design(kit):
 
     # about 2 pF of gate oxide on VG
     compensation = Size(48.0, 16.0, 4)
+    reference_units, follower_units = BIASES[bias]
     return IdacParams(bias_n, bias_p, cascode_gate, fold_gate, load_gate, pair, fold_cascode,
                       load_cascode, load, compensation, mc, replica_mc, replica_switch,
-                      input_switch)
+                      input_switch, reference_units,
+                      follower(kit, follower_units) if follower_units else None)

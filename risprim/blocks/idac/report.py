@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from risprim.blocks.idac.decoder import decoder
+from risprim.blocks.idac.params import BIASES, CHOSEN_BIAS, design
 from risprim.blocks.idac.top import idac
 from risprim.kit import load
 from risprim.netlist import spice
@@ -89,9 +90,9 @@ def rows(listed, values, quantities):
     return table
 
 
-def measure(kit_name, folder):
+def measure(kit_name, folder, bias=CHOSEN_BIAS):
     kit = load(kit_name)
-    top = idac(kit, unit_array(kit).primitive, decoder(kit))
+    top = idac(kit, unit_array(kit).primitive, decoder(kit), design(kit, bias))
     listed = devices(top)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -114,9 +115,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Operating point of every IDAC device.")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--out", default="build/report", help="run folder")
+    parser.add_argument("--bias", default=CHOSEN_BIAS, choices=list(BIASES))
     args = parser.parse_args(argv)
     try:
-        results = measure(args.kit, Path(args.out) / args.kit)
+        results = measure(args.kit, Path(args.out) / args.kit, args.bias)
     except (SpiceError, ReportError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

@@ -252,11 +252,11 @@ The benches are in `benches/idac/`. Each drives VDD from the corner's supply, pu
 | codes | command, `codes.py` | all 256 codes, D0 to D7 at 0 V or VDD, on the flat netlist with its capacitors and the resistors that carry no DC current dropped. SG13G2: the decoder alone in one DC sweep of the codes, then the IDAC without its decoder in one DC sweep, its F, A, C, ZERO and ZERO_B lines held at the decoder's levels, from code 4 down to 1 in eight steps a code and up to 255 in one, after three lead-in points at code 4; code 0 solved from scratch (KLU, reltol = 1e-6, abstol = 1e-15, itl2 = 100). sky130: a transient staircase from the code-0 operating point, D0 to D7 counting as pulse sources with 1 ns edges, one code every 8 us, Gear integration, trtol = 25, largest step 0.25 us, each code read at the end of its step | inl_lsb, dnl_lsb, full_scale_ua, zero_na; SG13G2 also fallbacks, newton_per_point, newton_most, rail_excess_v and decoder_error_v; sky130 drift_lsb |
 | compliance | deck, `compliance_post.py` | code 255, IOUT swept down from VDD to 0.4 V in 50 mV steps, then two points 5 mV either side of 1.65 V | deviation_pct, rout_mohm |
 | loop | command, `loop.py` | finds MC as the device on IOUT, cuts its gate, inserts a Tian probe, AC from 1 Hz to 10 GHz at codes 1, 16 and 255 | pm_deg, dc_gain_db, ugb_mhz (smallest of the codes, and each code's own) |
-| step | deck, `step_post.py` | transient from the code-0 operating point, D0 to D7 to VDD at 100 ns with 1 ns edges, 3 us, Gear integration, largest step 5 ns | settle_us, vg_jump_mv, vbn_jump_mv |
+| step | deck, `step_post.py` | transient from the code-0 operating point, D0 to D7 to VDD at 100 ns with 1 ns edges, 3 us, Gear integration, largest step 5 ns, then the operating point at code 255 in the same run | settle_us (against that operating point), final_gap_lsb, vg_jump_mv, vbn_jump_mv |
 | supply | command, `supply.py` | operating points at codes 0 and 255 | overhead_ua, headroom_mv |
 | units | command, `units.py` | one operating point at code 255 per mismatch sample, a 0 V source at every array MS, each unit's thermometer index from the F, A and C lines on its switch gates (`risprim.checks.wiring_order`) | inl_lsb, unit_count, sigma_pct |
 
-The step bench's end time and largest step are set from the settling measured on the schematic (1.31 to 1.77 us over the corners and kits, section 9.2): its record runs 2.9 us past the edge, and since `settle_us` is read only when the current has stayed in band for the last fifth of the record, it reads settling times up to 2.32 us, 16 % beyond the row's 2 us, so a design that misses the row is measured rather than refused. Its largest step of 5 ns is a quarter of a percent of the limit.
+The step bench reads settling against the operating point at code 255 that the same run solves after the transient, and fails when the record's last sample lies more than 0.1 LSB from it (final_gap_lsb), because a record cut short reads a slow tail of VBN as settled. The design review (R25) estimated that, read against its own last sample, the 16-unit reference at ss_hot_low would read about 0.08 us early. The record runs 2.9 us past the edge, and its largest step of 5 ns is a quarter of a percent of the 2 us limit. VG's shift (vg_jump_mv) is also taken against that operating point.
 
 Both kits' codes benches first drop the capacitors and join the nodes of every resistor that no DC current can pass (`risprim.measure.spice.contract_dc`), which changes no DC solution. A resistor passes no DC current when one of its sides reaches no other entry of current, an entry being a port, a channel end or body of a MOS device, or a node of any other element but a resistor or capacitor. The schematic holds neither, so nothing changes there. On the RC-extracted idac_array (the netlists of the primitives configurations' extraction, build of this tree) the F, A, C and VBN networks fold into one node each: sky130 went from 8,502 resistors and 4,418 nodes to 6,290 and 3,057, SG13G2 from 6,460 and 3,784 to 4,141 and 2,463, and the 19,740 and 19,756 capacitors went. The VSS and X networks stay, since they carry the unit currents and the junction leakage to the taps.
 
