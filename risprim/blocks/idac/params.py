@@ -91,7 +91,7 @@ BIASES = {                      # reference units, follower units
     "follower4":   (8, 4),
     "follower8":   (8, 8),
 }
-CHOSEN_BIAS = "reference16"
+CHOSEN_BIAS = "follower4"
 FOLLOWER_L = 4.0
 
 
