@@ -47,8 +47,9 @@ table below.
        The other bias lines shared by the array gates are treated the same way.
      - Step bench from code 0 on the schematic at the three corners (``.ci/run`` on
        commit 2e4ff70): settle_us 1.31 to 1.77 us on sky130 and 1.27 to 1.58 us on
-       SG13G2, worst at ss_hot_low, with VBN lifted by about 140 mV. Settling row on
-       the extracted IDAC, not built yet (``idac_sky130:spec:settling``,
+       SG13G2, worst at ss_hot_low, with VBN lifted by about 140 mV; with the follower
+       that R20 chose, 0.91 to 1.29 us and 0.92 to 1.14 us (``signoff run`` on a build
+       of commit a345dcb). Settling row on the extracted IDAC, not built yet (``idac_sky130:spec:settling``,
        ``idac_sg13g2:spec:settling``).
        Crossings run, not built yet (``risprim:study:crossings``).
    * - R2
@@ -287,6 +288,23 @@ table below.
      - ``tests/test_floating.py``; ``tests/test_trust.py`` at codes 0 and 4: within
        2.2 uV and 7.7e-6 LSB on sky130. On SG13G2 the transient operating point leaves
        the M nodes above the supply, a listed miss of ``tests/test_trust.py``.
+   * - R20
+     - The step settled in 1.77 us at ss_hot_low on the sky130 schematic against 2 us,
+       and the RC array added 0.17 us at tt, so the extracted IDAC was likely to miss
+       the settling row. VBN recovers through the reference of 16 units with a time
+       constant near 0.27 us.
+     - medium
+     - The bias was chosen from a measured table of settling and overhead at the three
+       corners on both kits with the RC array: references of 16, 24 and 32 units and
+       source followers of 4 and 8 uA that copy the reference's gate onto VBN. The
+       follower of 4 uA over a reference of 8 units leaves the larger of the two smaller
+       margins and is built.
+     - ``make bias-study`` (README, section 9.5), run once outside CI: with the RC
+       array, follower4 settled in 1.09 to 1.53 us at 22.1 to 22.4 uA over both kits
+       and three corners, a smaller margin of 23.5 % against 11.5 % for the 24-unit
+       reference and 1.0 % for the 16-unit one (1.98 us on sky130 at ss_hot_low).
+       ``tests/test_bias.py``; ``signoff run`` of both IDAC configurations on the
+       schematic with the chosen bias (build of commit a345dcb).
    * - R21
      - A point that converges from its neighbour may still carry a wrong state from
        the first solution.
@@ -330,7 +348,20 @@ table below.
        to 572 CPU s a corner against the goal of 180. On the SG13G2 RC array the runs at ss_hot_low
        and ff_cold_high and a second run at tt did not end within 30 to 40 minutes,
        so the codes bench there is not settled.
-
+   * - R25
+     - The step bench read settling against the end of its record, so a record cut short
+       reads a slow tail of VBN as settled and bias designs with different time
+       constants are compared on figures off by different amounts.
+     - medium
+     - Settling is read against the operating point at code 255 solved in the same run,
+       and the bench fails when the record's last sample lies more than 0.1 LSB from it.
+     - ``tests/test_measure.py`` (a last sample 0.09 LSB from the final value passes,
+       0.11 LSB either side fails; a record cut short with a slow tail fails) and
+       ``tests/test_bias.py`` (final point missing, garbled or doubled). On the sky130
+       RC array at ss_hot_low with the 16-unit reference, settling read 1.981 us
+       against the operating point and 1.955 us against the last sample of the 3 us
+       record, which lay 0.075 LSB from it; cut at 2.3 us it read 1.826 us with a last
+       sample 0.55 LSB away (README, section 9.5).
 
 2 Notes
 =======

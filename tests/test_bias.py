@@ -194,3 +194,11 @@ def test_recovery_of_the_reference_against_its_hand_figure(tmp_path):
 def test_recovery_of_the_follower_against_its_hand_figure(tmp_path):
     fitted, hand = recovery_pair(tmp_path, "sky130", "follower4")
     assert fitted == pytest.approx(hand, rel=0.25)
+
+
+def test_limits_of_the_choice_are_the_locked_rows():
+    for kit_name in ("sky130", "sg13g2"):
+        assert bias_study.row_limit("settling", kit_name) == bias_study.SETTLING_LIMIT == 2.0
+        assert bias_study.row_limit("overhead", kit_name) == bias_study.OVERHEAD_LIMIT == 30.0
+    with pytest.raises(MeasureError, match="no single row"):
+        bias_study.row_limit("inl_monte_carlo_sigma")

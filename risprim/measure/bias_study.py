@@ -6,6 +6,7 @@ import argparse
 import json
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 from risprim.blocks.idac.decoder import decoder
@@ -28,8 +29,19 @@ ROOT = Path(__file__).resolve().parents[2]
 STEP = ROOT / "benches" / "idac" / "step.sp"
 STEP_TIMEOUT = 3000     # s of one step run on the RC array
 
-SETTLING_LIMIT = 2.0    # us, the settling row
-OVERHEAD_LIMIT = 30.0   # uA, the overhead row
+
+
+def row_limit(name, kit_name="sky130"):
+    """The max of a row of the IDAC's locked limits."""
+    path = CONFIGURATIONS / f"idac_{kit_name}.limits.toml"
+    rows = [row for row in tomllib.loads(path.read_text()).get("spec", []) if row["name"] == name]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise MeasureError(f"{path} holds no single row {name} with a max")
+    return float(rows[0]["max"])
+
+
+SETTLING_LIMIT = row_limit("settling")      # us
+OVERHEAD_LIMIT = row_limit("overhead")      # uA
 
 
 # ------------------------------------------------------------------

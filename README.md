@@ -130,7 +130,7 @@ The same benches will run on the extracted IDAC. The step, units and supply benc
 
 The codes bench of commit 70b4464 was run the same way at tt on the same RC-array netlists (working tree of this version, while a `.ci/run` shared the machine). On sky130 its staircase had not ended when ngspice's 3,000 s time-out stopped it, after 2,585 CPU seconds, against about 360 on the schematic: more than seven times the schematic, and more than 2 hours for the three corners. On SG13G2 the DC sweep, run after `split_lines` learned to cut a line at the one piece the decoder drives, found no operating point at code 1 after 2,215 CPU seconds: ngspice reported a singular matrix at the node between the two series switches of an off unit (`xarray.xu16_m`) and at inner nodes of the extracted devices, and gmin stepping, source stepping and the transient operating point all failed. So on the RC array neither kit's codes bench is usable as it stands; the extracted IDAC of the layout issue has to be brought to converge first.
 
-The codes bench of this tree (section 9.1), which drops the capacitors and the resistors that carry no DC current, was run at the three corners on the same RC-array netlists of this tree's build, through `code_staircase` and `parted_sweep` in scratch folders with the corner's model section, temperature and supply, four runs at a time on the 8-core machine. On sky130 the staircase ended at every corner, in 572, 534 and 551 CPU seconds at tt, ss_hot_low and ff_cold_high, against 376 on the schematic at tt and against the goal of 180 a corner, with drift_lsb of 0.00054, 0.00042 and 0.00049 LSB. Its figures there were inl 0.036, 0.029 and 0.045 LSB, dnl 0.0088, 0.0094 and 0.0084 LSB, full scale 128.08, 128.01 and 128.25 uA and zero code 0.59, 5.97 and 0.42 nA. The staircase is a transient, so dropping the wiring capacitors changes how each code settles but not where; drift_lsb shows that every code had settled. Against operating points of the whole RC-array netlist from scratch (decoder, capacitors and every resistor kept, `cold_currents` at tt, 372 CPU s for the six codes), the staircase on the contracted netlist differed by 1.0e-6, 1.2e-6, 1.3e-8, 0.00070, 0.00098 and 1.7e-7 LSB at codes 0, 1, 15, 16, 128 and 255, within the 0.001 LSB asked but with little room at code 128, where the staircase's own drift (0.00054 LSB at worst) is of the same size. On SG13G2 the two-part sweep ended at tt in 148 CPU seconds, against 113 on the schematic and within the goal of 180, with 2 fallbacks and 23.5 Newton iterations a point; its figures there were inl 0.070 LSB, dnl 0.0030 LSB, full scale 129.86 uA and zero code 0.0014 nA, against 0.0019 LSB, 0.0020 LSB, 130.02 uA and 0.0014 nA on the schematic. At ss_hot_low and ff_cold_high the same runs were stopped by their 40-minute time-out, and a second run at tt, the codes bench of the comparison with the whole netlist (`python -m risprim.measure.trust ... --array ... --cold`), had not ended after 30 minutes when it was stopped. Code 1 finds no operating point from scratch on this netlist, so a code whose point falls back to one from scratch can end in ngspice's transient operating point, which on the RC array runs for tens of minutes; which codes fell back in these runs was not traced. The SG13G2 RC array's codes figures therefore stand at tt alone, from one run, and the comparison with the whole netlist was not made on SG13G2.
+The codes bench of this tree (section 9.1), which drops the capacitors and the resistors that carry no DC current, was run at the three corners on the same RC-array netlists of this tree's build, through `code_staircase` and `parted_sweep` in scratch folders with the corner's model section, temperature and supply, four runs at a time on the 8-core machine. On sky130 the staircase ended at every corner, in 572, 534 and 551 CPU seconds at tt, ss_hot_low and ff_cold_high, against 376 on the schematic at tt and against the goal of 180 a corner, with drift_lsb of 0.00054, 0.00042 and 0.00049 LSB. Its figures there were inl 0.036, 0.029 and 0.045 LSB, dnl 0.0088, 0.0094 and 0.0084 LSB, full scale 128.08, 128.01 and 128.25 uA and zero code 0.59, 5.97 and 0.42 nA. The staircase is a transient, so dropping the wiring capacitors changes how each code settles but not where; drift_lsb shows that every code had settled. Against operating points of the whole RC-array netlist from scratch (decoder, capacitors and every resistor kept, `cold_currents` at tt, 372 CPU s for the six codes), the staircase on the contracted netlist differed by 1.0e-6, 1.2e-6, 1.3e-8, 0.00070, 0.00098 and 1.7e-7 LSB at codes 0, 1, 15, 16, 128 and 255, within the 0.001 LSB asked but with little room at code 128, where the staircase's own drift (0.00054 LSB at worst) is of the same size. On SG13G2 the two-part sweep ended at tt in 148 CPU seconds, against 113 on the schematic and within the goal of 180, with 2 fallbacks and 23.5 Newton iterations a point; its figures there were inl 0.070 LSB, dnl 0.0030 LSB, full scale 129.86 uA and zero code 0.0014 nA, against 0.0019 LSB, 0.0020 LSB, 130.02 uA and 0.0014 nA on the schematic. At ss_hot_low and ff_cold_high the same runs were stopped by their 40-minute time-out, and a second run at tt, the codes bench of the comparison with the whole netlist (`python -m risprim.measure.trust ... --array ... --cold`), had not ended after 30 minutes when it was stopped. Code 1 finds no operating point from scratch on this netlist, so a code whose point falls back to one from scratch can end in ngspice's transient operating point, which on the RC array runs for tens of minutes; which codes fell back in these runs was not traced. The SG13G2 RC array's codes figures therefore stand at tt alone, from one run, and the comparison with the whole netlist was not made on SG13G2. Two later runs confirmed it. The deck of the ss_hot_low run, run again in parts with its output kept, solved the three lead-in points at code 4 from scratch in 832 Newton iterations. Its full sweep, from scratch at its first point, then fell back to gmin stepping at four more points and at a fifth through true gmin and source stepping to the transient operating point, where the run's 40-minute time-out stopped it. In the bias study of section 9.5 the codes bench at tt on the same RC array did not end within about 17 minutes for any of five biases. The codes bench on the SG13G2 RC array is therefore not usable yet.
 
 The RC array multiplies the cost of each Newton iteration rather than their number (6 to 105 % more iterations). Scaled to 40 units samples and three corners of the step and supply benches, with the codes bench at the CPU seconds above (sky130 1,657 s for the three corners, SG13G2 444 s if its other corners cost what tt did), the two idac configurations would need about 116 and 124 CPU minutes after extraction, before the loop and compliance benches, which were not run on the RC array: about 240 CPU minutes for the IDAC alone, nearly three times the limit. The 40 units samples are about two thirds of it (4,160 and 5,320 CPU s). The budget therefore has to be met by cheaper benches (the ways of the plan's section 9) before the layout's benches enter CI, and the projection is not a measured run of the whole table. On the RC array at tt, settle_us rose from 1.50 to 1.67 us on sky130 and from 1.37 to 1.51 us on SG13G2, and vbn_jump_mv from 136 to 184 mV on sky130.
 
@@ -218,21 +218,22 @@ The IDAC is built as an Hdl21 netlist from one parameter record per kit (`rispri
 
 | block | subcircuit | contents |
 |---|---|---|
-| bias | idac_bias | IREF into the diode MN0, mirrored through MN1 and the cascoded PMOS diode MP0 to VBP; MP1 (8 uA, cascoded from VCP) into the reference of 16 unit sources MSR under their cascodes MKR in wide-swing form; diodes for VBC (2 uA), VCN and VCP (1 uA each) |
+| bias | idac_bias | IREF into the diode MN0, mirrored through MN1 and the cascoded PMOS diode MP0 to VBP; MP1 (3 uA, cascoded from VCP) and the diode M1R (1 uA from MP4) into the reference of 8 unit sources MSR under their cascodes MKR in wide-swing form, whose gate is VBR; the source follower M1 (4 uA over the sink MNF) that copies VBR onto the array's VBN; diodes for VBC (2 uA), VCN and VCP (1 uA each) |
 | amplifier | idac_amplifier | PMOS input pair M1 (VREF) and M2 (X) on a 2 uA tail, folding sinks MN3 and MN4 (2 uA each, gate on IREF), NMOS cascodes, wide-swing PMOS cascode load, and the MOS capacitor MCC (48/16 um) on VG |
 | cascode | idac_cascode | MC, 8 fingers of 5 um at the shortest length, from IOUT to X |
 | replica | idac_replica | MCR (W scaled by 4/255) over four unit sources and a held-on switch, and the switches MIX and MIR that move the amplifier's inverting input from X to the replica while ZERO is high |
 | decoder | idac_decoder | 84 static CMOS gates (inverters, NAND2, NOR2, OAI21) on the 5 V devices, 1/0.5 um NMOS and 2/0.5 um PMOS, giving F_0 to F_14, A_0 to A_15, C_0 to C_14, ZERO and ZERO_B from D0 to D7 |
 | array | idac_array | the placed array of section 5 |
 
-VREF is the reference's own MS drain node, so X and the reference's drains sit at the same voltage and the array copies the reference at equal VDS. The VBC diode is sized from the tables for 0.45 V at tt. VREF then tracks MS's overdrive over the corners: 0.44 V at tt, 0.57 V at ss_hot_low and 0.35 V at ff_cold_high on sky130, and 0.44, 0.53 and 0.38 V on SG13G2 (operating points at code 255 of the IDAC without its decoder, from scratch decks run during the design and not kept in the repository). Every branch is mirrored from IREF, and the supply current adds up by hand to 22 uA: IREF, 2 uA for VBP, 8 uA for the reference, 2 uA for VBC, 1 uA each for VCN and VCP, 2 uA of tail, 2 uA returned by the load and 2 uA in the replica.
+VREF is the reference's own MS drain node, so X and the reference's drains sit at the same voltage and the array copies the reference at equal VDS. The follower that drives VBN was chosen over stiffer references by the study of section 9.5. The VBC diode is sized from the tables for 0.45 V at tt. VREF then tracks MS's overdrive over the corners: 0.44 V at tt, 0.57 V at ss_hot_low and 0.35 V at ff_cold_high on sky130, and 0.44, 0.53 and 0.38 V on SG13G2 (operating points at code 255 of the IDAC without its decoder, from scratch decks run during the design and not kept in the repository). Every branch is mirrored from IREF, and the supply current adds up by hand to 22 uA: IREF, 2 uA for VBP, 4 uA for the reference, 4 uA for the follower, 2 uA for VBC, 1 uA each for VCN and VCP, 2 uA of tail, 2 uA returned by the load and 2 uA in the replica.
 
-`python -m risprim.blocks.idac.report --kit KIT` prints W, L, multiplicity, ID, gm/ID and VDS minus VDSAT of every device at the three corners, at code 255 with IOUT held at 0.5 V and at 1.65 V (six operating points per kit, two at a time; 2.7 min on SG13G2). The devices that set the IDAC's behaviour are given below at tt and 1.65 V (run on commit 2e4ff70). The margins at the other corners stay above 40 mV for every device in saturation at 1.65 V; at 0.5 V MC is in triode and the amplifier's output devices leave saturation as VG rises towards VDD, as intended.
+`python -m risprim.blocks.idac.report --kit KIT` prints W, L, multiplicity, ID, gm/ID and VDS minus VDSAT of every device at the three corners, at code 255 with IOUT held at 0.5 V and at 1.65 V (six operating points per kit, two at a time; 2.7 min on SG13G2). The devices that set the IDAC's behaviour are given below at tt and 1.65 V (run on commit 2e4ff70, the reference and follower rows on commit a345dcb). The margins at the other corners stay above 40 mV for every device in saturation at 1.65 V; at 0.5 V MC is in triode and the amplifier's output devices leave saturation as VG rises towards VDD, as intended.
 
 | device | sky130 W/L, m | ID | gm/ID | VDS - VDSAT | sg13g2 W/L, m | ID | gm/ID | VDS - VDSAT |
 |---|---|---|---|---|---|---|---|---|
 | array MS | 2/12, 1 | 0.503 uA | 7.1 /V | 216 mV | 2/10, 1 | 0.510 uA | 7.4 /V | 204 mV |
-| reference MSR | 2/12, 16 | 8.05 uA | 7.1 /V | 222 mV | 2/10, 16 | 8.16 uA | 7.4 /V | 209 mV |
+| reference MSR | 2/12, 8 | 4.02 uA | 7.1 /V | 222 mV | 2/10, 8 | 4.08 uA | 7.4 /V | 209 mV |
+| follower M1 | 12.75/4, 4 | 4.00 uA | 18.0 /V | 2164 mV | 12.9/4, 4 | 4.01 uA | 16.8 /V | 2351 mV |
 | MC | 40/0.5, 8 fingers | 128.2 uA | 12.8 /V | 1114 mV | 40/0.45, 8 fingers | 130.0 uA | 12.0 /V | 1045 mV |
 | tail MT | 14.3/8, 2 | 2.10 uA | 10.3 /V | 1238 mV | 19.8/8, 2 | 2.05 uA | 9.8 /V | 1381 mV |
 | pair M1, M2 | 9.2/2 | 1.05 uA | 14.0 /V | 1504 mV | 12.15/2 | 1.02 uA | 13.8 /V | 1358 mV |
@@ -278,27 +279,27 @@ On sky130 the bench steps the codes in time (`risprim.measure.run.code_staircase
 
 ### 9.2 Figures
 
-`signoff run` of both configurations on a fresh clone of commit 2e4ff70 (a `.ci/run` named in section 6) measured every row below on the schematic at the three corners, but inl, dnl, full_scale and zero_code, which come from the codes bench and were measured by the `.ci/run` on a fresh clone of commit 06c43ad (section 6). That run gave the same figures as the earlier one for every other row. The run on 70b4464 gave the same codes figures but for SG13G2 at ss_hot_low (inl 0.0022 and dnl 0.0023 LSB there): from code 4 upward its currents lay lower by 0.0099 nA a code, 2.36 nA at code 255, a gain lower by 1.8e-5. The two runs read the same devices with the line sources written in another order, so at 125 C the DC sweep can land on operating points that differ by that much, which moves inl and dnl by 0.0002 LSB. The table gives the worst corner's figure and the range over the three corners. Every binding row is met on the schematic, and all stay open in `signoff/pending` because the IDAC has no layout.
+`signoff run` of both configurations on a build of commit a345dcb, with the bias of section 9.5, measured every row below on the schematic at the three corners (runs in this working tree, while the bias study shared the machine). The table gives the worst corner's figure and the range over the three corners. Every binding row is met on the schematic, and all stay open in `signoff/pending` because the IDAC has no layout. Against the 16-unit reference of the `.ci/run` on commit 2e4ff70, settling fell from 1.77 to 1.29 us on sky130 and from 1.58 to 1.14 us on SG13G2, the overhead stayed within 0.1 uA, and the SG13G2 full scale at ff_cold_high rose from 131.11 to 133.39 uA (section 9.5). The mismatch draws of the Monte Carlo samples follow the order of the devices in the netlist, and the bias now holds more devices ahead of the array, so inl_monte_carlo comes from another set of 40 samples than before.
 
 | row | limit | sky130 worst | sky130 range | sg13g2 worst | sg13g2 range |
 |---|---|---|---|---|---|
 | compliance | at most 1 % | 0.49 % (ss_hot_low) | 0.00015 to 0.49 % | 0.088 % (ss_hot_low) | 0.000017 to 0.088 % |
-| rout | at least 50 MOhm | 8,509 MOhm (ff_cold_high) | 8,509 to 14,388 MOhm | 7,750 MOhm (ff_cold_high) | 7,750 to 94,913 MOhm |
-| phase_margin | at least 60 deg | 81.5 deg (ss_hot_low) | 81.5 to 81.9 deg | 84.4 deg (ss_hot_low) | 84.4 to 85.0 deg |
-| loop_gain | at least 40 dB | 69.4 dB (ss_hot_low) | 69.4 to 70.5 dB | 78.0 dB (ss_hot_low) | 78.0 to 78.6 dB |
-| settling | at most 2 us | 1.77 us (ss_hot_low) | 1.31 to 1.77 us | 1.58 us (ss_hot_low) | 1.27 to 1.58 us |
-| overhead | at most 30 uA | 22.24 uA (ff_cold_high) | 22.14 to 22.24 uA | 22.44 uA (ff_cold_high) | 22.20 to 22.44 uA |
+| rout | at least 50 MOhm | 8,394 MOhm (ff_cold_high) | 8,394 to 21,114 MOhm | 11,040 MOhm (tt) | 11,040 to 118,920 MOhm |
+| phase_margin | at least 60 deg | 81.3 deg (ss_hot_low) | 81.3 to 82.1 deg | 84.4 deg (ss_hot_low) | 84.4 to 85.0 deg |
+| loop_gain | at least 40 dB | 69.1 dB (ss_hot_low) | 69.1 to 70.3 dB | 78.0 dB (ss_hot_low) | 78.0 to 78.6 dB |
+| settling | at most 2 us | 1.29 us (ss_hot_low) | 0.91 to 1.29 us | 1.14 us (ss_hot_low) | 0.92 to 1.14 us |
+| overhead | at most 30 uA | 22.21 uA (ff_cold_high) | 22.11 to 22.21 uA | 22.38 uA (ff_cold_high) | 22.15 to 22.38 uA |
 | vg_jump (own row, R4) | at most 100 mV | 67 mV (ff_cold_high) | 30 to 67 mV | 77 mV (ff_cold_high) | 52 to 77 mV |
-| headroom (own row, R3) | at least 50 mV | 169 mV (ff_cold_high) | 169 to 269 mV | 169 mV (ff_cold_high) | 169 to 244 mV |
-| inl_monte_carlo (stretch) | at most 0.5 LSB | 0.294 LSB (sample 32) | 0.072 to 0.294 LSB | 0.249 LSB (sample 31) | 0.076 to 0.249 LSB |
-| inl | at most 0.5 LSB | 0.0090 LSB (ss_hot_low) | 0.0082 to 0.0090 LSB | 0.0023 LSB (ss_hot_low) | 0.0015 to 0.0023 LSB |
-| dnl | at most 0.25 LSB | 0.0096 LSB (ss_hot_low) | 0.0086 to 0.0096 LSB | 0.0025 LSB (ss_hot_low) | 0.0016 to 0.0025 LSB |
-| full_scale (stretch) | 121.125 to 133.875 uA | 128.43 uA (ff_cold_high) | 128.13 to 128.43 uA | 131.11 uA (ff_cold_high) | 129.29 to 131.11 uA |
-| zero_code (stretch) | at most 5 nA | 7.27 nA (ss_hot_low), missed | 0.41 to 7.27 nA | 0.41 nA (ss_hot_low) | 0.0003 to 0.41 nA |
+| headroom (own row, R3) | at least 50 mV | 170 mV (ff_cold_high) | 170 to 270 mV | 168 mV (ff_cold_high) | 168 to 244 mV |
+| inl_monte_carlo (stretch) | at most 0.5 LSB | 0.264 LSB (sample 27) | 0.081 to 0.264 LSB | 0.308 LSB (sample 29) | 0.079 to 0.308 LSB |
+| inl | at most 0.5 LSB | 0.0089 LSB (ss_hot_low) | 0.0081 to 0.0089 LSB | 0.0023 LSB (ss_hot_low) | 0.0015 to 0.0023 LSB |
+| dnl | at most 0.25 LSB | 0.0095 LSB (ss_hot_low) | 0.0086 to 0.0095 LSB | 0.0025 LSB (ss_hot_low) | 0.0016 to 0.0025 LSB |
+| full_scale (stretch) | 121.125 to 133.875 uA | 128.04 uA (ff_cold_high) | 127.37 to 128.04 uA | 133.39 uA (ff_cold_high) | 129.26 to 133.39 uA |
+| zero_code (stretch) | at most 5 nA | 7.30 nA (ss_hot_low), missed | 0.41 to 7.30 nA | 0.41 nA (ss_hot_low) | 0.0003 to 0.41 nA |
 
-The settling row has the least room. Its time is set by VBN: on the step, the 255 MS leave triode and release their gate charge onto VBN, which rises by 137 to 156 mV on sky130 (vbn_jump_mv of the step bench on the bias and array without the decoder) and recovers through the reference with a time constant near 0.27 us (read from the same scratch step runs). On sky130 at ss_hot_low the 1.77 us leaves 0.23 us for extraction. A reference of 32 units at 16 uA would halve the time constant and bring the overhead to about 28 uA; that change of the plan's bias is left to the layout issues and to a review.
+Settling is set by VBN's return after the step (section 9.5). With the RC-extracted array it is 1.53 us on sky130 at ss_hot_low, against 1.98 us with the 16-unit reference.
 
-The INL and DNL of the schematic are systematic: the finite loop gain and MC's output resistance move X by a little at each code, which the unit sources' own output resistance turns into a slope of the transfer. At code 0 and ss_hot_low, sky130's output carried 7.27 nA, above the 5 nA of the zero_code stretch row, which gates nothing. The channel leakage of 255 off switches is 2.8 nA of it (11 pA each, as the design review estimated), and the array alone, held at the same X and VBN, draws the same current within 30 % (`tests/test_idac_hand.py`), so the rest leaks through the off units' other paths and junctions.
+The INL and DNL of the schematic are systematic: the finite loop gain and MC's output resistance move X by a little at each code, which the unit sources' own output resistance turns into a slope of the transfer. At code 0 and ss_hot_low, sky130's output carried 7.30 nA, above the 5 nA of the zero_code stretch row, which gates nothing. The channel leakage of 255 off switches is 2.8 nA of it (11 pA each, as the design review estimated), and the array alone, held at the same X and VBN, draws the same current within 30 % (`tests/test_idac_hand.py`), so the rest leaks through the off units' other paths and junctions.
 
 ### 9.3 Checks of the figures
 
@@ -307,7 +308,9 @@ The bench figures are compared with hand figures or second simulations by the te
 | figure | test | comparison |
 |---|---|---|
 | inl_lsb, dnl_lsb | `tests/test_measure.py` | a synthetic sweep with one unit 0.3 LSB high and another 0.3 LSB low against the hand INL and DNL |
-| settle_us | `tests/test_measure.py` | a rising and a falling exponential against tau ln(step / band) |
+| settle_us | `tests/test_measure.py` | a rising and a falling exponential against tau ln(step / band); a last sample 0.09 LSB from the final operating point passes and 0.11 LSB either side fails; a record cut short with a slow tail of 0.6 LSB fails |
+| vbn_tau_us | `tests/test_measure.py`, `tests/test_bias.py` | exponentials of 0.1 and 0.27 us and a dip recovered within 0.1 %; the fitted time constant of the SG13G2 IDAC with the 16-unit reference at tt against the hand figure (gate capacitance on VBN over the reference's gm), within 25 %: 0.268 against 0.261 us; sky130 with follower4, 0.242 against 0.156 us, a listed miss |
+| bias choice | `tests/test_bias.py` | margins by hand, the choice with the records in either order, a corner at 2.01 us or 30.1 uA, and a bias measured at two corners only, which must fail |
 | pm_deg, dc_gain_db | `tests/test_idac_benches.py` | a behavioural two-pole loop (A0 = 1000) run through the same cut and probe: 51.90 deg against 51.90 deg by hand, within 1 deg and 0.5 dB |
 | rout_mohm | `tests/test_idac_hand.py` | the compliance sweep of the SG13G2 IDAC against its AC output impedance at 10 Hz and 1.65 V, within 20 % |
 | overhead_ua | `tests/test_idac_hand.py` | the supply bench of the SG13G2 IDAC at tt against the 22 uA branch sum, within 5 % |
@@ -392,3 +395,78 @@ The bare-number netlists changed some sky130 figures. `signoff run signoff/idac_
 | headroom | 169.39 mV | 169.26 mV |
 
 rout moved at tt as well (13,317 against 12,014 MOhm), because it comes from two points 10 mV apart, whose difference is about 1e-8 of the current. The Monte Carlo samples differ sample by sample while their spread is the same (0.072 to 0.294 against 0.072 to 0.286 LSB). MS, whose mismatch sets these figures, lies on no bin edge (L = 12 um), and the cause of the new draws was not traced further.
+
+### 9.5 Bias and VBN's recovery
+
+On the step from code 0 to 255 the 255 array MS leave triode and release gate charge onto VBN, which rises by 100 to 200 mV with the RC-extracted array, and the output settles as VBN returns. The bias was chosen from the five designs below, measured on the step and supply benches at the three corners on both kits with the RC-extracted array (`make bias-study`, `risprim.measure.bias_study`). The reference's unit sources must match the array's MS, so a stiffer reference costs current at their gm/ID of about 7 /V, while a source follower reaches a gm/ID near 16 /V.
+
+| bias | reference | VBN driven by | current from VDD against the 16-unit reference |
+|---|---|---|---|
+| reference16 | 16 units, 8 uA | the reference itself | the same |
+| reference24 | 24 units, 12 uA | the reference itself | 4 uA more |
+| reference32 | 32 units, 16 uA | the reference itself | 8 uA more |
+| follower4 | 8 units, 4 uA, gate VBR | NMOS source follower M1, 4 x 1 uA, over the sink MNF | the same |
+| follower8 | 8 units, 4 uA, gate VBR | M1, 8 x 1 uA, over MNF | 4 uA more |
+
+In the follower designs the diode M1R (1 uA, its source on VBR) lifts the reference's gate by one VGS to VIN, and M1, a copy of M1R at the same current density, brings VIN back down onto VBN. M1R's current flows into the reference, so MP1 delivers 3 uA. Both are 4 um long at a gm/ID near 16 /V. M1's VDS is about VDD - VBN and M1R's is its own VGS, so drain-induced threshold lowering would lift VBN above VBR: M1 is therefore sized from the 1.65 V column of the tables for the VGS that M1R takes in the 0.45 V column, 3 % narrower than M1R on sky130 and 4.4 % on SG13G2. On the SG13G2 schematic at tt, follower8 carried 142.6 uA at full scale with M1 and M1R at L = 1 um and equal widths, 133.1 uA at L = 4 um, and 131.0 uA with the narrower M1, against 130.0 uA with the 16-unit reference. At L = 8 um M1's gate coupled VBN's jump onto VIN and settling rose to 1.28 to 1.78 us, and a MOS capacitor of 48/16 um on VIN slowed the return of VIN (sky130 follower4 1.53 against 1.07 us). These were runs of the same study on the schematic at tt, on the tree before commit a5ae752.
+
+The figures below come from runs of `python -m risprim.measure.bias_study` with the designs of commit a5ae752 and the idac_array netlist that `signoff run` had extracted in this working tree before the change (the array does not depend on the bias), six to eight runs at a time on the 8-core machine. The table is the output of `python -m risprim.measure.bias_study --table` over those runs. settle_us is read against the operating point at code 255 (section 9.1), and vbn_tau_us is the time constant of a straight line through log |VBN - final| between 60 % and 10 % of VBN's largest excursion. inl_lsb is the codes bench at tt, on the RC-extracted array for sky130 and on the schematic for SG13G2, where the codes bench on the RC-extracted array had not ended at tt after about 17 minutes for any of the five biases and was stopped; the three logs that were kept show a point of the walk down from code 4 that fell back through gmin and source stepping to ngspice's transient operating point (section 6). The bias does not move INL, because every unit shares VBN: the five sky130 runs agree within 2e-5 LSB.
+
+| kit | bias | corner | settle_us | vbn_jump_mv | vbn_tau_us | overhead_ua | full_scale_ua | inl_lsb |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2 | reference16 | tt | 1.514 | 108.3 | 0.2836 | 22.29 | 129.9 | 0.001851 (schematic) |
+| sg13g2 | reference16 | ss_hot_low | 1.748 | 111.8 | 0.3361 | 22.2 | 129.2 |  |
+| sg13g2 | reference16 | ff_cold_high | 1.406 | 109 | 0.2583 | 22.44 | 130.9 |  |
+| sg13g2 | reference24 | tt | 1.036 | 105.7 | 0.1933 | 26.37 | 129.9 | 0.001851 (schematic) |
+| sg13g2 | reference24 | ss_hot_low | 1.194 | 109.1 | 0.2291 | 26.26 | 129.2 |  |
+| sg13g2 | reference24 | ff_cold_high | 0.9644 | 106.5 | 0.1765 | 26.55 | 130.9 |  |
+| sg13g2 | reference32 | tt | 0.7991 | 103.3 | 0.1479 | 30.45 | 129.9 | 0.001851 (schematic) |
+| sg13g2 | reference32 | ss_hot_low | 0.9189 | 106.6 | 0.1754 | 30.32 | 129.2 |  |
+| sg13g2 | reference32 | ff_cold_high | 0.7457 | 104 | 0.1352 | 30.66 | 130.9 |  |
+| sg13g2 | follower4 | tt | 1.156 | 112.3 | 0.251 | 22.23 | 130.8 | 0.001866 (schematic) |
+| sg13g2 | follower4 | ss_hot_low | 1.305 | 115.7 | 0.28 | 22.15 | 129.1 |  |
+| sg13g2 | follower4 | ff_cold_high | 1.086 | 113.5 | 0.2413 | 22.38 | 133.2 |  |
+| sg13g2 | follower8 | tt | 0.8112 | 111 | 0.1182 | 26.24 | 130.8 | 0.001866 (schematic) |
+| sg13g2 | follower8 | ss_hot_low | 0.9211 | 114.2 | 0.1297 | 26.16 | 129.1 |  |
+| sg13g2 | follower8 | ff_cold_high | 0.7616 | 112.3 | 0.1145 | 26.4 | 133.2 |  |
+| sky130 | reference16 | tt | 1.672 | 184 | 0.2999 | 22.17 | 128.1 | 0.03641 |
+| sky130 | reference16 | ss_hot_low | 1.981 | 185.1 | 0.3494 | 22.14 | 128 |  |
+| sky130 | reference16 | ff_cold_high | 1.46 | 190 | 0.2751 | 22.24 | 128.3 |  |
+| sky130 | reference24 | tt | 1.143 | 179.5 | 0.2089 | 26.19 | 128.1 | 0.03641 |
+| sky130 | reference24 | ss_hot_low | 1.344 | 180.9 | 0.2398 | 26.16 | 128 |  |
+| sky130 | reference24 | ff_cold_high | 1.01 | 185.3 | 0.1936 | 26.27 | 128.3 |  |
+| sky130 | reference32 | tt | 0.8832 | 175.3 | 0.1619 | 30.22 | 128.1 | 0.03641 |
+| sky130 | reference32 | ss_hot_low | 1.028 | 176.9 | 0.1845 | 30.18 | 128 |  |
+| sky130 | reference32 | ff_cold_high | 0.7942 | 180.9 | 0.1503 | 30.3 | 128.3 |  |
+| sky130 | follower4 | tt | 1.305 | 191 | 0.3126 | 22.14 | 127.5 | 0.03629 |
+| sky130 | follower4 | ss_hot_low | 1.531 | 191.2 | 0.3212 | 22.11 | 127.3 |  |
+| sky130 | follower4 | ff_cold_high | 1.14 | 197.5 | 0.3457 | 22.2 | 127.9 |  |
+| sky130 | follower8 | tt | 0.8919 | 188.8 | 0.1621 | 26.14 | 127.5 | 0.03629 |
+| sky130 | follower8 | ss_hot_low | 1.044 | 188.9 | 0.1529 | 26.11 | 127.3 |  |
+| sky130 | follower8 | ff_cold_high | 0.7861 | 195.4 | 0.1939 | 26.21 | 127.9 |  |
+
+The design whose smaller margin, settling against 2 us or overhead against 30 uA, over every corner and kit is the larger is built (`choose`). The smaller margins were 1.0 % for reference16 (sky130 at ss_hot_low, 1.98 us), 11.5 % for reference24, -2.2 % for reference32 (30.7 uA), 23.5 % for follower4 (sky130 at ss_hot_low, 1.53 us) and 12.0 % for follower8. follower4 is the bias of the IDAC (`risprim.blocks.idac.params.CHOSEN_BIAS`), and it meets the goals of 1.6 us and 27 uA at every corner with the RC array. It settles as fast as reference24 on the current of reference16. With a jump of VBN near 190 mV on the sky130 RC array, M1 is nearly cut off, and the first part of the return is drawn by MNF's 4 uA, so there the follower's time constant is longer than its small-signal one. The step runs took 181 to 254 CPU s on sky130 and 265 to 390 on SG13G2, and the supply runs 70 to 146 and 155 to 242 CPU s.
+
+`signoff run` of both configurations on the schematic with follower4 (build of commit a345dcb, section 9.2) gave the settling and overhead below.
+
+| kit | settle_us tt | ss_hot_low | ff_cold_high | overhead_ua tt | ss_hot_low | ff_cold_high |
+|---|---|---|---|---|---|---|
+| sky130 | 1.072 | 1.288 | 0.913 | 22.14 | 22.11 | 22.20 |
+| sg13g2 | 0.991 | 1.135 | 0.920 | 22.23 | 22.15 | 22.38 |
+
+The current budget of the bias with follower4 is given below, from `python -m risprim.blocks.idac.report` at code 255 and 1.65 V on the same tree (uA, drain currents of the devices named). The amplifier and the replica add about 6 uA to it.
+
+| kit | corner | IREF (MN0) | VBP (MP0) | reference (MP1) | M1R (MP4) | follower (M1) | VBC (MP2) | VCN (MP3) | VCP (MBP) | bias total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130 | tt | 2.00 | 2.01 | 3.02 | 1.01 | 4.00 | 2.12 | 1.07 | 1.00 | 16.23 |
+| sky130 | ss_hot_low | 2.00 | 2.01 | 3.02 | 1.00 | 4.00 | 2.08 | 1.05 | 1.00 | 16.17 |
+| sky130 | ff_cold_high | 2.00 | 2.01 | 3.02 | 1.01 | 4.00 | 2.18 | 1.09 | 1.01 | 16.32 |
+| sg13g2 | tt | 2.00 | 2.04 | 3.06 | 1.02 | 4.01 | 2.05 | 1.03 | 1.02 | 16.22 |
+| sg13g2 | ss_hot_low | 2.00 | 2.03 | 3.04 | 1.01 | 4.01 | 2.04 | 1.02 | 1.01 | 16.16 |
+| sg13g2 | ff_cold_high | 2.00 | 2.06 | 3.09 | 1.03 | 4.01 | 2.07 | 1.03 | 1.02 | 16.31 |
+
+The follower has a cost: M1's drain sits on VDD, so its threshold, and VBN with it, follow the supply. At tt on the schematic, full scale moved by 2.57 %/V between 3.0 and 3.6 V on SG13G2 (1.26 %/V with the 16-unit reference) and by 0.89 %/V on sky130 (0.44 %/V), operating points run outside CI on the same build. The SG13G2 full scale at ff_cold_high is 133.39 uA on the schematic, 0.49 uA inside the 133.875 uA of the full_scale stretch row.
+
+VBN's time constant at code 255, by hand, is the gate capacitance on VBN (the cgg of every MS on it) over the conductance that drives it (gm of the reference's MS, or gm and gmb of M1), read at the operating point (`hand_recovery`). `tests/test_bias.py` compares it with the fitted one on the SG13G2 schematic at tt with the 16-unit reference, within 25 %: in its run 15.7 pF over 60.2 uS gave 0.261 us by hand against 0.268 us fitted. With follower4 on sky130 the hand figure was 0.156 us against 0.242 us fitted, because the first part of the return is large-signal, and that case stays in the test as a listed miss.
+
+Settling read against the end of the record would have read early. On the sky130 RC array at ss_hot_low with the 16-unit reference, settling read 1.981 us against the operating point, 1.955 us against the last sample of the 3 us record, which lay 0.075 LSB from the operating point, and 1.826 us against the last sample of the same record cut at 2.3 us, which lay 0.55 LSB from it and would now fail the bench.
