@@ -10,7 +10,7 @@ import sys
 import pytest
 from conftest import CASES, ROOT, run_ngspice
 
-from risprim.measure.run import Setting, loop_figures, supply_figures, unit_currents
+from risprim.measure.run import Setting, loop_figures, printed, supply_figures, unit_currents
 from risprim.sizing.ngspice import corner_lines
 
 CASE = CASES / "measure"
@@ -48,17 +48,19 @@ def test_probe_on_a_two_pole_loop(tmp_path):
     assert "xmc IOUT tian_load X VSS" in flat and "vtian tian_load VG" in flat
 
 
-def deck_bench(tmp_path, name):
+def deck_bench(tmp_path, name, from_deck=()):
     """Run a deck bench on the behavioural IDAC, then its post script."""
     text = (BENCHES / f"{name}.sp").read_text().splitlines()
     deck = "\n".join([text[0], f".include {HEADER}", f".include {BEHAVIOURAL}", *text[1:], ""])
-    run_ngspice(deck, tmp_path, "sky130")
+    stdout = run_ngspice(deck, tmp_path, "sky130")
     done = subprocess.run([sys.executable, str(BENCHES / f"{name}_post.py")], cwd=ROOT,
                           capture_output=True, text=True, timeout=60,
                           env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT)))
     assert done.returncode == 0, done.stderr
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in done.stdout.splitlines())}
+    values = printed(stdout, list(from_deck))
+    values.update({name: float(value) for name, value in
+                   (line.split(" = ") for line in done.stdout.splitlines())})
+    return values
 
 
 # By hand from the behavioural netlist: the loop sets gmc VG = vX / RX
@@ -71,7 +73,7 @@ def sink(code):
 
 
 def test_compliance_deck(tmp_path):
-    values = deck_bench(tmp_path, "compliance")
+    values = deck_bench(tmp_path, "compliance", from_deck=["rout_mohm"])
     assert values["rout_mohm"] == pytest.approx(100.0, rel=1e-3)
     assert values["deviation_pct"] == pytest.approx(1.15 / 100e6 / sink(255) * 100, rel=1e-3)
 

@@ -8,8 +8,7 @@ from conftest import ROOT, run_ngspice
 from risprim.blocks.idac.params import (BIAS_UNIT, IREF, REPLICA_UNITS, TAIL, UNIT_CURRENT,
                                         design)
 from risprim.kit import load
-from risprim.measure import figures
-from risprim.measure.run import Setting, printed, supply_figures, table
+from risprim.measure.run import Setting, printed, supply_figures
 from risprim.sizing.ngspice import corner_lines, device_line
 
 VDD = {"tt": 3.3, "ss_hot_low": 3.0, "ff_cold_high": 3.6}
@@ -54,37 +53,37 @@ def test_overhead_against_the_branch_sum(tmp_path):
 # ------------------------------------------------------------------
 # Output resistance
 # ------------------------------------------------------------------
-# The slope of the compliance sweep at 1.65 V and the small-signal
-# output impedance at 10 Hz must agree.
+# The compliance bench's small-signal rout at 1.65 V and the slope of
+# two DC points 5 mV either side, solved to reltol 1e-7, must agree. At
+# the bench's own reltol of 1e-5 the slope read 11 GOhm against 21 GOhm.
 
-def test_rout_of_the_sweep_against_the_ac_impedance(tmp_path):
+def test_rout_of_the_bench_against_two_dc_points(tmp_path):
     text = (ROOT / "benches" / "idac" / "compliance.sp").read_text().splitlines()
     deck = "\n".join([text[0], header(tmp_path, "sg13g2").read_text(),
                       f".include {netlist('sg13g2')}", *text[1:], ""])
-    run_ngspice(deck, tmp_path / "sweep", "sg13g2")
-    swept = figures.compliance(*table(tmp_path / "sweep" / "compliance.txt", 2))
+    bench = printed(run_ngspice(deck, tmp_path / "bench", "sg13g2"), ["rout_mohm"])["rout_mohm"]
 
-    ac = f"""* output impedance at 1.65 V, code 255
+    points = f"""* two DC points at 1.645 and 1.655 V, code 255
 {header(tmp_path, 'sg13g2').read_text()}
 .include {netlist('sg13g2')}
 vdd  vdd 0 3.3
 iref 0 iref dc 2u
-vout out 0 dc 1.65 ac 1
+vout out 0 dc 1.65
 """ + "\n".join(f"vd{bit} d{bit} 0 3.3" for bit in range(8)) + """
 xdut vdd 0 iref out d0 d1 d2 d3 d4 d5 d6 d7 idac
-.options klu
+.options klu reltol=1e-7 abstol=1e-15
 .control
 set num_threads=1
-ac lin 1 10 10
-let zout = 1 / mag(i(vout))
-print zout
+set numdgt=15
+dc vout 1.645 1.655 0.01
+let slope = 1e-6 * 0.01 / (i(vout)[0] - i(vout)[1])
+print slope
 .endc
 .end
 """
-    output = run_ngspice(ac, tmp_path / "ac", "sg13g2")
-    zout = printed(output, ["zout"])["zout"]
-    assert swept["rout_mohm"] > 50
-    assert swept["rout_mohm"] == pytest.approx(zout / 1e6, rel=0.2)
+    slope = printed(run_ngspice(points, tmp_path / "points", "sg13g2"), ["slope"])["slope"]
+    assert bench > 50
+    assert bench == pytest.approx(slope, rel=0.2)
 
 
 # ------------------------------------------------------------------

@@ -212,7 +212,7 @@ def test_bad_unit_lists_fail(pairs):
 
 
 # ------------------------------------------------------------------
-# Compliance and output resistance
+# Compliance
 # ------------------------------------------------------------------
 # A 100 MOhm line through 100 uA at 1.65 V, with a square knee that
 # takes 2 uA off at 0.5 V and 2.42 uA at 0.49 V.
@@ -225,8 +225,7 @@ def compliance_sweep(rout=100e6):
 
 def test_compliance_against_hand_figures():
     result = figures.compliance(*compliance_sweep())
-    assert result["deviation_pct"] == pytest.approx((2e-6 + 1.15e-8) / 100e-6 * 100, rel=1e-6)
-    assert result["rout_mohm"] == pytest.approx(100.0, rel=1e-6)
+    assert result == {"deviation_pct": pytest.approx((2e-6 + 1.15e-8) / 100e-6 * 100, rel=1e-6)}
 
 
 def test_point_just_below_the_window_is_left_out():
@@ -235,17 +234,10 @@ def test_point_just_below_the_window_is_left_out():
     assert wider["deviation_pct"] == pytest.approx((2.42e-6 + 1.16e-8) / 100e-6 * 100, rel=1e-6)
 
 
-def test_falling_current_gives_negative_rout():
-    assert figures.compliance(*compliance_sweep(rout=-50e6))["rout_mohm"] == \
-        pytest.approx(-50.0, rel=1e-6)
-
-
 def test_compliance_faults():
     voltages, currents = compliance_sweep()
     with pytest.raises(MeasureError, match="does not span"):
         figures.compliance(voltages[voltages > 0.55], currents[voltages > 0.55])
-    with pytest.raises(MeasureError, match="flat"):
-        figures.compliance(voltages, np.full(voltages.size, 1e-4))
     with pytest.raises(MeasureError, match="sinks"):
         figures.compliance(voltages, -currents)
     with pytest.raises(MeasureError):

@@ -1,7 +1,7 @@
 * compliance bench: code 255, output swept from 0.4 V to the supply in 50 mV steps
 vdd  vdd  0    {vdd}
 iref 0    iref dc 2u
-vout out  0    dc 1.65
+vout out  0    dc 1.65 ac 1
 
 vd0 d0 0 dc {vdd}
 vd1 d1 0 dc {vdd}
@@ -26,11 +26,10 @@ dc vout 0.4 $&vdd_end 0.05
 let isink = -i(vout)
 wrdata compliance.txt isink
 
-* two points 5 mV either side of 1.65 V for rout, appended
-set appendwrite
-unset wr_vecnames
-dc vout 1.645 1.655 0.01
-let isink = -i(vout)
-wrdata compliance.txt isink
+* small-signal output resistance at 1.65 V from the admittance at 1 Hz; a
+* difference of two DC points resolves it no better than the tolerances
+ac lin 1 1 1
+let rout_mohm = -1e-6 / real(i(vout))
+print rout_mohm
 .endc
 .end

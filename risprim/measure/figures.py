@@ -142,7 +142,7 @@ def units(indexed_currents):
 # ------------------------------------------------------------------
 
 def compliance(voltages, sink_currents, at=1.65, low=0.5):
-    """Largest deviation from I(at) over low..at, and rout at `at` in MOhm."""
+    """Largest deviation from I(at) over low..at, in percent."""
     voltages, currents = paired(voltages, sink_currents, "compliance sweep")
     order = np.argsort(voltages)
     voltages, currents = voltages[order], currents[order]
@@ -156,16 +156,7 @@ def compliance(voltages, sink_currents, at=1.65, low=0.5):
         raise MeasureError(f"the output sinks {reference:.4g} A at {at} V")
     window = (voltages >= low - EDGE_SLACK) & (voltages <= at + EDGE_SLACK)
     deviation = np.max(np.abs(currents[window] - reference)) / reference * 100
-
-    below = np.flatnonzero(voltages < at - EDGE_SLACK)
-    above = np.flatnonzero(voltages > at + EDGE_SLACK)
-    if below.size == 0 or above.size == 0:
-        raise MeasureError(f"the sweep has no point on both sides of {at} V")
-    first, second = below[-1], above[0]
-    slope = (currents[second] - currents[first]) / (voltages[second] - voltages[first])
-    if slope == 0:
-        raise MeasureError(f"the current is flat around {at} V, so rout is unbounded")
-    return {"deviation_pct": float(deviation), "rout_mohm": float(1.0 / slope / 1e6)}
+    return {"deviation_pct": float(deviation)}
 
 
 # ------------------------------------------------------------------

@@ -251,7 +251,7 @@ The benches are in `benches/idac/`. Each drives VDD from the corner's supply, pu
 | bench | kind | what it runs | figures |
 |---|---|---|---|
 | codes | command, `codes.py` | all 256 codes, D0 to D7 at 0 V or VDD, on the flat netlist with its capacitors and the resistors that carry no DC current dropped. SG13G2: the decoder alone in one DC sweep of the codes, then the IDAC without its decoder in one DC sweep, its F, A, C, ZERO and ZERO_B lines held at the decoder's levels, from code 4 down to 1 in eight steps a code and up to 255 in one, after three lead-in points at code 4; code 0 solved from scratch (KLU, reltol = 1e-6, abstol = 1e-15, itl2 = 100). sky130: a transient staircase from the code-0 operating point, D0 to D7 counting as pulse sources with 1 ns edges, one code every 8 us, Gear integration, trtol = 25, largest step 0.25 us, each code read at the end of its step | inl_lsb, dnl_lsb, full_scale_ua, zero_na; SG13G2 also fallbacks, newton_per_point, newton_most, rail_excess_v and decoder_error_v; sky130 drift_lsb |
-| compliance | deck, `compliance_post.py` | code 255, IOUT swept down from VDD to 0.4 V in 50 mV steps, then two points 5 mV either side of 1.65 V | deviation_pct, rout_mohm |
+| compliance | deck, `compliance_post.py` | code 255, IOUT swept down from VDD to 0.4 V in 50 mV steps, then the output admittance at 1 Hz at 1.65 V | deviation_pct, rout_mohm (printed by the deck) |
 | loop | command, `loop.py` | finds MC as the device on IOUT, cuts its gate, inserts a Tian probe, AC from 1 Hz to 10 GHz at codes 1, 16 and 255 | pm_deg, dc_gain_db, ugb_mhz (smallest of the codes, and each code's own) |
 | step | deck, `step_post.py` | transient from the code-0 operating point, D0 to D7 to VDD at 100 ns with 1 ns edges, 3 us, Gear integration, largest step 5 ns, then the operating point at code 255 in the same run | settle_us (against that operating point), final_gap_lsb, vg_jump_mv, vbn_jump_mv |
 | supply | command, `supply.py` | operating points at codes 0 and 255 | overhead_ua, headroom_mv |
@@ -279,12 +279,12 @@ On sky130 the bench steps the codes in time (`risprim.measure.run.code_staircase
 
 ### 9.2 Figures
 
-`signoff run` of both configurations on a build of commit a345dcb, with the bias of section 9.5, measured every row below on the schematic at the three corners (runs in this working tree, while the bias study shared the machine). The table gives the worst corner's figure and the range over the three corners. Every binding row is met on the schematic, and all stay open in `signoff/pending` because the IDAC has no layout. Against the 16-unit reference of the `.ci/run` on commit 2e4ff70, settling fell from 1.77 to 1.29 us on sky130 and from 1.58 to 1.14 us on SG13G2, the overhead stayed within 0.1 uA, and the SG13G2 full scale at ff_cold_high rose from 131.11 to 133.39 uA (section 9.5). The mismatch draws of the Monte Carlo samples follow the order of the devices in the netlist, and the bias now holds more devices ahead of the array, so inl_monte_carlo comes from another set of 40 samples than before.
+`signoff run` of both configurations on a build of commit a345dcb, with the bias of section 9.5, measured every row below on the schematic at the three corners (runs in this working tree, while the bias study shared the machine). The rout row comes from `signoff sim signoff/idac_KIT.toml compliance --schematic` on the next tree, whose compliance bench reads rout from the output admittance instead of two DC points (section 9.4); its deviation_pct was the same. The table gives the worst corner's figure and the range over the three corners. Every binding row is met on the schematic, and all stay open in `signoff/pending` because the IDAC has no layout. Against the 16-unit reference of the `.ci/run` on commit 2e4ff70, settling fell from 1.77 to 1.29 us on sky130 and from 1.58 to 1.14 us on SG13G2, the overhead stayed within 0.1 uA, and the SG13G2 full scale at ff_cold_high rose from 131.11 to 133.39 uA (section 9.5). The mismatch draws of the Monte Carlo samples follow the order of the devices in the netlist, and the bias now holds more devices ahead of the array, so inl_monte_carlo comes from another set of 40 samples than before.
 
 | row | limit | sky130 worst | sky130 range | sg13g2 worst | sg13g2 range |
 |---|---|---|---|---|---|
 | compliance | at most 1 % | 0.49 % (ss_hot_low) | 0.00015 to 0.49 % | 0.088 % (ss_hot_low) | 0.000017 to 0.088 % |
-| rout | at least 50 MOhm | 8,394 MOhm (ff_cold_high) | 8,394 to 21,114 MOhm | 11,040 MOhm (tt) | 11,040 to 118,920 MOhm |
+| rout | at least 50 MOhm | 9,131 MOhm (ff_cold_high) | 9,131 to 16,220 MOhm | 7,176 MOhm (ff_cold_high) | 7,176 to 100,090 MOhm |
 | phase_margin | at least 60 deg | 81.3 deg (ss_hot_low) | 81.3 to 82.1 deg | 84.4 deg (ss_hot_low) | 84.4 to 85.0 deg |
 | loop_gain | at least 40 dB | 69.1 dB (ss_hot_low) | 69.1 to 70.3 dB | 78.0 dB (ss_hot_low) | 78.0 to 78.6 dB |
 | settling | at most 2 us | 1.29 us (ss_hot_low) | 0.91 to 1.29 us | 1.14 us (ss_hot_low) | 0.92 to 1.14 us |
@@ -312,7 +312,7 @@ The bench figures are compared with hand figures or second simulations by the te
 | vbn_tau_us | `tests/test_measure.py`, `tests/test_bias.py` | exponentials of 0.1 and 0.27 us and a dip recovered within 0.1 %; the fitted time constant of the SG13G2 IDAC with the 16-unit reference at tt against the hand figure (gate capacitance on VBN over the reference's gm), within 25 %: 0.268 against 0.261 us; sky130 with follower4, 0.242 against 0.156 us, a listed miss |
 | bias choice | `tests/test_bias.py` | margins by hand, the choice with the records in either order, a corner at 2.01 us or 30.1 uA, and a bias measured at two corners only, which must fail |
 | pm_deg, dc_gain_db | `tests/test_idac_benches.py` | a behavioural two-pole loop (A0 = 1000) run through the same cut and probe: 51.90 deg against 51.90 deg by hand, within 1 deg and 0.5 dB |
-| rout_mohm | `tests/test_idac_hand.py` | the compliance sweep of the SG13G2 IDAC against its AC output impedance at 10 Hz and 1.65 V, within 20 % |
+| rout_mohm | `tests/test_idac_hand.py` | the compliance bench's rout of the SG13G2 IDAC at tt against the slope of two DC points 5 mV either side of 1.65 V solved to reltol 1e-7, within 20 % |
 | overhead_ua | `tests/test_idac_hand.py` | the supply bench of the SG13G2 IDAC at tt against the 22 uA branch sum, within 5 % |
 | zero_na | `tests/test_idac_hand.py` | sky130 at ss_hot_low and code 0 against the array alone at the same X and VBN, within 30 %, and above 255 single-switch channel leakages |
 | units inl_lsb | `tests/test_measure.py` | the INL of unit currents summed in order against the codes figure of the same synthetic currents |
@@ -394,7 +394,7 @@ The bare-number netlists changed some sky130 figures. `signoff run signoff/idac_
 | vg_jump | 66.95 mV | 66.71 mV |
 | headroom | 169.39 mV | 169.26 mV |
 
-rout moved at tt as well (13,317 against 12,014 MOhm), because it comes from two points 10 mV apart, whose difference is about 1e-8 of the current. The Monte Carlo samples differ sample by sample while their spread is the same (0.072 to 0.294 against 0.072 to 0.286 LSB). MS, whose mismatch sets these figures, lies on no bin edge (L = 12 um), and the cause of the new draws was not traced further.
+rout moved at tt as well (13,317 against 12,014 MOhm), because it came from two points 10 mV apart, whose difference is about 1e-8 of the current. Solved at the bench's reltol of 1e-5 that difference was noise: on SG13G2 with the follower bias it gave 11,040 MOhm at tt against 21,860 MOhm at reltol 1e-7 and 20,900 MOhm from the admittance at 10 Hz, and 18,080 against 7,755 and 7,175 MOhm at ff_cold_high (scratch decks on the build of commit a345dcb). The compliance bench therefore reads rout from the admittance at 1 Hz. The Monte Carlo samples differ sample by sample while their spread is the same (0.072 to 0.294 against 0.072 to 0.286 LSB). MS, whose mismatch sets these figures, lies on no bin edge (L = 12 um), and the cause of the new draws was not traced further.
 
 ### 9.5 Bias and VBN's recovery
 
