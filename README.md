@@ -279,7 +279,7 @@ On sky130 the bench steps the codes in time (`risprim.measure.run.code_staircase
 
 ### 9.2 Figures
 
-`signoff run` of both configurations on a build of commit a345dcb, with the bias of section 9.5, measured every row below on the schematic at the three corners (runs in this working tree, while the bias study shared the machine). The rout row comes from `signoff sim signoff/idac_KIT.toml compliance --schematic` on the next tree, whose compliance bench reads rout from the output admittance instead of two DC points (section 9.4); its deviation_pct was the same. The table gives the worst corner's figure and the range over the three corners. Every binding row is met on the schematic, and all stay open in `signoff/pending` because the IDAC has no layout. Against the 16-unit reference of the `.ci/run` on commit 2e4ff70, settling fell from 1.77 to 1.29 us on sky130 and from 1.58 to 1.14 us on SG13G2, the overhead stayed within 0.1 uA, and the SG13G2 full scale at ff_cold_high rose from 131.11 to 133.39 uA (section 9.5). The mismatch draws of the Monte Carlo samples follow the order of the devices in the netlist, and the bias now holds more devices ahead of the array, so inl_monte_carlo comes from another set of 40 samples than before.
+`signoff run` of both configurations on a build of commit a345dcb, with the bias of section 9.5, measured every row below on the schematic at the three corners (runs in this working tree, while the bias study shared the machine). The rout row comes from `signoff sim signoff/idac_KIT.toml compliance --schematic` after commit 8f59dff, whose compliance bench reads rout from the output admittance instead of two DC points (section 9.4); its deviation_pct was the same. The table gives the worst corner's figure and the range over the three corners. Every binding row is met on the schematic, and all stay open in `signoff/pending` because the IDAC has no layout. Against the 16-unit reference of the `.ci/run` on commit 2e4ff70, settling fell from 1.77 to 1.29 us on sky130 and from 1.58 to 1.14 us on SG13G2, the overhead stayed within 0.1 uA, and the SG13G2 full scale at ff_cold_high rose from 131.11 to 133.39 uA (section 9.5). The mismatch draws of the Monte Carlo samples follow the order of the devices in the netlist, and the bias now holds more devices ahead of the array, so inl_monte_carlo comes from another set of 40 samples than before.
 
 | row | limit | sky130 worst | sky130 range | sg13g2 worst | sg13g2 range |
 |---|---|---|---|---|---|
