@@ -101,22 +101,24 @@ Both faulty arrays switch sequentially by rows, so they give the same figure alo
 
 ## 6 CI time
 
-CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit 5a21798 with an empty HOME, held to two cores (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true taskset -c 0,1 bash .ci/run`) while simulations of this work used the other six, passed in 37.3 minutes of wall time and gave the times below. Beside them stand the run on 755c6f6 on 6 cores and the run on 06c43ad with quoted netlists.
+CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit 1e7a214 with an empty HOME, held to two cores (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true taskset -c 0,1 bash .ci/run`) while a few short simulations of this work used the other six, passed in 27.0 minutes of wall time and gave the times below. Beside them stand the same command on commit 5a21798, while simulations used the other six cores, the run on 755c6f6 on 6 cores and the run on 06c43ad with quoted netlists.
 
-| step or configuration | CPU, 5a21798, 2 cores | wall, 5a21798 | CPU, 755c6f6 | CPU, 06c43ad |
-|---|---|---|---|---|
-| venv (pip install) | 0.53 min | 33 s | 0.56 min | 0.49 min |
-| layouts | 0.05 min | 3 s | 0.05 min | 0.05 min |
-| pytest | 9.38 min (531 tests, 3 listed misses) | 566 s | 9.97 min (517 tests) | 7.25 min (355 tests) |
-| signoff primitives_sky130 | 1.04 min | 66 s | 1.04 min | 1.08 min |
-| signoff primitives_sg13g2 | 1.16 min | 67 s | 1.15 min | 1.21 min |
-| signoff idac_sky130 | 24.0 min | 1,451 s | 28.9 min | 69.4 min |
-| signoff idac_sg13g2 | 28.0 min | 1,567 s | 37.9 min | 32.3 min |
-| signoff comparator_sky130 and comparator_sg13g2 | 0.03 min | 3 s | 0.02 min | 0.03 min |
-| signoff, all six, kits side by side | 54.3 min | 1,634 s | 69.1 min | 104.0 min |
-| total | 64.3 min | 37.3 min | 79.7 min | 111.8 min |
+| step or configuration | CPU, 1e7a214, 2 cores | wall, 1e7a214 | CPU, 5a21798, 2 cores | CPU, 755c6f6 | CPU, 06c43ad |
+|---|---|---|---|---|---|
+| venv (pip install) | 0.39 min | 25 s | 0.53 min | 0.56 min | 0.49 min |
+| layouts | 0.03 min | 2 s | 0.05 min | 0.05 min | 0.05 min |
+| pytest | 7.44 min (558 tests, 4 listed misses) | 449 s | 9.38 min (531 tests) | 9.97 min (517 tests) | 7.25 min (355 tests) |
+| signoff primitives_sky130 | 0.76 min | 48 s | 1.04 min | 1.04 min | 1.08 min |
+| signoff primitives_sg13g2 | 0.81 min | 48 s | 1.16 min | 1.15 min | 1.21 min |
+| signoff idac_sky130 | 16.0 min | 947 s | 24.0 min | 28.9 min | 69.4 min |
+| signoff idac_sg13g2 | 20.2 min | 1,093 s | 28.0 min | 37.9 min | 32.3 min |
+| signoff comparator_sky130 and comparator_sg13g2 | 0.02 min | 2 s | 0.03 min | 0.02 min | 0.03 min |
+| signoff, all six, kits side by side | 37.9 min | 1,142 s | 54.3 min | 69.1 min | 104.0 min |
+| total | 45.7 min | 27.0 min | 64.3 min | 79.7 min | 111.8 min |
 
-The run fits the 90 CPU minutes with 26 to spare and the 60 minutes of wall time with 23, so risprim:budget:ci_time stays out of `signoff/pending`. idac_sg13g2 fell from 37.9 to 28.0 CPU minutes with the two-part codes bench of section 9.1, and idac_sky130, whose benches did not change, from 28.9 to 24.0, which is within the spread that the load beside a run gives (below).
+The run fits the 90 CPU minutes with 44 to spare and the 60 minutes of wall time with 33, so risprim:budget:ci_time stays out of `signoff/pending`. The benches of 1e7a214 cost slightly more than those of 5a21798 (the step bench solves one more operating point, pytest gained 27 tests and the two recovery runs of `tests/test_bias.py`), so the fall of 19 CPU minutes is most likely the load beside the run: the run on 5a21798 shared the machine with six simulations, this one with at most two. The two causes were not measured apart, and the figures of 5a21798 are the ones to budget on.
+
+idac_sg13g2 fell from 37.9 to 28.0 CPU minutes with the two-part codes bench of section 9.1, and idac_sky130, whose benches did not change, from 28.9 to 24.0, which is within the spread that the load beside a run gives (below).
 
 The bare-number netlists and Spectre compatibility (section 9.4) took idac_sky130 from 69.4 to 28.9 CPU minutes. idac_sg13g2 rose from 32.3 to 37.9: its set-up gained nothing from bare numbers (section 7), and its supply deck took 40.8 s with the sign-off start-up file and 44.7 s with the kit's own, so the rise was not traced to a change of this tree. A run of the same configuration on a clone of d14b553 took 27.2 CPU minutes while other simulations shared the machine, so the CPU time of the same work moves by up to a quarter with the load beside it. An earlier run on commit f265a9a, whose tests still ran sky130 without a start-up file outside signoff, took 88.6 CPU minutes (pytest 12.6, idac_sky130 31.1, idac_sg13g2 41.4) in 23.8 minutes on 8 cores. pytest grew by 162 tests, of which the trust sweeps and the floating-node operating points of `tests/test_trust.py` take about 2.3 minutes. Its slowest tests are the rout and codes hand tests of `tests/test_idac_hand.py` (101 s and 46 s in a pytest run with `--durations`). The run fits the 90 CPU minutes with 10 to spare. The same command on commit 6aac7fe, where the trust studies call the common ngspice runner, passed in 70.6 CPU minutes and 20.4 minutes of wall time (pytest 9.4, idac_sky130 25.3, idac_sg13g2 33.4, all six configurations 60.6). A run of commit f265a9a held to two cores (`taskset -c 0,1`, the same command otherwise) while another `.ci/run` used the other six passed in 46.8 minutes of wall time and 80.0 CPU minutes (pytest 15.1, idac_sky130 26.6, idac_sg13g2 35.3, all six configurations 64.2), inside the 60 minutes, so risprim:budget:ci_time is met and its row has left `signoff/pending`. The same commit took 88.6 CPU minutes on 8 shared cores, so the CPU time also grows with the number of busy cores.
 
@@ -130,9 +132,9 @@ The same benches will run on the extracted IDAC. The step, units and supply benc
 
 The codes bench of commit 70b4464 was run the same way at tt on the same RC-array netlists (working tree of this version, while a `.ci/run` shared the machine). On sky130 its staircase had not ended when ngspice's 3,000 s time-out stopped it, after 2,585 CPU seconds, against about 360 on the schematic: more than seven times the schematic, and more than 2 hours for the three corners. On SG13G2 the DC sweep, run after `split_lines` learned to cut a line at the one piece the decoder drives, found no operating point at code 1 after 2,215 CPU seconds: ngspice reported a singular matrix at the node between the two series switches of an off unit (`xarray.xu16_m`) and at inner nodes of the extracted devices, and gmin stepping, source stepping and the transient operating point all failed. So on the RC array neither kit's codes bench is usable as it stands; the extracted IDAC of the layout issue has to be brought to converge first.
 
-The codes bench of this tree (section 9.1), which drops the capacitors and the resistors that carry no DC current, was run at the three corners on the same RC-array netlists of this tree's build, through `code_staircase` and `parted_sweep` in scratch folders with the corner's model section, temperature and supply, four runs at a time on the 8-core machine. On sky130 the staircase ended at every corner, in 572, 534 and 551 CPU seconds at tt, ss_hot_low and ff_cold_high, against 376 on the schematic at tt and against the goal of 180 a corner, with drift_lsb of 0.00054, 0.00042 and 0.00049 LSB. Its figures there were inl 0.036, 0.029 and 0.045 LSB, dnl 0.0088, 0.0094 and 0.0084 LSB, full scale 128.08, 128.01 and 128.25 uA and zero code 0.59, 5.97 and 0.42 nA. The staircase is a transient, so dropping the wiring capacitors changes how each code settles but not where; drift_lsb shows that every code had settled. Against operating points of the whole RC-array netlist from scratch (decoder, capacitors and every resistor kept, `cold_currents` at tt, 372 CPU s for the six codes), the staircase on the contracted netlist differed by 1.0e-6, 1.2e-6, 1.3e-8, 0.00070, 0.00098 and 1.7e-7 LSB at codes 0, 1, 15, 16, 128 and 255, within the 0.001 LSB asked but with little room at code 128, where the staircase's own drift (0.00054 LSB at worst) is of the same size. On SG13G2 the two-part sweep ended at tt in 148 CPU seconds, against 113 on the schematic and within the goal of 180, with 2 fallbacks and 23.5 Newton iterations a point; its figures there were inl 0.070 LSB, dnl 0.0030 LSB, full scale 129.86 uA and zero code 0.0014 nA, against 0.0019 LSB, 0.0020 LSB, 130.02 uA and 0.0014 nA on the schematic. At ss_hot_low and ff_cold_high the same runs were stopped by their 40-minute time-out, and a second run at tt, the codes bench of the comparison with the whole netlist (`python -m risprim.measure.trust ... --array ... --cold`), had not ended after 30 minutes when it was stopped. Code 1 finds no operating point from scratch on this netlist, so a code whose point falls back to one from scratch can end in ngspice's transient operating point, which on the RC array runs for tens of minutes; which codes fell back in these runs was not traced. The SG13G2 RC array's codes figures therefore stand at tt alone, from one run, and the comparison with the whole netlist was not made on SG13G2. Two later runs confirmed it. The deck of the ss_hot_low run, run again in parts with its output kept, solved the three lead-in points at code 4 from scratch in 832 Newton iterations. Its full sweep, from scratch at its first point, then fell back to gmin stepping at four more points and at a fifth through true gmin and source stepping to the transient operating point, where the run's 40-minute time-out stopped it. In the bias study of section 9.5 the codes bench at tt on the same RC array did not end within about 17 minutes for any of five biases. The codes bench on the SG13G2 RC array is therefore not usable yet.
+The codes bench of this tree (section 9.1), which drops the capacitors and the resistors that carry no DC current, was run at the three corners on the same RC-array netlists of this tree's build, through `code_staircase` and `parted_sweep` in scratch folders with the corner's model section, temperature and supply, four runs at a time on the 8-core machine. On sky130 the staircase ended at every corner, in 572, 534 and 551 CPU seconds at tt, ss_hot_low and ff_cold_high, against 376 on the schematic at tt and against the goal of 180 a corner, with drift_lsb of 0.00054, 0.00042 and 0.00049 LSB. Its figures there were inl 0.036, 0.029 and 0.045 LSB, dnl 0.0088, 0.0094 and 0.0084 LSB, full scale 128.08, 128.01 and 128.25 uA and zero code 0.59, 5.97 and 0.42 nA. The staircase is a transient, so dropping the wiring capacitors changes how each code settles but not where; drift_lsb shows that every code had settled. Against operating points of the whole RC-array netlist from scratch (decoder, capacitors and every resistor kept, `cold_currents` at tt, 372 CPU s for the six codes), the staircase on the contracted netlist differed by 1.0e-6, 1.2e-6, 1.3e-8, 0.00070, 0.00098 and 1.7e-7 LSB at codes 0, 1, 15, 16, 128 and 255, within the 0.001 LSB asked but with little room at code 128, where the staircase's own drift (0.00054 LSB at worst) is of the same size. On SG13G2 the two-part sweep ended at tt in 148 CPU seconds, against 113 on the schematic and within the goal of 180, with 2 fallbacks and 23.5 Newton iterations a point; its figures there were inl 0.070 LSB, dnl 0.0030 LSB, full scale 129.86 uA and zero code 0.0014 nA, against 0.0019 LSB, 0.0020 LSB, 130.02 uA and 0.0014 nA on the schematic. At ss_hot_low and ff_cold_high the same runs were stopped by their 40-minute time-out, and a second run at tt, the codes bench of the comparison with the whole netlist (`python -m risprim.measure.trust ... --array ... --cold`), had not ended after 30 minutes when it was stopped. Code 1 finds no operating point from scratch on this netlist, so a code whose point falls back to one from scratch can end in ngspice's transient operating point, which on the RC array runs for tens of minutes; which codes fell back in these runs was not traced. The SG13G2 RC array's codes figures therefore stand at tt alone, from one run, and the comparison with the whole netlist was not made on SG13G2. Later runs confirmed it. The deck of the ss_hot_low run, run again in parts with its output kept, solved the three lead-in points at code 4 from scratch in 832 Newton iterations. Its full sweep, from scratch at its first point, then fell back to gmin stepping at four more points and at a fifth through true gmin and source stepping to the transient operating point, where the run's 40-minute time-out stopped it. In the bias study of section 9.5 the codes bench at tt on the same RC array did not end within about 17 minutes for any of five biases. The codes bench on the SG13G2 RC array is therefore not usable yet.
 
-The RC array multiplies the cost of each Newton iteration rather than their number (6 to 105 % more iterations). Scaled to 40 units samples and three corners of the step and supply benches, with the codes bench at the CPU seconds above (sky130 1,657 s for the three corners, SG13G2 444 s if its other corners cost what tt did), the two idac configurations would need about 116 and 124 CPU minutes after extraction, before the loop and compliance benches, which were not run on the RC array: about 240 CPU minutes for the IDAC alone, nearly three times the limit. The 40 units samples are about two thirds of it (4,160 and 5,320 CPU s). The budget therefore has to be met by cheaper benches (the ways of the plan's section 9) before the layout's benches enter CI, and the projection is not a measured run of the whole table. On the RC array at tt, settle_us rose from 1.50 to 1.67 us on sky130 and from 1.37 to 1.51 us on SG13G2, and vbn_jump_mv from 136 to 184 mV on sky130.
+The RC array multiplies the cost of each Newton iteration rather than their number (6 to 105 % more iterations). Scaled to 40 units samples and three corners of the step and supply benches, with the codes bench at the CPU seconds above (sky130 1,657 s for the three corners, SG13G2 444 s if its other corners cost what tt did), the two idac configurations would need about 116 and 124 CPU minutes after extraction, before the loop and compliance benches, which were not run on the RC array: about 240 CPU minutes for the IDAC alone, nearly three times the limit. The 40 units samples are about two thirds of it (4,160 and 5,320 CPU s). The budget therefore has to be met by cheaper benches (the ways of the plan's section 9) before the layout's benches enter CI, and the projection is not a measured run of the whole table. On the RC array at tt, settle_us rose from 1.50 to 1.67 us on sky130 and from 1.37 to 1.51 us on SG13G2, and vbn_jump_mv from 136 to 184 mV on sky130. In the bias study of section 9.5, six to eight runs at a time, the step bench with its operating point at code 255 took 181 to 254 CPU s a corner on the sky130 RC array and 265 to 390 on SG13G2, and the supply bench 70 to 146 and 155 to 242 CPU s, for the five biases and three corners.
 
 ## 7 Simulation budget
 
