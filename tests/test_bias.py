@@ -6,8 +6,8 @@ import json
 
 import pytest
 
-from risprim.blocks.idac.params import BIASES, design
 from risprim.blocks.idac.blocks import bias
+from risprim.blocks.idac.params import BIASES, design
 from risprim.kit import load
 from risprim.measure import bias_study
 from risprim.measure.figures import MeasureError
@@ -105,6 +105,14 @@ def test_a_corner_just_past_a_limit_has_a_negative_margin(settle, overhead):
     assert chosen == "inside"
 
 
+def test_limits_of_the_choice_are_the_locked_rows():
+    for kit_name in ("sky130", "sg13g2"):
+        assert bias_study.row_limit("settling", kit_name) == bias_study.SETTLING_LIMIT == 2.0
+        assert bias_study.row_limit("overhead", kit_name) == bias_study.OVERHEAD_LIMIT == 30.0
+    with pytest.raises(MeasureError, match="no single row"):
+        bias_study.row_limit("inl_monte_carlo_sigma")
+
+
 def test_choice_without_figures_fails():
     with pytest.raises(MeasureError):
         bias_study.choose({})
@@ -195,10 +203,3 @@ def test_recovery_of_the_follower_against_its_hand_figure(tmp_path):
     fitted, hand = recovery_pair(tmp_path, "sky130", "follower4")
     assert fitted == pytest.approx(hand, rel=0.25)
 
-
-def test_limits_of_the_choice_are_the_locked_rows():
-    for kit_name in ("sky130", "sg13g2"):
-        assert bias_study.row_limit("settling", kit_name) == bias_study.SETTLING_LIMIT == 2.0
-        assert bias_study.row_limit("overhead", kit_name) == bias_study.OVERHEAD_LIMIT == 30.0
-    with pytest.raises(MeasureError, match="no single row"):
-        bias_study.row_limit("inl_monte_carlo_sigma")
