@@ -16,8 +16,8 @@ from risprim.kit import load
 from risprim.measure import figures
 from risprim.measure.figures import MeasureError
 from risprim.measure.run import (BIAS, STEP_EDGE, Setting, alter, codes_figures, deck, drive,
-                                 final_point, prepare, printed, simulate, step_figures,
-                                 supply_figures, table)
+                                 prepare, printed, simulate, step_figures, step_record,
+                                 supply_figures)
 from risprim.measure.spice import same
 from risprim.measure.trust import CORNER_SUPPLIES, with_array
 from risprim.netlist import spice
@@ -28,7 +28,6 @@ from risprim.sizing.ngspice import (CONFIGURATIONS, SpiceError, configured, corn
 ROOT = Path(__file__).resolve().parents[2]
 STEP = ROOT / "benches" / "idac" / "step.sp"
 STEP_TIMEOUT = 3000     # s of one step run on the RC array
-
 
 
 def row_limit(name, kit_name="sky130"):
@@ -70,9 +69,9 @@ def step_study(setting, kit_name):
                       f".include {setting.netlist}", *body, ""])
     simulate(text, setting.folder, kit_name, outputs=("step.txt", "final.txt"),
              timeout=STEP_TIMEOUT)
-    values = step_figures(setting.folder)
-    times, _, _, bias = table(setting.folder / "step.txt", 4)
-    current, _, final_bias = final_point(setting.folder / "final.txt")
+    record = step_record(setting.folder)
+    values = step_figures(setting.folder, record)
+    (times, _, _, bias), (current, _, final_bias) = record
     values["vbn_tau_us"] = figures.recovery(times, bias, final_bias, STEP_EDGE)
     values["full_scale_ua"] = current * 1e6
     return values

@@ -267,10 +267,14 @@ def final_point(path):
     return tuple(float(rows[0, names.index(name)]) for name in FINAL)
 
 
-def step_figures(folder):
+def step_record(folder):
+    """The step's transient (time, current, VG, VBN) and its operating point at code 255."""
+    return table(folder / "step.txt", 4), final_point(folder / "final.txt")
+
+
+def step_figures(folder, record=None):
     """Settling against the final operating point, VG's shift and VBN's jump."""
-    times, currents, gate, bias = table(folder / "step.txt", 4)
-    current, final_gate, _ = final_point(folder / "final.txt")
+    (times, currents, gate, bias), (current, final_gate, _) = record or step_record(folder)
     values = figures.settle(times, currents, STEP_EDGE, current, abs(current) / TOP_CODE)
     values.update(figures.jumps(times, gate, bias, STEP_EDGE, final_gate))
     return values
