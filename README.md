@@ -311,7 +311,7 @@ The bench figures are compared with hand figures or second simulations by the te
 |---|---|---|
 | inl_lsb, dnl_lsb | `tests/test_measure.py` | a synthetic sweep with one unit 0.3 LSB high and another 0.3 LSB low against the hand INL and DNL |
 | settle_us | `tests/test_measure.py` | a rising and a falling exponential against tau ln(step / band); a last sample 0.09 LSB from the final operating point passes and 0.11 LSB either side fails; a record cut short with a slow tail of 0.6 LSB fails |
-| vbn_tau_us | `tests/test_measure.py`, `tests/test_bias.py` | exponentials of 0.1 and 0.27 us and a dip recovered within 0.1 %; the fitted time constant of the SG13G2 IDAC with the 16-unit reference at tt against the hand figure (gate capacitance on VBN over the reference's gm), within 25 %: 0.268 against 0.261 us; sky130 with follower4, 0.242 against 0.156 us, a listed miss |
+| vbn_tau_us | `tests/test_measure.py`, `tests/test_bias.py` | exponentials of 0.1 and 0.27 us and a dip recovered within 0.1 %; the fitted time constant of the SG13G2 IDAC with the 16-unit reference at tt against the hand figure (gate capacitance on VBN over the reference's gm), within 25 % (0.268 against 0.261 us in a `bias_study --hand` run, section 9.5); sky130 with follower4, 0.242 against 0.156 us, a listed miss |
 | bias choice | `tests/test_bias.py` | margins by hand, the choice with the records in either order, a corner at 2.01 us or 30.1 uA, and a bias measured at two corners only, which must fail |
 | pm_deg, dc_gain_db | `tests/test_idac_benches.py` | a behavioural two-pole loop (A0 = 1000) run through the same cut and probe: 51.90 deg against 51.90 deg by hand, within 1 deg and 0.5 dB |
 | rout_mohm | `tests/test_idac_hand.py` | the compliance bench's rout of the SG13G2 IDAC at tt against the slope of two DC points 5 mV either side of 1.65 V solved to reltol 1e-7, within 20 % |
@@ -469,6 +469,6 @@ The current budget of the bias with follower4 is given below, from `python -m ri
 
 The follower has a cost: M1's drain sits on VDD, so its threshold, and VBN with it, follow the supply. At tt on the schematic, full scale moved by 2.57 %/V between 3.0 and 3.6 V on SG13G2 (1.26 %/V with the 16-unit reference) and by 0.89 %/V on sky130 (0.44 %/V), operating points run outside CI on the same build. The SG13G2 full scale at ff_cold_high is 133.39 uA on the schematic, 0.49 uA inside the 133.875 uA of the full_scale stretch row.
 
-VBN's time constant at code 255, by hand, is the gate capacitance on VBN (the cgg of every MS on it) over the conductance that drives it (gm of the reference's MS, or gm and gmb of M1), read at the operating point (`hand_recovery`). `tests/test_bias.py` compares it with the fitted one on the SG13G2 schematic at tt with the 16-unit reference, within 25 %: in its run 15.7 pF over 60.2 uS gave 0.261 us by hand against 0.268 us fitted. With follower4 on sky130 the hand figure was 0.156 us against 0.242 us fitted, because the first part of the return is large-signal, and that case stays in the test as a listed miss.
+VBN's time constant at code 255, by hand, is the gate capacitance on VBN (the cgg of every MS on it) over the conductance that drives it (gm of the reference's MS, or gm and gmb of M1), read at the operating point (`hand_recovery`). `tests/test_bias.py` compares it with the fitted one on the SG13G2 schematic at tt with the 16-unit reference, within 25 %. The same case run by `python -m risprim.measure.bias_study --hand` on the schematic at tt (on the tree before commit a5ae752) gave 15.7 pF over 60.2 uS, 0.261 us by hand against 0.268 us fitted. With follower4 on sky130 a run of the same kind gave 0.156 us by hand against 0.242 us fitted, because the first part of the return is large-signal, and that case stays in the test as a listed miss.
 
 Settling read against the end of the record would have read early. On the sky130 RC array at ss_hot_low with the 16-unit reference, settling read 1.981 us against the operating point, 1.955 us against the last sample of the 3 us record, which lay 0.075 LSB from the operating point, and 1.826 us against the last sample of the same record cut at 2.3 us, which lay 0.55 LSB from it and would now fail the bench.
