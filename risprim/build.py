@@ -36,9 +36,13 @@ def build_kit(kit_name, root):
         }
     (root / kit_name / "cells.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    # IDAC, schematic only
+    # IDAC blocks drawn, the top cell schematic only
     array = next(cell for cell in cells if cell.name == "idac_array")
     top = idac(kit, array, decoder(kit))
+    for _, block, _ in top.instances:
+        if block.canvas is not None:
+            block.canvas.write(gds / f"{block.name}.gds")
+            (netlists / f"{block.name}.spice").write_text(spice(block))
     (netlists / f"{top.name}.spice").write_text(spice(top))
     return record
 

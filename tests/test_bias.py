@@ -162,9 +162,11 @@ def test_summary_with_a_corner_missing_fails(tmp_path):
 def test_reference_current_of_every_bias(kit_name):
     kit = load(kit_name)
     for name, (units, follower) in BIASES.items():
-        devices = {line.name: line for line in bias(kit, design(kit, name)).devices}
+        params = design(kit, name)
+        devices = {line.name: line for line in bias(kit, params).devices}
         assert devices["MSR"].multiplier == units
-        into_reference = devices["MP1"].multiplier + (1 if follower else 0)
+        mirror = devices["MP1"].w * devices["MP1"].multiplier / params.bias_p.w
+        into_reference = round(mirror) + (1 if follower else 0)
         assert into_reference == units // 2
         assert ("M1" in devices) == bool(follower)
 

@@ -219,7 +219,8 @@ def mos(kit, params, name=None):
     regions = strip.columns[extra:len(strip.columns) - extra]
 
     # gate
-    _, gate_metal = gate_bar(canvas, strip, gates=gates, above=True)
+    lower = bar_clearance(kit, device, finger, lengths, extra)
+    _, gate_metal = gate_bar(canvas, strip, gates=gates, above=True, lower=lower)
 
     # sources on even regions, drains on odd ones
     sources = regions[0::2]
@@ -263,6 +264,19 @@ def mos(kit, params, name=None):
         lines.append(DeviceLine("MDL", params.kind, finger, params.l, 1, ("S", "S", "S", "B")))
         lines.append(DeviceLine("MDR", params.kind, finger, params.l, 1, (right, "S", right, "B")))
     return Primitive(name, kit, canvas, ("D", "G", "S", "B"), lines)
+
+
+def bar_clearance(kit, device, finger, lengths, extra):
+    """How much further out the gate bar must sit to clear the contact columns on m1.
+
+    A narrow finger's columns are stretched to the minimum metal area and
+    can reach past the diffusion towards the bar.
+    """
+    probe = Canvas(kit, "probe")
+    strip = draw_strip(probe, device, finger, lengths)
+    _, metal = gate_bar(probe, strip, gates=strip.gates[extra:len(strip.gates) - extra], above=True)
+    need = max(column.y1 for column in strip.columns) + kit.size("m1_space") - metal.y0
+    return kit.snap(need + kit.grid) if need > 0 else 0.0
 
 
 def cell_name(params):

@@ -6,8 +6,9 @@ from dataclasses import dataclass
 
 from risprim.draw import Box, Canvas
 from risprim.primitives import DeviceLine, Primitive
-from risprim.primitives.mos import (draw_strip, gate_bar, implants, metal_extent, oxide_and_well,
-                                    region_width, strip_above_tap, tap_row, wells)
+from risprim.primitives.mos import (below_pad, draw_strip, gate_bar, implants, metal_extent,
+                                    oxide_and_well, region_width, strip_above_tap, tap_centre_below,
+                                    tap_row, wells)
 
 # Space between the MS diffusions of neighbouring tiles: the n-tip
 # implant over each (0.185 um beyond it on sky130) must keep 0.7 um.
@@ -239,3 +240,105 @@ def array_tile(kit, half="a", name=None, params=None, layout=None, pins=True):
     ]
     primitive = Primitive(name, kit, canvas, ("X", "F", "A", "C", "VBN", "VSS"), devices)
     return Tile(primitive, (pitch_x, pitch_y), tracks, columns, strip.diffusion)
+
+
+# ------------------------------------------------------------------
+# Reference row
+# ------------------------------------------------------------------
+# Units drawn as the array draws MS (same width, length, orientation
+# and contact runs), side by side on one tap row, with one dummy unit
+# at each end. Every net leaves on the right: the MS gates (G) and the
+# MK gates (C) on m2 straps over the gate pads, the node between MS and
+# MK (N) and the drains (D) on m2 straps across the diffusion, and VSS
+# on the tap row.
+
+def reference_row(kit, units, name, cascode=True, dummies=1):
+    device = kit.devices["nmos"]
+    sizes = kit.unit
+    canvas = Canvas(kit, name)
+    m1_space = kit.size("m1_space")
+    via1 = kit.vias[0]
+    pad = via1.size + 2 * max(via1.side, via1.end)
+    lengths = [sizes["source_l"]] + ([sizes["cascode_l"]] if cascode else [])
+    width = sizes["source_w"]
+    margin = kit.snap(kit.size("diff_space") / 2 + ARRAY_SPACE / 2)
+
+    # strips, well above the tap so that the dummies' pads fit below
+    strips, y_strip = [], 10.0
+    for index in range(units + 2 * dummies):
+        x0 = strips[-1].diffusion.x1 + 2 * margin if strips else margin
+        strips.append(draw_strip(canvas, device, width, lengths, x0, y_strip, cuts=SOURCE_CUTS))
+    active = strips[dummies:len(strips) - dummies]
+    ends = strips[:dummies] + strips[len(strips) - dummies:]
+
+    # gate pads above the active units, below the dummies
+    gate_pads = [[gate_bar(canvas, strip, gates=[gate], above=True)[1] for gate in strip.gates]
+                 for strip in active]
+    lowest, tap_limit, dummy_pads = y_strip, y_strip, {}
+    for strip in ends:
+        for gate in strip.gates:
+            bar, metal = gate_bar(canvas, strip, gates=[gate], above=False)
+            lowest = min(lowest, metal.y0)
+            tap_limit = min(tap_limit, below_pad(kit, bar))
+            dummy_pads[id(strip)] = max(dummy_pads.get(id(strip), metal.y1), metal.y1)
+    y_tap = tap_centre_below(kit, strips[0].diffusion, lowest, tap_limit)
+    tap, tap_metal = tap_row(canvas, device, strips[0].diffusion.x0, strips[-1].diffusion.x1, y_tap)
+
+    # dummies: pads and every column down to the tap; sources of the units likewise
+    for strip in ends:
+        first, last = strip.columns[0], strip.columns[-1]
+        canvas.rect("m1", Box(first.x0, tap_metal.y1 - kit.grid, last.x1, dummy_pads[id(strip)]))
+        for column in strip.columns:
+            canvas.rect("m1", Box(column.x0, tap_metal.y1 - kit.grid, column.x1, column.y1))
+    for strip in active:
+        source = strip.columns[0]
+        canvas.rect("m1", Box(source.x0, tap_metal.y1 - kit.grid, source.x1, source.y0 + kit.grid))
+
+    # straps beside the diffusion's middle: N below, D above, each
+    # reached on an m2 jog from the middle of its short contact column
+    right = strips[-1].diffusion.x1
+    middle = kit.snap(y_strip + width / 2)
+    offset = kit.snap(pad + kit.size("m2_space") + 0.1) if cascode else 0.0
+    ports = {}
+    columns = {"N": (1, -offset), "D": (2, offset)} if cascode else {"D": (1, 0.0)}
+    for port, (column, shift) in columns.items():
+        y = middle + shift
+        for strip in active:
+            via = canvas.via("m1", "m2", strip.columns[column].cx, middle, vertical=False,
+                             lengthen=False)["m2"]
+            canvas.rect("m2", Box(via.x0, min(y, middle) - pad / 2, via.x1, max(y, middle) + pad / 2))
+        first = active[0].columns[column]
+        ports[port] = canvas.rect("m2", Box(first.cx - pad / 2, y - pad / 2, right, y + pad / 2))
+
+    # straps over the gate pads: G on the pads, C above on m1 risers
+    y_gate = kit.snap(gate_pads[0][0].cy)
+    vias = [canvas.via("m1", "m2", pads[0].cx, y_gate, vertical=False)["m2"] for pads in gate_pads]
+    ports["G"] = canvas.rect("m2", Box(vias[0].x0, y_gate - pad / 2, right, y_gate + pad / 2))
+    if cascode:
+        y_cascode = kit.snap(y_gate + pad + kit.size("m2_space") + 0.2)
+        for pads in gate_pads:
+            mk = pads[1]
+            canvas.rect("m1", Box(mk.cx - via1.size / 2 - via1.below_side, mk.y0,
+                                  mk.cx + via1.size / 2 + via1.below_side, y_cascode))
+            canvas.via("m1", "m2", mk.cx, y_cascode, vertical=True, lengthen=False)
+        ports["C"] = canvas.rect("m2", Box(gate_pads[0][1].cx - pad / 2, y_cascode - pad / 2,
+                                           right, y_cascode + pad / 2))
+    wells(canvas, device, [strip.diffusion for strip in strips], [tap])
+
+    for port, box in ports.items():
+        canvas.pin(port, "m2", box)
+    canvas.pin("VSS", "m1", tap_metal)
+    order = tuple(ports) + ("VSS",)
+
+    drain = "D"
+    devices = []
+    for _ in active:
+        devices.append(DeviceLine("MS", "nmos", width, lengths[0], 1,
+                                  ("N" if cascode else drain, "G", "VSS", "VSS")))
+        if cascode:
+            devices.append(DeviceLine("MK", "nmos", width, lengths[1], 1, (drain, "C", "N", "VSS")))
+    for _ in ends:
+        devices.append(DeviceLine("MSD", "nmos", width, lengths[0], 1, ("VSS",) * 4))
+        if cascode:
+            devices.append(DeviceLine("MKD", "nmos", width, lengths[1], 1, ("VSS",) * 4))
+    return Primitive(name, kit, canvas, order, devices)

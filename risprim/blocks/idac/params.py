@@ -137,7 +137,7 @@ def design(kit, bias=CHOSEN_BIAS):
     # MC: wide enough to stay in regulation in triode at 0.5 V output
     mc = Size(40.0, short, 8)
     replica_mc = Size(_up(mc.w * REPLICA_UNITS / 255), short)
-    replica_switch = Size(REPLICA_UNITS * unit["switch_w"], unit["switch_l"])
+    replica_switch = Size(REPLICA_UNITS * unit["switch_w"], unit["switch_l"], REPLICA_UNITS)
     input_switch = Size(unit["switch_w"], short)
 
     # about 2 pF of gate oxide on VG
