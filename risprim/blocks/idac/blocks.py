@@ -94,12 +94,14 @@ def bias(kit, params):
         sinks["MNF"] = ("VBN", driver.units)
         sources["MP4"] = ("P4", 1)
     reference = reference_row(kit, params.reference_units, "reference")
-    nmos_row = [
+    mirror_row = [
         mirror_part(kit, "MN", "nmos", n.w, n.l, "IREF", sinks, "VSS", "VSS"),
-        Part("MSR", reference, {"G": gate, "C": "VBC", "N": "VREF", "D": gate, "VSS": "VSS"},
-             {"MS": "MSR", "MK": "MKR", "MSD": "MSRD", "MKD": "MKRD"}),
         mos_part(kit, "MBC", "nmos", params.cascode_gate, ("VBC", "VBC", "VSS", "VSS")),
         mos_part(kit, "MBN", "nmos", params.fold_gate, ("VCN", "VCN", "VSS", "VSS")),
+    ]
+    reference_row_parts = [
+        Part("MSR", reference, {"G": gate, "C": "VBC", "N": "VREF", "D": gate, "VSS": "VSS"},
+             {"MS": "MSR", "MK": "MKR", "MSD": "MSRD", "MKD": "MKRD"}),
     ]
     pmos_row = [
         mirror_part(kit, "MP", "pmos", p.w, p.l, "VBP", sources, "VDD", "VDD"),
@@ -108,14 +110,15 @@ def bias(kit, params):
         mos_part(kit, "MBP", "pmos", params.load_gate, ("VCP", "VCP", "VDD", "VDD")),
     ]
     if driver:
-        nmos_row += [
+        reference_row_parts += [
             mos_part(kit, "M1R", "nmos", driver.device, ("VIN", "VIN", "VBR", "VSS")),
             mos_part(kit, "M1", "nmos", driver.follower, ("VDD", "VIN", "VBN", "VSS"),
                      driver.units),
         ]
         pmos_row.append(mos_part(kit, "MP4C", "pmos", params.load_cascode,
                                  ("VIN", "VCP", "P4", "VDD")))
-    return _block(kit, "idac_bias", BIAS_PORTS, [nmos_row, pmos_row])
+    rows = [mirror_row, reference_row_parts, pmos_row]
+    return _block(kit, "idac_bias", BIAS_PORTS, rows)
 
 
 # ------------------------------------------------------------------
