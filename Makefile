@@ -16,7 +16,8 @@ $(error PDK_ROOT is not set: point it at the folder that holds sky130A and ihp-s
 endif
 export PDK_ROOT
 
-.PHONY: all venv layouts tables test pytest signoff budget setup-budget trust codes-rc bias-study clean
+.PHONY: all venv layouts tables test pytest signoff budget setup-budget trust codes-rc bias-study \
+        blocks-rc clean
 
 all: layouts
 
@@ -169,6 +170,24 @@ build/bias_study/%/figures.json: | layouts
 
 build/bias_study/%/codes.json: | layouts
 	$(PY) -m risprim.measure.bias_study build/bias_study/$* $(call study_args,$*) --codes
+
+# The bias, amplifier and cascode benches at tt on the schematic and on
+# the blocks that sign-off extracted (run `make signoff` first), and the
+# table of one against the other.
+BLOCKS = $(PY) -m risprim.measure.blocks
+
+blocks-rc: layouts
+	@status=0; for kit in $(KITS); do \
+	    extracted=build/signoff/idac_$$kit/netlists; \
+	    $(BLOCKS) --kit $$kit --config signoff/idac_$$kit.toml \
+	        --netlist build/$$kit/spice/idac.spice --out build/blocks/$$kit/schematic || status=1; \
+	    $(BLOCKS) --kit $$kit --config signoff/idac_$$kit.toml \
+	        --netlist build/$$kit/spice/idac.spice --netlist $$extracted/idac_bias.spice \
+	        --netlist $$extracted/idac_amplifier.spice --netlist $$extracted/idac_cascode.spice \
+	        --out build/blocks/$$kit/extracted || status=1; \
+	    $(BLOCKS) --compare build/blocks/$$kit/schematic build/blocks/$$kit/extracted || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -107,3 +107,40 @@ def test_configuration_lists_every_test_cell(kit_name):
 
     config = tomllib.loads((ROOT / "signoff" / f"primitives_{kit_name}.toml").read_text())
     assert config["library"]["cells"] == [p.name for p in primitive_cells(load(kit_name))]
+
+
+# ------------------------------------------------------------------
+# The IDAC's drawn blocks on both kits
+# ------------------------------------------------------------------
+
+def drawn_blocks(kit):
+    from risprim.blocks.idac.blocks import amplifier, bias, cascode, replica
+    from risprim.blocks.idac.params import design
+
+    params = design(kit)
+    return [make(kit, params) for make in (bias, amplifier, cascode, replica)]
+
+
+BLOCKS = [(kit, block) for kit in ("sky130", "sg13g2") for block in drawn_blocks(load(kit))]
+
+
+@pytest.mark.parametrize("kit_name,block", BLOCKS, ids=[f"{k}-{b.name}" for k, b in BLOCKS])
+def test_block_matches_netlist(build_root, kit_name, block):
+    kit = load(kit_name)
+    config = ROOT / "signoff" / f"idac_{kit_name}.toml"
+    run = subprocess.run(["signoff", "extract", str(config), block.name], cwd=ROOT,
+                         capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    extracted = read_devices(build_root / "extracted" / f"{block.name}.spice", kit)
+    assert compare(expected_devices(kit, block.all_devices()), extracted) == []
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_idac_configuration_lists_every_block(kit_name):
+    import tomllib
+
+    config = tomllib.loads((ROOT / "signoff" / f"idac_{kit_name}.toml").read_text())
+    cells = [cell["name"] for cell in config["cell"]]
+    assert [b.name for b in drawn_blocks(load(kit_name))] == [c for c in cells if c in
+                                                               ("idac_bias", "idac_amplifier",
+                                                                "idac_cascode", "idac_replica")]

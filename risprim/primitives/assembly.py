@@ -129,6 +129,9 @@ def assemble(kit, name, ports, rows):
             devices += _devices(part)
 
             x_riser = kit.snap(x_part + box.width + pitch)
+            missing = [port for port in part.nets if port not in part.primitive.canvas.ports]
+            if missing:
+                raise ValueError(f"part {part.name} has no port {', '.join(missing)}")
             order = _order(part.primitive.canvas, part.nets)
             for port in order:
                 _clear_band(part, port, box.x1)
@@ -182,28 +185,61 @@ def _channel(canvas, risers, y0, pitch):
             canvas.rect("m3", Box(riser.x - half, riser.y, riser.x + half, y))
             canvas.via("m3", "m4", riser.x, y, vertical=False, lengthen=False)
         y = kit.snap(y + pitch)
-    return {"tracks": tracks, "top": y - pitch / 2, "half": half}
+    return {"tracks": tracks, "top": y - pitch / 2, "half": half, "risers": risers}
 
 
 def _spines(canvas, channels, pitch):
-    """m3 spines at the left for nets whose tracks lie in more than one channel."""
+    """Join the tracks of a net that lie in more than one channel.
+
+    Where it can, a riser of the net in the upper row runs on down to the
+    net's track in the channel below, which keeps the join short. Where
+    another riser stands in its way, the tracks meet on an m3 spine at
+    the left of the rows.
+    """
     kit = canvas.kit
     nets = sorted({net for c in channels for net in c["tracks"]})
-    shared = [net for net in nets if sum(net in c["tracks"] for c in channels) > 1]
-    x = -CLEAR
-    for net in shared:
-        x = kit.snap(x - pitch)
+    x_spine = -CLEAR
+    for net in nets:
+        rows = [index for index, channel in enumerate(channels) if net in channel["tracks"]]
+        spine = []
+        for below, above in zip(rows, rows[1:]):
+            if not _drop(canvas, channels, net, below, above, pitch):
+                spine += [below, above]
+        if not spine:
+            continue
+        x_spine = kit.snap(x_spine - pitch)
         ends = []
-        for channel in channels:
-            track = channel["tracks"].get(net)
-            if track is None:
-                continue
+        for index in sorted(set(spine)):
+            channel = channels[index]
+            track = channel["tracks"][net]
             half = channel["half"]
-            joined = canvas.rect("m4", Box(x - half, track.y0, track.x0 + kit.grid, track.y1))
+            joined = canvas.rect("m4", Box(x_spine - half, track.y0, track.x0 + kit.grid, track.y1))
             channel["tracks"][net] = joined.union(track)
-            canvas.via("m3", "m4", x, track.cy, vertical=False, lengthen=False)
+            canvas.via("m3", "m4", x_spine, track.cy, vertical=False, lengthen=False)
             ends.append(track.cy)
-        canvas.rect("m3", Box(x - half, min(ends), x + half, max(ends)))
+        canvas.rect("m3", Box(x_spine - half, min(ends), x_spine + half, max(ends)))
+
+
+def _drop(canvas, channels, net, below, above, pitch):
+    """Run a riser of net in row above down to its track in channel below, if nothing is in the way."""
+    kit = canvas.kit
+    half = channels[below]["half"]
+    between = [riser for channel in channels[below + 1:above] for riser in channel["risers"]]
+    lower = channels[below]["risers"]
+    for riser in sorted(channels[above]["risers"], key=lambda r: r.x):
+        if riser.net != net:
+            continue
+        if any(abs(other.x - riser.x) < pitch for other in between):
+            continue
+        if any(abs(other.x - riser.x) < pitch and other.net != net for other in lower):
+            continue
+        track = channels[below]["tracks"][net]
+        reach = Box(min(track.x0, riser.x - half), track.y0, max(track.x1, riser.x + half), track.y1)
+        channels[below]["tracks"][net] = canvas.rect("m4", reach)
+        canvas.via("m3", "m4", riser.x, track.cy, vertical=False, lengthen=False)
+        canvas.rect("m3", Box(riser.x - half, track.cy, riser.x + half, riser.y))
+        return True
+    return False
 
 
 # ------------------------------------------------------------------

@@ -146,10 +146,10 @@ def amplifier(kit, params):
         mirror_part(kit, "MTS", "pmos", p.w, p.l, "VBP", {"MT": ("T", 2)}, "VDD", "VDD"),
         Part("MI", pair, {"DA": "FL", "DB": "FR", "GA": "INP", "GB": "INN", "S": "T", "B": "VDD"},
              {"MA": "M1", "MB": "M2", "MDL": "MIDL", "MDR": "MIDR"}, ring="n", ring_net="VDD"),
-        mirror_part(kit, "MPL", "pmos", params.load.w, params.load.l, "L",
-                    {"MP5": ("PL", 1), "MP6": ("PR", 1)}, "VDD", "VDD"),
         mos_part(kit, "MP7", "pmos", params.load_cascode, ("L", "VCP", "PL", "VDD")),
         mos_part(kit, "MP8", "pmos", params.load_cascode, ("OUT", "VCP", "PR", "VDD")),
+        mirror_part(kit, "MPL", "pmos", params.load.w, params.load.l, "L",
+                    {"MP5": ("PL", 1), "MP6": ("PR", 1)}, "VDD", "VDD"),
     ]
     return _block(kit, "idac_amplifier", AMPLIFIER_PORTS, [nmos_row, pmos_row])
 
