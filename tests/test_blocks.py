@@ -369,3 +369,48 @@ def test_benches_on_block_files_and_on_the_whole_netlist(build_root, tmp_path, c
     for name, value in parts_record["figures"].items():
         assert value == pytest.approx(whole_record["figures"][name], rel=1e-6)
     assert "amplifier_cpu_s = " in printed_lines
+
+
+# ------------------------------------------------------------------
+# Cascode
+# ------------------------------------------------------------------
+
+def test_cascode_that_sinks_nothing_fails():
+    assert blocks.cascode_figures({"mc_triode_mv": 1.0}) == {"mc_triode_mv": 1.0}
+    with pytest.raises(MeasureError, match="must sink"):
+        blocks.cascode_figures({"mc_triode_mv": 0.0})
+    with pytest.raises(MeasureError, match="must sink"):
+        blocks.cascode_figures({"mc_triode_mv": float("nan")})
+
+
+# IR drop from IOUT to X at full scale by hand, in ohms, from the cuts
+# alone with Magic's typical extraction values: 4 drain and 5 source
+# columns of 14 diffusion contacts, one via1 per drain column and per
+# source riser, and four risers of via2 and via3 on each side.
+#   sky130: drain 185/56 + 9.3/56 + 4.5/4 + 2 * 3.41/4 = 6.3,
+#           source 185/70 + 9.3/70 + 4.5/4 + 2 * 3.41/4 = 5.6
+#   sg13g2: drain 17/56 + 3 * 9/4 = 7.05, source 17/70 + 3 * 9/4 = 6.99
+CASCODE_OHMS = {"sky130": 6.3 + 5.6, "sg13g2": 7.05 + 6.99}
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_cascode_wiring_drop_against_the_hand_figure(build_root, tmp_path, kit_name):
+    import shutil
+    import subprocess
+
+    from conftest import ROOT
+
+    config = ROOT / "signoff" / f"idac_{kit_name}.toml"
+    run = subprocess.run(["signoff", "extract", str(config), "idac_cascode"], cwd=ROOT,
+                         capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    extracted = tmp_path / "idac_cascode.spice"
+    shutil.copy(build_root / "extracted" / "idac_cascode.spice", extracted)
+    whole = build_root / kit_name / "spice" / "idac.spice"
+    drops = []
+    for name, paths in (("schematic", [whole]), ("extracted", [whole, extracted])):
+        setting = blocks.prepare(kit_name, "tt", paths, tmp_path / name, ["cascode"])
+        values, _ = blocks.measure(setting, ["cascode"])
+        drops.append(values["mc_triode_mv"])
+    hand = blocks.FULL_SCALE * CASCODE_OHMS[kit_name] * 1e3
+    assert 0.75 < (drops[1] - drops[0]) / hand < 1.5

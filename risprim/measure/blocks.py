@@ -38,7 +38,8 @@ NODES = {
     CASCODE:   {"IOUT": "out", "VG": "vg", "X": "x", "VSS": "0"},
 }
 INSTANCES = {BIAS: "xbias", AMPLIFIER: "xamplifier", CASCODE: "xcascode"}
-NEEDS = {"amplifier": (BIAS, AMPLIFIER, CASCODE), "bias": (BIAS,), "follower": (BIAS,)}
+NEEDS = {"amplifier": (BIAS, AMPLIFIER, CASCODE), "bias": (BIAS,), "follower": (BIAS,),
+         "cascode": (CASCODE,)}
 BENCHES = tuple(NEEDS)
 TIMEOUT = 600           # s of one bench run
 
@@ -351,7 +352,34 @@ def follower_bench(setting):
     return follower_figures(printed(stdout, names), len(devices)), cpu
 
 
-BENCH_RUNS = {"amplifier": amplifier_bench, "bias": bias_bench, "follower": follower_bench}
+# ------------------------------------------------------------------
+# Cascode
+# ------------------------------------------------------------------
+# MC's gate on VDD puts it deep in triode, where its drop at full scale
+# is channel and wiring alone. The extracted cell less the schematic is
+# then the wiring's IR drop from IOUT to X.
+
+def cascode_deck(setting):
+    body = [f"iload 0 out dc {FULL_SCALE:g}", "vx x 0 dc 0.45", f"vgate vg 0 dc {setting.vdd:g}",
+            instance(setting, CASCODE)]
+    control = ["op", "let mc_triode_mv = (v(out) - v(x)) * 1000", "print mc_triode_mv"]
+    return deck(setting, "idac_cascode in triode at full scale", body, control)
+
+
+def cascode_figures(values):
+    drop = values["mc_triode_mv"]
+    if not drop > 0:
+        raise MeasureError(f"MC drops {drop:.4g} mV at full scale, where it must sink the current")
+    return {"mc_triode_mv": drop}
+
+
+def cascode_bench(setting):
+    stdout, cpu = spice_run(setting, "cascode", cascode_deck(setting))
+    return cascode_figures(printed(stdout, ["mc_triode_mv"])), cpu
+
+
+BENCH_RUNS = {"amplifier": amplifier_bench, "bias": bias_bench, "follower": follower_bench,
+              "cascode": cascode_bench}
 
 
 def measure(setting, benches=BENCHES):

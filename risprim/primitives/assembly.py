@@ -28,6 +28,7 @@ class Part:
     names: dict = field(default_factory=dict)  # device line name -> block device name
     ring: str = ""              # "n" or "p": a tap ring around the part and its risers
     ring_net: str = ""
+    risers: dict = field(default_factory=dict)  # port -> risers side by side, for large currents
 
 
 @dataclass
@@ -138,10 +139,13 @@ def assemble(kit, name, ports, rows):
             for port in order:
                 pin = part.primitive.canvas.ports[port]
                 lead = pin.box.moved(dx, dy)
-                canvas.rect(pin.metal, Box(lead.x1 - kit.grid, lead.y0, x_riser, lead.y1))
-                _stack(canvas, pin.metal, x_riser, lead.cy)
-                risers.append(Riser(part.nets[port], x_riser, lead.cy))
-                x_riser = kit.snap(x_riser + pitch)
+                count = part.risers.get(port, 1)
+                last = kit.snap(x_riser + (count - 1) * pitch)
+                canvas.rect(pin.metal, Box(lead.x1 - kit.grid, lead.y0, last, lead.y1))
+                for _ in range(count):
+                    _stack(canvas, pin.metal, x_riser, lead.cy)
+                    risers.append(Riser(part.nets[port], x_riser, lead.cy))
+                    x_riser = kit.snap(x_riser + pitch)
             right = x_riser
             top = max(top, y_part + box.height)
 

@@ -161,8 +161,14 @@ def amplifier(kit, params):
 CASCODE_PORTS = ("IOUT", "VG", "X", "VSS")
 
 
+# IOUT and X carry full scale, so each rises on four via stacks side by
+# side, which quarters the resistance of the single cuts.
+CASCODE_RISERS = 4
+
+
 def cascode(kit, params):
     part = mos_part(kit, "MC", "nmos", params.mc, ("IOUT", "VG", "X", "VSS"), dummies=True)
+    part.risers = {"D": CASCODE_RISERS, "S": CASCODE_RISERS}
     return _block(kit, "idac_cascode", CASCODE_PORTS, [[part]])
 
 
