@@ -41,7 +41,7 @@ def test_every_table_is_committed_and_reads():
                 assert first == COMMENT.format(kit=kit_name, device=device, corner=corner)
                 table = read_table(path, kit_name, device, corner)
                 assert table.lengths == lengths(kit_name, device)
-                assert table.vds == (0.1, 0.45, 1.65)
+                assert table.vds == (0.1, 0.45, 1.65, 2.5)
                 assert len(table.vgs) == 91
 
 
@@ -59,18 +59,19 @@ def test_makefile_remakes_every_table():
 # ------------------------------------------------------------------
 # A sized device against a direct operating point
 # ------------------------------------------------------------------
-# 10 uA at gm/ID = 10 /V, L = 1 um, VDS = 0.45 V, tt. The device is
-# written as W / TABLE_WIDTH fingers of the table width with m, since
+# 10 uA at gm/ID = 10 /V, L = 1 um, VDS = 0.45 or 2.5 V, tt. The device
+# is written as W / TABLE_WIDTH fingers of the table width with m, since
 # sky130's models are binned in W; gm/ID comes from the drain currents
 # 1 mV either side of the sized VGS, not from the model's gm.
 
+@pytest.mark.parametrize("vds", [0.45, 2.5])
 @pytest.mark.parametrize("kit_name", KITS)
-def test_sized_device_against_ngspice(tmp_path, kit_name):
-    sized = size(kit_name, "nmos", "tt", 10e-6, 1.0, 0.45, gm_id=10.0)
+def test_sized_device_against_ngspice(tmp_path, kit_name, vds):
+    sized = size(kit_name, "nmos", "tt", 10e-6, 1.0, vds, gm_id=10.0)
     fingers = sized.w / TABLE_WIDTH
     deck = f"""* sized device at its VGS
 {corner_lines(kit_name, "tt")}
-vd d 0 0.45
+vd d 0 {vds:g}
 vg g 0 {sized.vgs:.6f}
 {device_line(kit_name, "nmos", "1", "d", "g", "0", "0", TABLE_WIDTH, 1.0, m=fingers)}
 .control
@@ -106,6 +107,26 @@ def test_vds_between_columns_lies_between_them():
     def at(vds):
         return operating_point("sky130", "nmos", "tt", 1e-6, 2.0, 4.0, vds).vgs
     assert at(0.1) > at(0.3) > at(0.45)
+
+
+# Every lookup at or below 1.65 V reads only the columns below the
+# 2.5 V one, so a table cut back to three columns must give the same.
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_top_column_leaves_the_lower_lookups_alone(tmp_path, kit_name):
+    rows = committed(kit_name).read_text().splitlines()
+    cut = [row for row in rows if row.split(",")[1:2] != ["2.50"]]
+    assert len(rows) - len(cut) == 8 * 91
+    write(tmp_path, kit_name, "\n".join(cut) + "\n")
+    for vds in (0.1, 0.3, 0.45, 1.0, 1.65):
+        for l in (4.0, 8.0):
+            assert (size(kit_name, "nmos", "tt", 1e-6, l, vds, gm_id=12.0)
+                    == size(kit_name, "nmos", "tt", 1e-6, l, vds, gm_id=12.0, folder=tmp_path))
+            assert (operating_point(kit_name, "nmos", "tt", 1e-6, 10.0, l, vds)
+                    == operating_point(kit_name, "nmos", "tt", 1e-6, 10.0, l, vds,
+                                       folder=tmp_path))
+    with pytest.raises(TableError, match="outside"):
+        operating_point(kit_name, "nmos", "tt", 1e-6, 10.0, 4.0, 2.25, folder=tmp_path)
 
 
 # ------------------------------------------------------------------
@@ -180,9 +201,9 @@ def test_length_off_the_grid_names_the_grid():
 
 
 def test_vds_past_the_columns_is_refused():
-    size("sky130", "nmos", "tt", 1e-6, 1.0, 1.65, gm_id=10.0)
+    size("sky130", "nmos", "tt", 1e-6, 1.0, 2.5, gm_id=10.0)
     with pytest.raises(TableError, match="outside"):
-        size("sky130", "nmos", "tt", 1e-6, 1.0, 1.66, gm_id=10.0)
+        size("sky130", "nmos", "tt", 1e-6, 1.0, 2.51, gm_id=10.0)
     with pytest.raises(TableError, match="outside"):
         size("sky130", "nmos", "tt", 1e-6, 1.0, 0.09, gm_id=10.0)
 

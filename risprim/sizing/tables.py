@@ -19,7 +19,10 @@ from risprim.sizing.ngspice import CORNERS, SpiceError, corner_lines, device_lin
 
 TABLE_WIDTH = 2.0                   # um, one finger
 LENGTHS = (1.0, 2.0, 4.0, 8.0, 10.0, 12.0, 16.0)   # after the device's shortest L
-VDS = (0.1, 0.45, 1.65)             # V, VSD for the PMOS
+# The 2.5 V column is for devices whose drain sits on VDD, such as the
+# follower M1 (2.25 to 2.48 V at tt). It lies above every other column,
+# so no lookup at or below 1.65 V moves.
+VDS = (0.1, 0.45, 1.65, 2.5)        # V, VSD for the PMOS
 VGS_START, VGS_STOP, VGS_STEP = 0.2, 2.0, 0.02
 TOP = 3.3                           # V, source of the PMOS
 DEVICES = ("nmos", "pmos")
