@@ -3,16 +3,20 @@
 # ------------------------------------------------------------------
 
 import json
+import re
+from dataclasses import replace
 
 import pytest
 
 from risprim.blocks.idac.blocks import bias
-from risprim.blocks.idac.params import BIASES, design
-from risprim.kit import load
+from risprim.blocks.idac.params import BIASES, design, follower, follower_vds
+from risprim.kit import KitError, load
 from risprim.measure import bias_study
 from risprim.measure.figures import MeasureError
 from risprim.measure.run import Setting, final_point, step_figures
-from risprim.sizing.ngspice import corner_lines
+from risprim.netlist import spice
+from risprim.sizing import TableError
+from risprim.sizing.ngspice import corner_lines, run
 
 FINAL_HEADER = "vdd isink v(xdut.vg) v(xdut.vbn)"
 
@@ -172,6 +176,57 @@ def test_reference_current_of_every_bias(kit_name):
 def test_unknown_bias_fails():
     with pytest.raises(ValueError, match="reference20"):
         design(load("sky130"), "reference20")
+
+
+# ------------------------------------------------------------------
+# Follower M1 at its own VDS
+# ------------------------------------------------------------------
+# The bias block alone at tt: VBN drives only gates, so its DC point is
+# the whole IDAC's.
+
+def bias_point(tmp_path, kit_name):
+    kit = load(kit_name)
+    netlist = tmp_path / "bias.spice"
+    netlist.write_text(spice(bias(kit, design(kit))))
+    deck = f"""* bias block at tt
+{corner_lines(kit_name, "tt")}
+.include {netlist}
+vdd vdd 0 {kit.supply:g}
+iref 0 iref dc 2u
+xb vdd 0 iref vbn vref vbp vcn vcp idac_bias
+.control
+op
+print v(vbn) v(xb.vbr)
+.endc
+.end
+"""
+    found = dict(re.findall(r"^(v\(\S+\)) = (\S+)$", run(deck, tmp_path, kit_name), re.M))
+    if sorted(found) != ["v(vbn)", "v(xb.vbr)"]:
+        pytest.fail(f"VBN and VBR were not printed: {found}")
+    return kit, float(found["v(vbn)"]), float(found["v(xb.vbr)"])
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_follower_at_the_vds_of_its_operating_point(tmp_path, kit_name):
+    kit, vbn, vbr = bias_point(tmp_path, kit_name)
+    assert kit.supply - vbn == pytest.approx(follower_vds(kit), abs=0.01)
+    assert abs(vbn - vbr) < 1.5e-3
+
+
+def test_follower_vds_just_past_the_top_column_fails():
+    kit = load("sg13g2")
+    vbn = kit.supply - follower_vds(kit)
+    follower(replace(kit, supply=vbn + 2.49), 4)
+    with pytest.raises(TableError, match="outside"):
+        follower(replace(kit, supply=vbn + 2.51), 4)
+
+
+def test_follower_of_a_garbled_supply_or_kit_fails():
+    kit = load("sky130")
+    with pytest.raises(ValueError, match="not a number"):
+        follower(replace(kit, supply=float("nan")), 4)
+    with pytest.raises(KitError, match="nokit"):
+        follower(replace(kit, name="nokit"), 4)
 
 
 # ------------------------------------------------------------------

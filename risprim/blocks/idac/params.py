@@ -95,17 +95,28 @@ CHOSEN_BIAS = "follower4"
 FOLLOWER_L = 4.0
 
 
+def follower_vds(kit):
+    """M1's VDS at tt: the supply less VBN, which sits at the reference MS's VGS."""
+    source = operating_point(kit.name, "nmos", "tt", UNIT_CURRENT, kit.unit["source_w"],
+                             kit.unit["source_l"], VREF)
+    return kit.supply - source.vgs
+
+
 def follower(kit, units):
     """M1R and M1 near gm/ID 16, M1 at M1R's VGS with its drain on VDD.
 
-    M1R's VDS is its VGS, M1's about VDD - VBN, and drain-induced
-    lowering of M1's threshold would lift VBN above the reference's
-    gate. M1 is therefore sized from the 1.65 V column of the tables
-    for the VGS that M1R takes in the 0.45 V column.
+    M1R's VDS is its VGS, M1's VDD - VBN, and drain-induced lowering of
+    M1's threshold would lift VBN above the reference's gate. M1 is
+    therefore sized at its own VDS for the VGS that M1R takes in the
+    0.45 V column.
     """
     device = Size(_width(kit, "nmos", BIAS_UNIT, FOLLOWER_L, 0.45, gm_id=16.0), FOLLOWER_L)
     vgs = operating_point(kit.name, "nmos", "tt", BIAS_UNIT, device.w, FOLLOWER_L, 0.45).vgs
-    width = _width_at(kit, "nmos", BIAS_UNIT, FOLLOWER_L, 1.65, vgs)
+
+    # M1 is read from the tables' 2.5 V column rather than solved by an
+    # ngspice operating point, so that a netlist still builds from the
+    # committed tables alone, without a simulator or the kit's models.
+    width = _width_at(kit, "nmos", BIAS_UNIT, FOLLOWER_L, follower_vds(kit), vgs)
     return Follower(device, Size(width, FOLLOWER_L), units)
 
 
