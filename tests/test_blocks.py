@@ -364,7 +364,7 @@ def test_benches_on_block_files_and_on_the_whole_netlist(build_root, tmp_path, c
     parts_record = json.loads((tmp_path / "parts" / "figures.json").read_text())
     assert set(whole_record["figures"]) == {"vg_v", "dc_gain_db", "ugf_mhz", "pm_deg",
                                             *BIAS_NAMES, "follower_us", "follower_hand_us",
-                                            "follower_ratio"}
+                                            "follower_ratio", "mc_triode_mv"}
     assert set(whole_record["cpu_s"]) == set(blocks.BENCHES)
     for name, value in parts_record["figures"].items():
         assert value == pytest.approx(whole_record["figures"][name], rel=1e-6)

@@ -92,13 +92,18 @@ CELLS = [(kit, primitive) for kit in ("sky130", "sg13g2")
 @pytest.mark.parametrize("kit_name,primitive", CELLS,
                          ids=[f"{k}-{p.name}" for k, p in CELLS])
 def test_layout_matches_netlist(build_root, kit_name, primitive):
+    assert extracted_against_lines(build_root, f"primitives_{kit_name}", kit_name, primitive) == []
+
+
+def extracted_against_lines(build_root, configuration, kit_name, drawn):
+    """Problems of the cell that signoff extract gives against its device lines."""
     kit = load(kit_name)
-    config = ROOT / "signoff" / f"primitives_{kit_name}.toml"
-    run = subprocess.run(["signoff", "extract", str(config), primitive.name], cwd=ROOT,
+    config = ROOT / "signoff" / f"{configuration}.toml"
+    run = subprocess.run(["signoff", "extract", str(config), drawn.name], cwd=ROOT,
                          capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
-    extracted = read_devices(build_root / "extracted" / f"{primitive.name}.spice", kit)
-    assert compare(expected_devices(kit, primitive.all_devices()), extracted) == []
+    extracted = read_devices(build_root / "extracted" / f"{drawn.name}.spice", kit)
+    return compare(expected_devices(kit, drawn.all_devices()), extracted)
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
@@ -126,13 +131,7 @@ BLOCKS = [(kit, block) for kit in ("sky130", "sg13g2") for block in drawn_blocks
 
 @pytest.mark.parametrize("kit_name,block", BLOCKS, ids=[f"{k}-{b.name}" for k, b in BLOCKS])
 def test_block_matches_netlist(build_root, kit_name, block):
-    kit = load(kit_name)
-    config = ROOT / "signoff" / f"idac_{kit_name}.toml"
-    run = subprocess.run(["signoff", "extract", str(config), block.name], cwd=ROOT,
-                         capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
-    extracted = read_devices(build_root / "extracted" / f"{block.name}.spice", kit)
-    assert compare(expected_devices(kit, block.all_devices()), extracted) == []
+    assert extracted_against_lines(build_root, f"idac_{kit_name}", kit_name, block) == []
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])

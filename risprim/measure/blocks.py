@@ -18,7 +18,8 @@ from risprim.kit import KitError
 from risprim.measure import figures
 from risprim.measure.bias_study import BODY_GM
 from risprim.measure.figures import MeasureError
-from risprim.measure.run import IREF, OPTIONS, OUTPUT_VOLTAGE, printed, simulate, table
+from risprim.measure.run import (IREF, OPTIONS, OUTPUT_VOLTAGE, control_lines, printed, simulate,
+                                 table)
 from risprim.measure.spice import flatten, kit_of, net, read
 from risprim.measure.trust import CORNER_SUPPLIES
 from risprim.sizing.ngspice import (CONFIGURATIONS, SpiceError, configured, corner_lines, inner,
@@ -130,15 +131,7 @@ def deck(setting, title, body, control):
                       f"vdd vdd 0 dc {setting.vdd:g}",
                       f"iref 0 iref dc {IREF:g}",
                       *body,
-                      ".control",
-                      "set num_threads=1",
-                      "set numdgt=10",
-                      "set wr_singlescale",
-                      "set wr_vecnames",
-                      *control,
-                      ".endc",
-                      ".end",
-                      ""])
+                      *control_lines(control)])
 
 
 def spice_run(setting, bench, text, outputs=()):

@@ -116,20 +116,14 @@ def deck(setting, flat, title, body, control, options=OPTIONS):
     netlist = setting.folder / f"{FLAT}.spice"
     netlist.write_text(f"* {FLAT}, flattened from {setting.netlist.name} by risprim.measure\n"
                        + flat.text(FLAT))
-    return "\n".join([f"* {title}",
-                      f".include {setting.header}",
-                      f".include {netlist.resolve()}",
-                      options,
-                      *body,
-                      ".control",
-                      "set num_threads=1",
-                      "set numdgt=10",
-                      "set wr_singlescale",
-                      "set wr_vecnames",
-                      *control,
-                      ".endc",
-                      ".end",
-                      ""])
+    return "\n".join([f"* {title}", f".include {setting.header}", f".include {netlist.resolve()}",
+                      options, *body, *control_lines(control)])
+
+
+def control_lines(control):
+    """The control section of a bench deck, one thread, through the deck's end."""
+    return [".control", "set num_threads=1", "set numdgt=10", "set wr_singlescale",
+            "set wr_vecnames", *control, ".endc", ".end", ""]
 
 
 def simulate(text, folder, kit_name, outputs=(), timeout=900, merged=False):
