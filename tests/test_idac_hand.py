@@ -54,8 +54,11 @@ def test_overhead_against_the_branch_sum(tmp_path):
 # Output resistance
 # ------------------------------------------------------------------
 # The compliance bench's small-signal rout at 1.65 V and the slope of
-# two DC points 5 mV either side, solved to reltol 1e-7, must agree. At
-# the bench's own reltol of 1e-5 the slope read 11 GOhm against 21 GOhm.
+# two DC points 50 mV either side, solved to reltol 1e-9, must agree.
+# Their currents differ by about 5 pA, so a looser tolerance reads
+# noise: at the bench's own reltol of 1e-5 the slope read 11 GOhm
+# against 21 GOhm, and two points 5 mV either side at 1e-7 read 46 to
+# 129 GOhm once the bias netlist changed.
 
 def test_rout_of_the_bench_against_two_dc_points(tmp_path):
     text = (ROOT / "benches" / "idac" / "compliance.sp").read_text().splitlines()
@@ -63,7 +66,7 @@ def test_rout_of_the_bench_against_two_dc_points(tmp_path):
                       f".include {netlist('sg13g2')}", *text[1:], ""])
     bench = printed(run_ngspice(deck, tmp_path / "bench", "sg13g2"), ["rout_mohm"])["rout_mohm"]
 
-    points = f"""* two DC points at 1.645 and 1.655 V, code 255
+    points = f"""* two DC points at 1.6 and 1.7 V, code 255
 {header(tmp_path, 'sg13g2').read_text()}
 .include {netlist('sg13g2')}
 vdd  vdd 0 3.3
@@ -71,12 +74,12 @@ iref 0 iref dc 2u
 vout out 0 dc 1.65
 """ + "\n".join(f"vd{bit} d{bit} 0 3.3" for bit in range(8)) + """
 xdut vdd 0 iref out d0 d1 d2 d3 d4 d5 d6 d7 idac
-.options klu reltol=1e-7 abstol=1e-15
+.options klu reltol=1e-9 abstol=1e-15
 .control
 set num_threads=1
 set numdgt=15
-dc vout 1.645 1.655 0.01
-let slope = 1e-6 * 0.01 / (i(vout)[0] - i(vout)[1])
+dc vout 1.6 1.7 0.1
+let slope = 1e-6 * 0.1 / (i(vout)[0] - i(vout)[1])
 print slope
 .endc
 .end
