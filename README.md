@@ -11,7 +11,7 @@ Two commands build and check everything on a fresh machine. Both need PDK_ROOT t
 | `make` | creates `.venv` (Hdl21 with sky130-hdl21 and ihp-hdl21, klayout, numpy, pytest) and writes every layout and netlist of both kits into `build/` |
 | `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and fails when any of them fails |
 
-`.ci/run` installs the tools that are missing (apt packages included), runs `make venv`, `make layouts` and `make test` with each step timed, and prints `signoff/pending`. It sets a temporary HOME when HOME is empty or unset. Other targets are `make pytest`, `make signoff`, `make signoff-NAME` for one configuration (for example `make signoff-primitives_sky130`), `make budget` and `make setup-budget` for the simulation budget of section 7, `make tables` for the gm/ID tables of section 8 `make trust` for the studies of the IDAC's DC solutions in section 9.4 and `make codes-rc` for the codes bench on the RC-extracted array at the three corners (section 6). Each step prints its wall time and the user and system CPU time of all its processes.
+`.ci/run` installs the tools that are missing (apt packages included), runs `make venv`, `make layouts` and `make test` with each step timed, and prints `signoff/pending`. It sets a temporary HOME when HOME is empty or unset. Other targets are `make pytest`, `make signoff`, `make signoff-NAME` for one configuration (for example `make signoff-primitives_sky130`), `make budget` and `make setup-budget` for the simulation budget of section 7, `make tables` for the gm/ID tables of section 8, `make trust` for the studies of the IDAC's DC solutions in section 9.4, `make codes-rc` for the codes bench on the RC-extracted array at the three corners (section 6) and `make blocks-rc` for the drawn blocks against their schematic (section 9.6). Each step prints its wall time and the user and system CPU time of all its processes.
 
 ## 2 Sign-off
 
@@ -22,7 +22,7 @@ The configurations are listed below, with the verdicts of `make signoff` on the 
 | configuration | cells | verdict |
 |---|---|---|
 | primitives_sky130, primitives_sg13g2 | the 15 test cells of section 4 | PASS |
-| idac_sky130, idac_sg13g2 | idac_array; idac (schematic, no layout yet) | OPEN: every row of section 9 is held to the schematic and waits for the layout |
+| idac_sky130, idac_sg13g2 | idac_array, idac_bias, idac_amplifier, idac_cascode, idac_replica; idac (schematic, no layout yet) | OPEN: every row of section 9 is held to the schematic and waits for the layout; the drawn cells pass drc, lvs and pex |
 | comparator_sky130, comparator_sg13g2 | comparator (no layout yet) | OPEN |
 
 ## 3 Kits and netlists
@@ -44,6 +44,8 @@ Each primitive returns a layout cell with its ports labelled on metal and the de
 | common-centroid differential pair: ABBA in one row or a cross-quad in two rows, two-finger units, end dummies, common source | `diff_pair.py` | `pair_abba_n`, `pair_cross_p` (4/1 units) |
 | ratioed mirror: reference and output units in a palindrome, so that both centroids sit at the middle, with end dummies | `mirror.py` | `mirror_1to4` (4/2 units) |
 | array placer with its router | `placer.py`, `placement.py` | `idac_array` |
+| reference row: unit sources drawn as the array's MS, with or without the cascode MK, one dummy unit at each end | `unit_source.py` | in `idac_bias` and `idac_replica` |
+| block assembly: parts in rows, joined on m3 risers and m4 net tracks (section 9.6) | `assembly.py` | `idac_bias`, `idac_amplifier`, `idac_cascode`, `idac_replica` |
 
 The mirror bench (`benches/mirror.sp`) feeds 2 uA into the reference of `mirror_1to4`, holds the output at the reference's drain voltage and prints the deviation from the drawn ratio. `signoff sim signoff/primitives_KIT.toml mirror --corner C` on the extracted cells gave the figures below against the 1 % limit of the mirror_ratio row.
 
@@ -199,7 +201,7 @@ The bare form sets the sky130 IDAC up 4.5 times faster. SG13G2's quoted values w
 
 ## 8 Sizing
 
-`make tables` writes the gm/ID tables, `risprim/sizing/tables/KIT/DEVICE_CORNER.csv` for both kits, both 5 V devices and the corners tt (27 C), ss_hot_low (ss, 125 C) and ff_cold_high (ff, -40 C). Each comes from one ngspice run (`python -m risprim.sizing.tables --kit KIT --device nmos|pmos --corner CORNER`) that sweeps one finger of 2 um over VGS from 0.2 to 2.0 V in 20 mV steps at VDS 0.1, 0.45 and 1.65 V and at L from the device's shortest (0.5 um on sky130, 0.45 and 0.4 um on sg13g2) through 1, 2, 4, 8, 10, 12 and 16 um; the PMOS is swept from its source at the top and written in magnitudes. A row holds L, VDS, VGS, ID per um of W, gm/ID, gds/ID, VDSAT and VT. The twelve runs take about 11 s at four at a time, and a second `make tables` rewrites every table byte for byte. The tables were written again with the start-up lines of section 9.4, which changed 45 of their lines in the last printed digit.
+`make tables` writes the gm/ID tables, `risprim/sizing/tables/KIT/DEVICE_CORNER.csv` for both kits, both 5 V devices and the corners tt (27 C), ss_hot_low (ss, 125 C) and ff_cold_high (ff, -40 C). Each comes from one ngspice run (`python -m risprim.sizing.tables --kit KIT --device nmos|pmos --corner CORNER`) that sweeps one finger of 2 um over VGS from 0.2 to 2.0 V in 20 mV steps at VDS 0.1, 0.45, 1.65 and 2.5 V and at L from the device's shortest (0.5 um on sky130, 0.45 and 0.4 um on sg13g2) through 1, 2, 4, 8, 10, 12 and 16 um; the PMOS is swept from its source at the top and written in magnitudes. A row holds L, VDS, VGS, ID per um of W, gm/ID, gds/ID, VDSAT and VT. The twelve runs take about 11 s at four at a time, and a second `make tables` rewrites every table byte for byte. The tables were written again with the start-up lines of section 9.4, which changed 45 of their lines in the last printed digit. The 2.5 V column, for M1 of the bias whose drain sits on VDD (section 9.5), was added in commit 0c0d779; the rows of the three lower columns stayed the same byte for byte, and `tests/test_sizing.py` holds every lookup from 0.1 to 1.65 V unchanged on tables cut back to those columns.
 
 `risprim.sizing.size(kit, device, corner, current, l, vds, gm_id=... or overdrive=...)` returns W with the VGS, gm/ID, gm, gds, VDSAT and VT that come with it, and `operating_point(kit, device, corner, current, w, l, vds)` the same record for a given W. L must be one of the table's lengths and VDS lie within its columns. gm/ID falls with VGS only above its weak-inversion peak, and sky130's long devices show a shallow bump near 18 /V, so a gm/ID target is looked up only on the top run of VGS where gm/ID falls strictly. `tests/test_sizing.py` sizes an NMOS for 10 uA at gm/ID = 10 /V, L = 1 um and VDS = 0.45 V and holds a direct ngspice operating point of that W within 3 % in ID and gm/ID; it met both within 0.5 %. Between the VDS columns the figures are coarse: sized at VDS = 0.3 V, a device carried 5 to 17 % more current than asked.
 
@@ -216,7 +218,7 @@ The bare form sets the sky130 IDAC up 4.5 times faster. SG13G2's quoted values w
 
 ## 9 IDAC on its schematic
 
-The IDAC is built as an Hdl21 netlist from one parameter record per kit (`risprim/blocks/idac/params.py`), written by `make` to `build/KIT/spice/idac.spice`. It has no layout yet. Its blocks are listed below.
+The IDAC is built as an Hdl21 netlist from one parameter record per kit (`risprim/blocks/idac/params.py`), written by `make` to `build/KIT/spice/idac.spice`. The top cell has no layout yet; the array and the bias, amplifier, cascode and replica are drawn as cells of their own (sections 5 and 9.6), and the netlist of each drawn block is written from its drawn parts. Its blocks are listed below.
 
 | block | subcircuit | contents |
 |---|---|---|
@@ -229,13 +231,13 @@ The IDAC is built as an Hdl21 netlist from one parameter record per kit (`rispri
 
 VREF is the reference's own MS drain node, so X and the reference's drains sit at the same voltage and the array copies the reference at equal VDS. The follower that drives VBN was chosen over stiffer references by the study of section 9.5. The VBC diode is sized from the tables for 0.45 V at tt. VREF then tracks MS's overdrive over the corners: 0.44 V at tt, 0.57 V at ss_hot_low and 0.35 V at ff_cold_high on sky130, and 0.44, 0.53 and 0.38 V on SG13G2 (operating points at code 255 of the IDAC without its decoder, from scratch decks run during the design and not kept in the repository). Every branch is mirrored from IREF, and the supply current adds up by hand to 22 uA: IREF, 2 uA for VBP, 4 uA for the reference, 4 uA for the follower, 2 uA for VBC, 1 uA each for VCN and VCP, 2 uA of tail, 2 uA returned by the load and 2 uA in the replica.
 
-`python -m risprim.blocks.idac.report --kit KIT` prints W, L, multiplicity, ID, gm/ID and VDS minus VDSAT of every device at the three corners, at code 255 with IOUT held at 0.5 V and at 1.65 V (six operating points per kit, two at a time; 2.7 min on SG13G2). The devices that set the IDAC's behaviour are given below at tt and 1.65 V (run on commit 2e4ff70, the reference and follower rows on commit a345dcb). The margins at the other corners stay above 40 mV for every device in saturation at 1.65 V; at 0.5 V MC is in triode and the amplifier's output devices leave saturation as VG rises towards VDD, as intended.
+`python -m risprim.blocks.idac.report --kit KIT` prints W, L, multiplicity, ID, gm/ID and VDS minus VDSAT of every device at the three corners, at code 255 with IOUT held at 0.5 V and at 1.65 V (six operating points per kit, two at a time; 2.7 min on SG13G2). The devices that set the IDAC's behaviour are given below at tt and 1.65 V (run on commit 2e4ff70, the reference row on commit a345dcb and the follower row on commit 2a9214a). The margins at the other corners stay above 40 mV for every device in saturation at 1.65 V; at 0.5 V MC is in triode and the amplifier's output devices leave saturation as VG rises towards VDD, as intended.
 
 | device | sky130 W/L, m | ID | gm/ID | VDS - VDSAT | sg13g2 W/L, m | ID | gm/ID | VDS - VDSAT |
 |---|---|---|---|---|---|---|---|---|
 | array MS | 2/12, 1 | 0.503 uA | 7.1 /V | 216 mV | 2/10, 1 | 0.510 uA | 7.4 /V | 204 mV |
 | reference MSR | 2/12, 8 | 4.02 uA | 7.1 /V | 222 mV | 2/10, 8 | 4.08 uA | 7.4 /V | 209 mV |
-| follower M1 | 12.75/4, 4 | 4.00 uA | 18.0 /V | 2164 mV | 12.9/4, 4 | 4.01 uA | 16.8 /V | 2351 mV |
+| follower M1 | 12.65/4, 4 | 4.00 uA | 17.9 /V | 2164 mV | 12.65/4, 4 | 4.01 uA | 16.7 /V | 2352 mV |
 | MC | 40/0.5, 8 fingers | 128.2 uA | 12.8 /V | 1114 mV | 40/0.45, 8 fingers | 130.0 uA | 12.0 /V | 1045 mV |
 | tail MT | 14.3/8, 2 | 2.10 uA | 10.3 /V | 1238 mV | 19.8/8, 2 | 2.05 uA | 9.8 /V | 1381 mV |
 | pair M1, M2 | 9.2/2 | 1.05 uA | 14.0 /V | 1504 mV | 12.15/2 | 1.02 uA | 13.8 /V | 1358 mV |
@@ -281,27 +283,27 @@ On sky130 the bench steps the codes in time (`risprim.measure.run.code_staircase
 
 ### 9.2 Figures
 
-`signoff run` of both configurations on a build of commit a345dcb, with the bias of section 9.5, measured every row below on the schematic at the three corners (runs in this working tree, while the bias study shared the machine). The rout row comes from `signoff sim signoff/idac_KIT.toml compliance --schematic` after commit 8f59dff, whose compliance bench reads rout from the output admittance instead of two DC points (section 9.4); its deviation_pct was the same. The table gives the worst corner's figure and the range over the three corners. Every binding row is met on the schematic, and all stay open in `signoff/pending` because the IDAC has no layout. Against the 16-unit reference of the `.ci/run` on commit 2e4ff70, settling fell from 1.77 to 1.29 us on sky130 and from 1.58 to 1.14 us on SG13G2, the overhead stayed within 0.1 uA, and the SG13G2 full scale at ff_cold_high rose from 131.11 to 133.39 uA (section 9.5). The mismatch draws of the Monte Carlo samples follow the order of the devices in the netlist, and the bias now holds more devices ahead of the array, so inl_monte_carlo comes from another set of 40 samples than before.
+`signoff run` of both configurations on a build of commit 4e9c761, with the netlists of the drawn blocks (section 9.6) and M1 sized at its own VDS (section 9.5), measured every row below on the schematic at the three corners (runs in this working tree, the two kits side by side). The table gives the worst corner's figure and the range over the three corners. Every binding row is met on the schematic, and all stay open in `signoff/pending` because the IDAC's top cell has no layout. The drawn blocks split every mirror unit into two fingers of half its width and the load, the pair and the switches into fingers as drawn, so the netlist changed against the `signoff run` on commit a345dcb: settling moved by at most 0.01 us, the phase margin by at most 0.3 deg and the sky130 full scale rose by about 0.5 % (section 9.5). The mismatch draws of the Monte Carlo samples follow the order of the devices in the netlist, which the drawn blocks changed, so inl_monte_carlo comes from another set of 40 samples than before.
 
 | row | limit | sky130 worst | sky130 range | sg13g2 worst | sg13g2 range |
 |---|---|---|---|---|---|
-| compliance | at most 1 % | 0.49 % (ss_hot_low) | 0.00015 to 0.49 % | 0.088 % (ss_hot_low) | 0.000017 to 0.088 % |
-| rout | at least 50 MOhm | 9,131 MOhm (ff_cold_high) | 9,131 to 16,220 MOhm | 7,176 MOhm (ff_cold_high) | 7,176 to 100,090 MOhm |
-| phase_margin | at least 60 deg | 81.3 deg (ss_hot_low) | 81.3 to 82.1 deg | 84.4 deg (ss_hot_low) | 84.4 to 85.0 deg |
-| loop_gain | at least 40 dB | 69.1 dB (ss_hot_low) | 69.1 to 70.3 dB | 78.0 dB (ss_hot_low) | 78.0 to 78.6 dB |
-| settling | at most 2 us | 1.29 us (ss_hot_low) | 0.91 to 1.29 us | 1.14 us (ss_hot_low) | 0.92 to 1.14 us |
-| overhead | at most 30 uA | 22.21 uA (ff_cold_high) | 22.11 to 22.21 uA | 22.38 uA (ff_cold_high) | 22.15 to 22.38 uA |
+| compliance | at most 1 % | 0.50 % (ss_hot_low) | 0.00017 to 0.50 % | 0.088 % (ss_hot_low) | 0.000017 to 0.088 % |
+| rout | at least 50 MOhm | 8,409 MOhm (ff_cold_high) | 8,409 to 15,682 MOhm | 7,194 MOhm (ff_cold_high) | 7,194 to 98,322 MOhm |
+| phase_margin | at least 60 deg | 81.1 deg (ss_hot_low) | 81.1 to 81.4 deg | 84.3 deg (ss_hot_low) | 84.3 to 84.9 deg |
+| loop_gain | at least 40 dB | 68.7 dB (ss_hot_low) | 68.7 to 69.3 dB | 77.6 dB (ss_hot_low) | 77.6 to 78.3 dB |
+| settling | at most 2 us | 1.29 us (ss_hot_low) | 0.91 to 1.29 us | 1.15 us (ss_hot_low) | 0.93 to 1.15 us |
+| overhead | at most 30 uA | 22.25 uA (ff_cold_high) | 22.14 to 22.25 uA | 22.37 uA (ff_cold_high) | 22.15 to 22.37 uA |
 | vg_jump (own row, R4) | at most 100 mV | 67 mV (ff_cold_high) | 30 to 67 mV | 77 mV (ff_cold_high) | 52 to 77 mV |
-| headroom (own row, R3) | at least 50 mV | 170 mV (ff_cold_high) | 170 to 270 mV | 168 mV (ff_cold_high) | 168 to 244 mV |
-| inl_monte_carlo (stretch) | at most 0.5 LSB | 0.264 LSB (sample 27) | 0.081 to 0.264 LSB | 0.308 LSB (sample 29) | 0.079 to 0.308 LSB |
+| headroom (own row, R3) | at least 50 mV | 170 mV (ff_cold_high) | 170 to 270 mV | 168 mV (ff_cold_high) | 168 to 245 mV |
+| inl_monte_carlo (stretch) | at most 0.5 LSB | 0.292 LSB (sample 12) | 0.078 to 0.292 LSB | 0.243 LSB (sample 20) | 0.097 to 0.243 LSB |
 | inl | at most 0.5 LSB | 0.0089 LSB (ss_hot_low) | 0.0081 to 0.0089 LSB | 0.0023 LSB (ss_hot_low) | 0.0015 to 0.0023 LSB |
-| dnl | at most 0.25 LSB | 0.0095 LSB (ss_hot_low) | 0.0086 to 0.0095 LSB | 0.0025 LSB (ss_hot_low) | 0.0016 to 0.0025 LSB |
-| full_scale (stretch) | 121.125 to 133.875 uA | 128.04 uA (ff_cold_high) | 127.37 to 128.04 uA | 133.39 uA (ff_cold_high) | 129.26 to 133.39 uA |
-| zero_code (stretch) | at most 5 nA | 7.30 nA (ss_hot_low), missed | 0.41 to 7.30 nA | 0.41 nA (ss_hot_low) | 0.0003 to 0.41 nA |
+| dnl | at most 0.25 LSB | 0.0095 LSB (ss_hot_low) | 0.0086 to 0.0095 LSB | 0.0024 LSB (ss_hot_low) | 0.0016 to 0.0024 LSB |
+| full_scale (stretch) | 121.125 to 133.875 uA | 128.65 uA (ff_cold_high) | 127.83 to 128.65 uA | 132.67 uA (ff_cold_high) | 128.48 to 132.67 uA |
+| zero_code (stretch) | at most 5 nA | 7.42 nA (ss_hot_low), missed | 0.42 to 7.42 nA | 0.41 nA (ss_hot_low) | 0.0003 to 0.41 nA |
 
 Settling is set by VBN's return after the step (section 9.5). With the RC-extracted array it is 1.53 us on sky130 at ss_hot_low, against 1.98 us with the 16-unit reference.
 
-The INL and DNL of the schematic are systematic: the finite loop gain and MC's output resistance move X by a little at each code, which the unit sources' own output resistance turns into a slope of the transfer. At code 0 and ss_hot_low, sky130's output carried 7.30 nA, above the 5 nA of the zero_code stretch row, which gates nothing. The channel leakage of 255 off switches is 2.8 nA of it (11 pA each, as the design review estimated), and the array alone, held at the same X and VBN, draws the same current within 30 % (`tests/test_idac_hand.py`), so the rest leaks through the off units' other paths and junctions.
+The INL and DNL of the schematic are systematic: the finite loop gain and MC's output resistance move X by a little at each code, which the unit sources' own output resistance turns into a slope of the transfer. At code 0 and ss_hot_low, sky130's output carried 7.42 nA (7.30 nA before the blocks were drawn), above the 5 nA of the zero_code stretch row, which gates nothing. The channel leakage of 255 off switches is 2.8 nA of it (11 pA each, as the design review estimated), and the array alone, held at the same X and VBN, draws the same current within 30 % (`tests/test_idac_hand.py`), so the rest leaks through the off units' other paths and junctions.
 
 ### 9.3 Checks of the figures
 
@@ -314,7 +316,11 @@ The bench figures are compared with hand figures or second simulations by the te
 | vbn_tau_us | `tests/test_measure.py`, `tests/test_bias.py` | exponentials of 0.1 and 0.27 us and a dip recovered within 0.1 %; the fitted time constant of the SG13G2 IDAC with the 16-unit reference at tt against the hand figure (gate capacitance on VBN over the reference's gm), within 25 % (0.268 against 0.261 us in a `bias_study --hand` run, section 9.5); sky130 with follower4, 0.242 against 0.156 us, a listed miss |
 | bias choice | `tests/test_bias.py` | margins by hand, the choice with the records in either order, a corner at 2.01 us or 30.1 uA, and a bias measured at two corners only, which must fail |
 | pm_deg, dc_gain_db | `tests/test_idac_benches.py` | a behavioural two-pole loop (A0 = 1000) run through the same cut and probe: 51.90 deg against 51.90 deg by hand, within 1 deg and 0.5 dB |
-| rout_mohm | `tests/test_idac_hand.py` | the compliance bench's rout of the SG13G2 IDAC at tt against the slope of two DC points 5 mV either side of 1.65 V solved to reltol 1e-7, within 20 % |
+| rout_mohm | `tests/test_idac_hand.py` | the compliance bench's rout of the SG13G2 IDAC at tt against the slope of two DC points 50 mV either side of 1.65 V solved to reltol 1e-9, within 20 %; their currents differ by about 5 pA, and two points 5 mV either side at reltol 1e-7 read 46 to 129 GOhm against 21 GOhm once the drawn blocks changed the netlist, which is solver noise |
+| dc_gain_db, ugf_mhz, pm_deg of the amplifier (section 9.6) | `tests/test_blocks.py` | a synthetic two-pole gain (80 dB, poles at 100 Hz and 20 MHz) against its hand gain, crossing and margin |
+| follower_us (section 9.6) | `tests/test_blocks.py` | the conductance at VBN of the schematic bias at tt against gm + gmb of M1's units at the same operating point, within 25 %, on both kits (ratio 1.0007 on sky130 and 1.0012 on SG13G2 in the `make blocks-rc` run of section 9.6) |
+| mc_triode_mv, extracted less schematic (section 9.6) | `tests/test_blocks.py` | the IR drop of MC's wiring at full scale on the cell that `signoff extract` gives, against the hand sum of its cuts with Magic's extraction values (section 9.6), between 0.75 and 1.5 times, on both kits |
+| decoder area of the floorplan (section 9.6) | `tests/test_floorplan.py` | the estimate against its device count times the test cells' areas, by hand |
 | overhead_ua | `tests/test_idac_hand.py` | the supply bench of the SG13G2 IDAC at tt against the 22 uA branch sum, within 5 % |
 | zero_na | `tests/test_idac_hand.py` | sky130 at ss_hot_low and code 0 against the array alone at the same X and VBN, within 30 %, and above 255 single-switch channel leakages |
 | units inl_lsb | `tests/test_measure.py` | the INL of unit currents summed in order against the codes figure of the same synthetic currents |
@@ -410,7 +416,7 @@ On the step from code 0 to 255 the 255 array MS leave triode and release gate ch
 | follower4 | 8 units, 4 uA, gate VBR | NMOS source follower M1, 4 x 1 uA, over the sink MNF | the same |
 | follower8 | 8 units, 4 uA, gate VBR | M1, 8 x 1 uA, over MNF | 4 uA more |
 
-In the follower designs the diode M1R (1 uA, its source on VBR) lifts the reference's gate by one VGS to VIN, and M1, a copy of M1R at the same current density, brings VIN back down onto VBN. M1R's current flows into the reference, so MP1 delivers 3 uA. Both are 4 um long at a gm/ID near 16 /V. M1's VDS is about VDD - VBN and M1R's is its own VGS, so drain-induced threshold lowering would lift VBN above VBR: M1 is therefore sized from the 1.65 V column of the tables for the VGS that M1R takes in the 0.45 V column, 3 % narrower than M1R on sky130 and 4.4 % on SG13G2. On the SG13G2 schematic at tt, follower8 carried 142.6 uA at full scale with M1 and M1R at L = 1 um and equal widths, 133.1 uA at L = 4 um, and 131.0 uA with the narrower M1, against 130.0 uA with the 16-unit reference. At L = 8 um M1's gate coupled VBN's jump onto VIN and settling rose to 1.28 to 1.78 us, and a MOS capacitor of 48/16 um on VIN slowed the return of VIN (sky130 follower4 1.53 against 1.07 us). These were runs of the same study on the schematic at tt, on the tree before commit a5ae752.
+In the follower designs the diode M1R (1 uA, its source on VBR) lifts the reference's gate by one VGS to VIN, and M1, a copy of M1R at the same current density, brings VIN back down onto VBN. M1R's current flows into the reference, so MP1 delivers 3 uA. Both are 4 um long at a gm/ID near 16 /V. M1's VDS is VDD - VBN and M1R's is its own VGS, so drain-induced threshold lowering would lift VBN above VBR. M1 is therefore sized for the VGS that M1R takes in the 0.45 V column, at M1's own VDS at tt: the supply less the reference MS's VGS at VREF, both from the tables (`follower_vds`), 2.25 V on sky130 and 2.49 V on SG13G2, read between the 1.65 and 2.5 V columns. An operating point of the bias block at tt gives 2.253 and 2.483 V (`tests/test_bias.py`). M1 is 12.65 um wide on both kits, 3.8 % narrower than M1R on sky130 and 6.3 % on SG13G2. Sized from the 1.65 V column, before commit 2a9214a, it was 12.75 and 12.9 um wide, and VBN stood 1.0 mV above VBR on SG13G2 at tt; it now stands 0.04 mV above it. On sky130 it stands 0.98 mV below, since M1R is still read at 0.45 V while its VDS is 1.19 V, and the tables hold no body bias (scratch operating points of the bias, not kept). On the SG13G2 schematic at tt, follower8 carried 142.6 uA at full scale with M1 and M1R at L = 1 um and equal widths, 133.1 uA at L = 4 um, and 131.0 uA with the narrower M1, against 130.0 uA with the 16-unit reference. At L = 8 um M1's gate coupled VBN's jump onto VIN and settling rose to 1.28 to 1.78 us, and a MOS capacitor of 48/16 um on VIN slowed the return of VIN (sky130 follower4 1.53 against 1.07 us). These were runs of the same study on the schematic at tt, on the tree before commit a5ae752.
 
 The figures below come from runs of `python -m risprim.measure.bias_study` with the designs of commit a5ae752 and the idac_array netlist that `signoff run` had extracted in this working tree before the change (the array does not depend on the bias), six to eight runs at a time on the 8-core machine. The table is the output of `python -m risprim.measure.bias_study --table` over those runs. settle_us is read against the operating point at code 255 (section 9.1), and vbn_tau_us is the time constant of a straight line through log |VBN - final| between 60 % and 10 % of VBN's largest excursion. inl_lsb is the codes bench at tt, on the RC-extracted array for sky130 and on the schematic for SG13G2, where the codes bench on the RC-extracted array had not ended at tt after about 17 minutes for any of the five biases and was stopped; the three logs that were kept show a point of the walk down from code 4 that fell back through gmin and source stepping to ngspice's transient operating point (section 6). The bias does not move INL, because every unit shares VBN: the five sky130 runs agree within 2e-5 LSB.
 
@@ -467,8 +473,98 @@ The current budget of the bias with follower4 is given below, from `python -m ri
 | sg13g2 | ss_hot_low | 2.00 | 2.03 | 3.04 | 1.01 | 4.01 | 2.04 | 1.02 | 1.01 | 16.16 |
 | sg13g2 | ff_cold_high | 2.00 | 2.06 | 3.09 | 1.03 | 4.01 | 2.07 | 1.03 | 1.02 | 16.31 |
 
-The follower has a cost: M1's drain sits on VDD, so its threshold, and VBN with it, follow the supply. At tt on the schematic, full scale moved by 2.57 %/V between 3.0 and 3.6 V on SG13G2 (1.26 %/V with the 16-unit reference) and by 0.89 %/V on sky130 (0.44 %/V), operating points run outside CI on the same build. The SG13G2 full scale at ff_cold_high is 133.39 uA on the schematic, 0.49 uA inside the 133.875 uA of the full_scale stretch row.
+The follower has a cost: M1's drain sits on VDD, so its threshold, and VBN with it, follow the supply. At tt on the schematic, full scale moved by 2.57 %/V between 3.0 and 3.6 V on SG13G2 (1.26 %/V with the 16-unit reference) and by 0.89 %/V on sky130 (0.44 %/V), operating points run outside CI on the same build. The full scale of the codes bench on the schematic is given below: before the change from `signoff sim signoff/idac_KIT.toml codes --corner tt,ss_hot_low,ff_cold_high --schematic` on the build of commit ddcba40, with M1 at its own VDS from the codes bench of `signoff run signoff/idac_KIT.toml` on the build of commit 2a9214a, and with the drawn blocks' netlists as well from `signoff run` on the build of commit 4e9c761 (section 9.2). The SG13G2 full scale at ff_cold_high now lies 1.20 uA inside the 133.875 uA of the full_scale stretch row, against 0.49 uA before. The drawn blocks raised the sky130 full scale by about 0.8 uA, which was not traced further; every mirror unit now has two fingers of half the width.
+
+| kit | design | tt | ss_hot_low | ff_cold_high |
+|---|---|---|---|---|
+| sky130 | M1 from the 1.65 V column | 127.61 uA | 127.37 uA | 128.04 uA |
+| sky130 | M1 at its own VDS | 127.30 uA | 127.05 uA | 127.74 uA |
+| sky130 | M1 at its own VDS, drawn blocks | 128.11 uA | 127.83 uA | 128.65 uA |
+| sg13g2 | M1 from the 1.65 V column | 130.97 uA | 129.26 uA | 133.39 uA |
+| sg13g2 | M1 at its own VDS | 130.06 uA | 128.36 uA | 132.47 uA |
+| sg13g2 | M1 at its own VDS, drawn blocks | 130.21 uA | 128.48 uA | 132.67 uA |
 
 VBN's time constant at code 255, by hand, is the gate capacitance on VBN (the cgg of every MS on it) over the conductance that drives it (gm of the reference's MS, or gm and gmb of M1), read at the operating point (`hand_recovery`). `tests/test_bias.py` compares it with the fitted one on the SG13G2 schematic at tt with the 16-unit reference, within 25 %. The same case run by `python -m risprim.measure.bias_study --hand` on the schematic at tt (on the tree before commit a5ae752) gave 15.7 pF over 60.2 uS, 0.261 us by hand against 0.268 us fitted. With follower4 on sky130 a run of the same kind gave 0.156 us by hand against 0.242 us fitted, because the first part of the return is large-signal, and that case stays in the test as a listed miss.
 
 Settling read against the end of the record would have read early. On the sky130 RC array at ss_hot_low with the 16-unit reference, settling read 1.981 us against the operating point, 1.955 us against the last sample of the 3 us record, which lay 0.075 LSB from the operating point, and 1.826 us against the last sample of the same record cut at 2.3 us, which lay 0.55 LSB from it and would now fail the bench.
+
+### 9.6 Drawn blocks
+
+The bias, the amplifier, MC and the zero-code replica are drawn as cells of their own on both kits (`idac_bias`, `idac_amplifier`, `idac_cascode` and `idac_replica`), so that the top cell only places and joins them. Each block is assembled by `risprim.primitives.assembly` from parts that the primitives draw. The parts stand in rows. Every port leaves its part to the right on its own metal, at its own height, to an m3 riser in the slot beside the part, and the riser rises to the m4 track of its net in a channel above the row. A net in two rows is joined by one of its risers, run on down to the net's track in the channel below, or by an m3 spine at the left of the rows where another riser stands in the way. Each block port is pinned on its m4 track. The block's netlist is written from the device lines of its parts, with equal devices on equal nets merged into one line, so the schematic and the layout come from one record. The assembler refuses a part whose port has no clear way out to the right on its metal, and a block port that no part reaches (`tests/test_assembly.py`).
+
+The parts of each block are listed below, bottom row first. A mirror unit is two fingers of half the unit device's width, and every device with a multiplier is drawn as that many fingers.
+
+| block | row | parts |
+|---|---|---|
+| idac_bias | 1 | NMOS mirror from IREF: MN0 (diode, 2 units), MN1 (2), MN2 (1) and MNF (4) in one row of units in a palindrome; the diodes MBC and MBN |
+| idac_bias | 2 | reference: 8 unit sources MSR with their cascodes MKR, drawn as the array draws MS (same W, L, orientation and two-cut contact runs), with one dummy unit at each end; M1R; M1 as 4 fingers |
+| idac_bias | 3 | PMOS mirror from VBP: MP0 (2), MP1 (3), MP2 (2), MP3 (1) and MP4 (1); the cascodes MP0C, MP1C and MP4C; the diode MBP |
+| idac_amplifier | 1 | folding sinks MN3 and MN4 as a mirror row (ABBA) from VBS; NMOS cascodes MN5 and MN6; MCC as 4 fingers of 12/16 um |
+| idac_amplifier | 2 | tail MT (2 units from VBP); the pair M1 and M2 as the ABBA common-centroid pair in an n-tap ring of its own on VDD; PMOS cascodes MP7 and MP8; the wide-swing load MP5 and MP6 as a mirror row from L |
+| idac_cascode | 1 | MC, 8 fingers of 5 um at the shortest length with a shorted dummy at each end; IOUT and X each rise on four via stacks side by side |
+| idac_replica | 1 | MCR; the held-on switch MWR as 4 fingers of 0.42/1 um, the array's switch; four unit sources drawn as the array's MS, with one dummy unit at each end; MIX and MIR |
+
+The n-tap ring keeps the carriers that the array and the decoder inject into the substrate out of the pair's well. Every part carries its own body tap below its devices. The tail MT was first drawn as two fingers of 19.8 um on SG13G2, whose far edge the kit's deck refused under its latch-up rule LU.a (20 um to an n-well tie), so it is a mirror row of two-finger units like the PMOS mirror of the bias.
+
+The size of each block, as `signoff run` on the build of commit 4e9c761 reported it, is given below. wiring is the capacitance of the extracted wiring (CELL.wiring_fF).
+
+| block | sky130 size | area | wiring | sg13g2 size | area | wiring |
+|---|---|---|---|---|---|---|
+| idac_bias | 219.4 x 51.8 um | 11,352 um2 | 725 fF | 220.1 x 51.6 um | 11,366 um2 | 711 fF |
+| idac_amplifier | 181.6 x 40.1 um | 7,291 um2 | 388 fF | 179.8 x 40.0 um | 7,186 um2 | 393 fF |
+| idac_cascode | 16.7 x 10.7 um | 178 um2 | 17 fF | 15.5 x 9.9 um | 154 um2 | 14 fF |
+| idac_replica | 123.3 x 12.3 um | 1,521 um2 | 71 fF | 108.7 x 10.5 um | 1,143 um2 | 64 fF |
+
+#### 9.6.1 MC's wiring
+
+MC sinks the full scale of 127.5 uA from IOUT to X. On each side the whole current passes one strap, its lead and four risers, and a part of it each cut. The table below gives the densities against the DC limits of the kits' technology LEF files (sky130 at a junction of 90 C).
+
+| path | sky130 | limit | sg13g2 | limit |
+|---|---|---|---|---|
+| source strap and lead, m1, 0.30 um | 0.43 mA/um | 2.8 mA/um | 0.43 mA/um | 1.0 mA/um |
+| drain strap and lead, m2, 0.32 and 0.29 um | 0.40 mA/um | 2.8 mA/um | 0.44 mA/um | 2.0 mA/um |
+| one of four m3 risers and the m4 tracks, 0.38 and 0.29 um | 0.08 mA/um | 6.8 mA/um | 0.11 mA/um | 2.0 mA/um |
+| one via1, via2 or via3 of four | 32 uA | 0.29 and 0.48 mA | 32 uA | 0.4 mA |
+| one of 56 drain or 70 source diffusion contacts | 2.3 uA | 0.36 mA (mcon) | 2.3 uA | none given |
+
+The IR drop from IOUT to X at full scale by hand, with the sheet and contact values of Magic's extraction rules at the typical corner, comes from the cuts. The drain side has 4 columns of 14 diffusion contacts, one via1 a column and four via2 and via3, and the source side 5 columns of 14 contacts and four stacks of via1, via2 and via3. On sky130 (185 ohm a diffusion contact, 9.3 ohm an mcon, 4.5 ohm a via1, 3.41 ohm a via2 or via3) that is 6.3 ohm on the drain side and 5.6 ohm on the source side, 1.52 mV. On SG13G2 (17 ohm a contact, 9 ohm a via) it is 7.05 and 6.99 ohm, 1.79 mV. The straps and leads add about 0.3 mV by a rough sum of their squares. MC in triode at full scale on its extracted cell, less the same on the schematic (`mc_triode_mv` of `make blocks-rc`, below), gives 1.87 mV on sky130 and 2.29 mV on SG13G2, which `tests/test_blocks.py` holds within 0.75 to 1.5 times the sum of the cuts. With a single stack on each side, the first layout gave 3.6 and 6.9 mV. The drop lies within the loop on the source side and adds to MC's triode drop at V(IOUT) = 0.5 V on the drain side, against the compliance row's 1 %, which the sky130 schematic meets with 0.50 % at ss_hot_low.
+
+#### 9.6.2 Blocks after extraction
+
+`make blocks-rc` runs the benches of `risprim.measure.blocks` at tt on the schematic and on the blocks that `signoff run` extracted with R and C, and prints the table of one against the other. The amplifier bench holds X on an ideal 127.5 uA sink under MC at IOUT = 1.65 V, closes the loop for DC alone through a 1 GH inductor from X to INN, and drives INN through a 1 GF capacitor, so VG sees MC's gate capacitance at its full-scale operating point. Its gain is VG over INP - INN, and its margin is the amplifier's own in unity feedback. The bias bench reads the five bias lines with 2 uA into IREF, and the follower bench the conductance at VBN from a 1 Hz admittance, against gm + gmb of M1's units. The cascode bench puts MC's gate on VDD and 127.5 uA through it.
+
+The figures below come from `make blocks-rc` on the build of commit 4e9c761 with the netlists that `signoff run` of both configurations extracted from it (section 9.2).
+
+| figure | sky130 schematic | sky130 extracted | change | sg13g2 schematic | sg13g2 extracted | change |
+|---|---|---|---|---|---|---|
+| amplifier DC gain | 72.80 dB | 72.75 dB | -0.05 dB | 81.14 dB | 81.09 dB | -0.05 dB |
+| amplifier unity-gain frequency | 1.035 MHz | 1.001 MHz | -3.3 % | 0.692 MHz | 0.667 MHz | -3.6 % |
+| amplifier phase margin | 86.71 deg | 84.71 deg | -2.00 deg | 87.13 deg | 85.57 deg | -1.56 deg |
+| VG | 1.4322 V | 1.4332 V | +1.0 mV | 1.2654 V | 1.2670 V | +1.6 mV |
+| VBN | 1.0475 V | 1.0476 V | +0.06 mV | 0.8175 V | 0.8170 V | -0.53 mV |
+| VREF | 0.4340 V | 0.4340 V | 0.00 mV | 0.4383 V | 0.4384 V | +0.04 mV |
+| VBP | 2.1073 V | 2.1070 V | -0.36 mV | 2.4875 V | 2.4870 V | -0.48 mV |
+| VCN | 1.2524 V | 1.2522 V | -0.19 mV | 1.0054 V | 1.0053 V | -0.05 mV |
+| VCP | 1.9054 V | 1.9054 V | 0.00 mV | 2.1626 V | 2.1624 V | -0.14 mV |
+| follower conductance at VBN | 91.58 uS | 91.43 uS | -0.2 % | 83.07 uS | 82.13 uS | -1.1 % |
+| the same, gm + gmb of M1 | 91.52 uS | 91.52 uS | 0.0 % | 82.97 uS | 82.97 uS | 0.0 % |
+| MC in triode at full scale | 8.34 mV | 10.21 mV | +1.87 mV | 5.08 mV | 7.38 mV | +2.29 mV |
+
+The phase margin moved the most, by 7.5 % of its 26.7 deg margin over the 60 deg of the phase_margin row on sky130 and by 5.7 % on SG13G2, through the wiring on the folding nodes, L and VG. The first layout, whose nets in two rows all met on spines at the left of the rows, moved it by 3.6 and 3.2 deg, 13.6 % and 11.8 % of the margin. It was mended before the top cell, with the joins on risers run down between the rows and the PMOS cascodes moved beside the pair. The bias lines moved by at most 0.53 mV and the follower's conductance by 1.1 %, far inside every margin that rests on them. Each bench run took 4 to 7 CPU s on sky130, most of it loading the models, and 0.1 to 1.5 CPU s on SG13G2.
+
+#### 9.6.3 Floorplan
+
+The array sits in the middle of the IDAC. The row decoder lies along its left edge, where the row lines leave, and the column decoder along its bottom edge beside the C pins. The bias is turned a quarter turn and stands at the right edge, where VBN enters, with its reference row facing the array, so that the reference's MS see the array's neighbourhood. Above the X bar at the top stand the amplifier, from the left edge, with the replica on top of it, and MC on the X bar just right of the amplifier, so that IOUT above it and X below it are short and wide. The decoder is not drawn yet, and its area is estimated as its 326 devices, each at the size of the project's one-finger 2/0.5 um test cell of its kind, twice over for its wiring. `python -m risprim.blocks.idac.floorplan --kit KIT` on the build of commit 4e9c761 gave the places below (lower left corners, um), with 5 um between blocks for the joining wires.
+
+| block | sky130 x, y | size | sg13g2 x, y | size |
+|---|---|---|---|---|
+| row decoder (estimate) | 0.0, 12.2 | 14.1 x 131.7 | 0.0, 17.2 | 19.3 x 138.3 |
+| column decoder (estimate) | 19.1, 0.0 | 258.5 x 7.2 | 24.3, 0.0 | 219.4 x 12.2 |
+| idac_array | 19.1, 12.2 | 258.5 x 131.7 | 24.3, 17.2 | 219.4 x 138.3 |
+| idac_bias, turned | 282.6, 12.2 | 51.8 x 219.4 | 248.7, 17.2 | 51.6 x 220.1 |
+| idac_amplifier | 0.0, 148.9 | 181.6 x 40.1 | 0.0, 160.5 | 179.8 x 40.0 |
+| idac_cascode | 186.6, 148.9 | 16.7 x 10.7 | 184.8, 160.5 | 15.5 x 9.9 |
+| idac_replica | 0.0, 194.0 | 123.3 x 12.3 | 0.0, 205.5 | 108.7 x 10.5 |
+| idac, estimated | | 334.3 x 231.5, 77,400 um2 | | 300.4 x 237.2, 71,300 um2 |
+
+The bias column sets the height. The estimate holds no room for a ring around the whole IDAC or for the pins.
