@@ -20,9 +20,10 @@ plan.
 ==========
 
 The primitives, the unit array with its checks and faults, the gm/ID tables and
-the budget measurements are built. The IDAC's bias, amplifier, replica, decoder and
-benches are built as netlists and measured on the schematic (README, section 9);
-its layout is not. A test or run that does not exist yet is marked not built yet, together
+the budget measurements are built. The IDAC's benches are built and its figures
+measured on the schematic (README, section 9). Its bias, amplifier, cascode and
+replica are drawn as cells and measured after extraction (README, section 9.6); its
+decoder is a netlist, and its top cell has no layout. A test or run that does not exist yet is marked not built yet, together
 with the key of the pending row that tracks it. The findings are listed in the
 table below.
 
@@ -362,6 +363,50 @@ table below.
        against the operating point and 1.955 us against the last sample of the 3 us
        record, which lay 0.075 LSB from it; cut at 2.3 us it read 1.826 us with a last
        sample 0.55 LSB away (README, section 9.5).
+
+   * - R26
+     - An operating point from scratch costs 920 to 1,000 Newton iterations on SG13G2
+       and 340 to 380 on sky130, so the 40 units samples on the RC-extracted array
+       would cost 70 to 90 CPU minutes a kit.
+     - high
+     - Every bench that solves a point from scratch starts from a stored solution at
+       its own code and output voltage, held fresh by a pytest.
+     - Not built yet (idac_sky130:spec:inl, idac_sg13g2:spec:inl).
+   * - R27
+     - The codes bench on the SG13G2 RC-extracted array did not end at tt, and one long
+       chain of points from their neighbours lets one bad code cost a whole corner.
+     - high
+     - Each code, or short run of codes, starts from nodesets at its own code; the
+       tie switch is decided by measurement before the decoder and the array are drawn
+       in their final form.
+     - Not built yet (idac_sg13g2:spec:inl, idac_sg13g2:spec:dnl).
+   * - R28
+     - M1 of the follower was sized at VDS = 1.65 V while it sits at VDD - VBN, so the
+       SG13G2 full scale at ff_cold_high was 133.39 uA, 0.49 uA inside the full_scale
+       stretch row.
+     - medium
+     - M1 is sized at its own VDS at tt (2.25 V on sky130, 2.49 V on SG13G2) from a
+       2.5 V column of the gm/ID tables.
+     - ``tests/test_bias.py`` (VDD - VBN of the bias at tt within 10 mV of the sizing
+       VDS); ``tests/test_sizing.py`` (the lower columns unchanged); the codes bench of
+       ``signoff run`` on the schematic: SG13G2 full scale at ff_cold_high 132.47 uA on
+       commit 2a9214a and 132.67 uA with the drawn blocks on commit 4e9c761 (README,
+       section 9.5); the bias cell after extraction moved VBN by at most 0.53 mV at tt
+       (README, section 9.6).
+   * - R29
+     - The order of work put the decoder before the decision on the tie switch.
+     - medium
+     - The analog blocks are drawn first, then the tie switch is decided on the
+       RC-extracted array, and only then are the decoder and the array drawn in their
+       final form.
+     - The order of the issues; the bias, amplifier, cascode and replica are drawn
+       (README, section 9.6) and the decoder is not.
+   * - R30
+     - A stored solution at code 255 and 1.65 V seeds the compliance bench poorly,
+       whose first point lies at another output voltage.
+     - low
+     - A bench's stored solution is taken at its own first point.
+     - Not built yet (idac_sky130:spec:compliance, idac_sg13g2:spec:compliance).
 
 2 Notes
 =======
