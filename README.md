@@ -504,7 +504,7 @@ The parts of each block are listed below, bottom row first. A mirror unit is two
 | idac_cascode | 1 | MC, 8 fingers of 5 um at the shortest length with a shorted dummy at each end; IOUT and X each rise on four via stacks side by side |
 | idac_replica | 1 | MCR; the held-on switch MWR as 4 fingers of 0.42/1 um, the array's switch; four unit sources drawn as the array's MS, with one dummy unit at each end; MIX and MIR |
 
-The n-tap ring keeps the carriers that the array and the decoder inject into the substrate out of the pair's well. Every part carries its own body tap below its devices. The tail MT was first drawn as two fingers of 19.8 um on SG13G2, whose far edge the kit's deck refused under its latch-up rule LU.a (20 um to an n-well tie), so it is a mirror row of two-finger units like the PMOS mirror of the bias.
+The NMOS cascodes MN5 and MN6 and the PMOS cascodes MP7 and MP8 sit on the folding nodes and on PL and PR, one source net each, so each pair is drawn as two devices side by side rather than as a mirror row, whose units share one source. The reference units take the array's MS geometry but not the whole array tile, whose switch strip the reference has no use for, and their dummy edge is one dummy unit at each end of the row rather than the 4 um strip of dummy gates around the array. The n-tap ring keeps the carriers that the array and the decoder inject into the substrate out of the pair's well. Every part carries its own body tap below its devices. The tail MT was first drawn as two fingers of 19.8 um on SG13G2, whose far edge the kit's deck refused under its latch-up rule LU.a (20 um to an n-well tie), so it is a mirror row of two-finger units like the PMOS mirror of the bias.
 
 The size of each block, as `signoff run` on the build of commit 4e9c761 reported it, is given below. wiring is the capacitance of the extracted wiring (CELL.wiring_fF).
 
