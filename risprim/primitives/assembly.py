@@ -112,8 +112,8 @@ def assemble(kit, name, ports, rows):
 
     Ports of every part rise on m3 in the slot to the right of the part to
     the track of their net in the channel above the row. A net that
-    appears in more than one row joins its tracks on an m3 spine at the
-    left. Each block port is pinned on one of its tracks.
+    appears in more than one row joins its tracks as _spines says. Each
+    block port is pinned on one of its tracks.
     """
     canvas = Canvas(kit, name)
     pitch = riser_pitch(kit)
