@@ -1,19 +1,15 @@
 # ------------------------------------------------------------------
-# blocks.py: IDAC bias, amplifier, cascode and replica netlists
+# blocks.py: IDAC bias, amplifier, cascode and replica, drawn
 # ------------------------------------------------------------------
 
-from risprim.blocks.idac.params import BIAS_UNIT, REPLICA_UNITS, UNIT_CURRENT, Size
+from risprim.blocks.idac.params import BIAS_UNIT, REPLICA_UNITS, UNIT_CURRENT
 from risprim.draw import Canvas
-from risprim.primitives import DeviceLine, Primitive
+from risprim.primitives import Primitive
 from risprim.primitives.assembly import Part, assemble
 from risprim.primitives.diff_pair import PairParams, diff_pair
 from risprim.primitives.mos import MosParams, mos
 from risprim.primitives.row import unit_row
 from risprim.primitives.unit_source import reference_row
-
-
-def _line(name, kind, size, nets, multiplier=1):
-    return DeviceLine(name, kind, size.w, size.l, size.fingers, tuple(nets), multiplier)
 
 
 # ------------------------------------------------------------------
@@ -58,10 +54,6 @@ def mirror_part(kit, name, kind, unit_w, l, gate, drains, source, body):
     names = {f"M{letter}": device for device, letter in letters.items()}
     names.update({"MDL": f"{name}DL", "MDR": f"{name}DR"})
     return Part(name, Primitive(name, kit, canvas, tuple(nets), row.devices), nets, names)
-
-
-def _block(kit, name, ports, rows):
-    return assemble(kit, name, ports, rows)
 
 
 # ------------------------------------------------------------------
@@ -118,7 +110,7 @@ def bias(kit, params):
         pmos_row.append(mos_part(kit, "MP4C", "pmos", params.load_cascode,
                                  ("VIN", "VCP", "P4", "VDD")))
     rows = [mirror_row, reference_row_parts, pmos_row]
-    return _block(kit, "idac_bias", BIAS_PORTS, rows)
+    return assemble(kit, "idac_bias", BIAS_PORTS, rows)
 
 
 # ------------------------------------------------------------------
@@ -151,7 +143,7 @@ def amplifier(kit, params):
         mirror_part(kit, "MPL", "pmos", params.load.w, params.load.l, "L",
                     {"MP5": ("PL", 1), "MP6": ("PR", 1)}, "VDD", "VDD"),
     ]
-    return _block(kit, "idac_amplifier", AMPLIFIER_PORTS, [nmos_row, pmos_row])
+    return assemble(kit, "idac_amplifier", AMPLIFIER_PORTS, [nmos_row, pmos_row])
 
 
 # ------------------------------------------------------------------
@@ -169,7 +161,7 @@ CASCODE_RISERS = 4
 def cascode(kit, params):
     part = mos_part(kit, "MC", "nmos", params.mc, ("IOUT", "VG", "X", "VSS"), dummies=True)
     part.risers = {"D": CASCODE_RISERS, "S": CASCODE_RISERS}
-    return _block(kit, "idac_cascode", CASCODE_PORTS, [[part]])
+    return assemble(kit, "idac_cascode", CASCODE_PORTS, [[part]])
 
 
 # ------------------------------------------------------------------
@@ -192,4 +184,4 @@ def replica(kit, params):
         mos_part(kit, "MIX", "nmos", params.input_switch, ("INN", "ZERO_B", "X", "VSS")),
         mos_part(kit, "MIR", "nmos", params.input_switch, ("INN", "ZERO", "XR", "VSS")),
     ]
-    return _block(kit, "idac_replica", REPLICA_PORTS, [row])
+    return assemble(kit, "idac_replica", REPLICA_PORTS, [row])
