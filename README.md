@@ -103,22 +103,24 @@ Both faulty arrays switch sequentially by rows, so they give the same figure alo
 
 ## 6 CI time
 
-CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit 1e7a214 with an empty HOME, held to two cores (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true taskset -c 0,1 bash .ci/run`) while a few short simulations of this work used the other six, passed in 27.0 minutes of wall time and gave the times below. Beside them stand the same command on commit 5a21798, while simulations used the other six cores, the run on 755c6f6 on 6 cores and the run on 06c43ad with quoted netlists.
+CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit d3a10e1, with the drawn blocks of section 9.6 in both idac configurations, with an empty HOME and held to two cores (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true taskset -c 0,1 bash .ci/run`) while the other six cores were nearly idle, passed in 29.6 minutes of wall time and gave the times below. Beside them stand the same command on commit 1e7a214, while a few short simulations used the other six cores, and on commit 5a21798, while simulations used the other six, the run on 755c6f6 on 6 cores and the run on 06c43ad with quoted netlists.
 
-| step or configuration | CPU, 1e7a214, 2 cores | wall, 1e7a214 | CPU, 5a21798, 2 cores | CPU, 755c6f6 | CPU, 06c43ad |
-|---|---|---|---|---|---|
-| venv (pip install) | 0.39 min | 25 s | 0.53 min | 0.56 min | 0.49 min |
-| layouts | 0.03 min | 2 s | 0.05 min | 0.05 min | 0.05 min |
-| pytest | 7.44 min (558 tests, 4 listed misses) | 449 s | 9.38 min (531 tests) | 9.97 min (517 tests) | 7.25 min (355 tests) |
-| signoff primitives_sky130 | 0.76 min | 48 s | 1.04 min | 1.04 min | 1.08 min |
-| signoff primitives_sg13g2 | 0.81 min | 48 s | 1.16 min | 1.15 min | 1.21 min |
-| signoff idac_sky130 | 16.0 min | 947 s | 24.0 min | 28.9 min | 69.4 min |
-| signoff idac_sg13g2 | 20.2 min | 1,093 s | 28.0 min | 37.9 min | 32.3 min |
-| signoff comparator_sky130 and comparator_sg13g2 | 0.02 min | 2 s | 0.03 min | 0.02 min | 0.03 min |
-| signoff, all six, kits side by side | 37.9 min | 1,142 s | 54.3 min | 69.1 min | 104.0 min |
-| total | 45.7 min | 27.0 min | 64.3 min | 79.7 min | 111.8 min |
+| step or configuration | CPU, d3a10e1, 2 cores | wall, d3a10e1 | CPU, 1e7a214, 2 cores | CPU, 5a21798, 2 cores | CPU, 755c6f6 | CPU, 06c43ad |
+|---|---|---|---|---|---|---|
+| venv (pip install) | 0.46 min | 29 s | 0.39 min | 0.53 min | 0.56 min | 0.49 min |
+| layouts | 0.06 min | 3 s | 0.03 min | 0.05 min | 0.05 min | 0.05 min |
+| pytest | 8.75 min (647 tests, 4 listed misses) | 528 s | 7.44 min (558 tests, 4 listed misses) | 9.38 min (531 tests) | 9.97 min (517 tests) | 7.25 min (355 tests) |
+| signoff primitives_sky130 | 0.70 min | 42 s | 0.76 min | 1.04 min | 1.04 min | 1.08 min |
+| signoff primitives_sg13g2 | 0.70 min | 45 s | 0.81 min | 1.16 min | 1.15 min | 1.21 min |
+| signoff idac_sky130 | 17.7 min | 1,067 s | 16.0 min | 24.0 min | 28.9 min | 69.4 min |
+| signoff idac_sg13g2 | 21.0 min | 1,166 s | 20.2 min | 28.0 min | 37.9 min | 32.3 min |
+| signoff comparator_sky130 and comparator_sg13g2 | 0.02 min | 2 s | 0.02 min | 0.03 min | 0.02 min | 0.03 min |
+| signoff, all six, kits side by side | 40.2 min | 1,212 s | 37.9 min | 54.3 min | 69.1 min | 104.0 min |
+| total | 49.5 min | 29.6 min | 45.7 min | 64.3 min | 79.7 min | 111.8 min |
 
-The run fits the 90 CPU minutes with 44 to spare and the 60 minutes of wall time with 33, so risprim:budget:ci_time stays out of `signoff/pending`. The benches of 1e7a214 cost slightly more than those of 5a21798 (the step bench solves one more operating point, pytest gained 27 tests and the two recovery runs of `tests/test_bias.py`), so the fall of 19 CPU minutes is most likely the load beside the run: the run on 5a21798 shared the machine with six simulations, this one with at most two. The two causes were not measured apart, and the figures of 5a21798 are the ones to budget on.
+The run on d3a10e1 fits the 90 CPU minutes with 40 to spare and the 60 minutes of wall time with 30, so risprim:budget:ci_time stays out of `signoff/pending`. Against 1e7a214 the drawn blocks added 3.8 CPU minutes: pytest gained the device match of the eight block cells, the block benches and the assembly tests (89 tests, 1.3 minutes), and each idac configuration runs drc, lvs and pex on four more cells.
+
+The run on 1e7a214 fitted the 90 CPU minutes with 44 to spare. The benches of 1e7a214 cost slightly more than those of 5a21798 (the step bench solves one more operating point, pytest gained 27 tests and the two recovery runs of `tests/test_bias.py`), so the fall of 19 CPU minutes is most likely the load beside the run: the run on 5a21798 shared the machine with six simulations, this one with at most two. The two causes were not measured apart, and the figures of 5a21798 are the ones to budget on.
 
 idac_sg13g2 fell from 37.9 to 28.0 CPU minutes with the two-part codes bench of section 9.1, and idac_sky130, whose benches did not change, from 28.9 to 24.0, which is within the spread that the load beside a run gives (below).
 
