@@ -118,7 +118,7 @@ CI must end within 60 minutes on a machine that may have two cores, so the whole
 | signoff, all six, kits side by side | 40.2 min | 1,212 s | 37.9 min | 54.3 min | 69.1 min | 104.0 min |
 | total | 49.5 min | 29.6 min | 45.7 min | 64.3 min | 79.7 min | 111.8 min |
 
-The run on d3a10e1 fits the 90 CPU minutes with 40 to spare and the 60 minutes of wall time with 30, so risprim:budget:ci_time stays out of `signoff/pending`. Against 1e7a214 the drawn blocks added 3.8 CPU minutes: pytest gained the device match of the eight block cells, the block benches and the assembly tests (89 tests, 1.3 minutes), and each idac configuration runs drc, lvs and pex on four more cells.
+The run on d3a10e1 fits the 90 CPU minutes with 40 to spare and the 60 minutes of wall time with 30, so risprim:budget:ci_time stays out of `signoff/pending`. The same command on commit 85c4bcd, whose code differs from d3a10e1 only by dead code removed, passed in 35.3 minutes of wall time and 59.4 CPU minutes (pytest 10.2, idac_sky130 21.5, idac_sg13g2 25.4, all six configurations 48.5), every step about a fifth slower with the other cores as idle as before, so the budget carries that spread as well. Against 1e7a214 the drawn blocks added 3.8 CPU minutes: pytest gained the device match of the eight block cells, the block benches and the assembly tests (89 tests, 1.3 minutes), and each idac configuration runs drc, lvs and pex on four more cells.
 
 The run on 1e7a214 fitted the 90 CPU minutes with 44 to spare. The benches of 1e7a214 cost slightly more than those of 5a21798 (the step bench solves one more operating point, pytest gained 27 tests and the two recovery runs of `tests/test_bias.py`), so the fall of 19 CPU minutes is most likely the load beside the run: the run on 5a21798 shared the machine with six simulations, this one with at most two. The two causes were not measured apart, and the figures of 5a21798 are the ones to budget on.
 
