@@ -256,7 +256,6 @@ def reference_row(kit, units, name, cascode=True, dummies=1):
     device = kit.devices["nmos"]
     sizes = kit.unit
     canvas = Canvas(kit, name)
-    m1_space = kit.size("m1_space")
     via1 = kit.vias[0]
     pad = via1.size + 2 * max(via1.side, via1.end)
     lengths = [sizes["source_l"]] + ([sizes["cascode_l"]] if cascode else [])
@@ -274,20 +273,22 @@ def reference_row(kit, units, name, cascode=True, dummies=1):
     # gate pads above the active units, below the dummies
     gate_pads = [[gate_bar(canvas, strip, gates=[gate], above=True)[1] for gate in strip.gates]
                  for strip in active]
-    lowest, tap_limit, dummy_pads = y_strip, y_strip, {}
+    lowest, tap_limit, pad_tops = y_strip, y_strip, []
     for strip in ends:
+        tops = []
         for gate in strip.gates:
             bar, metal = gate_bar(canvas, strip, gates=[gate], above=False)
             lowest = min(lowest, metal.y0)
             tap_limit = min(tap_limit, below_pad(kit, bar))
-            dummy_pads[id(strip)] = max(dummy_pads.get(id(strip), metal.y1), metal.y1)
+            tops.append(metal.y1)
+        pad_tops.append(max(tops))
     y_tap = tap_centre_below(kit, strips[0].diffusion, lowest, tap_limit)
     tap, tap_metal = tap_row(canvas, device, strips[0].diffusion.x0, strips[-1].diffusion.x1, y_tap)
 
     # dummies: pads and every column down to the tap; sources of the units likewise
-    for strip in ends:
+    for strip, pad_top in zip(ends, pad_tops):
         first, last = strip.columns[0], strip.columns[-1]
-        canvas.rect("m1", Box(first.x0, tap_metal.y1 - kit.grid, last.x1, dummy_pads[id(strip)]))
+        canvas.rect("m1", Box(first.x0, tap_metal.y1 - kit.grid, last.x1, pad_top))
         for column in strip.columns:
             canvas.rect("m1", Box(column.x0, tap_metal.y1 - kit.grid, column.x1, column.y1))
     for strip in active:
@@ -330,13 +331,12 @@ def reference_row(kit, units, name, cascode=True, dummies=1):
     canvas.pin("VSS", "m1", tap_metal)
     order = tuple(ports) + ("VSS",)
 
-    drain = "D"
     devices = []
     for _ in active:
         devices.append(DeviceLine("MS", "nmos", width, lengths[0], 1,
-                                  ("N" if cascode else drain, "G", "VSS", "VSS")))
+                                  ("N" if cascode else "D", "G", "VSS", "VSS")))
         if cascode:
-            devices.append(DeviceLine("MK", "nmos", width, lengths[1], 1, (drain, "C", "N", "VSS")))
+            devices.append(DeviceLine("MK", "nmos", width, lengths[1], 1, ("D", "C", "N", "VSS")))
     for _ in ends:
         devices.append(DeviceLine("MSD", "nmos", width, lengths[0], 1, ("VSS",) * 4))
         if cascode:
