@@ -17,7 +17,7 @@ endif
 export PDK_ROOT
 
 .PHONY: all venv layouts tables test pytest signoff budget setup-budget trust codes-rc bias-study \
-        blocks-rc clean
+        blocks-rc solutions nodesets clean
 
 all: layouts
 
@@ -186,6 +186,31 @@ blocks-rc: layouts
 	        --netlist $$extracted/idac_amplifier.spice --netlist $$extracted/idac_cascode.spice \
 	        --out build/blocks/$$kit/extracted || status=1; \
 	    $(BLOCKS) --compare build/blocks/$$kit/schematic build/blocks/$$kit/extracted || status=1; \
+	done; \
+	exit $$status
+
+# The operating points that the IDAC benches start from, solved from
+# scratch on the schematic at the three corners (README 9.7). Run it
+# after a change to the IDAC's circuit; the freshness test fails while
+# the stored points are stale.
+POINTS = $(PY) -m risprim.measure.points
+
+solutions: layouts
+	@status=0; for kit in $(KITS); do \
+	    $(POINTS) solve --kit $$kit --folder build/points || status=1; \
+	done; \
+	exit $$status
+
+# Every bench that starts from nodesets, run from them and from scratch
+# at tt on the schematic, and the units bench on mismatch sample 1 with
+# the idac_array that sign-off extracted and sign-off's own header (run
+# `make signoff` first), with their CPU seconds (README 6 and 9.7).
+nodesets: layouts
+	@status=0; for kit in $(KITS); do \
+	    $(POINTS) compare --kit $$kit --folder build/points || status=1; \
+	    $(POINTS) compare --kit $$kit --bench units --folder build/points_rc \
+	        --array build/signoff/idac_$$kit/netlists/idac_array.spice \
+	        --header build/signoff/idac_$$kit/spec/units/tt_sample_1/header.spice || status=1; \
 	done; \
 	exit $$status
 

@@ -3,18 +3,15 @@
 # ------------------------------------------------------------------
 
 import math
-import os
-import subprocess
-import sys
 
 import pytest
-from conftest import CASES, ROOT, run_ngspice
+from conftest import CASES, run_ngspice
 
-from risprim.measure.run import Setting, loop_figures, printed, supply_figures, unit_currents
+from risprim.measure.run import (Setting, compliance_figures, loop_figures, step_bench,
+                                 supply_figures, unit_currents)
 from risprim.sizing.ngspice import corner_lines
 
 CASE = CASES / "measure"
-BENCHES = ROOT / "benches" / "idac"
 BEHAVIOURAL = CASE / "behavioural_idac.spice"
 HEADER = CASE / "behavioural_header.spice"
 
@@ -48,21 +45,6 @@ def test_probe_on_a_two_pole_loop(tmp_path):
     assert "xmc IOUT tian_load X VSS" in flat and "vtian tian_load VG" in flat
 
 
-def deck_bench(tmp_path, name, from_deck=()):
-    """Run a deck bench on the behavioural IDAC, then its post script."""
-    text = (BENCHES / f"{name}.sp").read_text().splitlines()
-    deck = "\n".join([text[0], f".include {HEADER}", f".include {BEHAVIOURAL}", *text[1:], ""])
-    stdout = run_ngspice(deck, tmp_path, "sky130")
-    done = subprocess.run([sys.executable, str(BENCHES / f"{name}_post.py")], cwd=ROOT,
-                          capture_output=True, text=True, timeout=60,
-                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT)))
-    assert done.returncode == 0, done.stderr
-    values = printed(stdout, list(from_deck))
-    values.update({name: float(value) for name, value in
-                   (line.split(" = ") for line in done.stdout.splitlines())})
-    return values
-
-
 # By hand from the behavioural netlist: the loop sets gmc VG = vX / RX
 # + Icode with VG = 100 (0.5 - vX), so vX = (5 m - Icode) / 10.01 m,
 # and IOUT also sinks 1.65 V / 100 MOhm.
@@ -72,14 +54,14 @@ def sink(code):
     return (5e-3 - icode) / 10.01e-3 / 1e5 + icode + 1.65 / 100e6
 
 
-def test_compliance_deck(tmp_path):
-    values = deck_bench(tmp_path, "compliance", from_deck=["rout_mohm"])
+def test_compliance_bench(tmp_path):
+    values = compliance_figures(Setting(HEADER, BEHAVIOURAL, tmp_path, 3.3))
     assert values["rout_mohm"] == pytest.approx(100.0, rel=1e-3)
     assert values["deviation_pct"] == pytest.approx(1.15 / 100e6 / sink(255) * 100, rel=1e-3)
 
 
-def test_step_deck(tmp_path):
-    values = deck_bench(tmp_path, "step")
+def test_step_bench(tmp_path):
+    values = step_bench(Setting(HEADER, BEHAVIOURAL, tmp_path, 3.3))
     vg = {code: 100 * (0.5 - (5e-3 - 0.5e-6 * code) / 10.01e-3) for code in (0, 255)}
     assert values["vg_jump_mv"] == pytest.approx((vg[255] - vg[0]) * 1e3, rel=1e-3)
     assert values["vbn_jump_mv"] == pytest.approx(0.0, abs=1e-3)

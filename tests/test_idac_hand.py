@@ -8,7 +8,7 @@ from conftest import ROOT, run_ngspice
 from risprim.blocks.idac.params import (BIAS_UNIT, IREF, REPLICA_UNITS, TAIL, UNIT_CURRENT,
                                         design)
 from risprim.kit import load
-from risprim.measure.run import Setting, printed, supply_figures
+from risprim.measure.run import Setting, compliance_figures, printed, supply_figures
 from risprim.sizing.ngspice import corner_lines, device_line
 
 VDD = {"tt": 3.3, "ss_hot_low": 3.0, "ff_cold_high": 3.6}
@@ -61,10 +61,8 @@ def test_overhead_against_the_branch_sum(tmp_path):
 # 129 GOhm once the bias netlist changed.
 
 def test_rout_of_the_bench_against_two_dc_points(tmp_path):
-    text = (ROOT / "benches" / "idac" / "compliance.sp").read_text().splitlines()
-    deck = "\n".join([text[0], header(tmp_path, "sg13g2").read_text(),
-                      f".include {netlist('sg13g2')}", *text[1:], ""])
-    bench = printed(run_ngspice(deck, tmp_path / "bench", "sg13g2"), ["rout_mohm"])["rout_mohm"]
+    bench = compliance_figures(Setting(header(tmp_path, "sg13g2"), netlist("sg13g2"),
+                                       tmp_path / "bench", 3.3, "tt"))["rout_mohm"]
 
     points = f"""* two DC points at 1.6 and 1.7 V, code 255
 {header(tmp_path, 'sg13g2').read_text()}

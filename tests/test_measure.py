@@ -490,9 +490,10 @@ def test_setting_needs_every_variable(tmp_path):
     header.write_text(".param vdd=3.3\n")
     netlist.write_text("")
     environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "3.3"}
-    assert setting(environment).vdd == 3.3
-    for name, value in [("SIGNOFF_VDD", ""), ("SIGNOFF_VDD", "3.3V"),
+                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "3.3",
+                   "SIGNOFF_CORNER": "tt"}
+    assert setting(environment).vdd == 3.3 and setting(environment).corner == "tt"
+    for name, value in [("SIGNOFF_VDD", ""), ("SIGNOFF_VDD", "3.3V"), ("SIGNOFF_CORNER", ""),
                         ("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))]:
         with pytest.raises(MeasureError):
             setting({**environment, name: value})

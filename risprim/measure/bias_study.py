@@ -17,7 +17,7 @@ from risprim.measure import figures
 from risprim.measure.figures import MeasureError
 from risprim.measure.run import (BIAS, STEP_EDGE, Setting, alter, codes_figures, deck, drive,
                                  prepare, printed, simulate, step_figures, step_record,
-                                 supply_figures)
+                                 step_run, supply_figures)
 from risprim.measure.spice import same
 from risprim.measure.trust import CORNER_SUPPLIES, with_array
 from risprim.netlist import spice
@@ -25,8 +25,6 @@ from risprim.primitives.placer import unit_array
 from risprim.sizing.ngspice import (CONFIGURATIONS, SpiceError, configured, corner_lines, inner,
                                     startup)
 
-ROOT = Path(__file__).resolve().parents[2]
-STEP = ROOT / "benches" / "idac" / "step.sp"
 STEP_TIMEOUT = 3000     # s of one step run on the RC array
 
 
@@ -64,11 +62,7 @@ def netlist(kit_name, bias, folder, array=None):
 
 def step_study(setting, kit_name):
     """The step bench's figures, with full scale and VBN's fitted time constant."""
-    body = STEP.read_text().splitlines()[1:]
-    text = "\n".join([f"* code step of {setting.netlist.name}", f".include {setting.header}",
-                      f".include {setting.netlist}", *body, ""])
-    simulate(text, setting.folder, kit_name, outputs=("step.txt", "final.txt"),
-             timeout=STEP_TIMEOUT)
+    step_run(setting, timeout=STEP_TIMEOUT)
     record = step_record(setting.folder)
     values = step_figures(setting.folder, record)
     (times, _, _, bias), (current, _, final_bias) = record

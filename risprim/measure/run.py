@@ -16,6 +16,7 @@ from risprim.kit import KitError
 from risprim.measure import figures
 from risprim.measure.figures import CODE_SLACK, TOP_CODE, MeasureError, series
 from risprim.measure.floating import Groups
+from risprim.measure.solutions import POINTS, SWEEP, solve_figures, solves, start
 from risprim.blocks.idac.decoder import truth
 from risprim.measure.spice import (OUTPUT_PIN, Element, Flat, array_units, contract_dc,
                                    cut_gate, far_side, find_mc, flatten, kit_of, net, same)
@@ -26,7 +27,6 @@ FLAT = "idac_flat"
 IREF = 2e-6             # A, pushed into IREF
 OUTPUT_VOLTAGE = 1.65   # V on IOUT
 BITS = 8
-LOOP_CODES = (1, 16, 255)
 LOOP_SWEEP = "ac dec 20 1 10g"
 OPTIONS = ".options klu reltol=1e-6 abstol=1e-15"
 PROBE_LOAD = "tian_load"
@@ -45,13 +45,14 @@ class Setting:
     netlist: Path
     folder: Path
     vdd: float
+    corner: str = None      # selects the stored solutions; none solves from scratch
 
 
 def setting(environment=None):
     """The run's files and supply from the SIGNOFF_ variables."""
     environment = os.environ if environment is None else environment
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                                 "SIGNOFF_VDD") if not environment.get(name)]
+                                 "SIGNOFF_VDD", "SIGNOFF_CORNER") if not environment.get(name)]
     if missing:
         raise MeasureError(f"{', '.join(missing)} not set")
     header, netlist = Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"])
@@ -64,7 +65,8 @@ def setting(environment=None):
         raise MeasureError(f"SIGNOFF_VDD={environment['SIGNOFF_VDD']!r} is no number") from None
     if not 0 < vdd < 10:
         raise MeasureError(f"SIGNOFF_VDD={vdd} V is out of range")
-    return Setting(header.resolve(), netlist.resolve(), Path(environment["SIGNOFF_DIR"]), vdd)
+    return Setting(header.resolve(), netlist.resolve(), Path(environment["SIGNOFF_DIR"]), vdd,
+                   environment["SIGNOFF_CORNER"])
 
 
 def prepare(setting):
@@ -89,10 +91,10 @@ def levels(code, vdd):
     return [vdd if code >> bit & 1 else 0.0 for bit in range(BITS)]
 
 
-def drive(flat, code, vdd):
+def drive(flat, code, vdd, output=""):
     lines = ["vdd vdd 0 dc {vdd}",
              f"iref 0 iref dc {IREF:g}",
-             f"vout out 0 dc {OUTPUT_VOLTAGE:g}"]
+             f"vout out 0 dc {OUTPUT_VOLTAGE:g} {output}".rstrip()]
     lines += [f"vd{bit} d{bit} 0 dc {level:g}" for bit, level in enumerate(levels(code, vdd))]
     lines.append("xdut " + " ".join(PINS[port.upper()] for port in flat.ports) + f" {FLAT}")
     return lines
@@ -100,6 +102,24 @@ def drive(flat, code, vdd):
 
 def alter(code, vdd):
     return [f"alter vd{bit} dc={level:g}" for bit, level in enumerate(levels(code, vdd))]
+
+
+def seeded(setting, flat, kit_name, points):
+    """Nodesets at the bench's points (solutions.start), with the bench's own pin names."""
+    return start(setting, flat, kit_name, points, PINS)
+
+
+def solve_at(start_, index, point, vdd, code=True):
+    """Control lines that move the nodesets, code and output to a point before a solve."""
+    lines = start_.before(index, point)
+    if code:
+        lines += alter(point.code, vdd)
+    return lines + [f"alter vout dc={point.vout:g}"]
+
+
+def counted(stdout, points, transient_first=False):
+    """Newton iterations and fallbacks of each of the bench's solves."""
+    return solve_figures(solves(stdout, points, transient_first))
 
 
 def voltage(flat, node):
@@ -223,30 +243,45 @@ def main(bench):
     return 0
 
 
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    return Path(folder)
-
-
-def post(file_name, columns, compute):
-    """Figures of a deck bench from the wrdata file it left in $SIGNOFF_DIR."""
-    try:
-        values = compute(*table(run_folder() / file_name, columns))
-    except MeasureError as error:
-        print(f"{Path(sys.argv[0]).stem}: {error}", file=sys.stderr)
-        return 1
-    report(values)
-    return 0
-
-
 # ------------------------------------------------------------------
 # Code step
 # ------------------------------------------------------------------
 
-STEP_EDGE = 100e-9      # s, where step.sp starts the bit edges
+STEP_EDGE = 100e-9      # s, where the bit edges start
+STEP_RISE = 1e-9        # s
+STEP_TRAN = "tran 1n 3u 0 5n"
+STEP_OPTIONS = ".options klu method=gear"
 FINAL = ("isink", "v(xdut.vg)", "v(xdut.vbn)")
+
+
+def step_sources(vdd):
+    """D0 to D7 from 0 to vdd at STEP_EDGE; the dc value is code 0 until altered."""
+    return [f"vd{bit} d{bit} 0 dc 0 pwl(0 0 {STEP_EDGE:g} 0 {STEP_EDGE + STEP_RISE:g} {vdd:g})"
+            for bit in range(BITS)]
+
+
+def step_run(setting, timeout=900):
+    """The code step from the code-0 operating point, then the operating point at code 255.
+
+    Writes step.txt (time, current, VG, VBN) and final.txt in the run
+    folder; returns the Newton iterations and fallbacks of both solves.
+    """
+    flat, kit_name = prepare(setting)
+    points = POINTS["step"]
+    start_ = seeded(setting, flat, kit_name, points)
+    probes = f"{voltage(flat, 'VG')} {voltage(flat, 'VBN')}"
+    body = [line for line in drive(flat, points[0].code, setting.vdd)
+            if not DIGITAL.match(line)]
+    control = start_.before(0, points[0])
+    control += [STEP_TRAN, "rusage totiter", "rusage traniter", "let isink = -i(vout)",
+                f"wrdata step.txt isink {probes}"]
+    control += solve_at(start_, 1, points[1], setting.vdd)
+    control += ["op", "rusage totiter", "let isink = -i(vout)", f"wrdata final.txt isink {probes}"]
+    text = deck(setting, flat, "code 0 to 255 at 100 ns with 1 ns edges, output at 1.65 V",
+                step_sources(setting.vdd) + body + start_.lines, control, options=STEP_OPTIONS)
+    stdout = simulate(text, setting.folder, kit_name, outputs=("step.txt", "final.txt"),
+                      timeout=timeout, merged=True)
+    return counted(stdout, points, transient_first=True)
 
 
 def final_point(path):
@@ -274,14 +309,43 @@ def step_figures(folder, record=None):
     return values
 
 
-def post_step():
-    try:
-        values = step_figures(run_folder())
-    except MeasureError as error:
-        print(f"step_post: {error}", file=sys.stderr)
-        return 1
-    report(values)
-    return 0
+def step_bench(setting):
+    counts = step_run(setting)
+    return {**step_figures(setting.folder), **counts}
+
+
+# ------------------------------------------------------------------
+# Compliance
+# ------------------------------------------------------------------
+# The sweep's first point and the AC analysis's operating point are
+# each solved from their own nodesets. The first point is solved once
+# more as an operating point of its own, so that its iterations can be
+# read apart from the rest of the sweep.
+
+COMPLIANCE_STEP = 0.05  # V between sweep points
+COMPLIANCE_OPTIONS = ".options klu reltol=1e-5"
+
+
+def compliance_figures(setting):
+    """Deviation over the sweep at code 255, and rout from the admittance at 1 Hz."""
+    flat, kit_name = prepare(setting)
+    points = POINTS["compliance"]
+    start_ = seeded(setting, flat, kit_name, points)
+    sweep, small_signal = points
+    control = solve_at(start_, 0, sweep, setting.vdd)
+    control += ["op", "rusage totiter", f"echo {SWEEP}",
+                f"dc vout {sweep.vout:g} {setting.vdd:g} {COMPLIANCE_STEP:g}",
+                "let isink = -i(vout)", "wrdata compliance.txt isink"]
+    control += solve_at(start_, 1, small_signal, setting.vdd)
+    control += ["ac lin 1 1 1", "rusage totiter",
+                "let rout_mohm = -1e-6 / real(i(vout))", "print rout_mohm"]
+    text = deck(setting, flat, "compliance: code 255, output swept from 0.4 V to the supply",
+                drive(flat, sweep.code, setting.vdd, output="ac 1") + start_.lines, control,
+                options=COMPLIANCE_OPTIONS)
+    stdout = simulate(text, setting.folder, kit_name, outputs=("compliance.txt",), merged=True)
+    values = figures.compliance(*table(setting.folder / "compliance.txt", 2))
+    values.update(printed(stdout, ["rout_mohm"]))
+    return {**values, **counted(stdout, points)}
 
 
 # ------------------------------------------------------------------
@@ -305,23 +369,27 @@ def insert_probe(flat):
     return drive_node
 
 
-def loop_figures(setting, codes=LOOP_CODES):
+def loop_figures(setting, points=POINTS["loop"]):
     flat, kit_name = prepare(setting)
     drive_node = insert_probe(flat)
     probes = f"{voltage(flat, drive_node)} {voltage(flat, PROBE_LOAD)} i(v.xdut.vtian)"
+    start_ = seeded(setting, flat, kit_name, points)
+    codes = [point.code for point in points]
 
+    # each ac solves its operating point again, from the same nodesets
     control, outputs = [], []
-    for code in codes:
-        control += alter(code, setting.vdd)
+    for index, point in enumerate(points):
+        control += solve_at(start_, index, point, setting.vdd)
         for run_name, voltage_mag, current_mag in (("v", 1, 0), ("i", 0, 1)):
-            outputs.append(f"loop_code{code}_{run_name}.txt")
+            outputs.append(f"loop_code{point.code}_{run_name}.txt")
             control += [f"alter v.xdut.vtian acmag={voltage_mag}",
                         f"alter i.xdut.itian acmag={current_mag}",
                         LOOP_SWEEP,
+                        *(["rusage totiter"] if run_name == "v" else []),
                         f"wrdata {outputs[-1]} {probes}"]
     text = deck(setting, flat, "loop gain of the regulation loop, Tian probe at MC's gate",
-                drive(flat, codes[0], setting.vdd), control)
-    simulate(text, setting.folder, kit_name, outputs)
+                drive(flat, codes[0], setting.vdd) + start_.lines, control)
+    stdout = simulate(text, setting.folder, kit_name, outputs, merged=True)
 
     per_code = {}
     for code in codes:
@@ -333,7 +401,7 @@ def loop_figures(setting, codes=LOOP_CODES):
         vb = voltage_run[3] + 1j * voltage_run[4]
         ib = -(current_run[5] + 1j * current_run[6])
         per_code[code] = figures.loop(voltage_run[0], figures.tian(va, vb, ib))
-    return least(per_code, ("pm_deg", "dc_gain_db", "ugb_mhz"))
+    return {**least(per_code, ("pm_deg", "dc_gain_db", "ugb_mhz")), **counted(stdout, points)}
 
 
 # ------------------------------------------------------------------
@@ -352,7 +420,15 @@ def array_of(flat):
 
 def unit_currents(setting):
     """(index, current) of the 255 switched units at code 255, and the output current."""
+    currents, isink, _ = unit_run(setting)
+    return currents, isink
+
+
+def unit_run(setting):
+    """unit_currents, and the Newton iterations and fallbacks of its solve."""
     flat, kit_name = prepare(setting)
+    points = POINTS["units"]
+    start_ = seeded(setting, flat, kit_name, points)
     array = array_of(flat)
     order = thermometer_order(array.units)
     if array.others:
@@ -377,17 +453,20 @@ def unit_currents(setting):
             terms.append(f"i(v.xdut.vsense{count})")
         sums[index] = " + ".join(terms)
 
-    control = ["op", "let isink = -i(vout)", "print isink"]
+    point = points[0]
+    control = solve_at(start_, 0, point, setting.vdd)
+    control += ["op", "rusage totiter", "let isink = -i(vout)", "print isink"]
     control += [f"let unit{index} = {expression}" for index, expression in sums.items()]
     indices = list(sums)
     control += [f"print {' '.join(f'unit{index}' for index in indices[k:k + 16])}"
                 for k in range(0, len(indices), 16)]
     text = deck(setting, flat, "unit currents at code 255",
-                drive(flat, 2 ** BITS - 1, setting.vdd), control)
-    stdout = simulate(text, setting.folder, kit_name)
+                drive(flat, point.code, setting.vdd) + start_.lines, control)
+    stdout = simulate(text, setting.folder, kit_name, merged=True)
 
     values = printed(stdout, ["isink"] + [f"unit{index}" for index in sums])
-    return [(index, values[f"unit{index}"]) for index in sums], values["isink"]
+    return ([(index, values[f"unit{index}"]) for index in sums], values["isink"],
+            counted(stdout, points))
 
 
 def unit_summary(currents):
@@ -401,8 +480,8 @@ def unit_summary(currents):
 
 
 def unit_figures(setting):
-    currents, _ = unit_currents(setting)
-    return unit_summary(currents)
+    currents, _, counts = unit_run(setting)
+    return {**unit_summary(currents), **counts}
 
 
 # ------------------------------------------------------------------
@@ -880,10 +959,14 @@ def bias_devices(flat):
 def supply_figures(setting):
     flat, kit_name = prepare(setting)
     devices = bias_devices(flat)
+    points = POINTS["supply"]
+    start_ = seeded(setting, flat, kit_name, points)
 
-    control = ["op", "let supply0 = -i(vdd)", "print supply0"]
-    control += alter(2 ** BITS - 1, setting.vdd)
-    control += ["op", "let supply255 = -i(vdd)", "print supply255"]
+    control = []
+    for index, point in enumerate(points):
+        control += solve_at(start_, index, point, setting.vdd)
+        control += ["op", "rusage totiter", f"let supply{point.code} = -i(vdd)",
+                    f"print supply{point.code}"]
     for number, device in enumerate(devices):
         tied = tied_end(device)
         drain, source = device.nodes[2 - tied], device.nodes[tied]
@@ -891,8 +974,8 @@ def supply_figures(setting):
                     f"let vdsat{number} = {inner(kit_name, 'nmos', f'dut.{device.name}', 'vdsat')}",
                     f"print vds{number} vdsat{number}"]
     text = deck(setting, flat, "supply current at codes 0 and 255, headroom at 255",
-                drive(flat, 0, setting.vdd), control)
-    stdout = simulate(text, setting.folder, kit_name)
+                drive(flat, 0, setting.vdd) + start_.lines, control)
+    stdout = simulate(text, setting.folder, kit_name, merged=True)
 
     names = ["supply0", "supply255"]
     names += [f"{kind}{number}" for number in range(len(devices)) for kind in ("vds", "vdsat")]
@@ -904,4 +987,5 @@ def supply_figures(setting):
         "headroom_mv":        min(margins) * 1e3,
         "overhead_ua_code0":   overhead[0],
         "overhead_ua_code255": overhead[255],
+        **counted(stdout, points),
     }

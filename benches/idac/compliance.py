@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# step_post.py: settling and bias jumps of the code step
+# compliance.py: current deviation and rout of the output sweep
 # ------------------------------------------------------------------
 
 import sys
 
-from risprim.measure.run import post_step
+from risprim.measure.run import compliance_figures, main
 
-sys.exit(post_step())
+sys.exit(main(compliance_figures))
