@@ -21,7 +21,8 @@ plan.
 
 The primitives, the unit array with its checks and faults, the gm/ID tables and
 the budget measurements are built. The IDAC's benches are built and its figures
-measured on the schematic (README, section 9). Its bias, amplifier, cascode and
+measured on the schematic (README, section 9), each starting its operating points
+from stored solutions (README, section 9.7). Its bias, amplifier, cascode and
 replica are drawn as cells and measured after extraction (README, section 9.6); its
 decoder is a netlist, and its top cell has no layout. A test or run that does not exist yet is marked not built yet, together
 with the key of the pending row that tracks it. The findings are listed in the
@@ -371,7 +372,14 @@ table below.
      - high
      - Every bench that solves a point from scratch starts from a stored solution at
        its own code and output voltage, held fresh by a pytest.
-     - Not built yet (idac_sky130:spec:inl, idac_sg13g2:spec:inl).
+     - ``tests/test_solutions.py`` (every stored point solved again within 10 mV at
+       every kit and corner; a node 11 mV off, a stored file of another kit, a value
+       that is no number and a node that the netlist lacks fail; a bench started from
+       far-off nodesets gives the same current); the runs of ``make nodesets`` in
+       README, section 9.7: each bench at tt on both kits' schematics with the same
+       figures from nodesets and from scratch, 21 to 34 Newton iterations at the first
+       point against 420 to 1,275; one units sample on the RC-extracted array in 8.3
+       CPU s on sky130 and 9.2 on SG13G2 without a fallback (README, section 6).
    * - R27
      - The codes bench on the SG13G2 RC-extracted array did not end at tt, and one long
        chain of points from their neighbours lets one bad code cost a whole corner.
@@ -406,7 +414,9 @@ table below.
        whose first point lies at another output voltage.
      - low
      - A bench's stored solution is taken at its own first point.
-     - Not built yet (idac_sky130:spec:compliance, idac_sg13g2:spec:compliance).
+     - The compliance bench starts from a stored point at code 255 and 0.4 V, and its
+       AC analysis from one at 1.65 V; every bench prints the Newton iterations and
+       fallbacks of each solve (README, section 9.7).
 
 2 Notes
 =======

@@ -44,7 +44,8 @@ def hand_overhead(params):
 
 
 def test_overhead_against_the_branch_sum(tmp_path):
-    values = supply_figures(Setting(header(tmp_path, "sg13g2"), netlist("sg13g2"), tmp_path, 3.3))
+    values = supply_figures(Setting(header(tmp_path, "sg13g2"), netlist("sg13g2"), tmp_path, 3.3,
+                                    "tt"))
     assert hand_overhead(design(load("sg13g2"), "reference16")) == pytest.approx(22.0)
     assert values["overhead_ua"] == pytest.approx(hand_overhead(design(load("sg13g2"))),
                                                   rel=0.05)

@@ -5,12 +5,14 @@
 import pytest
 
 from risprim.blocks.idac.decoder import truth
+from risprim.measure import solutions
 from risprim.measure.figures import MeasureError
-from risprim.measure.points import fresh
+from risprim.measure.points import fresh, prepared
+from risprim.measure.run import unit_run
 from risprim.measure.solutions import (CORNERS, FRESH_LIMIT, KITS, LSB, POINTS, STORED, Point,
                                        Start, check_fresh, decoder_levels, nodeset_lines, read,
-                                       same_answer, solves, starting_values, worst_distance,
-                                       write)
+                                       path_of, same_answer, solves, starting_values,
+                                       worst_distance, write)
 from risprim.measure.spice import Element, Flat
 
 PINS = {"VDD": "vdd", "VSS": "0", "IREF": "iref", "IOUT": "out"}
@@ -239,3 +241,24 @@ def test_stored_solutions_are_fresh(build_root, tmp_path, kit_name, corner):
                                             build_root / kit_name / "spice" / "idac.spice")
     assert distance <= FRESH_LIMIT
     assert set(counts) == {point.label for point in STORED}
+
+
+# A fault moves the analog nodes far from every stored point, so a bench
+# started from far-off nodesets must still give its figure, at the cost
+# of more iterations or a fallback. Here every stored node is mirrored
+# about half the supply.
+
+def test_a_bench_gives_its_figure_from_far_off_nodesets(build_root, tmp_path, monkeypatch):
+    kit_name = "sg13g2"
+    netlist = build_root / kit_name / "spice" / "idac.spice"
+    _, isink, counts = unit_run(prepared(kit_name, "tt", tmp_path / "stored", netlist))
+
+    stored = read(path_of(kit_name, "tt"), kit_name, "tt")
+    far = {point: {node: 3.3 - value for node, value in nodes.items()}
+           for point, nodes in stored.items()}
+    monkeypatch.setattr(solutions, "FOLDER", tmp_path / "far")
+    write(path_of(kit_name, "tt"), kit_name, "tt", 3.3, far, "a test")
+    _, isink_far, counts_far = unit_run(prepared(kit_name, "tt", tmp_path / "far_run", netlist))
+
+    assert abs(isink_far - isink) / LSB < 1e-4
+    assert counts_far["newton_code255"] > counts["newton_code255"]

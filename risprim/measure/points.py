@@ -16,7 +16,7 @@ from risprim.measure.solutions import (CORNERS, KITS, STORED, Start, analog_node
                                        check_fresh, nodeset_lines, path_of, read, same_answer,
                                        solves, write)
 from risprim.measure.trust import CORNER_SUPPLIES, with_array
-from risprim.sizing.ngspice import SpiceError, configured, corner_lines, startup
+from risprim.sizing.ngspice import SpiceError, corner_lines
 
 ROOT = Path(__file__).resolve().parents[2]
 RAIL_SLACK = 0.1        # V a solved node may lie outside the supplies
@@ -28,11 +28,12 @@ GENERATOR = "`make solutions` (python -m risprim.measure.points solve)"
 # ------------------------------------------------------------------
 
 def prepared(kit_name, corner, folder, netlist=None, array=None, header=None):
-    """A Setting of the built schematic (or netlist) at a corner, with its start-up file.
+    """A Setting of the built schematic (or netlist) at a corner.
 
     With array, the netlist's idac_array is replaced by that extracted
     one. header replaces the corner's own model lines (a signoff run's
-    mismatch header, say).
+    mismatch header, say). The runs write the sign-off start-up file into
+    their own folders (risprim.sizing.ngspice.run).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -48,8 +49,6 @@ def prepared(kit_name, corner, folder, netlist=None, array=None, header=None):
     else:
         header_path.write_text(f"* {corner}\n{corner_lines(kit_name, corner)}\n"
                                f".param vdd={vdd:g}\n")
-    startup(kit_name, folder, configured(ROOT / "signoff" / f"idac_{kit_name}.toml"))
-    os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
     return Setting(header_path.resolve(), netlist.resolve(), folder, vdd, corner)
 
 

@@ -11,7 +11,7 @@ Two commands build and check everything on a fresh machine. Both need PDK_ROOT t
 | `make` | creates `.venv` (Hdl21 with sky130-hdl21 and ihp-hdl21, klayout, numpy, pytest) and writes every layout and netlist of both kits into `build/` |
 | `make test` | runs pytest, then `signoff run` on every configuration in `signoff/`, and fails when any of them fails |
 
-`.ci/run` installs the tools that are missing (apt packages included), runs `make venv`, `make layouts` and `make test` with each step timed, and prints `signoff/pending`. It sets a temporary HOME when HOME is empty or unset. Other targets are `make pytest`, `make signoff`, `make signoff-NAME` for one configuration (for example `make signoff-primitives_sky130`), `make budget` and `make setup-budget` for the simulation budget of section 7, `make tables` for the gm/ID tables of section 8, `make trust` for the studies of the IDAC's DC solutions in section 9.4, `make codes-rc` for the codes bench on the RC-extracted array at the three corners (section 6) and `make blocks-rc` for the drawn blocks against their schematic (section 9.6). Each step prints its wall time and the user and system CPU time of all its processes.
+`.ci/run` installs the tools that are missing (apt packages included), runs `make venv`, `make layouts` and `make test` with each step timed, and prints `signoff/pending`. It sets a temporary HOME when HOME is empty or unset. Other targets are `make pytest`, `make signoff`, `make signoff-NAME` for one configuration (for example `make signoff-primitives_sky130`), `make budget` and `make setup-budget` for the simulation budget of section 7, `make tables` for the gm/ID tables of section 8, `make trust` for the studies of the IDAC's DC solutions in section 9.4, `make codes-rc` for the codes bench on the RC-extracted array at the three corners (section 6), `make blocks-rc` for the drawn blocks against their schematic (section 9.6), `make solutions` for the stored operating points that the benches start from and `make nodesets` for the benches run from them and from scratch (section 9.7). Each step prints its wall time and the user and system CPU time of all its processes.
 
 ## 2 Sign-off
 
@@ -252,14 +252,14 @@ The load devices of sky130 keep only 43 to 53 mV over the three corners, because
 
 ### 9.1 Benches
 
-The benches are in `benches/idac/`. Each drives VDD from the corner's supply, pushes 2 uA into IREF, holds IOUT with a voltage source (the sink current is minus its current) and drives D0 to D7 at 0 V or VDD. The compliance deck selects KLU and reltol = 1e-5, the command benches KLU, reltol = 1e-6 and abstol = 1e-15, and the codes and step decks KLU, Gear integration and the default tolerances. The decks write 15 digits, the command benches 10.
+The benches are in `benches/idac/`, and every one is a command bench that writes its own deck. Each drives VDD from the corner's supply, pushes 2 uA into IREF, holds IOUT with a voltage source (the sink current is minus its current) and drives D0 to D7 at 0 V or VDD. The compliance bench selects KLU and reltol = 1e-5, the step bench KLU, Gear integration and the default tolerances, and the others KLU, reltol = 1e-6 and abstol = 1e-15. Every operating point that a bench other than codes solves starts from nodesets of a stored solution at its own code and output voltage (section 9.7), and the bench prints newton_POINT and fallbacks_POINT for each one, for example newton_code255.
 
 | bench | kind | what it runs | figures |
 |---|---|---|---|
 | codes | command, `codes.py` | all 256 codes, D0 to D7 at 0 V or VDD, on the flat netlist with its capacitors and the resistors that carry no DC current dropped. SG13G2: the decoder alone in one DC sweep of the codes, then the IDAC without its decoder in one DC sweep, its F, A, C, ZERO and ZERO_B lines held at the decoder's levels, from code 4 down to 1 in eight steps a code and up to 255 in one, after three lead-in points at code 4; code 0 solved from scratch (KLU, reltol = 1e-6, abstol = 1e-15, itl2 = 100). sky130: a transient staircase from the code-0 operating point, D0 to D7 counting as pulse sources with 1 ns edges, one code every 8 us, Gear integration, trtol = 25, largest step 0.25 us, each code read at the end of its step | inl_lsb, dnl_lsb, full_scale_ua, zero_na; SG13G2 also fallbacks, newton_per_point, newton_most, rail_excess_v and decoder_error_v; sky130 drift_lsb |
-| compliance | deck, `compliance_post.py` | code 255, IOUT swept down from VDD to 0.4 V in 50 mV steps, then the output admittance at 1 Hz at 1.65 V | deviation_pct, rout_mohm (printed by the deck) |
+| compliance | command, `compliance.py` | code 255, the operating point at 0.4 V, IOUT swept from 0.4 V up to VDD in 50 mV steps, then the output admittance at 1 Hz at 1.65 V | deviation_pct, rout_mohm, fallbacks_sweep |
 | loop | command, `loop.py` | finds MC as the device on IOUT, cuts its gate, inserts a Tian probe, AC from 1 Hz to 10 GHz at codes 1, 16 and 255 | pm_deg, dc_gain_db, ugb_mhz (smallest of the codes, and each code's own) |
-| step | deck, `step_post.py` | transient from the code-0 operating point, D0 to D7 to VDD at 100 ns with 1 ns edges, 3 us, Gear integration, largest step 5 ns, then the operating point at code 255 in the same run | settle_us (against that operating point), final_gap_lsb, vg_jump_mv, vbn_jump_mv |
+| step | command, `step.py` | transient from the code-0 operating point, D0 to D7 to VDD at 100 ns with 1 ns edges, 3 us, Gear integration, largest step 5 ns, then the operating point at code 255 in the same run | settle_us (against that operating point), final_gap_lsb, vg_jump_mv, vbn_jump_mv |
 | supply | command, `supply.py` | operating points at codes 0 and 255 | overhead_ua, headroom_mv |
 | units | command, `units.py` | one operating point at code 255 per mismatch sample, a 0 V source at every array MS, each unit's thermometer index from the F, A and C lines on its switch gates (`risprim.checks.wiring_order`) | inl_lsb, unit_count, sigma_pct |
 
@@ -570,3 +570,40 @@ The array sits in the middle of the IDAC. The row decoder lies along its left ed
 | idac, estimated | | 334.3 x 231.5, 77,400 um2 | | 300.4 x 237.2, 71,300 um2 |
 
 The bias column sets the height. The estimate holds no room for a ring around the whole IDAC or for the pins.
+
+### 9.7 Stored operating points
+
+An operating point of the IDAC solved from scratch fails direct Newton on both kits and ends in dynamic gmin stepping: 807 to 1,285 Newton iterations on the SG13G2 schematic and 350 to 488 on sky130, over the five points and three corners that `make solutions` solved on the build of commit 8a97118. Every operating point that the benches solve, apart from the codes bench, therefore starts from nodesets at its own code and output voltage. A nodeset holds a node at its value for the first iterations only and adds no conductance to the solved point.
+
+The nodesets of a point have two sources. The analog nodes, which are the nodes of every element outside the array and the decoder less the pins that the bench drives and the decoder's outputs, take their values from a stored solution of the same kit and corner. There are 25 of them on both kits, IREF, VBN, X and VG among them. The decoder's 84 gate outputs, the F, A, C, ZERO and ZERO_B lines among them, take their logic levels from the decoder's gates evaluated at the code, and those agree with the decoder's truth table at all 256 codes (`tests/test_solutions.py`). The array's own nodes get none, because the extracted array names them differently from the schematic. In scratch runs at code 4 and tt, the analog nodes and the decoder's outputs brought the solve down to 47 iterations on SG13G2 and 25 on sky130, nodesets on the inner nodes of the decoder's gate stacks as well changed neither, and nodesets on every node of the netlist gave 11 and 6.
+
+The points of each bench are given below.
+
+| bench | points, code at IOUT |
+|---|---|
+| units | 255 at 1.65 V |
+| supply | 0 and 255 at 1.65 V |
+| compliance | 255 at 0.4 V, the sweep's first point, and 255 at 1.65 V, the operating point of the AC analysis |
+| loop | 1, 16 and 255 at 1.65 V, each solved once for each of the probe's two AC runs |
+| step | 0 at 1.65 V, the transient's operating point, and 255 at 1.65 V, the final operating point |
+
+A nodeset is a card of the circuit, so a bench whose deck solves several points writes each node's nodeset as an expression of the parameter nodeset_point, and before each later point it runs `alterparam nodeset_point=K` and `reset`, which builds the circuit again with that point's values and zeroes the iteration count. An operating point after an alter of the codes in the same circuit keeps the first point's nodesets: in a scratch run on SG13G2 at tt, started from code 4's nodesets, the solves at codes 16, 255 and 0 that followed fell back to gmin stepping and took 1,172, 1,049 and 1,168 iterations. The compliance bench solves its first point once more as an operating point of its own before its sweep, so that its iterations can be read apart from the sweep's, and fallbacks_sweep counts the sweep's own.
+
+`make solutions` (`python -m risprim.measure.points solve`) solves the five points of the table from scratch on the built schematic at each kit and corner, with the corner's model section, temperature and supply and the sign-off start-up lines, and writes `benches/idac/solutions/KIT_CORNER.toml`, which says that it is generated. The test `test_stored_solutions_are_fresh` solves every stored point of the built schematic again from its own nodesets and fails when a node lies more than 10 mV from the file, so a change of the circuit that leaves the files stale fails CI until `make solutions` runs again. On the build of commit 8a97118 the largest distance at any kit and corner was 0.001 mV, and each point took 21 to 29 Newton iterations on sky130 and 28 to 38 on SG13G2, without a fallback. A stored file of another kit or corner, a value that is no number, a missing point and a node that the netlist lacks fail the bench with a message that names them. A fallback does not fail a bench, because a fault moves the analog nodes far from every stored point and must be judged on its figure. A test starts the units bench on SG13G2 from nodesets mirrored about half the supply, and it gives the same output current within 1e-4 LSB after more iterations.
+
+`make nodesets` runs each bench at tt from its nodesets and from scratch and holds every figure of one against the other: currents (unit currents, isink, overhead and deviation) within 1e-4 LSB, the phase margin, loop gain and bias jumps within 0.01 deg, dB or mV, settling within 1 ns, and rout and the unity-gain frequency within 1e-3 of their value. On the schematic of commit 8a97118 the runs gave the figures below, with the CPU seconds of each bench's ngspice runs and the Newton iterations of its first point.
+
+| bench | kit | largest difference, share of its limit | CPU s from nodesets | CPU s from scratch | first point, Newton iterations from nodesets | from scratch |
+|---|---|---|---|---|---|---|
+| units | sky130 | 0.00 | 8.4 | 9.7 | 22 | 433 |
+| supply | sky130 | 0.00 | 11.7 | 13.9 | 27 | 435 |
+| compliance | sky130 | 0.00 | 18.8 | 25.2 | 21 | 484 |
+| loop | sky130 | 0.00 | 17.1 | 21.1 | 25 | 445 |
+| step | sky130 | 0.00 | 18.4 | 21.5 | 25 | 420 |
+| units | sg13g2 | 0.01 | 4.6 | 13.3 | 34 | 1,041 |
+| supply | sg13g2 | 0.00 | 9.9 | 25.6 | 34 | 1,160 |
+| compliance | sg13g2 | 0.01 | 29.5 | 69.7 | 33 | 1,275 |
+| loop | sg13g2 | 0.00 | 20.4 | 61.3 | 34 | 1,046 |
+| step | sg13g2 | 0.00 | 18.7 | 39.7 | 32 | 1,123 |
+
+No solve from nodesets fell back. The sweep of the compliance bench fell back at two of its points on both kits either way, and every solve from scratch fell back once. On sky130 the schematic's model load of about 7 s takes most of each run, so the nodesets save little there. In the sign-off runs of the same tree on the schematic, idac_sg13g2 took 12.7 CPU minutes against 21.0 in the CI run of d3a10e1 and idac_sky130 16.8 against 17.7 (README 6).
