@@ -142,17 +142,24 @@ def timed(measure, setting):
     return values
 
 
-def compare(kit_name, corner, folder, benches, array=None, header=None):
-    """Each bench run from its nodesets and from scratch: {bench: {seeded, scratch}}."""
+MODES = ("seeded", "scratch")
+
+
+def compare(kit_name, corner, folder, benches, array=None, header=None, modes=MODES):
+    """Each bench run from its nodesets and from scratch: {bench: {seeded, scratch}}.
+
+    Each bench's figures are written to compare.json as soon as it ends.
+    """
     results = {}
     for name in benches:
         results[name] = {}
-        for mode in ("seeded", "scratch"):
+        for mode in modes:
             setting = prepared(kit_name, corner, Path(folder) / name / mode, array=array,
                                header=header)
             if mode == "scratch":
                 setting.corner = None
             results[name][mode] = timed(BENCHES[name], setting)
+            (Path(folder) / "compare.json").write_text(json.dumps(results, indent=1))
     return results
 
 
@@ -160,12 +167,17 @@ def summary(results):
     """One line a bench: worst difference against its limit, CPU seconds and solves."""
     lines, misses = [], 0
     for name, runs in results.items():
+        solves_ = {mode: {key[7:]: int(value) for key, value in values.items()
+                          if key.startswith("newton_")} for mode, values in runs.items()}
+        falls = {mode: int(sum(value for key, value in values.items()
+                               if key.startswith("fallbacks_"))) for mode, values in runs.items()}
+        if set(runs) != set(MODES):
+            lines.append(f"{name:<11} " + "; ".join(
+                f"{mode}: CPU s {runs[mode]['cpu_s']:.1f}, Newton iterations {solves_[mode]}, "
+                f"fallbacks {falls[mode]}" for mode in runs))
+            continue
         share, figure, difference = same_answer(runs["seeded"], runs["scratch"])
         misses += share > 1
-        solves_ = {mode: {key[7:]: int(value) for key, value in runs[mode].items()
-                          if key.startswith("newton_")} for mode in runs}
-        falls = {mode: int(sum(value for key, value in runs[mode].items()
-                               if key.startswith("fallbacks_"))) for mode in runs}
         lines.append(f"{name:<11} worst {figure} {difference:.3g} ({share:.2f} of its limit); "
                      f"CPU s {runs['seeded']['cpu_s']:.1f} seeded, "
                      f"{runs['scratch']['cpu_s']:.1f} from scratch; Newton iterations "
@@ -187,6 +199,8 @@ def main(argv=None):
     parser.add_argument("--array", help="extracted idac_array to use (compare)")
     parser.add_argument("--header", help="model header to use instead of the corner's (compare)")
     parser.add_argument("--folder", default="build/points", help="run folder")
+    parser.add_argument("--seeded", action="store_true",
+                        help="from nodesets alone, without the runs from scratch (compare)")
     args = parser.parse_args(argv)
 
     status = 0
@@ -203,8 +217,8 @@ def main(argv=None):
                           f"{label}); {json.dumps(counts)}")
                 else:
                     results = compare(kit_name, corner, folder, args.bench or list(BENCHES),
-                                      args.array, args.header)
-                    (folder / "compare.json").write_text(json.dumps(results, indent=1))
+                                      args.array, args.header,
+                                      ("seeded",) if args.seeded else MODES)
                     lines, misses = summary(results)
                     print("\n".join(f"{kit_name} {corner} {line}" for line in lines))
                     status = status or int(misses > 0)

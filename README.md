@@ -103,20 +103,22 @@ Both faulty arrays switch sequentially by rows, so they give the same figure alo
 
 ## 6 CI time
 
-CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit d3a10e1, with the drawn blocks of section 9.6 in both idac configurations, with an empty HOME and held to two cores (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true taskset -c 0,1 bash .ci/run`) while the other six cores were nearly idle, passed in 29.6 minutes of wall time and gave the times below. Beside them stand the same command on commit 1e7a214, while a few short simulations used the other six cores, and on commit 5a21798, while simulations used the other six, the run on 755c6f6 on 6 cores and the run on 06c43ad with quoted netlists.
+CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit 49d736c, whose IDAC benches start their operating points from stored solutions (section 9.7), with an empty HOME and held to two cores, passed in 30.0 minutes of wall time while the simulations of section 9.7 used some of the other six cores, and gave the first two columns below. A run on a fresh clone of commit d3a10e1, with the drawn blocks of section 9.6 in both idac configurations, with an empty HOME and held to two cores (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true taskset -c 0,1 bash .ci/run`) while the other six cores were nearly idle, passed in 29.6 minutes of wall time and gave the times below. Beside them stand the same command on commit 1e7a214, while a few short simulations used the other six cores, and on commit 5a21798, while simulations used the other six, the run on 755c6f6 on 6 cores and the run on 06c43ad with quoted netlists.
 
-| step or configuration | CPU, d3a10e1, 2 cores | wall, d3a10e1 | CPU, 1e7a214, 2 cores | CPU, 5a21798, 2 cores | CPU, 755c6f6 | CPU, 06c43ad |
-|---|---|---|---|---|---|---|
-| venv (pip install) | 0.46 min | 29 s | 0.39 min | 0.53 min | 0.56 min | 0.49 min |
-| layouts | 0.06 min | 3 s | 0.03 min | 0.05 min | 0.05 min | 0.05 min |
-| pytest | 8.75 min (647 tests, 4 listed misses) | 528 s | 7.44 min (558 tests, 4 listed misses) | 9.38 min (531 tests) | 9.97 min (517 tests) | 7.25 min (355 tests) |
-| signoff primitives_sky130 | 0.70 min | 42 s | 0.76 min | 1.04 min | 1.04 min | 1.08 min |
-| signoff primitives_sg13g2 | 0.70 min | 45 s | 0.81 min | 1.16 min | 1.15 min | 1.21 min |
-| signoff idac_sky130 | 17.7 min | 1,067 s | 16.0 min | 24.0 min | 28.9 min | 69.4 min |
-| signoff idac_sg13g2 | 21.0 min | 1,166 s | 20.2 min | 28.0 min | 37.9 min | 32.3 min |
-| signoff comparator_sky130 and comparator_sg13g2 | 0.02 min | 2 s | 0.02 min | 0.03 min | 0.02 min | 0.03 min |
-| signoff, all six, kits side by side | 40.2 min | 1,212 s | 37.9 min | 54.3 min | 69.1 min | 104.0 min |
-| total | 49.5 min | 29.6 min | 45.7 min | 64.3 min | 79.7 min | 111.8 min |
+| step or configuration | CPU, 49d736c, 2 cores | wall, 49d736c | CPU, d3a10e1, 2 cores | wall, d3a10e1 | CPU, 1e7a214, 2 cores | CPU, 5a21798, 2 cores | CPU, 755c6f6 | CPU, 06c43ad |
+|---|---|---|---|---|---|---|---|---|
+| venv (pip install) | 0.41 min | 26 s | 0.46 min | 29 s | 0.39 min | 0.53 min | 0.56 min | 0.49 min |
+| layouts | 0.07 min | 4 s | 0.06 min | 3 s | 0.03 min | 0.05 min | 0.05 min | 0.05 min |
+| pytest | 11.6 min (674 tests, 4 listed misses) | 698 s | 8.75 min (647 tests, 4 listed misses) | 528 s | 7.44 min (558 tests, 4 listed misses) | 9.38 min (531 tests) | 9.97 min (517 tests) | 7.25 min (355 tests) |
+| signoff primitives_sky130 | 0.86 min | 54 s | 0.70 min | 42 s | 0.76 min | 1.04 min | 1.04 min | 1.08 min |
+| signoff primitives_sg13g2 | 0.97 min | 57 s | 0.70 min | 45 s | 0.81 min | 1.16 min | 1.15 min | 1.21 min |
+| signoff idac_sky130 | 19.2 min | 1,015 s | 17.7 min | 1,067 s | 16.0 min | 24.0 min | 28.9 min | 69.4 min |
+| signoff idac_sg13g2 | 14.5 min | 882 s | 21.0 min | 1,166 s | 20.2 min | 28.0 min | 37.9 min | 32.3 min |
+| signoff comparator_sky130 and comparator_sg13g2 | 0.03 min | 3 s | 0.02 min | 2 s | 0.02 min | 0.03 min | 0.02 min | 0.03 min |
+| signoff, all six, kits side by side | 35.5 min | 1,070 s | 40.2 min | 1,212 s | 37.9 min | 54.3 min | 69.1 min | 104.0 min |
+| total | 47.6 min | 30.0 min | 49.5 min | 29.6 min | 45.7 min | 64.3 min | 79.7 min | 111.8 min |
+
+The run on 49d736c fits the 90 CPU minutes with 42 to spare. Its idac_sg13g2 fell by 6.5 CPU minutes against d3a10e1, because every operating point of its supply, compliance, loop, step and units benches now takes about 34 Newton iterations instead of about 1,000 (section 9.7). idac_sky130 rose by 1.5 minutes, within the spread of the same work between runs (below): on the sky130 schematic a point from scratch costs only about 2 s beside a model load of about 7 s, and a deck that moves its nodesets to a second point loads again. pytest grew by 2.9 minutes with the 27 tests of `tests/test_solutions.py`, of which the six freshness solves take about 100 s and the units bench from far-off nodesets about 20 s.
 
 The run on d3a10e1 fits the 90 CPU minutes with 40 to spare and the 60 minutes of wall time with 30, so risprim:budget:ci_time stays out of `signoff/pending`. The same command on commit 85c4bcd, whose code differs from d3a10e1 only by dead code removed, passed in 35.3 minutes of wall time and 59.4 CPU minutes (pytest 10.2, idac_sky130 21.5, idac_sg13g2 25.4, all six configurations 48.5), every step about a fifth slower with the other cores as idle as before, so the budget carries that spread as well. Against 1e7a214 the drawn blocks added 3.8 CPU minutes: pytest gained the device match of the eight block cells, the block benches and the assembly tests (89 tests, 1.3 minutes), and each idac configuration runs drc, lvs and pex on four more cells.
 
@@ -139,6 +141,20 @@ The codes bench of commit 70b4464 was run the same way at tt on the same RC-arra
 The codes bench of this tree (section 9.1), which drops the capacitors and the resistors that carry no DC current, was run at the three corners on the same RC-array netlists of this tree's build, through `code_staircase` and `parted_sweep` in scratch folders with the corner's model section, temperature and supply, four runs at a time on the 8-core machine. On sky130 the staircase ended at every corner, in 572, 534 and 551 CPU seconds at tt, ss_hot_low and ff_cold_high, against 376 on the schematic at tt and against the goal of 180 a corner, with drift_lsb of 0.00054, 0.00042 and 0.00049 LSB. Its figures there were inl 0.036, 0.029 and 0.045 LSB, dnl 0.0088, 0.0094 and 0.0084 LSB, full scale 128.08, 128.01 and 128.25 uA and zero code 0.59, 5.97 and 0.42 nA. The staircase is a transient, so dropping the wiring capacitors changes how each code settles but not where; drift_lsb shows that every code had settled. Against operating points of the whole RC-array netlist from scratch (decoder, capacitors and every resistor kept, `cold_currents` at tt, 372 CPU s for the six codes), the staircase on the contracted netlist differed by 1.0e-6, 1.2e-6, 1.3e-8, 0.00070, 0.00098 and 1.7e-7 LSB at codes 0, 1, 15, 16, 128 and 255, within the 0.001 LSB asked but with little room at code 128, where the staircase's own drift (0.00054 LSB at worst) is of the same size. On SG13G2 the two-part sweep ended at tt in 148 CPU seconds, against 113 on the schematic and within the goal of 180, with 2 fallbacks and 23.5 Newton iterations a point; its figures there were inl 0.070 LSB, dnl 0.0030 LSB, full scale 129.86 uA and zero code 0.0014 nA, against 0.0019 LSB, 0.0020 LSB, 130.02 uA and 0.0014 nA on the schematic. At ss_hot_low and ff_cold_high the same runs were stopped by their 40-minute time-out, and a second run at tt, the codes bench of the comparison with the whole netlist (`python -m risprim.measure.trust ... --array ... --cold`), had not ended after 30 minutes when it was stopped. Code 1 finds no operating point from scratch on this netlist, so a code whose point falls back to one from scratch can end in ngspice's transient operating point, which on the RC array runs for tens of minutes; which codes fell back in these runs was not traced. The SG13G2 RC array's codes figures therefore stand at tt alone, from one run, and the comparison with the whole netlist was not made on SG13G2. Later runs confirmed it. The deck of the ss_hot_low run, run again in parts with its output kept, solved the three lead-in points at code 4 from scratch in 832 Newton iterations. Its full sweep, from scratch at its first point, then fell back to gmin stepping at four more points and at a fifth through true gmin and source stepping to the transient operating point, where the run's 40-minute time-out stopped it. In the bias study of section 9.5 the codes bench at tt on the same RC array did not end within about 17 minutes for any of five biases. The codes bench on the SG13G2 RC array is therefore not usable yet.
 
 The RC array multiplies the cost of each Newton iteration rather than their number (6 to 105 % more iterations). Scaled to 40 units samples and three corners of the step and supply benches, with the codes bench at the CPU seconds above (sky130 1,657 s for the three corners, SG13G2 444 s if its other corners cost what tt did), the two idac configurations would need about 116 and 124 CPU minutes after extraction, before the loop and compliance benches, which were not run on the RC array: about 240 CPU minutes for the IDAC alone, nearly three times the limit. The 40 units samples are about two thirds of it (4,160 and 5,320 CPU s). The budget therefore has to be met by cheaper benches (the ways of the plan's section 9) before the layout's benches enter CI, and the projection is not a measured run of the whole table. On the RC array at tt, settle_us rose from 1.50 to 1.67 us on sky130 and from 1.37 to 1.51 us on SG13G2, and vbn_jump_mv from 136 to 184 mV on sky130. In the bias study of section 9.5, six to eight runs at a time, the step bench with its operating point at code 255 took 181 to 254 CPU s a corner on the sky130 RC array and 265 to 390 on SG13G2, and the supply bench 70 to 146 and 155 to 242 CPU s, for the five biases and three corners.
+
+With the stored operating points of section 9.7 one sample of the units bench on the IDAC whose idac_array is RC-extracted (the idac_array of the sign-off runs of commit 8a97118, 8,502 resistors on sky130 and 6,460 on SG13G2) took 8.3 CPU s on sky130 and 9.2 on SG13G2, against 25.3 and 83.0 from scratch. These were runs of `python -m risprim.measure.points compare --bench units` as `make nodesets` calls it, with sign-off's header of mismatch sample 1 and one thread, on the 8-core machine beside other simulations. The operating point took 24 and 36 Newton iterations without a fallback, against 346 and 918 from scratch through gmin stepping, and every unit current agreed with the run from scratch within 2e-8 LSB. The 40 samples of the units bench would so take 5.5 and 6.1 CPU minutes a kit after extraction, against 70 to 90 before.
+
+The other benches were run once from their nodesets at tt on the same netlists (`python -m risprim.measure.points compare --seeded` for SG13G2, and with the runs from scratch beside them for sky130), and took the CPU seconds below. On sky130 the same runs from scratch took 73.4, 192.5, 318.6 and 151.8 CPU s and gave the same figures within 0.15 of their limits (vbn_jump_mv 0.0015 mV apart). On SG13G2 the loop bench from scratch stopped at its 900 s time-out.
+
+| bench | sky130 RC array | SG13G2 RC array |
+|---|---|---|
+| supply | 24.1 s | 23.0 s |
+| compliance | 116.2 s | 320.9 s |
+| loop | 158.2 s | 223.5 s |
+| step | 110.9 s | 158.9 s |
+| units, one sample | 8.3 s | 9.2 s |
+
+The whole table after extraction is projected from these as the four benches at three corners, 40 units samples and the codes bench at three corners. sky130 comes to 20.5 + 5.5 + 27.6 CPU minutes with the staircase at its measured 1,657 CPU s for the three corners above, 54 minutes in all. SG13G2 comes to 36.3 + 6.1 minutes before its codes bench, which has not yet ended at every corner on the RC array, and to 51 minutes with it at its goal of 180 s a corner. The benches of the two idac configurations alone would so take about 105 CPU minutes, over the 90 allowed for all of CI. The compliance bench on SG13G2 spends most of its 321 s in the two points of its sweep that fall back to gmin stepping (fallbacks_sweep), the second and third at 0.45 and 0.5 V, which also fall back on the schematic, from nodesets and from scratch alike. The loop bench spends most of its time in the AC analyses of the RC netlist. This projection is not a measured run of the table.
 
 ## 7 Simulation budget
 
