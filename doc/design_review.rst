@@ -378,7 +378,7 @@ table below.
        far-off nodesets gives the same current); the runs of ``make nodesets`` in
        README, section 9.7: each bench at tt on both kits' schematics with the same
        figures from nodesets and from scratch, 21 to 34 Newton iterations at the first
-       point against 420 to 1,275; one units sample on the RC-extracted array in 8.3
+       point against 420 to 1,160; one units sample on the RC-extracted array in 8.3
        CPU s on sky130 and 9.2 on SG13G2 without a fallback (README, section 6).
    * - R27
      - The codes bench on the SG13G2 RC-extracted array did not end at tt, and one long
@@ -414,9 +414,11 @@ table below.
        whose first point lies at another output voltage.
      - low
      - A bench's stored solution is taken at its own first point.
-     - The compliance bench starts from a stored point at code 255 and 0.4 V, and its
-       AC analysis from one at 1.65 V; every bench prints the Newton iterations and
-       fallbacks of each solve (README, section 9.7).
+     - The compliance bench now sweeps down from 1.65 V, so its first point, its AC
+       analysis and its stored point are all at code 255 and 1.65 V; every bench prints
+       the Newton iterations and fallbacks of each solve, and the compliance bench those
+       of its sweep, none of which fell back on either kit at any corner (README,
+       section 9.7).
 
 2 Notes
 =======

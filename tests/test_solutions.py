@@ -35,7 +35,7 @@ def test_point_labels_and_every_bench_point_is_stored():
     assert Point(255).label == "code255"
     assert Point(255, 0.4).label == "code255_v0p4"
     assert set(STORED) == {point for points in POINTS.values() for point in points}
-    assert POINTS["compliance"][0] == Point(255, 0.4)
+    assert POINTS["compliance"] == (Point(255),) and len(STORED) == 4
 
 
 @pytest.mark.parametrize("kit_name", KITS)

@@ -317,12 +317,17 @@ def step_bench(setting):
 # ------------------------------------------------------------------
 # Compliance
 # ------------------------------------------------------------------
-# The sweep's first point and the AC analysis's operating point are
-# each solved from their own nodesets. The first point is solved once
-# more as an operating point of its own, so that its iterations can be
-# read apart from the rest of the sweep.
+# The sweep runs down from 1.65 V in 10 mV steps, so that it meets the
+# edge of MC's triode region from the saturated side in steps that
+# Newton follows. Swept up from 0.4 V in 50 mV steps, its points at 0.45
+# and 0.5 V fell back to gmin stepping on the SG13G2 schematic at tt;
+# swept down in 50 mV steps, the step to 0.5 V still did at ss_hot_low
+# and the one to 0.4 V at tt, and in 10 mV steps none did, in less
+# time. The sweep ends one step below the row's 0.5 V. The AC analysis
+# comes first, and its operating point is the bench's first solve.
 
-COMPLIANCE_STEP = 0.05  # V between sweep points
+COMPLIANCE_END = 0.45   # V, the sweep's lowest point
+COMPLIANCE_STEP = 0.01  # V between sweep points
 COMPLIANCE_OPTIONS = ".options klu reltol=1e-5"
 
 
@@ -331,16 +336,15 @@ def compliance_figures(setting):
     flat, kit_name = prepare(setting)
     points = POINTS["compliance"]
     start_ = seeded(setting, flat, kit_name, points)
-    sweep, small_signal = points
-    control = solve_at(start_, 0, sweep, setting.vdd)
-    control += ["op", "rusage totiter", f"echo {SWEEP}",
-                f"dc vout {sweep.vout:g} {setting.vdd:g} {COMPLIANCE_STEP:g}",
-                "let isink = -i(vout)", "wrdata compliance.txt isink"]
-    control += solve_at(start_, 1, small_signal, setting.vdd)
+    point = points[0]
+    control = solve_at(start_, 0, point, setting.vdd)
     control += ["ac lin 1 1 1", "rusage totiter",
-                "let rout_mohm = -1e-6 / real(i(vout))", "print rout_mohm"]
-    text = deck(setting, flat, "compliance: code 255, output swept from 0.4 V to the supply",
-                drive(flat, sweep.code, setting.vdd, output="ac 1") + start_.lines, control,
+                "let rout_mohm = -1e-6 / real(i(vout))", "print rout_mohm",
+                f"echo {SWEEP}",
+                f"dc vout {point.vout:g} {COMPLIANCE_END:g} {-COMPLIANCE_STEP:g}",
+                "let isink = -i(vout)", "wrdata compliance.txt isink"]
+    text = deck(setting, flat, "compliance: code 255, output swept from 1.65 V down to 0.45 V",
+                drive(flat, point.code, setting.vdd, output="ac 1") + start_.lines, control,
                 options=COMPLIANCE_OPTIONS)
     stdout = simulate(text, setting.folder, kit_name, outputs=("compliance.txt",), merged=True)
     values = figures.compliance(*table(setting.folder / "compliance.txt", 2))

@@ -53,7 +53,7 @@ class Point:
 POINTS = {
     "units":      (Point(255),),
     "supply":     (Point(0), Point(255)),
-    "compliance": (Point(255, 0.4), Point(255)),
+    "compliance": (Point(255),),
     "loop":       (Point(1), Point(16), Point(255)),
     "step":       (Point(0), Point(255)),
 }

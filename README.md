@@ -144,17 +144,17 @@ The RC array multiplies the cost of each Newton iteration rather than their numb
 
 With the stored operating points of section 9.7 one sample of the units bench on the IDAC whose idac_array is RC-extracted (the idac_array of the sign-off runs of commit 8a97118, 8,502 resistors on sky130 and 6,460 on SG13G2) took 8.3 CPU s on sky130 and 9.2 on SG13G2, against 25.3 and 83.0 from scratch. These were runs of `python -m risprim.measure.points compare --bench units` as `make nodesets` calls it, with sign-off's header of mismatch sample 1 and one thread, on the 8-core machine beside other simulations. The operating point took 24 and 36 Newton iterations without a fallback, against 346 and 918 from scratch through gmin stepping, and every unit current agreed with the run from scratch within 2e-8 LSB. The 40 samples of the units bench would so take 5.5 and 6.1 CPU minutes a kit after extraction, against 70 to 90 before.
 
-The other benches were run once from their nodesets at tt on the same netlists (`python -m risprim.measure.points compare --seeded` for SG13G2, and with the runs from scratch beside them for sky130), and took the CPU seconds below. On sky130 the same runs from scratch took 73.4, 192.5, 318.6 and 151.8 CPU s and gave the same figures within 0.15 of their limits (vbn_jump_mv 0.0015 mV apart). On SG13G2 the loop bench from scratch stopped at its 900 s time-out.
+The other benches were run once from their nodesets at tt on the same netlists (`python -m risprim.measure.points compare --seeded` for SG13G2, and with the runs from scratch beside them for sky130), and took the CPU seconds below. On sky130 the supply, loop and step benches from scratch took 73.4, 318.6 and 151.8 CPU s and gave the same figures within 0.15 of their limits (vbn_jump_mv 0.0015 mV apart). On SG13G2 the loop bench from scratch stopped at its 900 s time-out. The compliance bench was first run with its sweep up from 0.4 V in 50 mV steps, which took 116.2 CPU s on sky130 and 320.9 on SG13G2, most of it in the two points of the sweep that fell back (section 9.7), and then with the sweep down from 1.65 V in 10 mV steps that the bench now runs.
 
 | bench | sky130 RC array | SG13G2 RC array |
 |---|---|---|
 | supply | 24.1 s | 23.0 s |
-| compliance | 116.2 s | 320.9 s |
+| compliance | 57.7 s | 34.8 s |
 | loop | 158.2 s | 223.5 s |
 | step | 110.9 s | 158.9 s |
 | units, one sample | 8.3 s | 9.2 s |
 
-The whole table after extraction is projected from these as the four benches at three corners, 40 units samples and the codes bench at three corners. sky130 comes to 20.5 + 5.5 + 27.6 CPU minutes with the staircase at its measured 1,657 CPU s for the three corners above, 54 minutes in all. SG13G2 comes to 36.3 + 6.1 minutes before its codes bench, which has not yet ended at every corner on the RC array, and to 51 minutes with it at its goal of 180 s a corner. The benches of the two idac configurations alone would so take about 105 CPU minutes, over the 90 allowed for all of CI. The compliance bench on SG13G2 spends most of its 321 s in the two points of its sweep that fall back to gmin stepping (fallbacks_sweep), the second and third at 0.45 and 0.5 V, which also fall back on the schematic, from nodesets and from scratch alike. The loop bench spends most of its time in the AC analyses of the RC netlist. This projection is not a measured run of the table.
+The whole table after extraction is projected from these as the four benches at three corners, 40 units samples and the codes bench at three corners. sky130 comes to 17.5 + 5.5 + 27.6 CPU minutes with the staircase at its measured 1,657 CPU s for the three corners above, 51 minutes in all. SG13G2 comes to 22.0 + 6.1 minutes before its codes bench, which has not yet ended at every corner on the RC array, and to 37 minutes with it at its goal of 180 s a corner. The benches of the two idac configurations alone would so take about 88 CPU minutes, and with the rest of CI (about 14 CPU minutes in the run on 49d736c, besides the idac configurations' drc, lvs and pex) more than the 90 allowed. The sky130 staircase and the loop bench are the largest items; the loop bench spends most of its time in the AC analyses of the RC netlist. This projection is not a measured run of the table.
 
 ## 7 Simulation budget
 
@@ -273,7 +273,7 @@ The benches are in `benches/idac/`, and every one is a command bench that writes
 | bench | kind | what it runs | figures |
 |---|---|---|---|
 | codes | command, `codes.py` | all 256 codes, D0 to D7 at 0 V or VDD, on the flat netlist with its capacitors and the resistors that carry no DC current dropped. SG13G2: the decoder alone in one DC sweep of the codes, then the IDAC without its decoder in one DC sweep, its F, A, C, ZERO and ZERO_B lines held at the decoder's levels, from code 4 down to 1 in eight steps a code and up to 255 in one, after three lead-in points at code 4; code 0 solved from scratch (KLU, reltol = 1e-6, abstol = 1e-15, itl2 = 100). sky130: a transient staircase from the code-0 operating point, D0 to D7 counting as pulse sources with 1 ns edges, one code every 8 us, Gear integration, trtol = 25, largest step 0.25 us, each code read at the end of its step | inl_lsb, dnl_lsb, full_scale_ua, zero_na; SG13G2 also fallbacks, newton_per_point, newton_most, rail_excess_v and decoder_error_v; sky130 drift_lsb |
-| compliance | command, `compliance.py` | code 255, the operating point at 0.4 V, IOUT swept from 0.4 V up to VDD in 50 mV steps, then the output admittance at 1 Hz at 1.65 V | deviation_pct, rout_mohm, fallbacks_sweep |
+| compliance | command, `compliance.py` | code 255, the output admittance at 1 Hz at 1.65 V, then IOUT swept from 1.65 V down to 0.45 V in 10 mV steps | deviation_pct, rout_mohm, fallbacks_sweep |
 | loop | command, `loop.py` | finds MC as the device on IOUT, cuts its gate, inserts a Tian probe, AC from 1 Hz to 10 GHz at codes 1, 16 and 255 | pm_deg, dc_gain_db, ugb_mhz (smallest of the codes, and each code's own) |
 | step | command, `step.py` | transient from the code-0 operating point, D0 to D7 to VDD at 100 ns with 1 ns edges, 3 us, Gear integration, largest step 5 ns, then the operating point at code 255 in the same run | settle_us (against that operating point), final_gap_lsb, vg_jump_mv, vbn_jump_mv |
 | supply | command, `supply.py` | operating points at codes 0 and 255 | overhead_ua, headroom_mv |
@@ -589,7 +589,7 @@ The bias column sets the height. The estimate holds no room for a ring around th
 
 ### 9.7 Stored operating points
 
-An operating point of the IDAC solved from scratch fails direct Newton on both kits and ends in dynamic gmin stepping: 807 to 1,285 Newton iterations on the SG13G2 schematic and 350 to 488 on sky130, over the five points and three corners that `make solutions` solved on the build of commit 8a97118. Every operating point that the benches solve, apart from the codes bench, therefore starts from nodesets at its own code and output voltage. A nodeset holds a node at its value for the first iterations only and adds no conductance to the solved point.
+An operating point of the IDAC solved from scratch fails direct Newton on both kits and ends in dynamic gmin stepping: 807 to 1,275 Newton iterations on the SG13G2 schematic and 331 to 455 on sky130, over the four points and three corners that `make solutions` solved on the build of this tree. Every operating point that the benches solve, apart from the codes bench, therefore starts from nodesets at its own code and output voltage. A nodeset holds a node at its value for the first iterations only and adds no conductance to the solved point.
 
 The nodesets of a point have two sources. The analog nodes, which are the nodes of every element outside the array and the decoder less the pins that the bench drives and the decoder's outputs, take their values from a stored solution of the same kit and corner. There are 25 of them on both kits, IREF, VBN, X and VG among them. The decoder's 84 gate outputs, the F, A, C, ZERO and ZERO_B lines among them, take their logic levels from the decoder's gates evaluated at the code, and those agree with the decoder's truth table at all 256 codes (`tests/test_solutions.py`). The array's own nodes get none, because the extracted array names them differently from the schematic. In scratch runs at code 4 and tt, the analog nodes and the decoder's outputs brought the solve down to 47 iterations on SG13G2 and 25 on sky130, nodesets on the inner nodes of the decoder's gate stacks as well changed neither, and nodesets on every node of the netlist gave 11 and 6.
 
@@ -599,27 +599,27 @@ The points of each bench are given below.
 |---|---|
 | units | 255 at 1.65 V |
 | supply | 0 and 255 at 1.65 V |
-| compliance | 255 at 0.4 V, the sweep's first point, and 255 at 1.65 V, the operating point of the AC analysis |
+| compliance | 255 at 1.65 V, the operating point of the AC analysis and the sweep's first point |
 | loop | 1, 16 and 255 at 1.65 V, each solved once for each of the probe's two AC runs |
 | step | 0 at 1.65 V, the transient's operating point, and 255 at 1.65 V, the final operating point |
 
-A nodeset is a card of the circuit, so a bench whose deck solves several points writes each node's nodeset as an expression of the parameter nodeset_point, and before each later point it runs `alterparam nodeset_point=K` and `reset`, which builds the circuit again with that point's values and zeroes the iteration count. An operating point after an alter of the codes in the same circuit keeps the first point's nodesets: in a scratch run on SG13G2 at tt, started from code 4's nodesets, the solves at codes 16, 255 and 0 that followed fell back to gmin stepping and took 1,172, 1,049 and 1,168 iterations. The compliance bench solves its first point once more as an operating point of its own before its sweep, so that its iterations can be read apart from the sweep's, and fallbacks_sweep counts the sweep's own.
+A nodeset is a card of the circuit, so a bench whose deck solves several points writes each node's nodeset as an expression of the parameter nodeset_point, and before each later point it runs `alterparam nodeset_point=K` and `reset`, which builds the circuit again with that point's values and zeroes the iteration count. An operating point after an alter of the codes in the same circuit keeps the first point's nodesets: in a scratch run on SG13G2 at tt, started from code 4's nodesets, the solves at codes 16, 255 and 0 that followed fell back to gmin stepping and took 1,172, 1,049 and 1,168 iterations. The compliance bench runs its AC analysis first, so that the iterations of its operating point can be read apart from the sweep's, and fallbacks_sweep counts the points of the sweep that fell back. The sweep runs down from 1.65 V in 10 mV steps and meets the edge of MC's triode region from the saturated side. Swept up from 0.4 V to the supply in 50 mV steps, as the bench was first written, its points at 0.45 and 0.5 V fell back to gmin stepping on the SG13G2 schematic at tt from nodesets and from scratch alike, and with finer steps from 0.4 V they did not, so the fallbacks came from the size of the step there. Swept down in 50 mV steps, the step to 0.5 V still fell back at ss_hot_low and the one to 0.4 V at tt. In 10 mV steps no point fell back on either kit at any corner, in less time than in 50 mV steps with the fallback, and deviation_pct moved by at most 4e-6 LSB against the sweep up in 50 mV steps (SG13G2 at ff_cold_high). The sweep ends at 0.45 V, one step below the row's 0.5 V.
 
-`make solutions` (`python -m risprim.measure.points solve`) solves the five points of the table from scratch on the built schematic at each kit and corner, with the corner's model section, temperature and supply and the sign-off start-up lines, and writes `benches/idac/solutions/KIT_CORNER.toml`, which says that it is generated. The test `test_stored_solutions_are_fresh` solves every stored point of the built schematic again from its own nodesets and fails when a node lies more than 10 mV from the file, so a change of the circuit that leaves the files stale fails CI until `make solutions` runs again. On the build of commit 8a97118 the largest distance at any kit and corner was 0.001 mV, and each point took 21 to 29 Newton iterations on sky130 and 28 to 38 on SG13G2, without a fallback. A stored file of another kit or corner, a value that is no number, a missing point and a node that the netlist lacks fail the bench with a message that names them. A fallback does not fail a bench, because a fault moves the analog nodes far from every stored point and must be judged on its figure. A test starts the units bench on SG13G2 from nodesets mirrored about half the supply, and it gives the same output current within 1e-4 LSB after more iterations.
+`make solutions` (`python -m risprim.measure.points solve`) solves the four points of the table from scratch on the built schematic at each kit and corner, with the corner's model section, temperature and supply and the sign-off start-up lines, and writes `benches/idac/solutions/KIT_CORNER.toml`, which says that it is generated. The test `test_stored_solutions_are_fresh` solves every stored point of the built schematic again from its own nodesets and fails when a node lies more than 10 mV from the file, so a change of the circuit that leaves the files stale fails CI until `make solutions` runs again. In runs of `python -m risprim.measure.points fresh` on the build of this tree the largest distance at any kit and corner was 0.001 mV, and each point took 21 to 29 Newton iterations on sky130 and 28 to 38 on SG13G2, without a fallback. A stored file of another kit or corner, a value that is no number, a missing point and a node that the netlist lacks fail the bench with a message that names them. A fallback does not fail a bench, because a fault moves the analog nodes far from every stored point and must be judged on its figure. A test starts the units bench on SG13G2 from nodesets mirrored about half the supply, and it gives the same output current within 1e-4 LSB after more iterations.
 
-`make nodesets` runs each bench at tt from its nodesets and from scratch and holds every figure of one against the other: currents (unit currents, isink, overhead and deviation) within 1e-4 LSB, the phase margin, loop gain and bias jumps within 0.01 deg, dB or mV, settling within 1 ns, and rout and the unity-gain frequency within 1e-3 of their value. On the schematic of commit 8a97118 the runs gave the figures below, with the CPU seconds of each bench's ngspice runs and the Newton iterations of its first point.
+`make nodesets` runs each bench at tt from its nodesets and from scratch and holds every figure of one against the other: currents (unit currents, isink, overhead and deviation) within 1e-4 LSB, the phase margin, loop gain and bias jumps within 0.01 deg, dB or mV, settling within 1 ns, and rout and the unity-gain frequency within 1e-3 of their value. Its runs on the schematic of this tree, on the 8-core machine beside other simulations, gave the figures below, with the CPU seconds of each bench's ngspice runs and the Newton iterations of its first point.
 
 | bench | kit | largest difference, share of its limit | CPU s from nodesets | CPU s from scratch | first point, Newton iterations from nodesets | from scratch |
 |---|---|---|---|---|---|---|
-| units | sky130 | 0.00 | 8.4 | 9.7 | 22 | 433 |
-| supply | sky130 | 0.00 | 11.7 | 13.9 | 27 | 435 |
-| compliance | sky130 | 0.00 | 18.8 | 25.2 | 21 | 484 |
-| loop | sky130 | 0.00 | 17.1 | 21.1 | 25 | 445 |
-| step | sky130 | 0.00 | 18.4 | 21.5 | 25 | 420 |
-| units | sg13g2 | 0.01 | 4.6 | 13.3 | 34 | 1,041 |
-| supply | sg13g2 | 0.00 | 9.9 | 25.6 | 34 | 1,160 |
-| compliance | sg13g2 | 0.01 | 29.5 | 69.7 | 33 | 1,275 |
-| loop | sg13g2 | 0.00 | 20.4 | 61.3 | 34 | 1,046 |
-| step | sg13g2 | 0.00 | 18.7 | 39.7 | 32 | 1,123 |
+| units | sky130 | 0.00 | 9.0 | 9.6 | 22 | 433 |
+| supply | sky130 | 0.00 | 12.7 | 14.9 | 27 | 435 |
+| compliance | sky130 | 0.00 | 12.9 | 19.9 | 21 | 433 |
+| loop | sky130 | 0.00 | 17.8 | 29.2 | 25 | 445 |
+| step | sky130 | 0.00 | 21.6 | 21.1 | 25 | 420 |
+| units | sg13g2 | 0.01 | 4.3 | 11.5 | 34 | 1,041 |
+| supply | sg13g2 | 0.00 | 10.3 | 27.7 | 34 | 1,160 |
+| compliance | sg13g2 | 0.00 | 9.8 | 32.3 | 33 | 1,032 |
+| loop | sg13g2 | 0.00 | 24.4 | 74.8 | 34 | 1,046 |
+| step | sg13g2 | 0.00 | 19.5 | 35.2 | 32 | 1,123 |
 
-No solve from nodesets fell back. The sweep of the compliance bench fell back at two of its points on both kits either way, and every solve from scratch fell back once. On sky130 the schematic's model load of about 7 s takes most of each run, so the nodesets save little there. In the sign-off runs of the same tree on the schematic, idac_sg13g2 took 12.7 CPU minutes against 21.0 in the CI run of d3a10e1 and idac_sky130 16.8 against 17.7 (README 6).
+No solve or sweep point from nodesets fell back, while every solve from scratch fell back once, the first point of the compliance sweep among them, and on sky130 two more points of that sweep. On sky130 the schematic's model load of about 7 s takes most of each run, and a bench that moves its nodesets to a second point loads again, so the nodesets save little there. In the sign-off runs of commit 8a97118 on the schematic, idac_sg13g2 took 12.7 CPU minutes against 21.0 in the CI run of d3a10e1 and idac_sky130 16.8 against 17.7 (section 6).
