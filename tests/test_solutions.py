@@ -10,9 +10,9 @@ from risprim.measure.figures import MeasureError
 from risprim.measure.points import fresh, prepared
 from risprim.measure.run import unit_run
 from risprim.measure.solutions import (CORNERS, FRESH_LIMIT, KITS, LSB, POINTS, STORED, Point,
-                                       Start, check_fresh, decoder_levels, nodeset_lines, read,
-                                       path_of, same_answer, solves, starting_values,
-                                       worst_distance, write)
+                                       Start, analog_nodes, check_fresh, decoder_levels,
+                                       nodeset_lines, path_of, read, same_answer, solves,
+                                       starting_values, worst_distance, write)
 from risprim.measure.spice import Element, Flat
 
 PINS = {"VDD": "vdd", "VSS": "0", "IREF": "iref", "IOUT": "out"}
@@ -30,6 +30,14 @@ def small_flat():
 # ------------------------------------------------------------------
 # Points and decoder levels
 # ------------------------------------------------------------------
+
+def test_analog_nodes_leave_out_the_array_decoder_and_driven_pins():
+    flat = small_flat()
+    flat.elements += [Element("rxarray.r1", ["X", "X__xarray.t4"], "", ["10"]),
+                      Element("xarray.xm1", ["X__xarray.t4", "A_0", "VSS", "VSS"], "nfet"),
+                      Element("xcascode.xmc", ["IOUT", "VG", "X", "VSS"], "nfet")]
+    assert analog_nodes(flat) == ["IREF", "VBN", "VG", "X", "xbias.VBC"]
+
 
 def test_point_labels_and_every_bench_point_is_stored():
     assert Point(255).label == "code255"

@@ -71,8 +71,11 @@ def analog_nodes(flat):
     decoder's levels come from its logic (decoder_levels).
     """
     nodes = set()
+    blocks = (f"{ARRAY}.", f"{DECODER}.")
     for element in flat.elements:
-        if element.name.lower().startswith((f"{ARRAY}.", f"{DECODER}.")):
+        # the flattener keeps an element's letter in front of its path (rxarray.r5)
+        name = element.name.lower()
+        if name.startswith(blocks) or name[1:].startswith(blocks):
             continue
         nodes.update(node for node in element.nodes if node.upper() not in DRIVEN)
     if not nodes:
