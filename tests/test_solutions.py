@@ -43,7 +43,7 @@ def test_point_labels_and_every_bench_point_is_stored():
     assert Point(255).label == "code255"
     assert Point(255, 0.4).label == "code255_v0p4"
     assert set(STORED) == {point for points in POINTS.values() for point in points}
-    assert POINTS["compliance"] == (Point(255),) and len(STORED) == 4
+    assert POINTS["compliance"] == (Point(255),) and len(STORED) == 21
 
 
 @pytest.mark.parametrize("kit_name", KITS)
@@ -270,3 +270,29 @@ def test_a_bench_gives_its_figure_from_far_off_nodesets(build_root, tmp_path, mo
 
     assert abs(isink_far - isink) / LSB < 1e-4
     assert counts_far["newton_code255"] > counts["newton_code255"]
+
+
+# ------------------------------------------------------------------
+# Runs of the codes bench
+# ------------------------------------------------------------------
+
+def test_runs_double_over_the_low_codes_and_then_take_a_row():
+    from risprim.measure.run import runs_of
+    runs = runs_of(list(range(256)))
+    assert runs[:6] == [(0, 0), (1, 1), (2, 3), (4, 7), (8, 15), (16, 31)]
+    assert runs[-1] == (240, 255) and len(runs) == len(POINTS["codes"]) == 20
+    assert runs_of(list(range(238, 241))) == [(238, 239), (240, 240)]
+    for codes in ([], [3, 5], [5, 4]):
+        with pytest.raises(MeasureError):
+            runs_of(codes)
+
+
+def test_the_run_with_most_iterations_a_point_is_found_in_either_order():
+    from risprim.measure.run import run_figures
+    points, runs = (Point(0), Point(1)), [(0, 0), (1, 15)]
+    first = run_figures({"code0": (40, 0), "code1": (300, 1)}, points, runs)
+    assert first == {"fallbacks": 1.0, "newton_per_point": 340 / 16, "newton_run_most": 40.0}
+    second = run_figures({"code0": (10, 0), "code1": (450, 0)}, points, runs)
+    assert second["newton_run_most"] == 30.0
+    with pytest.raises(MeasureError):
+        run_figures({"code0": (10, 0)}, points, runs)

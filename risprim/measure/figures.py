@@ -12,8 +12,6 @@ TOP_CODE = CODES - 1
 CODE_SLACK = 1e-6       # a sweep value within this of an integer is that code
 EDGE_SLACK = 1e-9       # V, s: sweep points this close to a window edge are inside it
 FINAL_SLACK = 0.1       # LSB the step's last sample may lie from the final operating point
-STILL_SHARE = 0.25      # last share of a staircase step that must be still
-STILL_LSB = 0.002       # LSB the current may move in that share
 FLOOR = 1e-12           # smallest |T| the dB figure takes
 
 
@@ -58,42 +56,6 @@ def endpoint(currents):
                            f"({currents[-1]:.4g} A against {currents[0]:.4g} A)")
     line = currents[0] + lsb * np.arange(currents.size)
     return (currents - line) / lsb, np.diff(currents) / lsb - 1.0
-
-
-def staircase(times, sink_currents):
-    """Each code's current at the end of its step of a 256-step staircase from code 0.
-
-    The record ends with the last step, so one step lasts its end time over
-    256. A code counts only when the current moved by less than STILL_LSB
-    from its last sample before the last STILL_SHARE of its step to its end.
-    """
-    times, currents = paired(times, sink_currents, "staircase")
-    rising(times, "time")
-    if abs(times[0]) > EDGE_SLACK or not times[-1] > 0:
-        raise MeasureError(f"the staircase runs from {times[0]:.4g} s to {times[-1]:.4g} s, "
-                           f"not from 0")
-    step = times[-1] / CODES
-    ends = step * np.arange(1, CODES + 1)
-    last = np.searchsorted(times, ends + EDGE_SLACK * step, side="right") - 1
-    late = times[last] < ends - 0.01 * step
-    if np.any(late):
-        code = int(np.flatnonzero(late)[0])
-        raise MeasureError(f"code {code} has no sample near the end of its step")
-    ends_current = currents[last]
-    lsb = (ends_current[-1] - ends_current[0]) / TOP_CODE
-    if not lsb > 0:
-        raise MeasureError(f"the top code sinks no more than code 0 "
-                           f"({ends_current[-1]:.4g} A against {ends_current[0]:.4g} A)")
-    # the last sample at or before the still share begins, which may lie
-    # a time step earlier: that only lengthens the span judged
-    start = ends - STILL_SHARE * step + EDGE_SLACK * step
-    earlier = currents[np.searchsorted(times, start, side="right") - 1]
-    drift = np.abs(ends_current - earlier) / lsb
-    if np.any(drift >= STILL_LSB):
-        code = int(np.argmax(drift))
-        raise MeasureError(f"code {code} still moves by {drift[code]:.3g} LSB in the last "
-                           f"{STILL_SHARE:g} of its {step * 1e6:.4g} us step")
-    return np.arange(CODES, dtype=float), ends_current, float(np.max(drift))
 
 
 def codes(code_values, sink_currents):

@@ -16,7 +16,7 @@ from risprim.kit import KitError
 from risprim.measure import figures
 from risprim.measure.figures import CODE_SLACK, TOP_CODE, MeasureError, series
 from risprim.measure.floating import Groups
-from risprim.measure.solutions import POINTS, SWEEP, solve_figures, solves, start
+from risprim.measure.solutions import POINTS, SWEEP, Point, solve_figures, solves, start
 from risprim.blocks.idac.decoder import truth
 from risprim.measure.spice import (OUTPUT_PIN, Element, Flat, array_units, contract_dc,
                                    cut_gate, far_side, find_mc, flatten, kit_of, net, same)
@@ -104,9 +104,9 @@ def alter(code, vdd):
     return [f"alter vd{bit} dc={level:g}" for bit, level in enumerate(levels(code, vdd))]
 
 
-def seeded(setting, flat, kit_name, points):
+def seeded(setting, flat, kit_name, points, with_decoder=True):
     """Nodesets at the bench's points (solutions.start), with the bench's own pin names."""
-    return start(setting, flat, kit_name, points, PINS)
+    return start(setting, flat, kit_name, points, PINS, with_decoder)
 
 
 def solve_at(start_, index, point, vdd, code=True):
@@ -499,54 +499,9 @@ DIGITAL = re.compile(r"^vd[0-7]\s", re.IGNORECASE)     # the D0 to D7 sources of
 CODES_TIMEOUT = 3000    # s of one ngspice run of the codes bench, against its 60 minutes in signoff
 
 
-# On sky130 a DC sweep of the codes falls back to an operating point
-# from scratch at most codes: the BSIM4 devices start each sweep point
-# from their voltages extrapolated through the last two points, which a
-# step of the lines sends far off (README 9.1). Its codes are therefore
-# stepped in time: D0 to D7 count up as pulse sources, one code every
-# HOLD, and each code is read at the end of its step once it has
-# stopped moving (figures.staircase).
-
-HOLD = 8e-6             # s a code
-EDGE = 1e-9             # s
-STAIRCASE_OPTIONS = ".options klu method=gear trtol=25"
-STAIRCASE_STEP = 0.25e-6  # s, largest time step
-
-
-def staircase_sources(vdd):
-    """Pulse sources of D0 to D7 that count from 0 to 255, one code every HOLD."""
-    lines = []
-    for bit in range(BITS):
-        delay = 2 ** bit * HOLD
-        lines.append(f"vd{bit} d{bit} 0 pulse(0 {vdd:g} {delay:.6g} {EDGE:g} {EDGE:g} "
-                     f"{delay - EDGE:.9g} {2 * delay:.6g})")
-    return lines
-
-
-def code_staircase(setting):
-    """Codes, currents at the end of each step, and the largest late move in LSB.
-
-    The capacitors and the resistors that carry no DC current are
-    dropped first (contract_dc): the currents are read where every
-    step has settled, which the drift figure holds.
-    """
-    flat, kit_name = prepare(setting)
-    contract_dc(flat)
-    body = [line for line in drive(flat, 0, setting.vdd) if not DIGITAL.match(line)]
-    control = ["set numdgt=15", f"tran {EDGE:g} {2 ** BITS * HOLD:.6g} 0 {STAIRCASE_STEP:g}",
-               "let isink = -i(vout)", "wrdata codes.txt isink"]
-    text = deck(setting, flat, "codes 0 to 255 in a staircase", staircase_sources(setting.vdd)
-                + body, control, options=STAIRCASE_OPTIONS)
-    simulate(text, setting.folder, kit_name, outputs=["codes.txt"], timeout=CODES_TIMEOUT)
-    return figures.staircase(*table(setting.folder / "codes.txt", 2))
-
-
 def code_currents(setting):
-    """Codes and currents of all 256 codes by the kit's way, and its own figures."""
-    if kit_of(setting.netlist.read_text()) == "sky130":
-        codes, currents, drift = code_staircase(setting)
-        return codes, currents, {"drift_lsb": drift}
-    return parted_sweep(setting)
+    """Codes and currents of all 256 codes in runs (code_runs), and the runs' own figures."""
+    return code_runs(setting)
 
 
 def codes_figures(setting):
@@ -901,6 +856,112 @@ def parted_sweep(setting, first=0, last=2 ** BITS - 1):
         raise MeasureError(f"codes {first} to {last} are not within 0 to {2 ** BITS - 1}")
     codes = list(range(first, last + 1))
     currents, own, error = parted_currents(setting, codes)
+    if own["rail_excess_v"] > RAIL_SLACK:
+        raise MeasureError(f"a node lies {own['rail_excess_v']:.3g} V outside the supplies")
+    own["decoder_error_v"] = error
+    return np.array(codes, dtype=float), currents, own
+
+
+# ------------------------------------------------------------------
+# Code runs
+# ------------------------------------------------------------------
+# The codes are solved in runs: code 0 alone, codes 1 to 15, and then
+# one run for each row of 16 codes. Each run is one DC sweep of the
+# point source over its codes, with the decoder's lines held at the
+# levels that the decoder alone gave, and its first point starts from
+# the nodesets of a stored solution at its own code. A row change then
+# never lies between two points of one sweep, and a point that does not
+# converge from its neighbour costs only its own run.
+#
+# The sweep must run without noopiter: ngspice solves the first point of
+# a sweep through its operating-point routine when the first Newton run
+# fails, and noopiter would send it straight to gmin stepping instead of
+# Newton from the nodesets.
+
+RUN_OPTIONS = f"{OPTIONS} itl2=100"
+
+
+def runs_of(codes):
+    """(first, last) of each run over consecutive codes, split at the stored run starts."""
+    if not codes or codes != list(range(codes[0], codes[-1] + 1)):
+        raise MeasureError("the codes must be consecutive and rising")
+    starts = sorted({codes[0]} | {point.code for point in POINTS["codes"]
+                                  if codes[0] < point.code <= codes[-1]})
+    return [(first, (starts + [codes[-1] + 1])[number + 1] - 1)
+            for number, first in enumerate(starts)]
+
+
+def run_sweep(setting, rest, nodes, levels, codes, kit_name):
+    """Output current at each code, lines held at levels, one sweep a run; and own figures."""
+    runs = runs_of(codes)
+    index = {code: number for number, code in enumerate(codes)}
+    names = {node: f"line_{net(node)}".lower() for node in nodes.values()}
+    pins = {**PINS, **{node.upper(): bench for node, bench in names.items()}}
+    points = [Point(first) for first, _ in runs]
+    start_ = seeded(setting, rest, kit_name, points, with_decoder=False)
+
+    pins_only = Flat(rest.name, rest.ports[:-len(LINES)], [])
+    body = [line for line in drive(pins_only, codes[0], setting.vdd) if not line.startswith("xdut")]
+    body.append("vpoint point 0 dc 0")
+    for line, node in nodes.items():
+        body.append(level_source(f"bline_{line}", names[node], levels[line]))
+    body.append("xdut " + " ".join(pins[port.upper()] for port in rest.ports) + f" {FLAT}")
+    control = ["set numdgt=15"]
+    for number, ((first, last), point) in enumerate(zip(runs, points)):
+        control += start_.before(number, point)
+        control += [f"dc vpoint {index[first]} {index[last]} 1", "rusage totiter",
+                    "let isink = -i(vout)", f"wrdata run{number}.txt isink",
+                    f"wrdata run{number}_nodes.txt all"]
+    outputs = [f"run{number}{kind}.txt" for number in range(len(runs)) for kind in ("", "_nodes")]
+    text = deck(setting, rest, f"codes {codes[0]} to {codes[-1]} in runs, the lines held at "
+                f"the decoder's levels", body + start_.lines, control, options=RUN_OPTIONS)
+    log = simulate(text, setting.folder, kit_name, outputs=outputs, timeout=CODES_TIMEOUT,
+                   merged=True)
+    (setting.folder / "codes.log").write_text(log)
+    counts = solves(log, points)
+
+    currents, excess = [], 0.0
+    skip = ("v-sweep", "point", "v(point)")
+    for number, (first, last) in enumerate(runs):
+        _, sink = named_table(setting.folder / f"run{number}.txt")
+        columns, rows = named_table(setting.folder / f"run{number}_nodes.txt")
+        if sink.shape[0] != last - first + 1 or rows.shape[0] != sink.shape[0]:
+            raise MeasureError(f"run {number} holds {sink.shape[0]} points, not "
+                               f"{last - first + 1}")
+        currents += list(sink[:, 1])
+        excess = max(excess, rails(columns, rows, setting.vdd, skip))
+    return np.array(currents), {**run_figures(counts, points, runs), "rail_excess_v": excess}
+
+
+def run_figures(counts, points, runs):
+    """Fallbacks, Newton iterations a point, and the most a point of any one run took on average."""
+    if set(counts) != {point.label for point in points}:
+        raise MeasureError("the counts are not those of the runs")
+    sizes = [last - first + 1 for first, last in runs]
+    per_run = [counts[point.label][0] / size for point, size in zip(points, sizes)]
+    return {
+        "fallbacks":        float(sum(falls for _, falls in counts.values())),
+        "newton_per_point": sum(count for count, _ in counts.values()) / sum(sizes),
+        "newton_run_most":  max(per_run),
+    }
+
+
+def run_currents(setting, codes):
+    """Currents of consecutive codes in runs, the runs' own figures and the decoder's error."""
+    flat, kit_name = prepare(setting)
+    decoder, rest, nodes = split_decoder(flat)
+    levels = decoder_levels(setting, decoder, kit_name, codes)
+    error, _, _ = decoder_error(levels, codes, setting.vdd)
+    currents, own = run_sweep(setting, rest, nodes, levels, codes, kit_name)
+    return currents, own, error
+
+
+def code_runs(setting, first=0, last=2 ** BITS - 1):
+    """Codes and currents of the IDAC in runs, and the bench's own figures."""
+    if not 0 <= first < last < 2 ** BITS:
+        raise MeasureError(f"codes {first} to {last} are not within 0 to {2 ** BITS - 1}")
+    codes = list(range(first, last + 1))
+    currents, own, error = run_currents(setting, codes)
     if own["rail_excess_v"] > RAIL_SLACK:
         raise MeasureError(f"a node lies {own['rail_excess_v']:.3g} V outside the supplies")
     own["decoder_error_v"] = error

@@ -56,6 +56,10 @@ POINTS = {
     "compliance": (Point(255),),
     "loop":       (Point(1), Point(16), Point(255)),
     "step":       (Point(0), Point(255)),
+    # the first code of each run of the codes bench: code 0, the low codes
+    # in runs that double, then every row
+    "codes":      (Point(0), Point(1), Point(2), Point(4), Point(8),
+                   *(Point(code) for code in range(16, 256, 16))),
 }
 STORED = tuple(sorted({point for points in POINTS.values() for point in points}))
 
@@ -203,13 +207,20 @@ def bench_node(flat, node, pins):
     return f"xdut.{node}"
 
 
-def starting_values(flat, kit_name, stored, point, vdd):
-    """{node: volts} at a point: the stored analog nodes and the decoder's levels."""
+def starting_values(flat, kit_name, stored, point, vdd, with_decoder=True):
+    """{node: volts} at a point: the stored analog nodes and the decoder's levels.
+
+    With with_decoder false, the netlist holds the decoder's lines by sources and
+    its gates are left out.
+    """
     if point not in stored:
         raise MeasureError(f"no stored solution at {point.label}")
     known = {node.upper() for element in flat.elements for node in element.nodes}
     known.update(port.upper() for port in flat.ports)
-    levels = {node: vdd * level for node, level in decoder_levels(kit_name, point.code).items()}
+    levels = {}
+    if with_decoder:
+        levels = {node: vdd * level
+                  for node, level in decoder_levels(kit_name, point.code).items()}
     for kind, nodes in (("stored solution", stored[point]), ("decoder's logic", levels)):
         missing = sorted(node for node in nodes if node.upper() not in known)
         if missing:
@@ -218,9 +229,10 @@ def starting_values(flat, kit_name, stored, point, vdd):
     return {**stored[point], **levels}
 
 
-def nodeset_lines(flat, kit_name, stored, points, vdd, pins):
+def nodeset_lines(flat, kit_name, stored, points, vdd, pins, with_decoder=True):
     """Deck lines that set every node at the point that nodeset_point selects."""
-    per_point = [starting_values(flat, kit_name, stored, point, vdd) for point in points]
+    per_point = [starting_values(flat, kit_name, stored, point, vdd, with_decoder)
+                 for point in points]
     nodes = sorted(set().union(*per_point), key=str.upper)
     lines = [f".param {PARAMETER}=0"]
     for node in nodes:
@@ -254,7 +266,7 @@ class Start:
         return lines + (["reset"] if index else [])
 
 
-def start(setting, flat, kit_name, points, pins):
+def start(setting, flat, kit_name, points, pins, with_decoder=True):
     """Nodesets at a bench's points from the stored file of the setting's corner, or none.
 
     A setting without a corner (a study outside signoff) solves from scratch.
@@ -262,7 +274,8 @@ def start(setting, flat, kit_name, points, pins):
     if not getattr(setting, "corner", None):
         return Start([], False)
     stored = read(path_of(kit_name, setting.corner), kit_name, setting.corner)
-    return Start(nodeset_lines(flat, kit_name, stored, points, setting.vdd, pins), True)
+    return Start(nodeset_lines(flat, kit_name, stored, points, setting.vdd, pins, with_decoder),
+                 True)
 
 
 # ------------------------------------------------------------------

@@ -227,7 +227,8 @@ def cold_against_neighbour(setting, cold_codes=None):
     others; over_limit above 1 is a miss.
     """
     codes, currents, _ = code_currents(Setting(setting.header, setting.netlist,
-                                               setting.folder / "codes", setting.vdd))
+                                               setting.folder / "codes", setting.vdd,
+                                               setting.corner))
     cold = cold_currents(Setting(setting.header, setting.netlist, setting.folder / "cold",
                                  setting.vdd), cold_codes)
     lsb = (currents[-1] - currents[0]) / (currents.size - 1)
@@ -324,7 +325,9 @@ def main(argv=None):
         before = os.times()
         try:
             startup(args.kit, run_folder, configured(args.config) if args.config else [])
-            setting = Setting(header.resolve(), netlist.resolve(), run_folder, args.vdd)
+            # the codes bench starts its runs from the corner's stored solutions
+            setting = Setting(header.resolve(), netlist.resolve(), run_folder, args.vdd,
+                              args.corner if kind in ("codes", "cold") else None)
             if kind == "cold":
                 values = cold_against_neighbour(setting, args.code)
             elif kind == "codes":

@@ -272,7 +272,7 @@ The benches are in `benches/idac/`, and every one is a command bench that writes
 
 | bench | kind | what it runs | figures |
 |---|---|---|---|
-| codes | command, `codes.py` | all 256 codes, D0 to D7 at 0 V or VDD, on the flat netlist with its capacitors and the resistors that carry no DC current dropped. SG13G2: the decoder alone in one DC sweep of the codes, then the IDAC without its decoder in one DC sweep, its F, A, C, ZERO and ZERO_B lines held at the decoder's levels, from code 4 down to 1 in eight steps a code and up to 255 in one, after three lead-in points at code 4; code 0 solved from scratch (KLU, reltol = 1e-6, abstol = 1e-15, itl2 = 100). sky130: a transient staircase from the code-0 operating point, D0 to D7 counting as pulse sources with 1 ns edges, one code every 8 us, Gear integration, trtol = 25, largest step 0.25 us, each code read at the end of its step | inl_lsb, dnl_lsb, full_scale_ua, zero_na; SG13G2 also fallbacks, newton_per_point, newton_most, rail_excess_v and decoder_error_v; sky130 drift_lsb |
+| codes | command, `codes.py` | all 256 codes on the flat netlist with its capacitors and the resistors that carry no DC current dropped: the decoder alone in one DC sweep of the codes, then the IDAC without its decoder, its F, A, C, ZERO and ZERO_B lines held at the decoder's levels, in 20 runs (codes 0, 1, 2 to 3, 4 to 7 and 8 to 15, then one run a row), each one DC sweep whose first point starts from the nodesets of a stored solution at its own code (KLU, reltol = 1e-6, abstol = 1e-15, itl2 = 100) | inl_lsb, dnl_lsb, full_scale_ua, zero_na, fallbacks, newton_per_point, newton_run_most, rail_excess_v, decoder_error_v |
 | compliance | command, `compliance.py` | code 255, the output admittance at 1 Hz at 1.65 V, then IOUT swept from 1.65 V down to 0.45 V in 10 mV steps | deviation_pct, rout_mohm, fallbacks_sweep |
 | loop | command, `loop.py` | finds MC as the device on IOUT, cuts its gate, inserts a Tian probe, AC from 1 Hz to 10 GHz at codes 1, 16 and 255 | pm_deg, dc_gain_db, ugb_mhz (smallest of the codes, and each code's own) |
 | step | command, `step.py` | transient from the code-0 operating point, D0 to D7 to VDD at 100 ns with 1 ns edges, 3 us, Gear integration, largest step 5 ns, then the operating point at code 255 in the same run | settle_us (against that operating point), final_gap_lsb, vg_jump_mv, vbn_jump_mv |
@@ -280,6 +280,21 @@ The benches are in `benches/idac/`, and every one is a command bench that writes
 | units | command, `units.py` | one operating point at code 255 per mismatch sample, a 0 V source at every array MS, each unit's thermometer index from the F, A and C lines on its switch gates (`risprim.checks.wiring_order`) | inl_lsb, unit_count, sigma_pct |
 
 The step bench reads settling against the operating point at code 255 that the same run solves after the transient, and fails when the record's last sample lies more than 0.1 LSB from it (final_gap_lsb), because a record cut short reads a slow tail of VBN as settled. The design review (R25) estimated that, read against its own last sample, the 16-unit reference at ss_hot_low would read about 0.08 us early. The record runs 2.9 us past the edge, and its largest step of 5 ns is a quarter of a percent of the 2 us limit. VG's shift (vg_jump_mv) is also taken against that operating point.
+
+Both kits' codes benches now solve the codes in runs (`risprim.measure.run.code_runs`). The decoder is solved apart, as below, and the rest of the IDAC holds its lines at the decoder's levels. Code 0 is one run and code 1 another, codes 2 to 15 are three runs that double in length, and each row of 16 codes from code 16 on is one more, so no sweep steps across a row change. At the low codes each code changes the output current by a large share, and one run of codes 1 to 15 took about 100 Newton iterations a point on both kits and fell back once on the SG13G2 RC array at ss_hot_low. Each run is one DC sweep of the source that counts the points, and its first point starts from the nodesets of the stored solution at its own code (section 9.7), which `make solutions` now solves at codes 0, 1, 2, 4, 8, 16, 32 and so on to 240. Before each run but the first, `alterparam` and `reset` move the nodesets to its code. The sweep runs without noopiter, because ngspice solves the first point of a sweep through its operating-point routine when the first Newton run fails, and noopiter would send that point straight to gmin stepping instead of Newton from the nodesets. fallbacks counts the notes of gmin or source stepping, newton_per_point is the Newton iterations of all runs over the 256 codes, and newton_run_most the largest mean of one run. ngspice gives each point of a DC sweep at least 100 iterations before it falls back to a Newton run from the start (nodesets included), so a point of more than 50 iterations leaves no note, and the runs' totals bound only their means. The earlier methods are described below: the SG13G2 sweep of one walk from code 4, which the step study of `make trust` still runs, and the sky130 staircase, which is gone.
+
+On the IDAC whose idac_array is the RC-extracted one of the sign-off runs of commit 8a97118, the runs gave the figures below at every corner of both kits (`make codes-rc`, which calls `python -m risprim.measure.trust ... --codes`, run with the stored solutions of this tree, three runs at a time of each kit on the 8-core machine). No point fell back. The goal of 3 CPU minutes a corner is met at every corner. The goal of 50 Newton iterations a point is not shown: the worst run's mean is under it on SG13G2 at tt and ff_cold_high only, on sky130 the runs of the low codes (2 to 15) took about 100 a point, and a point of such a run took its 100 iterations from its neighbour and then about 25 from the nodesets without a note. Each corner was run once.
+
+| kit | corner | CPU s | fallbacks | Newton iterations a point | worst run, a point | inl_lsb | dnl_lsb | full_scale_ua | zero_na |
+|---|---|---|---|---|---|---|---|---|---|
+| sky130 | tt | 98.3 | 0 | 26.5 | 102.5 | 0.0354 | 0.0080 | 127.96 | 0.598 |
+| sky130 | ss_hot_low | 152.1 | 0 | 48.6 | 116.2 | 0.0286 | 0.0086 | 127.72 | 6.09 |
+| sky130 | ff_cold_high | 100.5 | 0 | 25.7 | 102.5 | 0.0438 | 0.0077 | 128.47 | 0.418 |
+| sg13g2 | tt | 112.0 | 0 | 18.3 | 38 | 0.0702 | 0.0030 | 130.06 | 0.0014 |
+| sg13g2 | ss_hot_low | 114.1 | 0 | 19.5 | 88 | 0.0567 | 0.0030 | 128.35 | 0.402 |
+| sg13g2 | ff_cold_high | 100.8 | 0 | 7.5 | 39 | 0.0812 | 0.0028 | 132.49 | 0.0003 |
+
+On the sky130 schematic at tt the runs gave inl 0.00780 and dnl 0.00780 LSB in 72 CPU s, against 0.00873 and 0.00923 LSB from the staircase in the sign-off run of commit 8a97118 and about 376 CPU s. The full scale and zero-code currents agreed within 0.01 nA, so the staircase, read at the end of each 8 us step, was off by about 0.001 LSB in its code steps. On the SG13G2 schematic at tt the runs gave the same inl, dnl, full scale and zero code as the walk of the sign-off run to four digits (0.00185 and 0.00197 LSB). The comparison with the whole RC netlist from scratch at codes 0, 1, 15, 16, 128 and 255, the comparison with the schematic at every code, the units bench against the codes of the same sample on the RC array and the tie switch were not run for the runs; they stay open for the codes bench's issue.
 
 Both kits' codes benches first drop the capacitors and join the nodes of every resistor that no DC current can pass (`risprim.measure.spice.contract_dc`), which changes no DC solution. A resistor passes no DC current when one of its sides reaches no other entry of current, an entry being a port, a channel end or body of a MOS device, or a node of any other element but a resistor or capacitor. The schematic holds neither, so nothing changes there. On the RC-extracted idac_array (the netlists of the primitives configurations' extraction, build of this tree) the F, A, C and VBN networks fold into one node each: sky130 went from 8,502 resistors and 4,418 nodes to 6,290 and 3,057, SG13G2 from 6,460 and 3,784 to 4,141 and 2,463, and the 19,740 and 19,756 capacitors went. The VSS and X networks stay, since they carry the unit currents and the junction leakage to the taps.
 
