@@ -137,7 +137,7 @@ trust: layouts
 
 # The codes bench on the IDAC whose idac_array is the one that sign-off
 # extracted (run `make signoff` first), at the three corners, with its
-# CPU seconds (README 6).
+# CPU seconds; it fails on a fallback (README 9.1).
 codes-rc: layouts
 	@status=0; for kit in $(KITS); do \
 	    array=build/signoff/idac_$$kit/netlists/idac_array.spice; \

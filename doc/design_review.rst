@@ -387,7 +387,12 @@ table below.
      - Each code, or short run of codes, starts from nodesets at its own code; the
        tie switch is decided by measurement before the decoder and the array are drawn
        in their final form.
-     - Not built yet (idac_sg13g2:spec:inl, idac_sg13g2:spec:dnl).
+     - The codes bench in runs, each from the nodesets of a stored solution at its
+       first code, ended on both kits' RC-extracted arrays at every corner without a
+       fallback in 98 to 152 CPU s (README, section 9.1); ``tests/test_solutions.py``
+       (the runs and their counts). The mean of the worst run stayed above 50 Newton
+       iterations a point on sky130 and at SG13G2's ss_hot_low, and the tie switch is
+       not decided yet (idac_sg13g2:spec:inl, idac_sg13g2:spec:dnl).
    * - R28
      - M1 of the follower was sized at VDS = 1.65 V while it sits at VDD - VBN, so the
        SG13G2 full scale at ff_cold_high was 133.39 uA, 0.49 uA inside the full_scale
