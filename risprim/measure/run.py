@@ -840,22 +840,29 @@ def array_sweep(setting, rest, nodes, levels, codes, kit_name, options=None):
                       "newton_most": float(most), "rail_excess_v": excess}
 
 
-def parted_currents(setting, codes, options=None):
-    """Currents of consecutive codes in two parts, the sweep's figures and the decoder's error."""
+def parted_currents(setting, codes, options=None, sweep=None):
+    """Currents of consecutive codes in two parts, the sweep's figures and the decoder's error.
+
+    The IDAC without its decoder is solved by sweep (run_sweep), or by
+    the walk of array_sweep under options when sweep is None.
+    """
     flat, kit_name = prepare(setting)
     decoder, rest, nodes = split_decoder(flat)
     levels = decoder_levels(setting, decoder, kit_name, codes)
     error, _, _ = decoder_error(levels, codes, setting.vdd)
-    currents, own = array_sweep(setting, rest, nodes, levels, codes, kit_name, options)
+    if sweep is None:
+        currents, own = array_sweep(setting, rest, nodes, levels, codes, kit_name, options)
+    else:
+        currents, own = sweep(setting, rest, nodes, levels, codes, kit_name)
     return currents, own, error
 
 
-def parted_sweep(setting, first=0, last=2 ** BITS - 1):
+def parted_sweep(setting, first=0, last=2 ** BITS - 1, sweep=None):
     """Codes and currents of the IDAC in two parts, and the bench's own figures."""
     if not 0 <= first < last < 2 ** BITS:
         raise MeasureError(f"codes {first} to {last} are not within 0 to {2 ** BITS - 1}")
     codes = list(range(first, last + 1))
-    currents, own, error = parted_currents(setting, codes)
+    currents, own, error = parted_currents(setting, codes, sweep=sweep)
     if own["rail_excess_v"] > RAIL_SLACK:
         raise MeasureError(f"a node lies {own['rail_excess_v']:.3g} V outside the supplies")
     own["decoder_error_v"] = error
@@ -946,26 +953,9 @@ def run_figures(counts, points, runs):
     }
 
 
-def run_currents(setting, codes):
-    """Currents of consecutive codes in runs, the runs' own figures and the decoder's error."""
-    flat, kit_name = prepare(setting)
-    decoder, rest, nodes = split_decoder(flat)
-    levels = decoder_levels(setting, decoder, kit_name, codes)
-    error, _, _ = decoder_error(levels, codes, setting.vdd)
-    currents, own = run_sweep(setting, rest, nodes, levels, codes, kit_name)
-    return currents, own, error
-
-
 def code_runs(setting, first=0, last=2 ** BITS - 1):
-    """Codes and currents of the IDAC in runs, and the bench's own figures."""
-    if not 0 <= first < last < 2 ** BITS:
-        raise MeasureError(f"codes {first} to {last} are not within 0 to {2 ** BITS - 1}")
-    codes = list(range(first, last + 1))
-    currents, own, error = run_currents(setting, codes)
-    if own["rail_excess_v"] > RAIL_SLACK:
-        raise MeasureError(f"a node lies {own['rail_excess_v']:.3g} V outside the supplies")
-    own["decoder_error_v"] = error
-    return np.array(codes, dtype=float), currents, own
+    """Codes and currents of the IDAC in runs (run_sweep), and the bench's own figures."""
+    return parted_sweep(setting, first, last, run_sweep)
 
 
 # ------------------------------------------------------------------
