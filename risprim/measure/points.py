@@ -9,9 +9,9 @@ import sys
 from pathlib import Path
 
 from risprim.measure.figures import MeasureError
-from risprim.measure.run import (PINS, Setting, compliance_figures, deck, drive, loop_figures,
-                                 named_table, prepare, simulate, solve_at, step_bench,
-                                 supply_figures, unit_run)
+from risprim.measure.run import (PINS, SEEDED_OPTIONS, Setting, compliance_figures, deck, drive,
+                                 loop_figures, named_table, prepare, simulate, solve_at,
+                                 step_bench, supply_figures, unit_run)
 from risprim.measure.solutions import (CORNERS, KITS, STORED, Start, analog_nodes, bench_node,
                                        check_fresh, nodeset_lines, path_of, read, same_answer,
                                        solves, write)
@@ -75,7 +75,8 @@ def solve(setting, points=STORED, stored=None):
         control += ["op", "rusage totiter", f"wrdata point{index}.txt {columns}"]
     outputs = [f"point{index}.txt" for index in range(len(points))]
     text = deck(setting, flat, "operating points of the stored solutions",
-                drive(flat, points[0].code, setting.vdd) + start_.lines, control)
+                drive(flat, points[0].code, setting.vdd) + start_.lines, control,
+                options=SEEDED_OPTIONS)
     stdout = simulate(text, setting.folder, kit_name, outputs, merged=True)
     counts = solves(stdout, points)
 

@@ -29,6 +29,12 @@ OUTPUT_VOLTAGE = 1.65   # V on IOUT
 BITS = 8
 LOOP_SWEEP = "ac dec 20 1 10g"
 OPTIONS = ".options klu reltol=1e-6 abstol=1e-15"
+
+# From nodesets Newton can stop while a node that only leakage holds
+# still creeps by less than the default vntol of 1 uV an iteration: on
+# the SG13G2 schematic at ss_hot_low code 192 so ended 33 nA (0.067 LSB)
+# from its solution from scratch, and with vntol=1e-8 within 1e-14 A.
+SEEDED_OPTIONS = f"{OPTIONS} vntol=1e-8"
 PROBE_LOAD = "tian_load"
 
 # bench node of every IDAC pin
@@ -392,7 +398,8 @@ def loop_figures(setting, points=POINTS["loop"]):
                         *(["rusage totiter"] if run_name == "v" else []),
                         f"wrdata {outputs[-1]} {probes}"]
     text = deck(setting, flat, "loop gain of the regulation loop, Tian probe at MC's gate",
-                drive(flat, codes[0], setting.vdd) + start_.lines, control)
+                drive(flat, codes[0], setting.vdd) + start_.lines, control,
+                options=SEEDED_OPTIONS)
     stdout = simulate(text, setting.folder, kit_name, outputs, merged=True)
 
     per_code = {}
@@ -465,7 +472,8 @@ def unit_run(setting):
     control += [f"print {' '.join(f'unit{index}' for index in indices[k:k + 16])}"
                 for k in range(0, len(indices), 16)]
     text = deck(setting, flat, "unit currents at code 255",
-                drive(flat, point.code, setting.vdd) + start_.lines, control)
+                drive(flat, point.code, setting.vdd) + start_.lines, control,
+                options=SEEDED_OPTIONS)
     stdout = simulate(text, setting.folder, kit_name, merged=True)
 
     values = printed(stdout, ["isink"] + [f"unit{index}" for index in sums])
@@ -885,7 +893,7 @@ def parted_sweep(setting, first=0, last=2 ** BITS - 1, sweep=None):
 # fails, and noopiter would send it straight to gmin stepping instead of
 # Newton from the nodesets.
 
-RUN_OPTIONS = f"{OPTIONS} itl2=100"
+RUN_OPTIONS = f"{SEEDED_OPTIONS} itl2=100"
 
 
 def runs_of(codes):
@@ -1029,7 +1037,7 @@ def supply_figures(setting):
                     f"let vdsat{number} = {inner(kit_name, 'nmos', f'dut.{device.name}', 'vdsat')}",
                     f"print vds{number} vdsat{number}"]
     text = deck(setting, flat, "supply current at codes 0 and 255, headroom at 255",
-                drive(flat, 0, setting.vdd) + start_.lines, control)
+                drive(flat, 0, setting.vdd) + start_.lines, control, options=SEEDED_OPTIONS)
     stdout = simulate(text, setting.folder, kit_name, merged=True)
 
     names = ["supply0", "supply255"]

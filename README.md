@@ -142,7 +142,7 @@ The codes bench of this tree (section 9.1), which drops the capacitors and the r
 
 The RC array multiplies the cost of each Newton iteration rather than their number (6 to 105 % more iterations). Scaled to 40 units samples and three corners of the step and supply benches, with the codes bench at the CPU seconds above (sky130 1,657 s for the three corners, SG13G2 444 s if its other corners cost what tt did), the two idac configurations would need about 116 and 124 CPU minutes after extraction, before the loop and compliance benches, which were not run on the RC array: about 240 CPU minutes for the IDAC alone, nearly three times the limit. The 40 units samples are about two thirds of it (4,160 and 5,320 CPU s). The budget therefore has to be met by cheaper benches (the ways of the plan's section 9) before the layout's benches enter CI, and the projection is not a measured run of the whole table. On the RC array at tt, settle_us rose from 1.50 to 1.67 us on sky130 and from 1.37 to 1.51 us on SG13G2, and vbn_jump_mv from 136 to 184 mV on sky130. In the bias study of section 9.5, six to eight runs at a time, the step bench with its operating point at code 255 took 181 to 254 CPU s a corner on the sky130 RC array and 265 to 390 on SG13G2, and the supply bench 70 to 146 and 155 to 242 CPU s, for the five biases and three corners.
 
-With the stored operating points of section 9.7 one sample of the units bench on the IDAC whose idac_array is RC-extracted (the idac_array of the sign-off runs of commit 8a97118, 8,502 resistors on sky130 and 6,460 on SG13G2) took 8.3 CPU s on sky130 and 9.2 on SG13G2, against 25.3 and 83.0 from scratch. These were runs of `python -m risprim.measure.points compare --bench units` as `make nodesets` calls it, with sign-off's header of mismatch sample 1 and one thread, on the 8-core machine beside other simulations. The operating point took 24 and 36 Newton iterations without a fallback, against 346 and 918 from scratch through gmin stepping, and every unit current agreed with the run from scratch within 2e-8 LSB. The 40 samples of the units bench would so take 5.5 and 6.1 CPU minutes a kit after extraction, against 70 to 90 before.
+With the stored operating points of section 9.7 one sample of the units bench on the IDAC whose idac_array is RC-extracted (the idac_array of the sign-off runs of commit 8a97118, 8,502 resistors on sky130 and 6,460 on SG13G2) took 10.5 CPU s on sky130 and 10.6 on SG13G2, against 28.4 and 82.9 from scratch. These were runs of `python -m risprim.measure.points compare --bench units` as `make nodesets` calls it, with sign-off's header of mismatch sample 1 and one thread, on the 8-core machine beside other simulations. The operating point took 24 and 36 Newton iterations without a fallback, against 348 and 911 from scratch through gmin stepping, and every unit current agreed with the run from scratch within 2e-8 LSB. The 40 samples of the units bench would so take 7.0 and 7.1 CPU minutes a kit after extraction, against 70 to 90 before. A first run, before the benches that start from nodesets took vntol = 1e-8 V (section 9.7), took 8.3 and 9.2 CPU s.
 
 The other benches were run once from their nodesets at tt on the same netlists (`python -m risprim.measure.points compare --seeded` for SG13G2, and with the runs from scratch beside them for sky130), and took the CPU seconds below. On sky130 the supply, loop and step benches from scratch took 73.4, 318.6 and 151.8 CPU s and gave the same figures within 0.15 of their limits (vbn_jump_mv 0.0015 mV apart). On SG13G2 the loop bench from scratch stopped at its 900 s time-out. The compliance bench was first run with its sweep up from 0.4 V in 50 mV steps, which took 116.2 CPU s on sky130 and 320.9 on SG13G2, most of it in the two points of the sweep that fell back (section 9.7), and then with the sweep down from 1.65 V in 10 mV steps that the bench now runs.
 
@@ -152,9 +152,9 @@ The other benches were run once from their nodesets at tt on the same netlists (
 | compliance | 57.7 s | 34.8 s |
 | loop | 158.2 s | 223.5 s |
 | step | 110.9 s | 158.9 s |
-| units, one sample | 8.3 s | 9.2 s |
+| units, one sample | 10.5 s | 10.6 s |
 
-The whole table after extraction is projected from these as the four benches at three corners, 40 units samples and the codes bench at three corners. sky130 comes to 17.5 + 5.5 + 27.6 CPU minutes with the staircase at its measured 1,657 CPU s for the three corners above, 51 minutes in all. SG13G2 comes to 22.0 + 6.1 minutes before its codes bench, which has not yet ended at every corner on the RC array, and to 37 minutes with it at its goal of 180 s a corner. The benches of the two idac configurations alone would so take about 88 CPU minutes, and with the rest of CI (about 13 CPU minutes in the run on b041e87, besides the idac configurations' drc, lvs and pex) more than the 90 allowed. The sky130 staircase and the loop bench are the largest items; the loop bench spends most of its time in the AC analyses of the RC netlist. This projection is not a measured run of the table.
+The whole table after extraction is projected from these as the four benches at three corners, 40 units samples and the codes bench at three corners. With the codes bench at the staircase's 1,657 CPU s for the three corners above, sky130 came to 17.5 + 7.0 + 27.6 = 52 CPU minutes, and SG13G2, with its codes bench at the goal of 180 s a corner, to 22.0 + 7.1 + 9 = 38 minutes, about 90 for the two idac configurations' benches alone. With the codes bench in runs (section 9.1, 311 CPU s for the three corners on sky130 and 306 on SG13G2) that falls to 30 and 34 minutes, about 64, and with the rest of CI (about 13 CPU minutes in the run on b041e87, besides the idac configurations' drc, lvs and pex) to within the 90 allowed. The loop bench is then the largest item; the loop bench spends most of its time in the AC analyses of the RC netlist. This projection is not a measured run of the table.
 
 ## 7 Simulation budget
 
@@ -283,16 +283,16 @@ The step bench reads settling against the operating point at code 255 that the s
 
 Both kits' codes benches now solve the codes in runs (`risprim.measure.run.code_runs`). The decoder is solved apart, as below, and the rest of the IDAC holds its lines at the decoder's levels. Code 0 is one run and code 1 another, codes 2 to 15 are three runs that double in length, and each row of 16 codes from code 16 on is one more, so no sweep steps across a row change. At the low codes each code changes the output current by a large share, and one run of codes 1 to 15 took about 100 Newton iterations a point on both kits and fell back once on the SG13G2 RC array at ss_hot_low. Each run is one DC sweep of the source that counts the points, and its first point starts from the nodesets of the stored solution at its own code (section 9.7), which `make solutions` now solves at codes 0, 1, 2, 4, 8, 16, 32 and so on to 240. Before each run but the first, `alterparam` and `reset` move the nodesets to its code. The sweep runs without noopiter, because ngspice solves the first point of a sweep through its operating-point routine when the first Newton run fails, and noopiter would send that point straight to gmin stepping instead of Newton from the nodesets. fallbacks counts the notes of gmin or source stepping, newton_per_point is the Newton iterations of all runs over the 256 codes, and newton_run_most the largest mean of one run. ngspice gives each point of a DC sweep at least 100 iterations before it falls back to a Newton run from the start (nodesets included), so a point of more than 50 iterations leaves no note, and the runs' totals bound only their means. The earlier methods are described below: the SG13G2 sweep of one walk from code 4, which the step study of `make trust` still runs, and the sky130 staircase, which is gone.
 
-On the IDAC whose idac_array is the RC-extracted one of the sign-off runs of commit 8a97118, the runs gave the figures below at every corner of both kits (`make codes-rc`, which calls `python -m risprim.measure.trust ... --codes`, run with the stored solutions of this tree, three runs at a time of each kit on the 8-core machine). No point fell back. The goal of 3 CPU minutes a corner is met at every corner. The goal of 50 Newton iterations a point is not shown: the worst run's mean is under it on SG13G2 at tt and ff_cold_high only, on sky130 the runs of the low codes (2 to 15) took about 100 a point, and a point of such a run took its 100 iterations from its neighbour and then about 25 from the nodesets without a note. Each corner was run once.
+On the IDAC whose idac_array is the RC-extracted one of the sign-off runs of commit 8a97118, the runs gave the figures below at every corner of both kits (`make codes-rc`, which calls `python -m risprim.measure.trust ... --codes`, run with the stored solutions and the options of this tree, six runs at a time on the 8-core machine). No point fell back. The goal of 3 CPU minutes a corner is met at every corner. The goal of 50 Newton iterations a point is not shown: the worst run's mean is under it on SG13G2 at tt and ff_cold_high only, on sky130 the runs of the low codes (2 to 15) took about 100 a point, and a point of such a run took its 100 iterations from its neighbour and then about 25 from the nodesets without a note. Each corner was run once.
 
 | kit | corner | CPU s | fallbacks | Newton iterations a point | worst run, a point | inl_lsb | dnl_lsb | full_scale_ua | zero_na |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130 | tt | 98.3 | 0 | 26.5 | 102.5 | 0.0354 | 0.0080 | 127.96 | 0.598 |
-| sky130 | ss_hot_low | 152.1 | 0 | 48.6 | 116.2 | 0.0286 | 0.0086 | 127.72 | 6.09 |
-| sky130 | ff_cold_high | 100.5 | 0 | 25.7 | 102.5 | 0.0438 | 0.0077 | 128.47 | 0.418 |
-| sg13g2 | tt | 112.0 | 0 | 18.3 | 38 | 0.0702 | 0.0030 | 130.06 | 0.0014 |
-| sg13g2 | ss_hot_low | 114.1 | 0 | 19.5 | 88 | 0.0567 | 0.0030 | 128.35 | 0.402 |
-| sg13g2 | ff_cold_high | 100.8 | 0 | 7.5 | 39 | 0.0812 | 0.0028 | 132.49 | 0.0003 |
+| sky130 | tt | 93.5 | 0 | 26.6 | 102.8 | 0.0354 | 0.0080 | 127.96 | 0.598 |
+| sky130 | ss_hot_low | 128.4 | 0 | 48.7 | 116.2 | 0.0286 | 0.0086 | 127.72 | 6.09 |
+| sky130 | ff_cold_high | 89.4 | 0 | 26.0 | 103.8 | 0.0438 | 0.0077 | 128.47 | 0.418 |
+| sg13g2 | tt | 103.7 | 0 | 18.3 | 39 | 0.0702 | 0.0030 | 130.06 | 0.0014 |
+| sg13g2 | ss_hot_low | 108.3 | 0 | 19.5 | 88 | 0.0567 | 0.0030 | 128.35 | 0.402 |
+| sg13g2 | ff_cold_high | 93.8 | 0 | 7.6 | 46 | 0.0812 | 0.0028 | 132.49 | 0.0003 |
 
 On the sky130 schematic at tt the runs gave inl 0.00780 and dnl 0.00780 LSB in 72 CPU s, against 0.00873 and 0.00923 LSB from the staircase in the sign-off run of commit 8a97118 and about 376 CPU s. The full scale and zero-code currents agreed within 0.01 nA, so the staircase, read at the end of each 8 us step, was off by about 0.001 LSB in its code steps. On the SG13G2 schematic at tt the runs gave the same inl, dnl, full scale and zero code as the walk of the sign-off run to four digits (0.00185 and 0.00197 LSB). The comparison with the whole RC netlist from scratch at codes 0, 1, 15, 16, 128 and 255, the comparison with the schematic at every code, the units bench against the codes of the same sample on the RC array and the tie switch were not run for the runs; they stay open for the codes bench's issue.
 
@@ -618,6 +618,8 @@ The points of each bench are given below.
 | loop | 1, 16 and 255 at 1.65 V, each solved once for each of the probe's two AC runs |
 | step | 0 at 1.65 V, the transient's operating point, and 255 at 1.65 V, the final operating point |
 
+Newton from nodesets can stop while a node that only leakage holds still creeps by less than ngspice's default vntol of 1 uV an iteration. In the codes bench's runs on the SG13G2 schematic at ss_hot_low (CI run of commit d3149bc), the run that started at code 192 so ended 33 nA (0.067 LSB) from the solution from scratch, which the run before it reached from its neighbour; VG stood 33 uV and the replica's floating XR node 27 uV off, and dnl read 0.069 LSB against 0.0024. With vntol = 1e-8 V the same start gave the solution from scratch within 1e-14 A. The benches that start from nodesets (units, supply, loop and codes) and the solves of `make solutions` therefore run with vntol = 1e-8 V. The compliance and step benches keep their own options, and their figures from nodesets were compared with those from scratch at tt only.
+
 A nodeset is a card of the circuit, so a bench whose deck solves several points writes each node's nodeset as an expression of the parameter nodeset_point, and before each later point it runs `alterparam nodeset_point=K` and `reset`, which builds the circuit again with that point's values and zeroes the iteration count. An operating point after an alter of the codes in the same circuit keeps the first point's nodesets: in a scratch run on SG13G2 at tt, started from code 4's nodesets, the solves at codes 16, 255 and 0 that followed fell back to gmin stepping and took 1,172, 1,049 and 1,168 iterations. The compliance bench runs its AC analysis first, so that the iterations of its operating point can be read apart from the sweep's, and fallbacks_sweep counts the points of the sweep that fell back. The sweep runs down from 1.65 V in 10 mV steps and meets the edge of MC's triode region from the saturated side. Swept up from 0.4 V to the supply in 50 mV steps, as the bench was first written, its points at 0.45 and 0.5 V fell back to gmin stepping on the SG13G2 schematic at tt from nodesets and from scratch alike, and with finer steps from 0.4 V they did not, so the fallbacks came from the size of the step there. Swept down in 50 mV steps, the step to 0.5 V still fell back at ss_hot_low and the one to 0.4 V at tt. In 10 mV steps no point fell back on either kit at any corner, in less time than in 50 mV steps with the fallback, and deviation_pct moved by at most 4e-6 LSB against the sweep up in 50 mV steps (SG13G2 at ff_cold_high). The sweep ends at 0.45 V, one step below the row's 0.5 V.
 
 `make solutions` (`python -m risprim.measure.points solve`) solves the four points of the table from scratch on the built schematic at each kit and corner, with the corner's model section, temperature and supply and the sign-off start-up lines, and writes `benches/idac/solutions/KIT_CORNER.toml`, which says that it is generated. The test `test_stored_solutions_are_fresh` solves every stored point of the built schematic again from its own nodesets and fails when a node lies more than 10 mV from the file, so a change of the circuit that leaves the files stale fails CI until `make solutions` runs again. In runs of `python -m risprim.measure.points fresh` on the build of this tree the largest distance at any kit and corner was 0.001 mV, and each point took 21 to 29 Newton iterations on sky130 and 28 to 38 on SG13G2, without a fallback. A stored file of another kit or corner, a value that is no number, a missing point and a node that the netlist lacks fail the bench with a message that names them. A fallback does not fail a bench, because a fault moves the analog nodes far from every stored point and must be judged on its figure. A test starts the units bench on SG13G2 from nodesets mirrored about half the supply, and it gives the same output current within 1e-4 LSB after more iterations.
@@ -637,4 +639,4 @@ A nodeset is a card of the circuit, so a bench whose deck solves several points 
 | loop | sg13g2 | 0.00 | 24.4 | 74.8 | 34 | 1,046 |
 | step | sg13g2 | 0.00 | 19.5 | 35.2 | 32 | 1,123 |
 
-No solve or sweep point from nodesets fell back, while every solve from scratch fell back once, the first point of the compliance sweep among them, and on sky130 two more points of that sweep. On sky130 the schematic's model load of about 7 s takes most of each run, and a bench that moves its nodesets to a second point loads again, so the nodesets save little there. In the sign-off runs of commit 8a97118 on the schematic, idac_sg13g2 took 12.7 CPU minutes against 21.0 in the CI run of d3a10e1 and idac_sky130 16.8 against 17.7 (section 6).
+No solve or sweep point from nodesets fell back, while every solve from scratch fell back once, the first point of the compliance sweep among them, and on sky130 two more points of that sweep. On sky130 the schematic's model load of about 7 s takes most of each run, and a bench that moves its nodesets to a second point loads again, so the nodesets save little there. The same runs on SG13G2 at ss_hot_low, with the options of this tree, gave the same figures within 0.01 of their limits for every bench, with 26 to 28 Newton iterations at the first point against 781 to 1,051 and no fallback. In the sign-off runs of commit 8a97118 on the schematic, idac_sg13g2 took 12.7 CPU minutes against 21.0 in the CI run of d3a10e1 and idac_sky130 16.8 against 17.7 (section 6).
