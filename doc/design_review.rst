@@ -378,8 +378,8 @@ table below.
        far-off nodesets gives the same current); the runs of ``make nodesets`` in
        README, section 9.7: each bench at tt on both kits' schematics with the same
        figures from nodesets and from scratch, 21 to 34 Newton iterations at the first
-       point against 420 to 1,160; one units sample on the RC-extracted array in 8.3
-       CPU s on sky130 and 9.2 on SG13G2 without a fallback (README, section 6).
+       point against 420 to 1,160; one units sample on the RC-extracted array in 10.5
+       CPU s on sky130 and 10.6 on SG13G2 without a fallback (README, section 6).
    * - R27
      - The codes bench on the SG13G2 RC-extracted array did not end at tt, and one long
        chain of points from their neighbours lets one bad code cost a whole corner.
@@ -389,7 +389,7 @@ table below.
        in their final form.
      - The codes bench in runs, each from the nodesets of a stored solution at its
        first code, ended on both kits' RC-extracted arrays at every corner without a
-       fallback in 98 to 152 CPU s (README, section 9.1); ``tests/test_solutions.py``
+       fallback in 89 to 128 CPU s (README, section 9.1); ``tests/test_solutions.py``
        (the runs and their counts). The mean of the worst run stayed above 50 Newton
        iterations a point on sky130 and at SG13G2's ss_hot_low, and the tie switch is
        not decided yet (idac_sg13g2:spec:inl, idac_sg13g2:spec:dnl).

@@ -144,7 +144,7 @@ The RC array multiplies the cost of each Newton iteration rather than their numb
 
 With the stored operating points of section 9.7 one sample of the units bench on the IDAC whose idac_array is RC-extracted (the idac_array of the sign-off runs of commit 8a97118, 8,502 resistors on sky130 and 6,460 on SG13G2) took 10.5 CPU s on sky130 and 10.6 on SG13G2, against 28.4 and 82.9 from scratch. These were runs of `python -m risprim.measure.points compare --bench units` as `make nodesets` calls it, with sign-off's header of mismatch sample 1 and one thread, on the 8-core machine beside other simulations. The operating point took 24 and 36 Newton iterations without a fallback, against 348 and 911 from scratch through gmin stepping, and every unit current agreed with the run from scratch within 2e-8 LSB. The 40 samples of the units bench would so take 7.0 and 7.1 CPU minutes a kit after extraction, against 70 to 90 before. A first run, before the benches that start from nodesets took vntol = 1e-8 V (section 9.7), took 8.3 and 9.2 CPU s.
 
-The other benches were run once from their nodesets at tt on the same netlists (`python -m risprim.measure.points compare --seeded` for SG13G2, and with the runs from scratch beside them for sky130), and took the CPU seconds below. On sky130 the supply, loop and step benches from scratch took 73.4, 318.6 and 151.8 CPU s and gave the same figures within 0.15 of their limits (vbn_jump_mv 0.0015 mV apart). On SG13G2 the loop bench from scratch stopped at its 900 s time-out. The compliance bench was first run with its sweep up from 0.4 V in 50 mV steps, which took 116.2 CPU s on sky130 and 320.9 on SG13G2, most of it in the two points of the sweep that fell back (section 9.7), and then with the sweep down from 1.65 V in 10 mV steps that the bench now runs.
+The other benches were run once from their nodesets at tt on the same netlists (`python -m risprim.measure.points compare --seeded` for SG13G2, and with the runs from scratch beside them for sky130), before the benches that start from nodesets took vntol = 1e-8 V, and took the CPU seconds below. On sky130 the supply, loop and step benches from scratch took 73.4, 318.6 and 151.8 CPU s and gave the same figures within 0.15 of their limits (vbn_jump_mv 0.0015 mV apart). On SG13G2 the loop bench from scratch stopped at its 900 s time-out. The compliance bench was first run with its sweep up from 0.4 V in 50 mV steps, which took 116.2 CPU s on sky130 and 320.9 on SG13G2, most of it in the two points of the sweep that fell back (section 9.7), and then with the sweep down from 1.65 V in 10 mV steps that the bench now runs.
 
 | bench | sky130 RC array | SG13G2 RC array |
 |---|---|---|
