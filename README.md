@@ -103,22 +103,22 @@ Both faulty arrays switch sequentially by rows, so they give the same figure alo
 
 ## 6 CI time
 
-CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit b041e87, whose IDAC benches start their operating points from stored solutions (section 9.7), with an empty HOME and held to two cores, passed in 28.8 minutes of wall time while the simulations of section 9.7 and of the codes bench used some of the other six cores, and gave the first two columns below. A run on a fresh clone of commit d3a10e1, with the drawn blocks of section 9.6 in both idac configurations, with an empty HOME and held to two cores (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true taskset -c 0,1 bash .ci/run`) while the other six cores were nearly idle, passed in 29.6 minutes of wall time and gave the times below. Beside them stand the same command on commit 1e7a214, while a few short simulations used the other six cores, and on commit 5a21798, while simulations used the other six, the run on 755c6f6 on 6 cores and the run on 06c43ad with quoted netlists.
+CI must end within 60 minutes on a machine that may have two cores, so the whole of `.ci/run` may take at most 90 CPU minutes. Every step of `.ci/run` and every sign-off configuration prints its wall time and the user and system time of all its processes. A run on a fresh clone of commit e79123e, whose IDAC benches start their operating points from stored solutions (section 9.7) and whose codes bench runs in runs on both kits (section 9.1), with an empty HOME and held to two cores, passed in 30.4 minutes of wall time while the other six cores were nearly idle, and gave the first two columns below. A run on a fresh clone of commit d3a10e1, with the drawn blocks of section 9.6 in both idac configurations, with an empty HOME and held to two cores (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME= CI=true taskset -c 0,1 bash .ci/run`) while the other six cores were nearly idle, passed in 29.6 minutes of wall time and gave the times below. Beside them stand the same command on commit 1e7a214, while a few short simulations used the other six cores, and on commit 5a21798, while simulations used the other six, the run on 755c6f6 on 6 cores and the run on 06c43ad with quoted netlists.
 
-| step or configuration | CPU, b041e87, 2 cores | wall, b041e87 | CPU, d3a10e1, 2 cores | wall, d3a10e1 | CPU, 1e7a214, 2 cores | CPU, 5a21798, 2 cores | CPU, 755c6f6 | CPU, 06c43ad |
+| step or configuration | CPU, e79123e, 2 cores | wall, e79123e | CPU, d3a10e1, 2 cores | wall, d3a10e1 | CPU, 1e7a214, 2 cores | CPU, 5a21798, 2 cores | CPU, 755c6f6 | CPU, 06c43ad |
 |---|---|---|---|---|---|---|---|---|
-| venv (pip install) | 0.44 min | 27 s | 0.46 min | 29 s | 0.39 min | 0.53 min | 0.56 min | 0.49 min |
+| venv (pip install) | 0.38 min | 24 s | 0.46 min | 29 s | 0.39 min | 0.53 min | 0.56 min | 0.49 min |
 | layouts | 0.05 min | 3 s | 0.06 min | 3 s | 0.03 min | 0.05 min | 0.05 min | 0.05 min |
-| pytest | 10.9 min (674 tests, 4 listed misses) | 655 s | 8.75 min (647 tests, 4 listed misses) | 528 s | 7.44 min (558 tests, 4 listed misses) | 9.38 min (531 tests) | 9.97 min (517 tests) | 7.25 min (355 tests) |
-| signoff primitives_sky130 | 0.82 min | 51 s | 0.70 min | 42 s | 0.76 min | 1.04 min | 1.04 min | 1.08 min |
-| signoff primitives_sg13g2 | 0.86 min | 51 s | 0.70 min | 45 s | 0.81 min | 1.16 min | 1.15 min | 1.21 min |
-| signoff idac_sky130 | 19.6 min | 991 s | 17.7 min | 1,067 s | 16.0 min | 24.0 min | 28.9 min | 69.4 min |
-| signoff idac_sg13g2 | 13.3 min | 802 s | 21.0 min | 1,166 s | 20.2 min | 28.0 min | 37.9 min | 32.3 min |
+| pytest | 15.6 min (667 tests, 4 listed misses) | 938 s | 8.75 min (647 tests, 4 listed misses) | 528 s | 7.44 min (558 tests, 4 listed misses) | 9.38 min (531 tests) | 9.97 min (517 tests) | 7.25 min (355 tests) |
+| signoff primitives_sky130 | 0.80 min | 50 s | 0.70 min | 42 s | 0.76 min | 1.04 min | 1.04 min | 1.08 min |
+| signoff primitives_sg13g2 | 0.85 min | 50 s | 0.70 min | 45 s | 0.81 min | 1.16 min | 1.15 min | 1.21 min |
+| signoff idac_sky130 | 12.0 min | 716 s | 17.7 min | 1,067 s | 16.0 min | 24.0 min | 28.9 min | 69.4 min |
+| signoff idac_sg13g2 | 14.8 min | 807 s | 21.0 min | 1,166 s | 20.2 min | 28.0 min | 37.9 min | 32.3 min |
 | signoff comparator_sky130 and comparator_sg13g2 | 0.03 min | 3 s | 0.02 min | 2 s | 0.02 min | 0.03 min | 0.02 min | 0.03 min |
-| signoff, all six, kits side by side | 34.6 min | 1,043 s | 40.2 min | 1,212 s | 37.9 min | 54.3 min | 69.1 min | 104.0 min |
-| total | 46.0 min | 28.8 min | 49.5 min | 29.6 min | 45.7 min | 64.3 min | 79.7 min | 111.8 min |
+| signoff, all six, kits side by side | 28.4 min | 858 s | 40.2 min | 1,212 s | 37.9 min | 54.3 min | 69.1 min | 104.0 min |
+| total | 44.5 min | 30.4 min | 49.5 min | 29.6 min | 45.7 min | 64.3 min | 79.7 min | 111.8 min |
 
-The run on b041e87 fits the 90 CPU minutes with 44 to spare. Its idac_sg13g2 fell by 7.7 CPU minutes against d3a10e1, because every operating point of its supply, compliance, loop, step and units benches now takes about 34 Newton iterations instead of about 1,000 and the compliance sweep no longer falls back (section 9.7). The same command on commit 49d736c, before the compliance bench swept down, took 47.6 CPU minutes and 30.0 minutes of wall time (idac_sg13g2 14.5, idac_sky130 19.2, pytest 11.6). idac_sky130 rose by 1.9 minutes against d3a10e1, within the spread of the same work between runs (below): on the sky130 schematic a point from scratch costs only about 2 s beside a model load of about 7 s, and a deck that moves its nodesets to a second point loads again. pytest grew by 2.2 minutes with the tests of `tests/test_solutions.py`, of which the six freshness solves take about 100 s and the units bench from far-off nodesets about 20 s.
+The run on e79123e fits the 90 CPU minutes with 45 to spare. Its idac_sky130 fell by 5.7 CPU minutes against d3a10e1, because the codes bench runs in runs of DC sweeps instead of the staircase (section 9.1), and its idac_sg13g2 by 6.2, because every operating point of its supply, compliance, loop, step and units benches takes about 34 Newton iterations instead of about 1,000 and the compliance sweep no longer falls back (section 9.7). pytest grew by 6.9 minutes, most of it in the freshness solves of the 21 stored points at the six kits and corners (`python -m risprim.measure.points fresh` took 80 CPU s for one SG13G2 corner with 18 points); the durations of single tests were not taken in this run. The same command on commit b041e87, before the codes bench ran in runs and with 4 stored points, took 46.0 CPU minutes and 28.8 minutes of wall time (pytest 10.9, idac_sky130 19.6, idac_sg13g2 13.3), and on commit 49d736c, before the compliance bench swept down, 47.6 and 30.0 (idac_sg13g2 14.5, idac_sky130 19.2, pytest 11.6). In the run on b041e87 idac_sky130 had risen by 1.9 minutes against d3a10e1, within the spread of the same work between runs (below): on the sky130 schematic a point from scratch costs only about 2 s beside a model load of about 7 s, and a deck that moves its nodesets to a second point loads again. In that run pytest had grown by 2.2 minutes, with four stored points, and the units bench from far-off nodesets takes about 20 s.
 
 The run on d3a10e1 fits the 90 CPU minutes with 40 to spare and the 60 minutes of wall time with 30, so risprim:budget:ci_time stays out of `signoff/pending`. The same command on commit 85c4bcd, whose code differs from d3a10e1 only by dead code removed, passed in 35.3 minutes of wall time and 59.4 CPU minutes (pytest 10.2, idac_sky130 21.5, idac_sg13g2 25.4, all six configurations 48.5), every step about a fifth slower with the other cores as idle as before, so the budget carries that spread as well. Against 1e7a214 the drawn blocks added 3.8 CPU minutes: pytest gained the device match of the eight block cells, the block benches and the assembly tests (89 tests, 1.3 minutes), and each idac configuration runs drc, lvs and pex on four more cells.
 
