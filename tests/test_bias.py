@@ -13,7 +13,8 @@ from risprim.blocks.idac.params import BIASES, design, follower, follower_vds
 from risprim.kit import KitError, load
 from risprim.measure import bias_study
 from risprim.measure.figures import MeasureError
-from risprim.measure.run import Setting, final_point, step_figures
+from risprim.measure.run import Setting
+from risprim.measure.step import final_point, step_figures
 from risprim.netlist import spice
 from risprim.sizing import TableError
 from risprim.sizing.ngspice import corner_lines, run

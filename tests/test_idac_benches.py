@@ -7,8 +7,12 @@ import math
 import pytest
 from conftest import CASES, run_ngspice
 
-from risprim.measure.run import (Setting, compliance_figures, loop_figures, step_bench,
-                                 supply_figures, unit_currents)
+from risprim.measure.compliance import compliance_figures
+from risprim.measure.loop import loop_figures
+from risprim.measure.run import Setting
+from risprim.measure.step import step_bench
+from risprim.measure.supply import supply_figures
+from risprim.measure.units import unit_currents
 from risprim.sizing.ngspice import corner_lines
 
 CASE = CASES / "measure"

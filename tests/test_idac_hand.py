@@ -8,7 +8,9 @@ from conftest import ROOT, run_ngspice
 from risprim.blocks.idac.params import (BIAS_UNIT, IREF, REPLICA_UNITS, TAIL, UNIT_CURRENT,
                                         design)
 from risprim.kit import load
-from risprim.measure.run import Setting, compliance_figures, printed, supply_figures
+from risprim.measure.compliance import compliance_figures
+from risprim.measure.run import Setting, printed
+from risprim.measure.supply import supply_figures
 from risprim.sizing.ngspice import corner_lines, device_line
 
 VDD = {"tt": 3.3, "ss_hot_low": 3.0, "ff_cold_high": 3.6}
@@ -167,7 +169,7 @@ print channel
 # netlist from scratch, decoder included, must give the same currents.
 
 def test_parted_sweep_against_operating_points_from_scratch(tmp_path):
-    from risprim.measure.run import parted_sweep
+    from risprim.measure.codes import parted_sweep
     from risprim.measure.trust import cold_currents
     head = header(tmp_path, "sg13g2")
     codes, currents, own = parted_sweep(Setting(head, netlist("sg13g2"), tmp_path / "sweep", 3.3),

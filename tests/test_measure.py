@@ -9,7 +9,9 @@ import pytest
 
 from risprim.measure import figures
 from risprim.measure.figures import MeasureError
-from risprim.measure.run import least, printed, setting, table, unit_summary
+from risprim.measure.loop import least
+from risprim.measure.run import printed, setting, table
+from risprim.measure.units import unit_summary
 
 LSB = 0.5e-6
 
@@ -421,7 +423,8 @@ def test_setting_needs_every_variable(tmp_path):
 
 
 def test_units_against_codes_refuses_a_netlist_without_the_idac(tmp_path):
-    from risprim.measure.run import Setting, units_against_codes
+    from risprim.measure.codes import units_against_codes
+    from risprim.measure.run import Setting
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text(".param vdd=3.3\n")
     netlist.write_text(".subckt other a b\nr1 a b 1k\n.ends\n")

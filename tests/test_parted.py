@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 from risprim.measure.figures import MeasureError
-from risprim.measure.run import (LINES, decoder_cone, decoder_error, line_nodes, rails,
-                                 split_decoder)
+from risprim.measure.codes import (LINES, decoder_cone, decoder_error, line_nodes, rails,
+                                   split_decoder)
 from risprim.measure.spice import contract_dc, flatten
 
 NFET, PFET = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
@@ -187,7 +187,7 @@ def test_rails_skip_the_counting_node():
 # ------------------------------------------------------------------
 
 def test_the_walk_turns_at_code_1_and_reads_every_code_once():
-    from risprim.measure.run import DOWN_STEPS, LEAD_IN, START_CODE, walk_points
+    from risprim.measure.codes import DOWN_STEPS, LEAD_IN, START_CODE, walk_points
     points, read = walk_points(list(range(1, 7)))
     assert points[:LEAD_IN + 1] == [(START_CODE, START_CODE, 1.0)] * (LEAD_IN + 1)
     walk = points[LEAD_IN + 1:LEAD_IN + 1 + DOWN_STEPS * (START_CODE - 1)]
@@ -200,7 +200,7 @@ def test_the_walk_turns_at_code_1_and_reads_every_code_once():
 
 
 def test_a_range_above_the_start_code_starts_at_its_lowest_code():
-    from risprim.measure.run import LEAD_IN, walk_points
+    from risprim.measure.codes import LEAD_IN, walk_points
     points, read = walk_points([238, 239, 240])
     assert points == [(238, 238, 1.0)] * (LEAD_IN + 1) + [(239, 239, 1.0), (240, 240, 1.0)]
     assert read == [LEAD_IN, LEAD_IN + 1, LEAD_IN + 2]
@@ -208,6 +208,6 @@ def test_a_range_above_the_start_code_starts_at_its_lowest_code():
 
 @pytest.mark.parametrize("swept", [[], [1, 3], [3, 2], [0, 1]])
 def test_codes_that_are_no_rising_run_fail(swept):
-    from risprim.measure.run import walk_points
+    from risprim.measure.codes import walk_points
     with pytest.raises(MeasureError):
         walk_points(swept)

@@ -8,12 +8,12 @@ from risprim.blocks.idac.decoder import truth
 from risprim.measure import solutions
 from risprim.measure.figures import MeasureError
 from risprim.measure.points import fresh, prepared
-from risprim.measure.run import unit_run
 from risprim.measure.solutions import (CORNERS, FRESH_LIMIT, KITS, LSB, POINTS, STORED, Point,
                                        Start, analog_nodes, check_fresh, decoder_levels,
                                        nodeset_lines, path_of, read, same_answer, solves,
                                        starting_values, worst_distance, write)
 from risprim.measure.spice import Element, Flat
+from risprim.measure.units import unit_run
 
 PINS = {"VDD": "vdd", "VSS": "0", "IREF": "iref", "IOUT": "out"}
 
@@ -277,7 +277,7 @@ def test_a_bench_gives_its_figure_from_far_off_nodesets(build_root, tmp_path, mo
 # ------------------------------------------------------------------
 
 def test_runs_double_over_the_low_codes_and_then_take_a_row():
-    from risprim.measure.run import runs_of
+    from risprim.measure.codes import runs_of
     runs = runs_of(list(range(256)))
     assert runs[:6] == [(0, 0), (1, 1), (2, 3), (4, 7), (8, 15), (16, 31)]
     assert runs[-1] == (240, 255) and len(runs) == len(POINTS["codes"]) == 20
@@ -288,7 +288,7 @@ def test_runs_double_over_the_low_codes_and_then_take_a_row():
 
 
 def test_the_run_with_most_iterations_a_point_is_found_in_either_order():
-    from risprim.measure.run import run_figures
+    from risprim.measure.codes import run_figures
     points, runs = (Point(0), Point(1)), [(0, 0), (1, 15)]
     first = run_figures({"code0": (40, 0), "code1": (300, 1)}, points, runs)
     assert first == {"fallbacks": 1.0, "newton_per_point": 340 / 16, "newton_run_most": 40.0}

@@ -28,6 +28,7 @@ from risprim.kit import KITS, load, pdk_root  # noqa: E402
 from risprim.measure import run as bench  # noqa: E402
 from risprim.measure import spice as reader  # noqa: E402
 from risprim.measure.figures import MeasureError  # noqa: E402
+from risprim.measure.loop import loop_figures  # noqa: E402
 from risprim.measure.solutions import Point  # noqa: E402
 from risprim.netlist import module, spice  # noqa: E402
 from risprim.sizing.ngspice import SpiceError, configured, corner_lines, startup  # noqa: E402
@@ -260,7 +261,7 @@ def loop_run(kit_name, form, cells, folder):
     guard = quotes_let_through() if form == "quoted" else contextlib.nullcontext()
     try:
         with guard:
-            return bench.loop_figures(setting, points=(Point(LOOP_CODE),))
+            return loop_figures(setting, points=(Point(LOOP_CODE),))
     except MeasureError as error:
         raise StudyError(f"{form} loop: {error}") from None
 

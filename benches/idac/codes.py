@@ -5,6 +5,7 @@
 
 import sys
 
-from risprim.measure.run import codes_figures, main
+from risprim.measure.codes import codes_figures
+from risprim.measure.run import main
 
 sys.exit(main(codes_figures))

@@ -5,6 +5,7 @@
 
 import sys
 
-from risprim.measure.run import compliance_figures, main
+from risprim.measure.compliance import compliance_figures
+from risprim.measure.run import main
 
 sys.exit(main(compliance_figures))

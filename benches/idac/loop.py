@@ -5,6 +5,7 @@
 
 import sys
 
-from risprim.measure.run import main, loop_figures
+from risprim.measure.loop import loop_figures
+from risprim.measure.run import main
 
 sys.exit(main(loop_figures))

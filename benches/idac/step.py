@@ -5,6 +5,7 @@
 
 import sys
 
-from risprim.measure.run import main, step_bench
+from risprim.measure.run import main
+from risprim.measure.step import step_bench
 
 sys.exit(main(step_bench))

@@ -5,6 +5,7 @@
 
 import sys
 
-from risprim.measure.run import main, supply_figures
+from risprim.measure.run import main
+from risprim.measure.supply import supply_figures
 
 sys.exit(main(supply_figures))

@@ -5,6 +5,7 @@
 
 import sys
 
-from risprim.measure.run import main, unit_figures
+from risprim.measure.run import main
+from risprim.measure.units import unit_figures
 
 sys.exit(main(unit_figures))

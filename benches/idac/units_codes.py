@@ -11,6 +11,7 @@
 
 import sys
 
-from risprim.measure.run import main, units_against_codes
+from risprim.measure.codes import units_against_codes
+from risprim.measure.run import main
 
 sys.exit(main(units_against_codes))

@@ -12,13 +12,15 @@ from pathlib import Path
 from risprim.blocks.idac.decoder import decoder
 from risprim.blocks.idac.params import BIASES, design
 from risprim.blocks.idac.top import idac
+from risprim.checks.wiring_order import BIAS
 from risprim.kit import load
 from risprim.measure import figures
+from risprim.measure.codes import codes_figures
 from risprim.measure.figures import MeasureError
-from risprim.measure.run import (BIAS, STEP_EDGE, Setting, alter, codes_figures, deck, drive,
-                                 prepare, printed, simulate, step_figures, step_record,
-                                 step_run, supply_figures)
+from risprim.measure.run import Setting, alter, deck, drive, prepare, printed, simulate
 from risprim.measure.spice import same
+from risprim.measure.step import STEP_EDGE, step_figures, step_record, step_run
+from risprim.measure.supply import supply_figures
 from risprim.measure.trust import CORNER_SUPPLIES, with_array
 from risprim.netlist import spice
 from risprim.primitives.placer import unit_array

@@ -9,13 +9,17 @@ import sys
 from pathlib import Path
 
 from risprim.measure.figures import MeasureError
-from risprim.measure.run import (PINS, SEEDED_OPTIONS, Setting, compliance_figures, deck, drive,
-                                 loop_figures, named_table, prepare, simulate, solve_at,
-                                 step_bench, supply_figures, unit_run)
+from risprim.measure.compliance import compliance_figures
+from risprim.measure.loop import loop_figures
+from risprim.measure.run import (PINS, SEEDED_OPTIONS, Setting, deck, drive, named_table, prepare,
+                                 simulate, solve_at)
 from risprim.measure.solutions import (CORNERS, KITS, STORED, Start, analog_nodes, bench_node,
                                        check_fresh, nodeset_lines, path_of, read, same_answer,
                                        solves, write)
+from risprim.measure.step import step_bench
+from risprim.measure.supply import supply_figures
 from risprim.measure.trust import CORNER_SUPPLIES, with_array
+from risprim.measure.units import unit_run
 from risprim.sizing.ngspice import SpiceError, corner_lines
 
 ROOT = Path(__file__).resolve().parents[2]

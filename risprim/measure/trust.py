@@ -9,12 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
+from risprim.measure.codes import (FALLBACKS, ITERATIONS, LEAD_IN, MARKER,  # noqa: F401
+                                   RAIL_SLACK, code_currents, codes_figures, judged,
+                                   parted_currents, rails)
 from risprim.measure.figures import MeasureError
 from risprim.measure.floating import floating_nodes
-from risprim.measure.run import (FALLBACKS, ITERATIONS, LEAD_IN, MARKER, OPTIONS,  # noqa: F401
-                                 OUTPUT_VOLTAGE, RAIL_SLACK, Setting, alter, code_currents,
-                                 codes_figures, deck, drive, judged, named_table,
-                                 parted_currents, prepare, printed, rails)
+from risprim.measure.run import (OPTIONS, OUTPUT_VOLTAGE, Setting, alter, deck, drive,
+                                 named_table, prepare, printed)
 from risprim.measure.spice import find_mc
 from risprim.sizing.ngspice import SpiceError, configured, inner, run, startup
 
