@@ -99,7 +99,7 @@ def trust_sweep(setting, code):
 def trust_step(setting, code=ROW_CHANGE):
     """Fallbacks and Newton iterations of the codes bench's sweep across code - 1 to code.
 
-    The sweep is the codes bench's own (run.parted_sweep): the decoder
+    The sweep is the codes bench's own (codes.parted_sweep): the decoder
     alone, then the IDAC without it from code - 2 to code with its
     lines at the decoder's levels, under the trust options (an
     iteration limit of MAX_ITERATIONS). The judged points are codes

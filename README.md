@@ -281,7 +281,7 @@ The benches are in `benches/idac/`, and every one is a command bench that writes
 
 The step bench reads settling against the operating point at code 255 that the same run solves after the transient, and fails when the record's last sample lies more than 0.1 LSB from it (final_gap_lsb), because a record cut short reads a slow tail of VBN as settled. The design review (R25) estimated that, read against its own last sample, the 16-unit reference at ss_hot_low would read about 0.08 us early. The record runs 2.9 us past the edge, and its largest step of 5 ns is a quarter of a percent of the 2 us limit. VG's shift (vg_jump_mv) is also taken against that operating point.
 
-Both kits' codes benches now solve the codes in runs (`risprim.measure.run.code_runs`). The decoder is solved apart, as below, and the rest of the IDAC holds its lines at the decoder's levels. Code 0 is one run and code 1 another, codes 2 to 15 are three runs that double in length, and each row of 16 codes from code 16 on is one more, so no sweep steps across a row change. At the low codes each code changes the output current by a large share, and one run of codes 1 to 15 took about 100 Newton iterations a point on both kits and fell back once on the SG13G2 RC array at ss_hot_low. Each run is one DC sweep of the source that counts the points, and its first point starts from the nodesets of the stored solution at its own code (section 9.7), which `make solutions` now solves at codes 0, 1, 2, 4, 8, 16, 32 and so on to 240. Before each run but the first, `alterparam` and `reset` move the nodesets to its code. The sweep runs without noopiter, because ngspice solves the first point of a sweep through its operating-point routine when the first Newton run fails, and noopiter would send that point straight to gmin stepping instead of Newton from the nodesets. fallbacks counts the notes of gmin or source stepping, newton_per_point is the Newton iterations of all runs over the 256 codes, and newton_run_most the largest mean of one run. ngspice gives each point of a DC sweep at least 100 iterations before it falls back to a Newton run from the start (nodesets included), so a point of more than 50 iterations leaves no note, and the runs' totals bound only their means. The earlier methods are described below: the SG13G2 sweep of one walk from code 4, which the step study of `make trust` still runs, and the sky130 staircase, which is gone.
+Both kits' codes benches now solve the codes in runs (`risprim.measure.codes.code_runs`). The decoder is solved apart, as below, and the rest of the IDAC holds its lines at the decoder's levels. Code 0 is one run and code 1 another, codes 2 to 15 are three runs that double in length, and each row of 16 codes from code 16 on is one more, so no sweep steps across a row change. At the low codes each code changes the output current by a large share, and one run of codes 1 to 15 took about 100 Newton iterations a point on both kits and fell back once on the SG13G2 RC array at ss_hot_low. Each run is one DC sweep of the source that counts the points, and its first point starts from the nodesets of the stored solution at its own code (section 9.7), which `make solutions` now solves at codes 0, 1, 2, 4, 8, 16, 32 and so on to 240. Before each run but the first, `alterparam` and `reset` move the nodesets to its code. The sweep runs without noopiter, because ngspice solves the first point of a sweep through its operating-point routine when the first Newton run fails, and noopiter would send that point straight to gmin stepping instead of Newton from the nodesets. fallbacks counts the notes of gmin or source stepping, newton_per_point is the Newton iterations of all runs over the 256 codes, and newton_run_most the largest mean of one run. ngspice gives each point of a DC sweep at least 100 iterations before it falls back to a Newton run from the start (nodesets included), so a point of more than 50 iterations leaves no note, and the runs' totals bound only their means. The earlier methods are described below: the SG13G2 sweep of one walk from code 4, which the step study of `make trust` still runs, and the sky130 staircase, which is gone.
 
 On the IDAC whose idac_array is the RC-extracted one of the sign-off runs of commit 8a97118, the runs gave the figures below at every corner of both kits (`make codes-rc`, which calls `python -m risprim.measure.trust ... --codes`, run with the stored solutions and the options of this tree, six runs at a time on the 8-core machine). No point fell back. The goal of 3 CPU minutes a corner is met at every corner. The goal of 50 Newton iterations a point is not shown: the worst run's mean is under it on SG13G2 at tt and ff_cold_high only, on sky130 the runs of the low codes (2 to 15) took about 100 a point, and a point of such a run took its 100 iterations from its neighbour and then about 25 from the nodesets without a note. Each corner was run once.
 
@@ -298,7 +298,7 @@ On the sky130 schematic at tt the runs gave inl 0.00780 and dnl 0.00780 LSB in 7
 
 Both kits' codes benches first drop the capacitors and join the nodes of every resistor that no DC current can pass (`risprim.measure.spice.contract_dc`), which changes no DC solution. A resistor passes no DC current when one of its sides reaches no other entry of current, an entry being a port, a channel end or body of a MOS device, or a node of any other element but a resistor or capacitor. The schematic holds neither, so nothing changes there. On the RC-extracted idac_array (the netlists of the primitives configurations' extraction, build of this tree) the F, A, C and VBN networks fold into one node each: sky130 went from 8,502 resistors and 4,418 nodes to 6,290 and 3,057, SG13G2 from 6,460 and 3,784 to 4,141 and 2,463, and the 19,740 and 19,756 capacitors went. The VSS and X networks stay, since they carry the unit currents and the junction leakage to the taps.
 
-On SG13G2 the bench solves the decoder apart (`risprim.measure.run.parted_sweep`). Its lines load the decoder with MOS gates alone, so in DC the decoder's output levels do not depend on the array, and the array sees the decoder only through those levels; solving the two apart is exact in DC. The decoder is the fan-in cone of the lines: nodes joined by channels and resistors (apart from the supplies) form groups, and the cone takes in the group of every line and, for each device in it, the group of its gate, back to D0 to D7. The bench fails when the cone reaches another pin, when a line is not one node driven once by the decoder after the contraction, or when a line reaches no gate. One DC sweep of the decoder alone gives every line's level at every code; decoder_error_v prints the largest distance of a line from its truth-table level (3.0e-9 V at tt). The rest of the IDAC then runs one DC sweep of a source that counts the points, and each line is a B source that follows the decoder's level at each point's code, so every code starts from its neighbour. Code 0 is solved on its own from scratch: X is held by leakage alone there, and the step from code 0 to 1 fell back to gmin stepping. The sweep of the other codes starts from scratch at code 4, walks down to code 1 in eight equal steps of the lines a code, and then goes up one point a code to 255; code 1 is read at the turn and every other code on the way up (`walk_points`). On the SG13G2 RC array code 1 found no operating point from scratch (dynamic and true gmin stepping and source stepping failed, and the transient operating point had not ended after several minutes), while codes 2, 3 and 4 did in 912 to 951 Newton iterations, and a walk down from code 4 in one step a code fell back at the lower codes. The sweep has three lead-in points at code 4 and a reset between them and the full sweep, as the trusted sweeps of section 9.4, so fallbacks counts the codes that fell back to gmin stepping (noopiter sends every fallback there) and newton_per_point the Newton iterations a point; newton_most bounds the most that one point can have taken. rail_excess_v prints the largest distance of a node of a read point outside the supplies, and the bench fails above 0.1 V. A fallback solves its code from scratch; fallbacks is printed and does not fail the bench, since a code solved from scratch on SG13G2 gave the same current as from its neighbour within 2.6e-7 LSB (section 9.4).
+On SG13G2 the bench solves the decoder apart (`risprim.measure.codes.parted_sweep`). Its lines load the decoder with MOS gates alone, so in DC the decoder's output levels do not depend on the array, and the array sees the decoder only through those levels; solving the two apart is exact in DC. The decoder is the fan-in cone of the lines: nodes joined by channels and resistors (apart from the supplies) form groups, and the cone takes in the group of every line and, for each device in it, the group of its gate, back to D0 to D7. The bench fails when the cone reaches another pin, when a line is not one node driven once by the decoder after the contraction, or when a line reaches no gate. One DC sweep of the decoder alone gives every line's level at every code; decoder_error_v prints the largest distance of a line from its truth-table level (3.0e-9 V at tt). The rest of the IDAC then runs one DC sweep of a source that counts the points, and each line is a B source that follows the decoder's level at each point's code, so every code starts from its neighbour. Code 0 is solved on its own from scratch: X is held by leakage alone there, and the step from code 0 to 1 fell back to gmin stepping. The sweep of the other codes starts from scratch at code 4, walks down to code 1 in eight equal steps of the lines a code, and then goes up one point a code to 255; code 1 is read at the turn and every other code on the way up (`walk_points`). On the SG13G2 RC array code 1 found no operating point from scratch (dynamic and true gmin stepping and source stepping failed, and the transient operating point had not ended after several minutes), while codes 2, 3 and 4 did in 912 to 951 Newton iterations, and a walk down from code 4 in one step a code fell back at the lower codes. The sweep has three lead-in points at code 4 and a reset between them and the full sweep, as the trusted sweeps of section 9.4, so fallbacks counts the codes that fell back to gmin stepping (noopiter sends every fallback there) and newton_per_point the Newton iterations a point; newton_most bounds the most that one point can have taken. rail_excess_v prints the largest distance of a node of a read point outside the supplies, and the bench fails above 0.1 V. A fallback solves its code from scratch; fallbacks is printed and does not fail the bench, since a code solved from scratch on SG13G2 gave the same current as from its neighbour within 2.6e-7 LSB (section 9.4).
 
 The decoder is solved apart because it set the cost of every code. With the decoder and the lines in one sweep, the blend-0 point of a code took 33 to 56 Newton iterations on SG13G2 at tt, and the decoder's flip alone with the lines held took as many; the lines alone took 17 in a row and 24 across the row change from 239 to 240. The inner nodes of the decoder's gate stacks that go floating when its inputs change relax through leakage over those iterations. Ramping the lines in four steps cost 22 iterations a code in a row and fell back at the row change, and so did turning the rising lines of the row change on before or after the falling ones go off. These were scratch decks at codes 236 to 241 on the schematic, run during this work and not kept.
 
