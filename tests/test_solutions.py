@@ -161,6 +161,8 @@ def test_a_log_without_its_markers_or_counts_fails():
         solves(LOG, (Point(0), Point(1), Point(255)))
     with pytest.raises(MeasureError, match="not code1"):
         solves(LOG, (Point(1), Point(255)))
+    with pytest.raises(MeasureError, match="not code1"):
+        solves(LOG.replace("risprim_solve code0", "risprim_solve code16"), (Point(1), Point(255)))
     with pytest.raises(MeasureError, match="iteration counts"):
         solves(LOG.replace("Total iterations = 34\n", ""), (Point(0), Point(255)))
     with pytest.raises(MeasureError, match="transient"):

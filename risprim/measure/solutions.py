@@ -297,7 +297,7 @@ def solves(log, points, transient_first=False):
     for number, (point, part) in enumerate(zip(points, parts[1:])):
         part, _, sweep = part.partition(SWEEP)
         swept += sum(sweep.lower().count(note) for note in FALLBACKS)
-        if not part.startswith(point.label):
+        if part.split(None, 1)[:1] != [point.label]:
             raise MeasureError(f"solve {number + 1} of the log is not {point.label}")
         totals = ITERATIONS.findall(part)
         if len(totals) != 1:
