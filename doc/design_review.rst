@@ -347,9 +347,11 @@ table below.
        their 0.001 LSB); the runs of README, sections 6 and 9.1: the SG13G2 schematic
        in 113 to 136 CPU s a corner, the same currents as the nested sweep within
        5.3e-8 LSB; the SG13G2 RC array in 148 CPU s at tt; the sky130 RC array in 534
-       to 572 CPU s a corner against the goal of 180. On the SG13G2 RC array the runs at ss_hot_low
-       and ff_cold_high and a second run at tt did not end within 30 to 40 minutes,
-       so the codes bench there is not settled.
+       to 572 CPU s a corner against the goal of 180. Both kits now solve the codes
+       in runs from stored nodesets (R27), which ended on both RC arrays at every
+       corner in 89 to 128 CPU s. The comparisons with the whole RC netlist from
+       scratch at codes 0, 1, 15, 16, 128 and 255 and with the schematic at every code
+       were not run for the runs.
    * - R25
      - The step bench read settling against the end of its record, so a record cut short
        reads a slow tail of VBN as settled and bias designs with different time
@@ -392,7 +394,12 @@ table below.
        fallback in 89 to 128 CPU s (README, section 9.1); ``tests/test_solutions.py``
        (the runs and their counts). The mean of the worst run stayed above 50 Newton
        iterations a point on sky130 and at SG13G2's ss_hot_low, and the tie switch is
-       not decided yet (idac_sg13g2:spec:inl, idac_sg13g2:spec:dnl).
+       not decided yet (idac_sg13g2:spec:inl, idac_sg13g2:spec:dnl). The 50-iteration
+       goal cannot be shown through ngspice 45's itl1 and itl2, which left a diode sweep
+       at the same iterations down to a limit of 1. Run with noopiter, the second and
+       third point of every sky130 run failed their Newton run, also on the schematic
+       at a step of 1e-9 of a code and without nodesets, while SG13G2 had 0, 1 and 0
+       such points at tt, ss_hot_low and ff_cold_high (README, section 9.1).
    * - R28
      - M1 of the follower was sized at VDS = 1.65 V while it sits at VDD - VBN, so the
        SG13G2 full scale at ff_cold_high was 133.39 uA, 0.49 uA inside the full_scale
@@ -413,7 +420,8 @@ table below.
        RC-extracted array, and only then are the decoder and the array drawn in their
        final form.
      - The order of the issues; the bias, amplifier, cascode and replica are drawn
-       (README, section 9.6) and the decoder is not.
+       (README, section 9.6) and the decoder is not. The tie switch is still not
+       decided, so the decoder issue still waits for it.
    * - R30
      - A stored solution at code 255 and 1.65 V seeds the compliance bench poorly,
        whose first point lies at another output voltage.

@@ -296,6 +296,17 @@ On the IDAC whose idac_array is the RC-extracted one of the sign-off runs of com
 
 On the sky130 schematic at tt the runs gave inl 0.00780 and dnl 0.00780 LSB in 72 CPU s, against 0.00873 and 0.00923 LSB from the staircase in the sign-off run of commit 8a97118 and about 376 CPU s. The full scale and zero-code currents agreed within 0.01 nA, so the staircase, read at the end of each 8 us step, was off by about 0.001 LSB in its code steps. On the SG13G2 schematic at tt the runs gave the same inl, dnl, full scale and zero code as the walk of the sign-off run to four digits (0.00185 and 0.00197 LSB). The comparison with the whole RC netlist from scratch at codes 0, 1, 15, 16, 128 and 255, the comparison with the schematic at every code, the units bench against the codes of the same sample on the RC array and the tie switch were not run for the runs; they stay open for the codes bench's issue.
 
+The goal of 50 Newton iterations a point cannot be shown through ngspice's own iteration limits. A DC sweep of a diode behind 1 kOhm from 0 to 40 V in steps of 20 V took 25 Newton iterations for its three points, without a fallback, under itl1 and itl2 of 1, 2, 3, 4 and 100 alike (ngspice 45), so neither option bounds the iterations of a point there. To see which points fail their Newton run, the runs were repeated with noopiter, which sends such a point straight to gmin stepping and leaves its note in the log (scratch scripts on the RC arrays of commit 8a97118, one run each). Their figures are below; inl, dnl, full scale and zero code equalled those of the table above to the digits printed.
+
+| kit | corner | CPU s | points that failed their Newton run | Newton iterations a point |
+|---|---|---|---|---|
+| sky130 | tt | 119.3 | 38 | 62.6 |
+| sg13g2 | tt | 90.2 | 0 | 18.3 |
+| sg13g2 | ss_hot_low | 94.9 | 1 | 22.4 |
+| sg13g2 | ff_cold_high | 81.7 | 0 | 7.6 |
+
+On sky130 the second and third point of every run failed, and three more in the runs of codes 4 to 15. The second point failed in the same way on the sky130 schematic in a sweep from code 32 whose second point moved the lines by 1e-9 of the step to code 33, again with the lines held by plain voltage sources that did not move at all, and again without nodesets, so on the sky130 models the second and third point of a DC sweep fail their Newton run whatever the step. With maxord = 1 only the second point failed. The bench without noopiter solves such a point again from the nodesets, with no note, which is the silent share of the table above. Three ways round it were run at tt on the sky130 RC array and none removed it. A 1-point sweep at each run's first code before the run, with maxord = 1, left 23 (112.9 CPU s), as maxord = 1 alone did. Lines ramped in two or four steps a code left 36 (150.2 and 175.5 CPU s). One nested sweep, whose outer source counts the runs and whose first point of each run starts again from the nodesets of code 128, left 17 and took 64.8 CPU s.
+
 Both kits' codes benches first drop the capacitors and join the nodes of every resistor that no DC current can pass (`risprim.measure.spice.contract_dc`), which changes no DC solution. A resistor passes no DC current when one of its sides reaches no other entry of current, an entry being a port, a channel end or body of a MOS device, or a node of any other element but a resistor or capacitor. The schematic holds neither, so nothing changes there. On the RC-extracted idac_array (the netlists of the primitives configurations' extraction, build of this tree) the F, A, C and VBN networks fold into one node each: sky130 went from 8,502 resistors and 4,418 nodes to 6,290 and 3,057, SG13G2 from 6,460 and 3,784 to 4,141 and 2,463, and the 19,740 and 19,756 capacitors went. The VSS and X networks stay, since they carry the unit currents and the junction leakage to the taps.
 
 On SG13G2 the bench solves the decoder apart (`risprim.measure.codes.parted_sweep`). Its lines load the decoder with MOS gates alone, so in DC the decoder's output levels do not depend on the array, and the array sees the decoder only through those levels; solving the two apart is exact in DC. The decoder is the fan-in cone of the lines: nodes joined by channels and resistors (apart from the supplies) form groups, and the cone takes in the group of every line and, for each device in it, the group of its gate, back to D0 to D7. The bench fails when the cone reaches another pin, when a line is not one node driven once by the decoder after the contraction, or when a line reaches no gate. One DC sweep of the decoder alone gives every line's level at every code; decoder_error_v prints the largest distance of a line from its truth-table level (3.0e-9 V at tt). The rest of the IDAC then runs one DC sweep of a source that counts the points, and each line is a B source that follows the decoder's level at each point's code, so every code starts from its neighbour. Code 0 is solved on its own from scratch: X is held by leakage alone there, and the step from code 0 to 1 fell back to gmin stepping. The sweep of the other codes starts from scratch at code 4, walks down to code 1 in eight equal steps of the lines a code, and then goes up one point a code to 255; code 1 is read at the turn and every other code on the way up (`walk_points`). On the SG13G2 RC array code 1 found no operating point from scratch (dynamic and true gmin stepping and source stepping failed, and the transient operating point had not ended after several minutes), while codes 2, 3 and 4 did in 912 to 951 Newton iterations, and a walk down from code 4 in one step a code fell back at the lower codes. The sweep has three lead-in points at code 4 and a reset between them and the full sweep, as the trusted sweeps of section 9.4, so fallbacks counts the codes that fell back to gmin stepping (noopiter sends every fallback there) and newton_per_point the Newton iterations a point; newton_most bounds the most that one point can have taken. rail_excess_v prints the largest distance of a node of a read point outside the supplies, and the bench fails above 0.1 V. A fallback solves its code from scratch; fallbacks is printed and does not fail the bench, since a code solved from scratch on SG13G2 gave the same current as from its neighbour within 2.6e-7 LSB (section 9.4).
